@@ -1,0 +1,1 @@
+* rt_bias: not built yet

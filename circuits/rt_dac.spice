@@ -1,0 +1,1 @@
+* rt_dac: not built yet

@@ -1,0 +1,1 @@
+* rt_driver: not built yet

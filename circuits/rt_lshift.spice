@@ -1,0 +1,1 @@
+* rt_lshift: not built yet

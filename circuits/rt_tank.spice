@@ -1,0 +1,1 @@
+* rt_tank: not built yet

@@ -1,0 +1,1 @@
+* rt_vbuf: not built yet
