@@ -12,7 +12,7 @@ vdd33 vdd33 0 dc {vdd33}
 vdetsup vdd33d 0 dc {vdd33}
 * bias reference (model of rt_bias's NB_DET branch)
 ibias vdd33 nbdet dc 10u
-mref nbdet nbdet 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmref nbdet nbdet 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * tone generator: behavioural stimulus (bench only), 125 ohm tank resistance in series
 btone tb 0 v = {vdd} + pwl(time, 0,0, 2n,0.2, 50n,0.2, 51n,0.24, 80n,0.24, 81n,0.2, 110n,0.2, 111n,0.16, 150n,0.16) * sin(2*3.14159265*2.14e9*time)
 vac tsrc tb dc 0 ac 1

@@ -1,0 +1,100 @@
+* cal: the whole macro on transistors calibrating its own tank, logic acting (d_cosim, Icarus)
+* Power-up from zero: both supplies ramp in 100 ns through bond wires (1 nH, 0.1 ohm) into the
+* macro's own decoupling; RST_N (through a kit buffer) is released at 300 ns; the 20 MHz clock
+* comes from a 50 ohm source through a kit buffer with real edges; the tone comes from a 50 ohm
+* source; RFOUT is loaded by 50 ohm.
+* After DONE (bypass open, final code held by the logic) the same transient, with no rebuilt
+* circuit (DR8), steps the tone through 7 frequencies, 2.14 GHz x (1 + k x 2.5%), k = -3..3,
+* 16 ns each; benches/cal_post.py takes the tone's amplitude at T and RFOUT in the last 8 ns of
+* each step (single-bin DFT), fits the tank's resonance and prints peak_ghz and gain_db.
+* Printed here: done_ns (DONE from the release of RST_N), power_mw (both supplies, averaged over
+* 100 ns after DONE, tone on), code_final, cal_fail, and the guards of the ending
+* (issue DR8 / the settling of the final code): ct_guard_mv, the gap between CT and the buffer's
+* output VB at the end of the calibration, and ct_drift_mv, CT's move over the frequency steps.
+.param t_rel = 300n
+.param t_sw = 2050n
+.param t_seg = 16n
+.param f0 = 2.14e9
+.param a_cal = 0.045
+* source EMF amplitude (V): about 0.2 V peak at T at resonance
+* ---- supplies through bond wires
+V18 s18 0 dc 0 pwl(0 0 100n {vdd})
+L18 s18 b18 1n
+R18 b18 vdd18 0.1
+V33 s33 0 dc 0 pwl(0 0 100n {vdd33})
+L33 s33 b33 1n
+R33 b33 vdd33 0.1
+* ---- clock: 20 MHz, 0.2 ns edges, 50 ohm source, kit buffer on the macro's VDD18
+VCK ck0 0 dc 0 pulse(0 {vdd} 12.5n 0.2n 0.2n 24.8n 50n)
+RCK ck0 ck1 50
+XBCK ck1 0 0 vdd18 vdd18 clk sky130_fd_sc_hd__buf_2
+* ---- reset: released at t_rel
+VRS rs0 0 dc 0 pwl(0 0 {t_rel} 0 {t_rel+0.2n} {vdd})
+RRS rs0 rs1 50
+XBRS rs1 0 0 vdd18 vdd18 rstn sky130_fd_sc_hd__buf_2
+* ---- tone: 50 ohm source. Calibration tone at f0 until t_sw, then 7 frequency steps.
+BRF rf0 0 V = {a_cal} * sin(2*pi*(
++ (time < t_sw) ? f0 :
++ (time < t_sw + t_seg) ? f0*0.925 :
++ (time < t_sw + 2*t_seg) ? f0*0.95 :
++ (time < t_sw + 3*t_seg) ? f0*0.975 :
++ (time < t_sw + 4*t_seg) ? f0 :
++ (time < t_sw + 5*t_seg) ? f0*1.025 :
++ (time < t_sw + 6*t_seg) ? f0*1.05 : f0*1.075) * time)
+RRF rf0 rfin 50
+RLOAD rfout 0 50
+* ---- the macro
+XMAC rfin rfout vdd18 vdd33 0 clk rstn done calfail reactancetrim
+.include $ROOT/circuits/reactancetrim.spice
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.save v(xmac.t) v(rfout) v(done) v(calfail) v(xmac.ct) v(xmac.vb) i(v18) i(v33)
++ v(xmac.c7) v(xmac.c6) v(xmac.c5) v(xmac.c4) v(xmac.c3) v(xmac.c2) v(xmac.c1) v(xmac.c0)
++ v(xmac.vdet) v(xmac.vheld) v(xmac.cmp)
+.csparam tsw = {t_sw}
+.csparam tseg = {t_seg}
+.csparam trel = {t_rel}
+.csparam vdd18v = {vdd}
+.csparam vdd33v = {vdd33}
+.csparam acal = {a_cal}
+.control
+set num_threads=1
+let tstop = tsw + 7*tseg
+tran 25p $&tstop 0 25p uic
+meas tran t_done when v(done)=0.9 rise=1
+let done_ns = (t_done - trel)*1e9
+echo "done_ns = $&done_ns"
+* the sweep needs DONE before it starts
+let t_p0 = t_done + 50n
+let t_p1 = t_done + 150n
+meas tran i18 avg i(v18) from=$&t_p0 to=$&t_p1
+meas tran i33 avg i(v33) from=$&t_p0 to=$&t_p1
+let power_mw = -(i18*vdd18v + i33*vdd33v)*1e3
+echo "power_mw = $&power_mw"
+let t_end = tsw - 1n
+meas tran b7 find v(xmac.c7) at=$&t_end
+meas tran b6 find v(xmac.c6) at=$&t_end
+meas tran b5 find v(xmac.c5) at=$&t_end
+meas tran b4 find v(xmac.c4) at=$&t_end
+meas tran b3 find v(xmac.c3) at=$&t_end
+meas tran b2 find v(xmac.c2) at=$&t_end
+meas tran b1 find v(xmac.c1) at=$&t_end
+meas tran b0 find v(xmac.c0) at=$&t_end
+let code_final = floor((b7*128+b6*64+b5*32+b4*16+b3*8+b2*4+b1*2+b0)/vdd18v + 0.5)
+echo "code_final = $&code_final"
+meas tran vfail find v(calfail) at=$&t_end
+let cal_fail = floor(vfail/vdd18v + 0.5)
+echo "cal_fail = $&cal_fail"
+meas tran vct_e find v(xmac.ct) at=$&t_end
+meas tran vb_e find v(xmac.vb) at=$&t_end
+let ct_guard_mv = abs(vct_e - vb_e)*1e3
+echo "ct_guard_mv = $&ct_guard_mv"
+meas tran vct_s find v(xmac.ct) at=$&tstop
+let ct_drift_mv = abs(vct_s - vct_e)*1e3
+echo "ct_drift_mv = $&ct_drift_mv"
+echo "t_sweep_ns = $&tsw"
+* the frequency steps for benches/cal_post.py: time, v(T), v(RFOUT) from the start of the sweep
+linearize v(xmac.t) v(rfout)
+wrdata cal_sweep.txt v(xmac.t) v(rfout)
+echo "$&tsw $&tseg $&acal" > cal_sweep_info.txt
+.endc
+.end

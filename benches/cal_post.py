@@ -1,0 +1,63 @@
+#!/usr/bin/env python3
+"""cal_post: figures of the cal bench's frequency steps after DONE.
+
+Reads, in $SIGNOFF_DIR (or the folder given as the only argument), cal_sweep.txt (wrdata of
+v(T) and v(RFOUT)) and cal_sweep_info.txt (start of the steps, step length, source EMF
+amplitude), both written by benches/cal.sp. For each of the 7 steps, 2.14 GHz x (1 + k x 2.5%),
+k = -3..3, it takes the tone's amplitude over whole periods of the step's last 8 ns; it fits the
+tank's resonance to the amplitudes at T (tools/rtmeas.py) and prints
+
+    peak_ghz  the calibrated tank peak
+    gain_db   transducer gain at 2.14 GHz, 50 ohm source EMF Vs into 50 ohm:
+              P_load / P_available = (|Vout|^2 / 2R) / (|Vs|^2 / 8R) = (2 |Vout| / |Vs|)^2
+    vt_peak_v the tone's amplitude at T at 2.14 GHz (the calibration level, DR4)
+
+Exits non-zero, printing why, when any input is missing or cannot be measured.
+"""
+import math
+import os
+import sys
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "tools"))
+import rtmeas  # noqa: E402
+
+F0 = 2.14e9
+STEPS = [-3, -2, -1, 0, 1, 2, 3]
+SPACING = 0.025
+TAIL = 8e-9
+
+
+def main(argv):
+    d = argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_DIR", ".")
+    try:
+        with open(os.path.join(d, "cal_sweep_info.txt")) as f:
+            words = f.read().split()
+        if len(words) != 3:
+            raise rtmeas.MeasureError("cal_sweep_info.txt: expected 3 numbers, got %r" % words)
+        t_sw, t_seg, a_src = (float(w) for w in words)
+        if t_seg <= TAIL or a_src <= 0:
+            raise rtmeas.MeasureError("cal_sweep_info.txt: step %g s or amplitude %g unusable" % (t_seg, a_src))
+        t, (vt, vo) = rtmeas.read_wrdata(os.path.join(d, "cal_sweep.txt"), 2)
+        freqs, at, ao = [], [], []
+        for i, k in enumerate(STEPS):
+            f = F0 * (1 + SPACING * k)
+            t1 = t_sw + (i + 1) * t_seg
+            freqs.append(f)
+            at.append(abs(rtmeas.tone(t, vt, f, t1 - TAIL, t1)))
+            ao.append(abs(rtmeas.tone(t, vo, f, t1 - TAIL, t1)))
+        peak = rtmeas.resonance(freqs, at)
+        i0 = STEPS.index(0)
+        gain_db = 20 * math.log10(2 * ao[i0] / a_src)
+    except (rtmeas.MeasureError, ValueError, OSError) as e:
+        print("cal_post: error: %s" % e)
+        return 1
+    for f, a in zip(freqs, at):
+        print("# step %.4f GHz: |v(T)| = %.5f V" % (f / 1e9, a))
+    print("peak_ghz = %.5f" % (peak / 1e9))
+    print("gain_db = %.3f" % gain_db)
+    print("vt_peak_v = %.4f" % at[i0])
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

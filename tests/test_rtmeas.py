@@ -1,0 +1,125 @@
+"""Tests of tools/rtmeas.py: known answers, both orders where a worst is picked, bad input."""
+import math
+import os
+import sys
+import tempfile
+import unittest
+
+import numpy as np
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "tools"))
+import rtmeas  # noqa: E402
+from rtmeas import MeasureError  # noqa: E402
+
+CASES = os.path.join(os.path.dirname(__file__), "cases")
+
+
+def rlc_amp(f, f0, q, r=100.0):
+    return r / np.sqrt(1 + q ** 2 * (f / f0 - f0 / f) ** 2)
+
+
+class Tone(unittest.TestCase):
+    def setUp(self):
+        self.t = np.arange(0, 40e-9, 20e-12)
+
+    def test_known_amplitude_and_phase(self):
+        v = 0.2 * np.sin(2 * math.pi * 2.14e9 * self.t) + 0.05 * np.sin(2 * math.pi * 4.28e9 * self.t) + 1.8
+        c = rtmeas.tone(self.t, v, 2.14e9, 5e-9, 35e-9)
+        self.assertAlmostEqual(abs(c), 0.2, delta=0.002)      # a factor of 2 fails
+        self.assertAlmostEqual(np.angle(c), -math.pi / 2, delta=0.02)  # sine: -90 degrees
+        # the harmonic has under 16 points a period at 20 ps: refused, not read low
+        with self.assertRaises(MeasureError):
+            rtmeas.tone(self.t, v, 4.28e9, 5e-9, 35e-9)
+        tf = np.arange(0, 40e-9, 5e-12)
+        vf = 0.2 * np.sin(2 * math.pi * 2.14e9 * tf) + 0.05 * np.sin(2 * math.pi * 4.28e9 * tf)
+        self.assertAlmostEqual(abs(rtmeas.tone(tf, vf, 4.28e9, 5e-9, 35e-9)), 0.05, delta=0.001)
+
+    def test_wrong_bin_reads_nothing(self):
+        v = 0.2 * np.sin(2 * math.pi * 2.14e9 * self.t)
+        self.assertLess(abs(rtmeas.tone(self.t, v, 2.14e9 * 1.1, 5e-9, 35e-9)), 0.02)
+
+    def test_sign_of_a_negated_tone(self):
+        v = -0.2 * np.sin(2 * math.pi * 2.14e9 * self.t)
+        self.assertAlmostEqual(np.angle(rtmeas.tone(self.t, v, 2.14e9, 5e-9, 35e-9)), math.pi / 2, delta=0.02)
+
+    def test_bad_input(self):
+        v = np.sin(2 * math.pi * 2.14e9 * self.t)
+        with self.assertRaises(MeasureError):
+            rtmeas.tone(self.t, v, 2.14e9, 30e-9, 50e-9)        # outside the record
+        with self.assertRaises(MeasureError):
+            rtmeas.tone(self.t, v, 2.14e9, 5e-9, 5.5e-10 + 5e-9)  # under 2 periods
+        v2 = v.copy()
+        v2[100] = np.nan
+        with self.assertRaises(MeasureError):
+            rtmeas.tone(self.t, v2, 2.14e9, 5e-9, 35e-9)
+        with self.assertRaises(MeasureError):
+            rtmeas.tone(self.t[::20], v[::20], 2.14e9, 5e-9, 35e-9)  # too coarse
+
+
+class Resonance(unittest.TestCase):
+    def test_known_peak(self):
+        f = 2.14e9 * (1 + 0.025 * np.arange(-3, 4))
+        a = rlc_amp(f, 2.171e9, 4.65)
+        self.assertAlmostEqual(rtmeas.resonance(f, a) / 1e9, 2.171, delta=1e-4)
+
+    def test_order_does_not_matter(self):
+        f = 2.14e9 * (1 + 0.025 * np.arange(-3, 4))
+        a = rlc_amp(f, 2.12e9, 4.65)
+        r1 = rtmeas.resonance(f, a)
+        r2 = rtmeas.resonance(f[::-1], a[::-1])
+        self.assertAlmostEqual(r1, r2, delta=1.0)
+        self.assertAlmostEqual(r1 / 1e9, 2.12, delta=1e-4)
+
+    def test_peak_outside_fails(self):
+        f = 2.14e9 * (1 + 0.025 * np.arange(-3, 4))
+        with self.assertRaises(MeasureError):
+            rtmeas.resonance(f, rlc_amp(f, 2.6e9, 4.65))
+        with self.assertRaises(MeasureError):
+            rtmeas.resonance(f[:3], rlc_amp(f[:3], 2.1e9, 4.65))
+        with self.assertRaises(MeasureError):
+            rtmeas.resonance(f, -rlc_amp(f, 2.1e9, 4.65))
+
+
+class Im3(unittest.TestCase):
+    def setUp(self):
+        self.t = np.arange(0, 260e-9, 10e-12)
+        self.f1, self.f2 = 2.135e9, 2.145e9
+
+    def sig(self, lo_amp, hi_amp):
+        w = 2 * math.pi
+        return (0.5 * np.cos(w * self.f1 * self.t) + 0.5 * np.cos(w * self.f2 * self.t)
+                + lo_amp * np.cos(w * (2 * self.f1 - self.f2) * self.t)
+                + hi_amp * np.cos(w * (2 * self.f2 - self.f1) * self.t))
+
+    def test_known_level_both_orders(self):
+        d1, _ = rtmeas.im3(self.t, self.sig(0.005, 0.0005), self.f1, self.f2, 50e-9, 250e-9)
+        d2, _ = rtmeas.im3(self.t, self.sig(0.0005, 0.005), self.f1, self.f2, 50e-9, 250e-9)
+        self.assertAlmostEqual(d1, -40.0, delta=0.2)
+        self.assertAlmostEqual(d2, -40.0, delta=0.2)
+        d3, _ = rtmeas.im3(self.t, self.sig(0.005, 0.0005), self.f2, self.f1, 50e-9, 250e-9)
+        self.assertAlmostEqual(d3, -40.0, delta=0.2)
+
+    def test_factor_of_two(self):
+        d, _ = rtmeas.im3(self.t, self.sig(0.01, 0.0), self.f1, self.f2, 50e-9, 250e-9)
+        self.assertAlmostEqual(d, -33.98, delta=0.2)
+
+    def test_incoherent_window_fails(self):
+        with self.assertRaises(MeasureError):
+            rtmeas.im3(self.t, self.sig(0.005, 0.0), self.f1, self.f2, 50e-9, 200e-9)
+        with self.assertRaises(MeasureError):
+            rtmeas.im3(self.t, self.sig(0.005, 0.0), self.f1, self.f1, 50e-9, 250e-9)
+
+
+class ReadWrdata(unittest.TestCase):
+    def test_reads_and_rejects(self):
+        t, (a, b) = rtmeas.read_wrdata(os.path.join(CASES, "wrdata_good.txt"), 2)
+        self.assertEqual(len(t), 20)
+        self.assertAlmostEqual(a[3], 0.3)
+        self.assertAlmostEqual(b[3], -0.3)
+        for bad in ("wrdata_garbled.txt", "wrdata_short_row.txt", "missing_file.txt"):
+            with self.assertRaises(MeasureError, msg=bad):
+                rtmeas.read_wrdata(os.path.join(CASES, bad), 2)
+
+
+if __name__ == "__main__":
+    unittest.main()

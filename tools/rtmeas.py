@@ -1,0 +1,148 @@
+"""rtmeas: the measurements reactancetrim's benches make on ngspice waveforms.
+
+- read_wrdata(path, nvec): the columns of an ngspice `wrdata` file (time, value pairs per vector)
+- tone(t, v, f, t0, t1): complex amplitude (peak) of the tone at f in [t0, t1], by a single-bin
+  DFT over a whole number of its periods (the window is shortened to fit)
+- resonance(freqs, amps): the peak frequency of a parallel resonator's response from samples of
+  its amplitude: for |Z| = R / sqrt(1 + Q^2 (f/f0 - f0/f)^2), y = f^2 / |Z|^2 is a quadratic in
+  x = f^2 whose constant and square terms give f0^4 (a least-squares fit)
+- im3(t, v, f1, f2, t0, t1): two-tone third-order products against the tones, dBc (the worse side)
+
+Every function raises MeasureError on input it cannot judge; nothing returns a default.
+"""
+import math
+
+import numpy as np
+
+
+class MeasureError(Exception):
+    """A measurement that cannot be made: missing, garbled or too short input."""
+
+
+def read_wrdata(path, nvec):
+    """Read an ngspice wrdata file with nvec vectors; return (t, [v1, v2, ...])."""
+    try:
+        with open(path) as f:
+            lines = f.readlines()
+    except OSError as e:
+        raise MeasureError("cannot read %s: %s" % (path, e))
+    rows = []
+    for n, line in enumerate(lines, 1):
+        s = line.split()
+        if not s:
+            continue
+        if len(s) != 2 * nvec:
+            raise MeasureError("%s line %d: %d columns, expected %d" % (path, n, len(s), 2 * nvec))
+        try:
+            rows.append([float(x) for x in s])
+        except ValueError:
+            raise MeasureError("%s line %d: not a number: %s" % (path, n, line.strip()))
+    if len(rows) < 16:
+        raise MeasureError("%s: %d rows, too few to measure" % (path, len(rows)))
+    a = np.array(rows)
+    t = a[:, 0]
+    if not np.all(np.diff(t) > 0):
+        raise MeasureError("%s: time does not increase" % path)
+    for k in range(1, nvec):
+        if not np.allclose(a[:, 2 * k], t, rtol=0, atol=1e-18):
+            raise MeasureError("%s: vector %d has another time axis" % (path, k + 1))
+    return t, [a[:, 2 * k + 1] for k in range(nvec)]
+
+
+def _window(t, t0, t1, f):
+    if not (np.isfinite(t0) and np.isfinite(t1)) or t1 <= t0:
+        raise MeasureError("empty window %g..%g" % (t0, t1))
+    if t0 < t[0] - 1e-15 or t1 > t[-1] + 1e-15:
+        raise MeasureError("window %g..%g outside the record %g..%g" % (t0, t1, t[0], t[-1]))
+    if f <= 0:
+        raise MeasureError("frequency must be positive")
+    ncyc = math.floor((t1 - t0) * f + 1e-9)
+    if ncyc < 2:
+        raise MeasureError("window holds %d periods of %g Hz; at least 2 needed" % (ncyc, f))
+    return t0, t0 + ncyc / f
+
+
+def _uniform(t, v, a, b, per_period, f):
+    n = int(math.ceil((b - a) * f * per_period))
+    tu = a + (b - a) * (np.arange(n) + 0.5) / n
+    step = np.median(np.diff(t[(t >= a) & (t <= b)])) if np.count_nonzero((t >= a) & (t <= b)) > 1 else None
+    # linear interpolation of a record with N points a period reads a tone low by about
+    # (pi/N)^2/3: 1.3% at N = 16, alike for neighbouring tones, so ratios and peaks keep
+    if step is None or step * f > 1.0 / 16:
+        raise MeasureError("record too coarse for %g Hz (fewer than 16 points a period)" % f)
+    return tu, np.interp(tu, t, v)
+
+
+def _check(t, v):
+    t = np.asarray(t, float)
+    v = np.asarray(v, float)
+    if t.shape != v.shape or t.size < 16:
+        raise MeasureError("time and value differ in length or are too short")
+    if not np.all(np.isfinite(v)):
+        raise MeasureError("non-finite values in the record")
+    return t, v
+
+
+def _dft(t, v, f, a, b, fmax):
+    tu, vu = _uniform(t, v, a, b, 64, fmax)
+    return 2.0 * np.mean(vu * np.exp(-2j * math.pi * f * tu))
+
+
+def tone(t, v, f, t0, t1):
+    """Complex peak amplitude of the component at f over whole periods within [t0, t1]."""
+    t, v = _check(t, v)
+    a, b = _window(t, t0, t1, f)
+    return _dft(t, v, f, a, b, f)
+
+
+def resonance(freqs, amps):
+    """Peak frequency of a parallel resonator from amplitude samples (at least 4, unsorted ok)."""
+    f = np.asarray(freqs, float)
+    a = np.asarray(amps, float)
+    if f.shape != a.shape or f.size < 4:
+        raise MeasureError("need at least 4 (frequency, amplitude) pairs")
+    if np.any(~np.isfinite(f)) or np.any(~np.isfinite(a)) or np.any(a <= 0) or np.any(f <= 0):
+        raise MeasureError("frequencies and amplitudes must be finite and positive")
+    if len(set(f.tolist())) != f.size:
+        raise MeasureError("repeated frequency")
+    order = np.argsort(f)
+    f, a = f[order], a[order]
+    k = int(np.argmax(a))
+    if k == 0 or k == f.size - 1:
+        raise MeasureError("the largest amplitude lies at the end of the sweep "
+                           "(%g Hz): the peak is outside it" % f[k])
+    x = f ** 2
+    y = f ** 2 / a ** 2
+    s = x.mean()
+    p2, p1, p0 = np.polyfit(x / s, y / y.mean(), 2)
+    if p2 <= 0 or p0 <= 0:
+        raise MeasureError("the samples do not fit a resonance")
+    f0 = math.sqrt(math.sqrt(p0 / p2) * s)
+    if not (f[0] <= f0 <= f[-1]):
+        raise MeasureError("fitted peak %g Hz outside the sweep" % f0)
+    return f0
+
+
+def im3(t, v, f1, f2, t0, t1):
+    """IM3 of two tones over the coherent window [t0, t1] (every tone and product a whole number
+    of periods in it): 20 log10(worse third-order product / mean tone), dBc, and the amplitudes."""
+    t, v = _check(t, v)
+    if f1 <= 0 or f2 <= 0 or f1 == f2:
+        raise MeasureError("two distinct positive tone frequencies needed")
+    lo, hi = min(f1, f2), max(f1, f2)
+    freqs = (("f1", lo), ("f2", hi), ("l3", 2 * lo - hi), ("u3", 2 * hi - lo))
+    span = t1 - t0
+    if span <= 0 or t0 < t[0] - 1e-15 or t1 > t[-1] + 1e-15:
+        raise MeasureError("window %g..%g outside the record %g..%g" % (t0, t1, t[0], t[-1]))
+    for name, fr in freqs:
+        n = fr * span
+        if fr <= 0 or abs(n - round(n)) > 1e-6 * max(1.0, n):
+            raise MeasureError("window of %g s is not coherent with %g Hz" % (span, fr))
+    p = {name: abs(_dft(t, v, fr, t0, t1, 2 * hi - lo)) for name, fr in freqs}
+    fund = 0.5 * (p["f1"] + p["f2"])
+    if fund <= 0:
+        raise MeasureError("no tone in the record")
+    worst = max(p["l3"], p["u3"])
+    if worst <= 0:
+        raise MeasureError("third-order products exactly zero: not a real record")
+    return 20 * math.log10(worst / fund), p
