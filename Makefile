@@ -19,5 +19,21 @@ build/rtl/rt_search: rtl/rt_search.sv
 gmid:
 	$(PYTHON) tools/gmid.py --out tables/gmid
 
+# the main job: the whole circuit calibrating itself at the typical corner, figures printed
+cal: rtl
+	$(SIGNOFF) sim signoff/reactancetrim.toml cal --corner tt --samples 0
+
+# the project's own tests (measurement code)
+test:
+	$(PYTHON) -m unittest discover -s tests -p 'test_*.py' -v
+
+# the whole sign-off on every configuration; the list of open items is printed last
+signoff: rtl
+	@set -e; for c in $(CONFIGS); do echo "== signoff run $$c"; $(SIGNOFF) run $$c; done
+	@echo "== signoff/pending (open items)"; cat signoff/pending
+
+# everything CI runs: build from source, tests, sign-off
+check: rtl test signoff
+
 clean:
 	rm -rf build

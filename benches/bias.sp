@@ -5,7 +5,7 @@
 * bias supplies); rt_driver with RFIN on a 50 ohm source and T on the lumped coil (2 nH,
 * 2.69 ohm) from its own VDD18 source.
 * Figures: i_cmp_ua, i_det_ua, i_buf_ua (unit loads), id_drv_ma, i18_ua and i33_ua (rt_bias's
-* own supply currents), and the bias node voltages.
+* own supply currents), and the bias node voltages (v_ng: core gate, v_xb: MN2's drain).
 .csparam v18={vdd}
 .csparam v33={vdd33}
 v18b vdd18b 0 pwl(0 0 200n {vdd})
@@ -27,7 +27,7 @@ lcoil vdd18d tc 2n
 rcoil tc tcm 2.69
 vmt tcm t dc 0
 xd rfin t nbdrv vcas vdd18d 0 rt_driver
-.save i(v18b) i(v33b) i(vmc) i(vmd) i(vmb) i(vmt) v(nbdrv) v(vcas) v(nbdet) v(nbcmp) v(nbbuf) v(xb.vp) v(xb.ng) v(xb.su) v(xb.ns) v(xd.x) v(xb.xr) v(t)
+.save i(v18b) i(v33b) i(vmc) i(vmd) i(vmb) i(vmt) v(nbdrv) v(vcas) v(nbdet) v(nbcmp) v(nbbuf) v(xb.vp) v(xb.ng) v(xb.xb) v(xb.su) v(xb.ns) v(xd.x) v(t)
 .control
 set num_threads=1
 tran 2n 3u 0 2n uic
@@ -43,11 +43,11 @@ meas tran vnbdet avg v(nbdet) from=2.5u to=3u
 meas tran vnbcmp avg v(nbcmp) from=2.5u to=3u
 meas tran vnbbuf avg v(nbbuf) from=2.5u to=3u
 meas tran vvp avg v(xb.vp) from=2.5u to=3u
+meas tran vxb avg v(xb.xb) from=2.5u to=3u
 meas tran vng avg v(xb.ng) from=2.5u to=3u
 meas tran vsu avg v(xb.su) from=2.5u to=3u
 meas tran vns avg v(xb.ns) from=2.5u to=3u
 meas tran vx avg v(xd.x) from=2.5u to=3u
-meas tran vxr avg v(xb.xr) from=2.5u to=3u
 let i18_ua = abs(a18)*1e6
 let i33_ua = abs(a33)*1e6
 let i_cmp_ua = abs(acmp)*1e6
@@ -66,10 +66,10 @@ echo "v_nb_det = $&vnbdet"
 echo "v_nb_cmp = $&vnbcmp"
 echo "v_nb_buf = $&vnbbuf"
 echo "v_vp = $&vvp"
+echo "v_xb = $&vxb"
 echo "v_ng = $&vng"
 echo "v_su = $&vsu"
 echo "v_ns = $&vns"
 echo "v_x_drv = $&vx"
-echo "v_x_ref = $&vxr"
 .endc
 .end

@@ -8,11 +8,11 @@
 * 16 ns each; benches/cal_post.py takes the tone's amplitude at T and RFOUT in the last 8 ns of
 * each step (single-bin DFT), fits the tank's resonance and prints peak_ghz and gain_db.
 * Printed here: done_ns (DONE from the release of RST_N), power_mw (both supplies, averaged over
-* 100 ns after DONE, tone on), code_final, cal_fail, and the guards of the ending
+* 20 to 80 ns after DONE, tone on), code_final, cal_fail, and the guards of the ending
 * (issue DR8 / the settling of the final code): ct_guard_mv, the gap between CT and the buffer's
 * output VB at the end of the calibration, and ct_drift_mv, CT's move over the frequency steps.
 .param t_rel = 300n
-.param t_sw = 2050n
+.param t_sw = 2000n
 .param t_seg = 16n
 .param f0 = 2.14e9
 .param a_cal = 0.045
@@ -64,8 +64,8 @@ meas tran t_done when v(done)=0.9 rise=1
 let done_ns = (t_done - trel)*1e9
 echo "done_ns = $&done_ns"
 * the sweep needs DONE before it starts
-let t_p0 = t_done + 50n
-let t_p1 = t_done + 150n
+let t_p0 = t_done + 20n
+let t_p1 = t_done + 80n
 meas tran i18 avg i(v18) from=$&t_p0 to=$&t_p1
 meas tran i33 avg i(v33) from=$&t_p0 to=$&t_p1
 let power_mw = -(i18*vdd18v + i33*vdd33v)*1e3

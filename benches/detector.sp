@@ -24,7 +24,10 @@ vsh sh 0 dc 0
 vshb shb 0 dc {vdd33}
 vlat lat 0 dc 0
 xhold vdet sh shb vheld vdd33 0 rt_hold
-xcmp vdet vheld lat cmp vdd18 0 rt_comp
+xcmp vdet vheld lat cmp nbcmp vdd18 0 rt_comp
+* NB_CMP for the comparator's preamp: a diode-connected nfet_01v8 W 1 L 1 fed 10 uA from VDD18
+xrcb vdd18 nbcmp 0 sky130_fd_pr__res_xhigh_po w=1 l=55
+xmcb nbcmp nbcmp 0 0 sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .save v(t) v(vdet) v(xdet.vpk) i(vm) i(vdetsup)
 .control
 set num_threads=1

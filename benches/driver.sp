@@ -9,7 +9,8 @@
 * Figures: gm_ms (|I(T)| / |V(G)| at 2.14 GHz, T held by the tank), gm_short_ms (the same with
 * T held at VDD18 by a source, in xdc), id_ma (driver's DC current,
 * transient average), cout_ff, s11_db and s11_mag at RFIN, i_cmp_ua, i_det_ua, i_buf_ua,
-* v_x (M1's drain) and the bias node voltages.
+* v_x (M1's drain) and the bias node voltages; from rt_bias's core at the operating point:
+* gm_core_ms (gm of MN1), i_core_ua, rc_kohm and gm_rc (their product).
 * Currents are taken from a transient of 3 us with supplies ramped from 0 in 200 ns (uic);
 * the .ac runs at an operating point steered by .nodeset to rt_bias's started state (its
 * zero-current state is also a DC solution); v_nb_drv_op is printed to show which was found.
@@ -46,8 +47,8 @@ vtc tcap 0 dc {vdd} ac 0
 vin2 vs2 0 dc 0 ac 0
 rsrc2 vs2 rfin2 50
 xdc rfin2 tcap nbdrv vcas vdd18 0 rt_driver
-.nodeset v(xb.ng)=1.0 v(xb.vp)=2.05 v(xb.ns)=0.09 v(xb.su)=0 v(nbdrv)=0.85 v(vcas)=1.63 v(nbcmp)=0.88 v(nbdet)=1.27 v(nbbuf)=1.27
-.save v(xdc.g) i(vtc) @m.xd.xm2.msky130_fd_pr__nfet_g5v0d10v5[gmbs] @m.xd.xm2.msky130_fd_pr__nfet_g5v0d10v5[cgs] @m.xd.xm2.msky130_fd_pr__nfet_g5v0d10v5[capbs] @m.xd.xm1.msky130_fd_pr__nfet_01v8[capbd] @m.xd.xm1.msky130_fd_pr__nfet_01v8[cgd] @m.xd.xm1.msky130_fd_pr__nfet_01v8[cgg] @m.xd.xm1.msky130_fd_pr__nfet_01v8[gm] @m.xd.xm1.msky130_fd_pr__nfet_01v8[gds] @m.xd.xm2.msky130_fd_pr__nfet_g5v0d10v5[gm] @m.xd.xm1.msky130_fd_pr__nfet_01v8[vdsat] i(vmt) i(vtc) i(vmc) i(vmd) i(vmb) v(rfin) v(xd.g) v(t) v(tk) v(nbdrv) v(vcas) v(xd.x) v(vdd18)
+.nodeset v(xb.ng)=0.8 v(xb.vgc)=2.0 v(xb.xb)=0.8 v(xb.vp)=2.08 v(xb.ns)=0.08 v(xb.su)=0 v(nbdrv)=0.8 v(vcas)=1.84 v(nbcmp)=0.88 v(nbdet)=1.27 v(nbbuf)=1.27
+.save @m.xb.xmn1.msky130_fd_pr__nfet_01v8[gm] @m.xb.xmn1.msky130_fd_pr__nfet_01v8[id] @m.xb.xmn2a.msky130_fd_pr__nfet_01v8[id] v(xb.ns) v(xdc.g) i(vtc) @m.xd.xm2.msky130_fd_pr__nfet_g5v0d10v5[gmbs] @m.xd.xm2.msky130_fd_pr__nfet_g5v0d10v5[cgs] @m.xd.xm2.msky130_fd_pr__nfet_g5v0d10v5[capbs] @m.xd.xm1.msky130_fd_pr__nfet_01v8[capbd] @m.xd.xm1.msky130_fd_pr__nfet_01v8[cgd] @m.xd.xm1.msky130_fd_pr__nfet_01v8[cgg] @m.xd.xm1.msky130_fd_pr__nfet_01v8[gm] @m.xd.xm1.msky130_fd_pr__nfet_01v8[gds] @m.xd.xm2.msky130_fd_pr__nfet_g5v0d10v5[gm] @m.xd.xm1.msky130_fd_pr__nfet_01v8[vdsat] i(vmt) i(vtc) i(vmc) i(vmd) i(vmb) v(rfin) v(xd.g) v(t) v(tk) v(nbdrv) v(vcas) v(xd.x) v(vdd18)
 .control
 set num_threads=1
 tran 2n 3u 0 2n uic
@@ -83,6 +84,15 @@ echo "gm1_ms = $&gm1"
 echo "gds1_ms = $&gds1"
 echo "gm2_ms = $&gm2"
 echo "vdsat1 = $&vdsat1"
+* core of rt_bias: gm of MN1 and gm * RC (RC = V(NS) over the current of MN2a..b)
+let gmc = @m.xb.xmn1.msky130_fd_pr__nfet_01v8[gm]*1e3
+let ic_ua = @m.xb.xmn1.msky130_fd_pr__nfet_01v8[id]*1e6
+let rc_k = v(xb.ns)/(2*@m.xb.xmn2a.msky130_fd_pr__nfet_01v8[id])*1e-3
+let gmr = gmc*rc_k
+echo "gm_core_ms = $&gmc"
+echo "i_core_ua = $&ic_ua"
+echo "rc_kohm = $&rc_k"
+echo "gm_rc = $&gmr"
 let gmb2 = @m.xd.xm2.msky130_fd_pr__nfet_g5v0d10v5[gmbs]*1e3
 let cgs2 = @m.xd.xm2.msky130_fd_pr__nfet_g5v0d10v5[cgs]*1e15
 let cbs2 = @m.xd.xm2.msky130_fd_pr__nfet_g5v0d10v5[capbs]*1e15

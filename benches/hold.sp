@@ -22,7 +22,10 @@ rsrc lev vdet 2k
 xhold vdet sh shb vheld vdd33 0 rt_hold
 * next stage: rt_comp, INN on VHELD, in reset
 vlat lat 0 dc 0
-xcmp vdet vheld lat cmp vdd18 0 rt_comp
+xcmp vdet vheld lat cmp nbcmp vdd18 0 rt_comp
+* NB_CMP for the comparator's preamp: a diode-connected nfet_01v8 W 1 L 1 fed 10 uA from VDD18
+xrcb vdd18 nbcmp 0 sky130_fd_pr__res_xhigh_po w=1 l=55
+xmcb nbcmp nbcmp 0 0 sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .save v(vdet) v(vheld) v(sh) v(shb) i(vdd33)
 .control
 set num_threads=1

@@ -32,7 +32,7 @@ lcs vdd18s tcs 2n
 rcs tcs tms 2.69
 vmts tms ts dc 0
 xds rfins ts nbdrvs vcass vdd18s 0 rt_driver
-.nodeset v(xbf.ng)=1.0 v(xbf.vp)=2.05 v(xbf.su)=0 v(xbs.ng)=1.0 v(xbs.vp)=2.05 v(xbs.su)=0
+.nodeset v(xbf.ng)=0.8 v(xbf.vgc)=2.0 v(nbdrvf)=0.8 v(vcasf)=1.8 v(xbf.vp)=2.08 v(xbf.su)=0 v(xbs.ng)=0.8 v(xbs.vgc)=2.0 v(nbdrvs)=0.8 v(vcass)=1.8 v(xbs.vp)=2.08 v(xbs.su)=0
 .save i(vmcf) i(vmcs) i(vmtf) i(vmts) v(xbf.su) v(xbs.su) v(nbcmpf) v(nbcmps)
 .control
 set num_threads=1

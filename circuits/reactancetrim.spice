@@ -17,8 +17,8 @@ XDAC D7 D6 D5 D4 D3 D2 D1 D0 DB7 DB6 DB5 DB4 DB3 DB2 DB1 DB0 VTAP VDD33 VSS rt_d
 XVBUF VTAP VB NB_BUF VDD33 VSS rt_vbuf
 XDET T VDET NB_DET VDD33 VSS rt_detector
 XHOLD VDET SAMPLE_HV SAMPLE_HVB VHELD VDD33 VSS rt_hold
-XCMP VDET VHELD LATCH CMP VDD18 VSS rt_comp
-* NB_CMP: rt_comp is dynamic and takes no bias; the net is the reference's gate only.
+XCMP VDET VHELD LATCH CMP NB_CMP VDD18 VSS rt_comp
+* NB_CMP biases rt_comp's static preamplifier.
 * ---- 1.8 V to 3.3 V level shifters: 8 code bits, bypass, sample
 XLS7 C7 D7 DB7 VDD18 VDD33 VSS rt_lshift
 XLS6 C6 D6 DB6 VDD18 VDD33 VSS rt_lshift

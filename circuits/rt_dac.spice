@@ -8,8 +8,9 @@
 *   16:1 tree (bits 3..0). The end resistor makes the fine path total 16*Rf - Rc including the
 *   two coarse tree paths, so the fine steps equal the coarse step / 16 with the fine string
 *   loading its segment (uniform steps at every segment boundary).
-* Trees are transmission gates of 5 V devices with 3.3 V gates (pass 0.6..2.0 V); n bodies at
-*   VSS, p bodies at VDD33.
+* Trees are transmission gates of 5 V devices with 3.3 V gates (pass 0.54..1.98 V); n bodies at
+*   VSS, p bodies at VDD33. Output resistance at VTAP up to about 30 kohm (fine string middle
+*   plus the fine tree); the only load is rt_vbuf's input (about 0.15 pF).
 .subckt rt_dac D7 D6 D5 D4 D3 D2 D1 D0 DB7 DB6 DB5 DB4 DB3 DB2 DB1 DB0 VTAP VDD33 VSS
 * coarse unit res_high_po w 4 l 2.5: about 0.31 kohm (head 83 + body 223 ohm);
 * 44 units = 13.5 kohm: 0.245 mA at 3.3 V (< 0.3 mA); wide for matching of the 16 steps
@@ -59,131 +60,136 @@ XRBOT4 RB4 RB5 VSS sky130_fd_pr__res_high_po w=4 l=2.5
 XRBOT5 RB5 RB6 VSS sky130_fd_pr__res_high_po w=4 l=2.5
 XRBOT6 RB6 RB7 VSS sky130_fd_pr__res_high_po w=4 l=2.5
 XRBOT7 RB7 VSS VSS sky130_fd_pr__res_high_po w=4 l=2.5
-* coarse trees: TG nfet W 12 / pfet W 80 at L 0.5; about 0.2..0.3 kohm a switch, 4 in
-* series a tree; pfet 6.7x the nfet keeps the TG resistance flat over 0.6..2.0 V at 2.97..3.63 V gates; their drop with
-* the fine current (about 1 uA) is taken up by the end resistor
+* coarse trees: TG nfet W 6 / pfet W 16 at L 0.5, 4 in series a tree. Small on purpose: the
+* gate charge each code edge throws into the coarse string and the switch capacitance the
+* string must recharge both scale with W (the first cut's W 12 / 80 gave a 17 ns string time
+* constant and volt-sized spikes at the segment nodes in the settle bench). Square-law estimate
+* (k' about 100 uA/V^2 nfet, 35 uA/V^2 pfet): about 0.45 kohm at 0.6 V, 0.6 kohm at 1.2 V and
+* 0.7 kohm at 1.8 V a switch (nfet low, pfet high), so the two trees' 4..6 kohm move the fine path
+* by about +-1 kohm of its 90 kohm over the window (boundary DNL: dac bench); nfet and pfet gate
+* areas within a factor 2.7 so the D / DB edges partly cancel
 * bottom tree: C0..C15 -> FB (segment bottom)
-XCBS1_0N C0 DB4 CB1_0 VSS sky130_fd_pr__nfet_g5v0d10v5 w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XCBS1_0P C0 D4 CB1_0 VDD33 sky130_fd_pr__pfet_g5v0d10v5 w=80 l=0.5 ad=23.2 as=23.2 pd=160.58 ps=160.58
-XCBS1_1N C1 D4 CB1_0 VSS sky130_fd_pr__nfet_g5v0d10v5 w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XCBS1_1P C1 DB4 CB1_0 VDD33 sky130_fd_pr__pfet_g5v0d10v5 w=80 l=0.5 ad=23.2 as=23.2 pd=160.58 ps=160.58
-XCBS1_2N C2 DB4 CB1_1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XCBS1_2P C2 D4 CB1_1 VDD33 sky130_fd_pr__pfet_g5v0d10v5 w=80 l=0.5 ad=23.2 as=23.2 pd=160.58 ps=160.58
-XCBS1_3N C3 D4 CB1_1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XCBS1_3P C3 DB4 CB1_1 VDD33 sky130_fd_pr__pfet_g5v0d10v5 w=80 l=0.5 ad=23.2 as=23.2 pd=160.58 ps=160.58
-XCBS1_4N C4 DB4 CB1_2 VSS sky130_fd_pr__nfet_g5v0d10v5 w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XCBS1_4P C4 D4 CB1_2 VDD33 sky130_fd_pr__pfet_g5v0d10v5 w=80 l=0.5 ad=23.2 as=23.2 pd=160.58 ps=160.58
-XCBS1_5N C5 D4 CB1_2 VSS sky130_fd_pr__nfet_g5v0d10v5 w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XCBS1_5P C5 DB4 CB1_2 VDD33 sky130_fd_pr__pfet_g5v0d10v5 w=80 l=0.5 ad=23.2 as=23.2 pd=160.58 ps=160.58
-XCBS1_6N C6 DB4 CB1_3 VSS sky130_fd_pr__nfet_g5v0d10v5 w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XCBS1_6P C6 D4 CB1_3 VDD33 sky130_fd_pr__pfet_g5v0d10v5 w=80 l=0.5 ad=23.2 as=23.2 pd=160.58 ps=160.58
-XCBS1_7N C7 D4 CB1_3 VSS sky130_fd_pr__nfet_g5v0d10v5 w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XCBS1_7P C7 DB4 CB1_3 VDD33 sky130_fd_pr__pfet_g5v0d10v5 w=80 l=0.5 ad=23.2 as=23.2 pd=160.58 ps=160.58
-XCBS1_8N C8 DB4 CB1_4 VSS sky130_fd_pr__nfet_g5v0d10v5 w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XCBS1_8P C8 D4 CB1_4 VDD33 sky130_fd_pr__pfet_g5v0d10v5 w=80 l=0.5 ad=23.2 as=23.2 pd=160.58 ps=160.58
-XCBS1_9N C9 D4 CB1_4 VSS sky130_fd_pr__nfet_g5v0d10v5 w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XCBS1_9P C9 DB4 CB1_4 VDD33 sky130_fd_pr__pfet_g5v0d10v5 w=80 l=0.5 ad=23.2 as=23.2 pd=160.58 ps=160.58
-XCBS1_10N C10 DB4 CB1_5 VSS sky130_fd_pr__nfet_g5v0d10v5 w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XCBS1_10P C10 D4 CB1_5 VDD33 sky130_fd_pr__pfet_g5v0d10v5 w=80 l=0.5 ad=23.2 as=23.2 pd=160.58 ps=160.58
-XCBS1_11N C11 D4 CB1_5 VSS sky130_fd_pr__nfet_g5v0d10v5 w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XCBS1_11P C11 DB4 CB1_5 VDD33 sky130_fd_pr__pfet_g5v0d10v5 w=80 l=0.5 ad=23.2 as=23.2 pd=160.58 ps=160.58
-XCBS1_12N C12 DB4 CB1_6 VSS sky130_fd_pr__nfet_g5v0d10v5 w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XCBS1_12P C12 D4 CB1_6 VDD33 sky130_fd_pr__pfet_g5v0d10v5 w=80 l=0.5 ad=23.2 as=23.2 pd=160.58 ps=160.58
-XCBS1_13N C13 D4 CB1_6 VSS sky130_fd_pr__nfet_g5v0d10v5 w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XCBS1_13P C13 DB4 CB1_6 VDD33 sky130_fd_pr__pfet_g5v0d10v5 w=80 l=0.5 ad=23.2 as=23.2 pd=160.58 ps=160.58
-XCBS1_14N C14 DB4 CB1_7 VSS sky130_fd_pr__nfet_g5v0d10v5 w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XCBS1_14P C14 D4 CB1_7 VDD33 sky130_fd_pr__pfet_g5v0d10v5 w=80 l=0.5 ad=23.2 as=23.2 pd=160.58 ps=160.58
-XCBS1_15N C15 D4 CB1_7 VSS sky130_fd_pr__nfet_g5v0d10v5 w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XCBS1_15P C15 DB4 CB1_7 VDD33 sky130_fd_pr__pfet_g5v0d10v5 w=80 l=0.5 ad=23.2 as=23.2 pd=160.58 ps=160.58
-XCBS2_0N CB1_0 DB5 CB2_0 VSS sky130_fd_pr__nfet_g5v0d10v5 w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XCBS2_0P CB1_0 D5 CB2_0 VDD33 sky130_fd_pr__pfet_g5v0d10v5 w=80 l=0.5 ad=23.2 as=23.2 pd=160.58 ps=160.58
-XCBS2_1N CB1_1 D5 CB2_0 VSS sky130_fd_pr__nfet_g5v0d10v5 w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XCBS2_1P CB1_1 DB5 CB2_0 VDD33 sky130_fd_pr__pfet_g5v0d10v5 w=80 l=0.5 ad=23.2 as=23.2 pd=160.58 ps=160.58
-XCBS2_2N CB1_2 DB5 CB2_1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XCBS2_2P CB1_2 D5 CB2_1 VDD33 sky130_fd_pr__pfet_g5v0d10v5 w=80 l=0.5 ad=23.2 as=23.2 pd=160.58 ps=160.58
-XCBS2_3N CB1_3 D5 CB2_1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XCBS2_3P CB1_3 DB5 CB2_1 VDD33 sky130_fd_pr__pfet_g5v0d10v5 w=80 l=0.5 ad=23.2 as=23.2 pd=160.58 ps=160.58
-XCBS2_4N CB1_4 DB5 CB2_2 VSS sky130_fd_pr__nfet_g5v0d10v5 w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XCBS2_4P CB1_4 D5 CB2_2 VDD33 sky130_fd_pr__pfet_g5v0d10v5 w=80 l=0.5 ad=23.2 as=23.2 pd=160.58 ps=160.58
-XCBS2_5N CB1_5 D5 CB2_2 VSS sky130_fd_pr__nfet_g5v0d10v5 w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XCBS2_5P CB1_5 DB5 CB2_2 VDD33 sky130_fd_pr__pfet_g5v0d10v5 w=80 l=0.5 ad=23.2 as=23.2 pd=160.58 ps=160.58
-XCBS2_6N CB1_6 DB5 CB2_3 VSS sky130_fd_pr__nfet_g5v0d10v5 w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XCBS2_6P CB1_6 D5 CB2_3 VDD33 sky130_fd_pr__pfet_g5v0d10v5 w=80 l=0.5 ad=23.2 as=23.2 pd=160.58 ps=160.58
-XCBS2_7N CB1_7 D5 CB2_3 VSS sky130_fd_pr__nfet_g5v0d10v5 w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XCBS2_7P CB1_7 DB5 CB2_3 VDD33 sky130_fd_pr__pfet_g5v0d10v5 w=80 l=0.5 ad=23.2 as=23.2 pd=160.58 ps=160.58
-XCBS3_0N CB2_0 DB6 CB3_0 VSS sky130_fd_pr__nfet_g5v0d10v5 w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XCBS3_0P CB2_0 D6 CB3_0 VDD33 sky130_fd_pr__pfet_g5v0d10v5 w=80 l=0.5 ad=23.2 as=23.2 pd=160.58 ps=160.58
-XCBS3_1N CB2_1 D6 CB3_0 VSS sky130_fd_pr__nfet_g5v0d10v5 w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XCBS3_1P CB2_1 DB6 CB3_0 VDD33 sky130_fd_pr__pfet_g5v0d10v5 w=80 l=0.5 ad=23.2 as=23.2 pd=160.58 ps=160.58
-XCBS3_2N CB2_2 DB6 CB3_1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XCBS3_2P CB2_2 D6 CB3_1 VDD33 sky130_fd_pr__pfet_g5v0d10v5 w=80 l=0.5 ad=23.2 as=23.2 pd=160.58 ps=160.58
-XCBS3_3N CB2_3 D6 CB3_1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XCBS3_3P CB2_3 DB6 CB3_1 VDD33 sky130_fd_pr__pfet_g5v0d10v5 w=80 l=0.5 ad=23.2 as=23.2 pd=160.58 ps=160.58
-XCBS4_0N CB3_0 DB7 FB VSS sky130_fd_pr__nfet_g5v0d10v5 w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XCBS4_0P CB3_0 D7 FB VDD33 sky130_fd_pr__pfet_g5v0d10v5 w=80 l=0.5 ad=23.2 as=23.2 pd=160.58 ps=160.58
-XCBS4_1N CB3_1 D7 FB VSS sky130_fd_pr__nfet_g5v0d10v5 w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XCBS4_1P CB3_1 DB7 FB VDD33 sky130_fd_pr__pfet_g5v0d10v5 w=80 l=0.5 ad=23.2 as=23.2 pd=160.58 ps=160.58
+XCBS1_0N C0 DB4 CB1_0 VSS sky130_fd_pr__nfet_g5v0d10v5 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XCBS1_0P C0 D4 CB1_0 VDD33 sky130_fd_pr__pfet_g5v0d10v5 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XCBS1_1N C1 D4 CB1_0 VSS sky130_fd_pr__nfet_g5v0d10v5 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XCBS1_1P C1 DB4 CB1_0 VDD33 sky130_fd_pr__pfet_g5v0d10v5 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XCBS1_2N C2 DB4 CB1_1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XCBS1_2P C2 D4 CB1_1 VDD33 sky130_fd_pr__pfet_g5v0d10v5 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XCBS1_3N C3 D4 CB1_1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XCBS1_3P C3 DB4 CB1_1 VDD33 sky130_fd_pr__pfet_g5v0d10v5 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XCBS1_4N C4 DB4 CB1_2 VSS sky130_fd_pr__nfet_g5v0d10v5 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XCBS1_4P C4 D4 CB1_2 VDD33 sky130_fd_pr__pfet_g5v0d10v5 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XCBS1_5N C5 D4 CB1_2 VSS sky130_fd_pr__nfet_g5v0d10v5 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XCBS1_5P C5 DB4 CB1_2 VDD33 sky130_fd_pr__pfet_g5v0d10v5 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XCBS1_6N C6 DB4 CB1_3 VSS sky130_fd_pr__nfet_g5v0d10v5 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XCBS1_6P C6 D4 CB1_3 VDD33 sky130_fd_pr__pfet_g5v0d10v5 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XCBS1_7N C7 D4 CB1_3 VSS sky130_fd_pr__nfet_g5v0d10v5 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XCBS1_7P C7 DB4 CB1_3 VDD33 sky130_fd_pr__pfet_g5v0d10v5 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XCBS1_8N C8 DB4 CB1_4 VSS sky130_fd_pr__nfet_g5v0d10v5 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XCBS1_8P C8 D4 CB1_4 VDD33 sky130_fd_pr__pfet_g5v0d10v5 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XCBS1_9N C9 D4 CB1_4 VSS sky130_fd_pr__nfet_g5v0d10v5 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XCBS1_9P C9 DB4 CB1_4 VDD33 sky130_fd_pr__pfet_g5v0d10v5 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XCBS1_10N C10 DB4 CB1_5 VSS sky130_fd_pr__nfet_g5v0d10v5 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XCBS1_10P C10 D4 CB1_5 VDD33 sky130_fd_pr__pfet_g5v0d10v5 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XCBS1_11N C11 D4 CB1_5 VSS sky130_fd_pr__nfet_g5v0d10v5 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XCBS1_11P C11 DB4 CB1_5 VDD33 sky130_fd_pr__pfet_g5v0d10v5 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XCBS1_12N C12 DB4 CB1_6 VSS sky130_fd_pr__nfet_g5v0d10v5 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XCBS1_12P C12 D4 CB1_6 VDD33 sky130_fd_pr__pfet_g5v0d10v5 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XCBS1_13N C13 D4 CB1_6 VSS sky130_fd_pr__nfet_g5v0d10v5 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XCBS1_13P C13 DB4 CB1_6 VDD33 sky130_fd_pr__pfet_g5v0d10v5 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XCBS1_14N C14 DB4 CB1_7 VSS sky130_fd_pr__nfet_g5v0d10v5 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XCBS1_14P C14 D4 CB1_7 VDD33 sky130_fd_pr__pfet_g5v0d10v5 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XCBS1_15N C15 D4 CB1_7 VSS sky130_fd_pr__nfet_g5v0d10v5 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XCBS1_15P C15 DB4 CB1_7 VDD33 sky130_fd_pr__pfet_g5v0d10v5 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XCBS2_0N CB1_0 DB5 CB2_0 VSS sky130_fd_pr__nfet_g5v0d10v5 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XCBS2_0P CB1_0 D5 CB2_0 VDD33 sky130_fd_pr__pfet_g5v0d10v5 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XCBS2_1N CB1_1 D5 CB2_0 VSS sky130_fd_pr__nfet_g5v0d10v5 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XCBS2_1P CB1_1 DB5 CB2_0 VDD33 sky130_fd_pr__pfet_g5v0d10v5 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XCBS2_2N CB1_2 DB5 CB2_1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XCBS2_2P CB1_2 D5 CB2_1 VDD33 sky130_fd_pr__pfet_g5v0d10v5 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XCBS2_3N CB1_3 D5 CB2_1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XCBS2_3P CB1_3 DB5 CB2_1 VDD33 sky130_fd_pr__pfet_g5v0d10v5 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XCBS2_4N CB1_4 DB5 CB2_2 VSS sky130_fd_pr__nfet_g5v0d10v5 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XCBS2_4P CB1_4 D5 CB2_2 VDD33 sky130_fd_pr__pfet_g5v0d10v5 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XCBS2_5N CB1_5 D5 CB2_2 VSS sky130_fd_pr__nfet_g5v0d10v5 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XCBS2_5P CB1_5 DB5 CB2_2 VDD33 sky130_fd_pr__pfet_g5v0d10v5 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XCBS2_6N CB1_6 DB5 CB2_3 VSS sky130_fd_pr__nfet_g5v0d10v5 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XCBS2_6P CB1_6 D5 CB2_3 VDD33 sky130_fd_pr__pfet_g5v0d10v5 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XCBS2_7N CB1_7 D5 CB2_3 VSS sky130_fd_pr__nfet_g5v0d10v5 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XCBS2_7P CB1_7 DB5 CB2_3 VDD33 sky130_fd_pr__pfet_g5v0d10v5 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XCBS3_0N CB2_0 DB6 CB3_0 VSS sky130_fd_pr__nfet_g5v0d10v5 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XCBS3_0P CB2_0 D6 CB3_0 VDD33 sky130_fd_pr__pfet_g5v0d10v5 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XCBS3_1N CB2_1 D6 CB3_0 VSS sky130_fd_pr__nfet_g5v0d10v5 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XCBS3_1P CB2_1 DB6 CB3_0 VDD33 sky130_fd_pr__pfet_g5v0d10v5 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XCBS3_2N CB2_2 DB6 CB3_1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XCBS3_2P CB2_2 D6 CB3_1 VDD33 sky130_fd_pr__pfet_g5v0d10v5 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XCBS3_3N CB2_3 D6 CB3_1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XCBS3_3P CB2_3 DB6 CB3_1 VDD33 sky130_fd_pr__pfet_g5v0d10v5 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XCBS4_0N CB3_0 DB7 FB VSS sky130_fd_pr__nfet_g5v0d10v5 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XCBS4_0P CB3_0 D7 FB VDD33 sky130_fd_pr__pfet_g5v0d10v5 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XCBS4_1N CB3_1 D7 FB VSS sky130_fd_pr__nfet_g5v0d10v5 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XCBS4_1P CB3_1 DB7 FB VDD33 sky130_fd_pr__pfet_g5v0d10v5 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
 * top tree: C1..C16 -> FT (segment top)
-XCTS1_0N C1 DB4 CT1_0 VSS sky130_fd_pr__nfet_g5v0d10v5 w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XCTS1_0P C1 D4 CT1_0 VDD33 sky130_fd_pr__pfet_g5v0d10v5 w=80 l=0.5 ad=23.2 as=23.2 pd=160.58 ps=160.58
-XCTS1_1N C2 D4 CT1_0 VSS sky130_fd_pr__nfet_g5v0d10v5 w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XCTS1_1P C2 DB4 CT1_0 VDD33 sky130_fd_pr__pfet_g5v0d10v5 w=80 l=0.5 ad=23.2 as=23.2 pd=160.58 ps=160.58
-XCTS1_2N C3 DB4 CT1_1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XCTS1_2P C3 D4 CT1_1 VDD33 sky130_fd_pr__pfet_g5v0d10v5 w=80 l=0.5 ad=23.2 as=23.2 pd=160.58 ps=160.58
-XCTS1_3N C4 D4 CT1_1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XCTS1_3P C4 DB4 CT1_1 VDD33 sky130_fd_pr__pfet_g5v0d10v5 w=80 l=0.5 ad=23.2 as=23.2 pd=160.58 ps=160.58
-XCTS1_4N C5 DB4 CT1_2 VSS sky130_fd_pr__nfet_g5v0d10v5 w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XCTS1_4P C5 D4 CT1_2 VDD33 sky130_fd_pr__pfet_g5v0d10v5 w=80 l=0.5 ad=23.2 as=23.2 pd=160.58 ps=160.58
-XCTS1_5N C6 D4 CT1_2 VSS sky130_fd_pr__nfet_g5v0d10v5 w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XCTS1_5P C6 DB4 CT1_2 VDD33 sky130_fd_pr__pfet_g5v0d10v5 w=80 l=0.5 ad=23.2 as=23.2 pd=160.58 ps=160.58
-XCTS1_6N C7 DB4 CT1_3 VSS sky130_fd_pr__nfet_g5v0d10v5 w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XCTS1_6P C7 D4 CT1_3 VDD33 sky130_fd_pr__pfet_g5v0d10v5 w=80 l=0.5 ad=23.2 as=23.2 pd=160.58 ps=160.58
-XCTS1_7N C8 D4 CT1_3 VSS sky130_fd_pr__nfet_g5v0d10v5 w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XCTS1_7P C8 DB4 CT1_3 VDD33 sky130_fd_pr__pfet_g5v0d10v5 w=80 l=0.5 ad=23.2 as=23.2 pd=160.58 ps=160.58
-XCTS1_8N C9 DB4 CT1_4 VSS sky130_fd_pr__nfet_g5v0d10v5 w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XCTS1_8P C9 D4 CT1_4 VDD33 sky130_fd_pr__pfet_g5v0d10v5 w=80 l=0.5 ad=23.2 as=23.2 pd=160.58 ps=160.58
-XCTS1_9N C10 D4 CT1_4 VSS sky130_fd_pr__nfet_g5v0d10v5 w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XCTS1_9P C10 DB4 CT1_4 VDD33 sky130_fd_pr__pfet_g5v0d10v5 w=80 l=0.5 ad=23.2 as=23.2 pd=160.58 ps=160.58
-XCTS1_10N C11 DB4 CT1_5 VSS sky130_fd_pr__nfet_g5v0d10v5 w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XCTS1_10P C11 D4 CT1_5 VDD33 sky130_fd_pr__pfet_g5v0d10v5 w=80 l=0.5 ad=23.2 as=23.2 pd=160.58 ps=160.58
-XCTS1_11N C12 D4 CT1_5 VSS sky130_fd_pr__nfet_g5v0d10v5 w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XCTS1_11P C12 DB4 CT1_5 VDD33 sky130_fd_pr__pfet_g5v0d10v5 w=80 l=0.5 ad=23.2 as=23.2 pd=160.58 ps=160.58
-XCTS1_12N C13 DB4 CT1_6 VSS sky130_fd_pr__nfet_g5v0d10v5 w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XCTS1_12P C13 D4 CT1_6 VDD33 sky130_fd_pr__pfet_g5v0d10v5 w=80 l=0.5 ad=23.2 as=23.2 pd=160.58 ps=160.58
-XCTS1_13N C14 D4 CT1_6 VSS sky130_fd_pr__nfet_g5v0d10v5 w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XCTS1_13P C14 DB4 CT1_6 VDD33 sky130_fd_pr__pfet_g5v0d10v5 w=80 l=0.5 ad=23.2 as=23.2 pd=160.58 ps=160.58
-XCTS1_14N C15 DB4 CT1_7 VSS sky130_fd_pr__nfet_g5v0d10v5 w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XCTS1_14P C15 D4 CT1_7 VDD33 sky130_fd_pr__pfet_g5v0d10v5 w=80 l=0.5 ad=23.2 as=23.2 pd=160.58 ps=160.58
-XCTS1_15N C16 D4 CT1_7 VSS sky130_fd_pr__nfet_g5v0d10v5 w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XCTS1_15P C16 DB4 CT1_7 VDD33 sky130_fd_pr__pfet_g5v0d10v5 w=80 l=0.5 ad=23.2 as=23.2 pd=160.58 ps=160.58
-XCTS2_0N CT1_0 DB5 CT2_0 VSS sky130_fd_pr__nfet_g5v0d10v5 w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XCTS2_0P CT1_0 D5 CT2_0 VDD33 sky130_fd_pr__pfet_g5v0d10v5 w=80 l=0.5 ad=23.2 as=23.2 pd=160.58 ps=160.58
-XCTS2_1N CT1_1 D5 CT2_0 VSS sky130_fd_pr__nfet_g5v0d10v5 w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XCTS2_1P CT1_1 DB5 CT2_0 VDD33 sky130_fd_pr__pfet_g5v0d10v5 w=80 l=0.5 ad=23.2 as=23.2 pd=160.58 ps=160.58
-XCTS2_2N CT1_2 DB5 CT2_1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XCTS2_2P CT1_2 D5 CT2_1 VDD33 sky130_fd_pr__pfet_g5v0d10v5 w=80 l=0.5 ad=23.2 as=23.2 pd=160.58 ps=160.58
-XCTS2_3N CT1_3 D5 CT2_1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XCTS2_3P CT1_3 DB5 CT2_1 VDD33 sky130_fd_pr__pfet_g5v0d10v5 w=80 l=0.5 ad=23.2 as=23.2 pd=160.58 ps=160.58
-XCTS2_4N CT1_4 DB5 CT2_2 VSS sky130_fd_pr__nfet_g5v0d10v5 w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XCTS2_4P CT1_4 D5 CT2_2 VDD33 sky130_fd_pr__pfet_g5v0d10v5 w=80 l=0.5 ad=23.2 as=23.2 pd=160.58 ps=160.58
-XCTS2_5N CT1_5 D5 CT2_2 VSS sky130_fd_pr__nfet_g5v0d10v5 w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XCTS2_5P CT1_5 DB5 CT2_2 VDD33 sky130_fd_pr__pfet_g5v0d10v5 w=80 l=0.5 ad=23.2 as=23.2 pd=160.58 ps=160.58
-XCTS2_6N CT1_6 DB5 CT2_3 VSS sky130_fd_pr__nfet_g5v0d10v5 w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XCTS2_6P CT1_6 D5 CT2_3 VDD33 sky130_fd_pr__pfet_g5v0d10v5 w=80 l=0.5 ad=23.2 as=23.2 pd=160.58 ps=160.58
-XCTS2_7N CT1_7 D5 CT2_3 VSS sky130_fd_pr__nfet_g5v0d10v5 w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XCTS2_7P CT1_7 DB5 CT2_3 VDD33 sky130_fd_pr__pfet_g5v0d10v5 w=80 l=0.5 ad=23.2 as=23.2 pd=160.58 ps=160.58
-XCTS3_0N CT2_0 DB6 CT3_0 VSS sky130_fd_pr__nfet_g5v0d10v5 w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XCTS3_0P CT2_0 D6 CT3_0 VDD33 sky130_fd_pr__pfet_g5v0d10v5 w=80 l=0.5 ad=23.2 as=23.2 pd=160.58 ps=160.58
-XCTS3_1N CT2_1 D6 CT3_0 VSS sky130_fd_pr__nfet_g5v0d10v5 w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XCTS3_1P CT2_1 DB6 CT3_0 VDD33 sky130_fd_pr__pfet_g5v0d10v5 w=80 l=0.5 ad=23.2 as=23.2 pd=160.58 ps=160.58
-XCTS3_2N CT2_2 DB6 CT3_1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XCTS3_2P CT2_2 D6 CT3_1 VDD33 sky130_fd_pr__pfet_g5v0d10v5 w=80 l=0.5 ad=23.2 as=23.2 pd=160.58 ps=160.58
-XCTS3_3N CT2_3 D6 CT3_1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XCTS3_3P CT2_3 DB6 CT3_1 VDD33 sky130_fd_pr__pfet_g5v0d10v5 w=80 l=0.5 ad=23.2 as=23.2 pd=160.58 ps=160.58
-XCTS4_0N CT3_0 DB7 FT VSS sky130_fd_pr__nfet_g5v0d10v5 w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XCTS4_0P CT3_0 D7 FT VDD33 sky130_fd_pr__pfet_g5v0d10v5 w=80 l=0.5 ad=23.2 as=23.2 pd=160.58 ps=160.58
-XCTS4_1N CT3_1 D7 FT VSS sky130_fd_pr__nfet_g5v0d10v5 w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XCTS4_1P CT3_1 DB7 FT VDD33 sky130_fd_pr__pfet_g5v0d10v5 w=80 l=0.5 ad=23.2 as=23.2 pd=160.58 ps=160.58
+XCTS1_0N C1 DB4 CT1_0 VSS sky130_fd_pr__nfet_g5v0d10v5 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XCTS1_0P C1 D4 CT1_0 VDD33 sky130_fd_pr__pfet_g5v0d10v5 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XCTS1_1N C2 D4 CT1_0 VSS sky130_fd_pr__nfet_g5v0d10v5 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XCTS1_1P C2 DB4 CT1_0 VDD33 sky130_fd_pr__pfet_g5v0d10v5 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XCTS1_2N C3 DB4 CT1_1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XCTS1_2P C3 D4 CT1_1 VDD33 sky130_fd_pr__pfet_g5v0d10v5 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XCTS1_3N C4 D4 CT1_1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XCTS1_3P C4 DB4 CT1_1 VDD33 sky130_fd_pr__pfet_g5v0d10v5 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XCTS1_4N C5 DB4 CT1_2 VSS sky130_fd_pr__nfet_g5v0d10v5 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XCTS1_4P C5 D4 CT1_2 VDD33 sky130_fd_pr__pfet_g5v0d10v5 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XCTS1_5N C6 D4 CT1_2 VSS sky130_fd_pr__nfet_g5v0d10v5 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XCTS1_5P C6 DB4 CT1_2 VDD33 sky130_fd_pr__pfet_g5v0d10v5 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XCTS1_6N C7 DB4 CT1_3 VSS sky130_fd_pr__nfet_g5v0d10v5 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XCTS1_6P C7 D4 CT1_3 VDD33 sky130_fd_pr__pfet_g5v0d10v5 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XCTS1_7N C8 D4 CT1_3 VSS sky130_fd_pr__nfet_g5v0d10v5 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XCTS1_7P C8 DB4 CT1_3 VDD33 sky130_fd_pr__pfet_g5v0d10v5 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XCTS1_8N C9 DB4 CT1_4 VSS sky130_fd_pr__nfet_g5v0d10v5 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XCTS1_8P C9 D4 CT1_4 VDD33 sky130_fd_pr__pfet_g5v0d10v5 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XCTS1_9N C10 D4 CT1_4 VSS sky130_fd_pr__nfet_g5v0d10v5 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XCTS1_9P C10 DB4 CT1_4 VDD33 sky130_fd_pr__pfet_g5v0d10v5 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XCTS1_10N C11 DB4 CT1_5 VSS sky130_fd_pr__nfet_g5v0d10v5 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XCTS1_10P C11 D4 CT1_5 VDD33 sky130_fd_pr__pfet_g5v0d10v5 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XCTS1_11N C12 D4 CT1_5 VSS sky130_fd_pr__nfet_g5v0d10v5 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XCTS1_11P C12 DB4 CT1_5 VDD33 sky130_fd_pr__pfet_g5v0d10v5 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XCTS1_12N C13 DB4 CT1_6 VSS sky130_fd_pr__nfet_g5v0d10v5 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XCTS1_12P C13 D4 CT1_6 VDD33 sky130_fd_pr__pfet_g5v0d10v5 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XCTS1_13N C14 D4 CT1_6 VSS sky130_fd_pr__nfet_g5v0d10v5 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XCTS1_13P C14 DB4 CT1_6 VDD33 sky130_fd_pr__pfet_g5v0d10v5 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XCTS1_14N C15 DB4 CT1_7 VSS sky130_fd_pr__nfet_g5v0d10v5 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XCTS1_14P C15 D4 CT1_7 VDD33 sky130_fd_pr__pfet_g5v0d10v5 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XCTS1_15N C16 D4 CT1_7 VSS sky130_fd_pr__nfet_g5v0d10v5 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XCTS1_15P C16 DB4 CT1_7 VDD33 sky130_fd_pr__pfet_g5v0d10v5 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XCTS2_0N CT1_0 DB5 CT2_0 VSS sky130_fd_pr__nfet_g5v0d10v5 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XCTS2_0P CT1_0 D5 CT2_0 VDD33 sky130_fd_pr__pfet_g5v0d10v5 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XCTS2_1N CT1_1 D5 CT2_0 VSS sky130_fd_pr__nfet_g5v0d10v5 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XCTS2_1P CT1_1 DB5 CT2_0 VDD33 sky130_fd_pr__pfet_g5v0d10v5 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XCTS2_2N CT1_2 DB5 CT2_1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XCTS2_2P CT1_2 D5 CT2_1 VDD33 sky130_fd_pr__pfet_g5v0d10v5 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XCTS2_3N CT1_3 D5 CT2_1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XCTS2_3P CT1_3 DB5 CT2_1 VDD33 sky130_fd_pr__pfet_g5v0d10v5 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XCTS2_4N CT1_4 DB5 CT2_2 VSS sky130_fd_pr__nfet_g5v0d10v5 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XCTS2_4P CT1_4 D5 CT2_2 VDD33 sky130_fd_pr__pfet_g5v0d10v5 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XCTS2_5N CT1_5 D5 CT2_2 VSS sky130_fd_pr__nfet_g5v0d10v5 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XCTS2_5P CT1_5 DB5 CT2_2 VDD33 sky130_fd_pr__pfet_g5v0d10v5 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XCTS2_6N CT1_6 DB5 CT2_3 VSS sky130_fd_pr__nfet_g5v0d10v5 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XCTS2_6P CT1_6 D5 CT2_3 VDD33 sky130_fd_pr__pfet_g5v0d10v5 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XCTS2_7N CT1_7 D5 CT2_3 VSS sky130_fd_pr__nfet_g5v0d10v5 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XCTS2_7P CT1_7 DB5 CT2_3 VDD33 sky130_fd_pr__pfet_g5v0d10v5 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XCTS3_0N CT2_0 DB6 CT3_0 VSS sky130_fd_pr__nfet_g5v0d10v5 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XCTS3_0P CT2_0 D6 CT3_0 VDD33 sky130_fd_pr__pfet_g5v0d10v5 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XCTS3_1N CT2_1 D6 CT3_0 VSS sky130_fd_pr__nfet_g5v0d10v5 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XCTS3_1P CT2_1 DB6 CT3_0 VDD33 sky130_fd_pr__pfet_g5v0d10v5 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XCTS3_2N CT2_2 DB6 CT3_1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XCTS3_2P CT2_2 D6 CT3_1 VDD33 sky130_fd_pr__pfet_g5v0d10v5 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XCTS3_3N CT2_3 D6 CT3_1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XCTS3_3P CT2_3 DB6 CT3_1 VDD33 sky130_fd_pr__pfet_g5v0d10v5 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XCTS4_0N CT3_0 DB7 FT VSS sky130_fd_pr__nfet_g5v0d10v5 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XCTS4_0P CT3_0 D7 FT VDD33 sky130_fd_pr__pfet_g5v0d10v5 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XCTS4_1N CT3_1 D7 FT VSS sky130_fd_pr__nfet_g5v0d10v5 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XCTS4_1P CT3_1 DB7 FT VDD33 sky130_fd_pr__pfet_g5v0d10v5 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
 * fine units res_high_po w 1 l 16: about 5.6 kohm, 18x the coarse unit (loading error
 * compensated by the end resistor) and large against the coarse TG variation; Thevenin at VTAP at most about 25 kohm
 XRF0 FB F1 VSS sky130_fd_pr__res_high_po w=1 l=16
@@ -201,8 +207,9 @@ XRF11 F11 F12 VSS sky130_fd_pr__res_high_po w=1 l=16
 XRF12 F12 F13 VSS sky130_fd_pr__res_high_po w=1 l=16
 XRF13 F13 F14 VSS sky130_fd_pr__res_high_po w=1 l=16
 XRF14 F14 F15 VSS sky130_fd_pr__res_high_po w=1 l=16
-* end resistor res_high_po w 1 l 8.6: Rf - Rc - (two coarse tree paths), set from the dac bench boundary steps
-XRFEND F15 FT VSS sky130_fd_pr__res_high_po w=1 l=8.6
+* end resistor: Rf - Rc - (two coarse tree paths, about 5 kohm) leaves about 0.3 kohm;
+* res_high_po w 2 l 0.8, set from the dac bench boundary steps
+XRFEND F15 FT VSS sky130_fd_pr__res_high_po w=2 l=0.8
 * fine tree: TG nfet W 2 / pfet W 4 at L 0.5, only gate load behind it: small for low
 * capacitance on the fine taps and light load on bits 3..0
 XFS1_0N FB DB0 F1_0 VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58

@@ -1,0 +1,68 @@
+# Design failures
+
+Each failure met while building reactancetrim, with its cause and fix. Runs are `signoff sim
+signoff/reactancetrim.toml BENCH --corner CORNER` on the schematics unless said otherwise.
+
+## Varactor stack
+- **Body at the substrate gives too small a tuning ratio.** benches/cv_half.sp (tt, ss_cold,
+  ff_hot): with the halves' body at the substrate, the stack's C ratio was 1.65 to 1.75, below
+  the 1.76 that the +-10% span needs with about 0.7 pF fixed at T, and 0.6 fF/um^2 of gate A's
+  charge returned through the substrate in depletion (single-ended at T, DR11). Cause: in
+  depletion the gate's charge goes to the body, not to CT. Fix: halves in an isolated p-well with
+  the body tied to CT (ratio 1.78 to 1.87, no substrate return), as the plan's measured
+  alternative.
+- **L = 0.5 um halves tune too little.** cv_half at L 0.5: C ratio 2.9 between inversion and
+  depletion against 5.4 at L 1, because overlap capacitance is a third of the total. Fix: L 1
+  (channel resistance still about 0.5 ohm a half in inversion).
+- **The kit's p-well to deep n-well diode breaks KCL in ngspice.** With
+  sky130_fd_pr__model__parasitic__diode_pw2dn from CT to VDD33, the centre tap sat 0.35 V below
+  its bias and 1.5 mA left the buffer, while the diode's own current read 2 pA (an operating point
+  of the stack alone, tt). Cause: not found in the time spent; the diode alone gives no such
+  current. Fix: the junction is an estimated capacitive load at its bias point (1.7 pF at CT),
+  stated as such in circuits/rt_stack.spice.
+- **First stack size tuned the tank too low.** 1800 um^2 a half with the stand-in fixed load
+  gave 1.82 to 2.23 GHz; 1500 um^2 gave 1.96 to 2.39 GHz. Fix: 1600 um^2 a half, 1.91 to
+  2.33 GHz; the high end still misses 2.354 GHz (span_high pending).
+
+## Bias and driver
+- **Driver gm follows the 5 V device's beta.** The first rt_bias (beta multiplier of 5 V nfets)
+  gave driver gm -31% / +48% over ss_cold / ff_hot. Fix: the core pair is a replica of the
+  driver's input device (nfet_01v8 L 0.15) with matched drain voltages and K = 2: gm with T held
+  by a source is now -12% / +11% (57 / 65 / 72 mS).
+- **Core current 7 uA, not 10:** body effect of the core's second device; the resistor was
+  shortened.
+- **NB_DRV taken from the core's own diode loaded the core** with the driver's gate network and
+  the core did not start within 3 us. Fix: a separate replica diode for NB_DRV.
+- **Small-signal gm 47 to 52 mS:** current lost at the cascode node. Fix: cascode node raised to
+  about 0.5 V, M1 W 400, M2 W 260.
+
+## DAC, buffer and level shifter
+- **DAC DNL 0.97 LSB:** coarse switch resistance varied against a 3 kohm fine unit. Fix: wider
+  coarse switches, 5.6 kohm fine unit, end resistor set from the boundary steps.
+- **Level shifter delay 1.86 ns:** minimum pull-ups. Fix: W 1 L 1 pull-ups and a stronger second
+  stage (1.6 ns).
+- **Centre tap settles too slowly (DR1).** settle.sp: 12.9 LSB left 30 ns after a 64-code step;
+  in the whole-circuit run VTAP overshot and settled over about 100 ns after an 80-code step.
+  Cause: buffer gm 1.25 mS into 13 pF (tau 10 ns) and the buffer's input capacitance charged
+  from the fine string. Fix: see the settle figures in docs/design-review.md (DR1).
+
+## Detector, hold and comparator
+- **Detector tracked in 20 to 24 ns:** the filter capacitors loaded the peak node. Fix: 60 uA and
+  a ladder of small capacitors (12 to 15 ns).
+- **Comparator hysteresis 1.2 mV:** the NAND latch loaded its outputs by state. Fix: isolation
+  inverters and a NOR latch.
+- **Hold droop 0.5 to 1.2 mV:** the comparator's floating tail crept up and pulled VHELD through
+  the input gate. Fix: tail precharge (later removed with the preamplifier).
+- **Hold acquisition 2.4 mV at ss_cold:** weak p switch. Fix: W 40, 1 pF hold capacitor.
+- **Comparator kickback corrupted the search.** In the first whole-circuit cal run (tt) the
+  latch pulled VDET from 0.948 to 0.779 V and VHELD from 0.905 to 0.720 V, so every decision read
+  'down' and the search ended on the lower clamp (code 8, CAL_FAIL). Cause: 0.36 pC of channel
+  charge of the StrongARM's large input pair. Fix: a static preamplifier (gain 8.8) biased from
+  NB_CMP ahead of a small StrongARM: 0.01 to 0.11 mV of decision error, 0.16 to 0.49 mV on VHELD.
+
+## Benches
+- **ngspice control vectors vanish between analyses:** a vector made by `let` after an analysis
+  lives in that analysis's plot. Fix: carried vectors are made before the first analysis (const
+  plot).
+- **`reset` undoes `alter`:** the im3 bench's bias went back to its netlist value after each
+  reset. Fix: the bias is a parameter set with alterparam.
