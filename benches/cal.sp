@@ -10,7 +10,8 @@
 * Printed here: done_ns (DONE from the release of RST_N), power_mw (both supplies, averaged over
 * 20 to 80 ns after DONE, tone on), code_final, cal_fail, and the guards of the ending
 * (issue DR8 / the settling of the final code): ct_guard_mv, the gap between CT and the buffer's
-* output VB at the end of the calibration, and ct_drift_mv, CT's move over the frequency steps.
+* output VB at the end of the calibration, and ct_drift_mv, CT's move over the frequency steps
+* (both from means over whole periods of the tone).
 .param t_rel = 300n
 .param t_sw = 2000n
 .param t_seg = 16n
@@ -84,11 +85,15 @@ echo "code_final = $&code_final"
 meas tran vfail find v(calfail) at=$&t_end
 let cal_fail = floor(vfail/vdd18v + 0.5)
 echo "cal_fail = $&cal_fail"
-meas tran vct_e find v(xmac.ct) at=$&t_end
-meas tran vb_e find v(xmac.vb) at=$&t_end
+* CT carries a share of the tone: its DC is the mean over whole periods (30 periods of
+* 2.14 GHz before the steps; 18 periods of the last step, 2.3005 GHz, at the end)
+let t_a = t_end - 30/2.14e9
+meas tran vct_e avg v(xmac.ct) from=$&t_a to=$&t_end
+meas tran vb_e avg v(xmac.vb) from=$&t_a to=$&t_end
 let ct_guard_mv = abs(vct_e - vb_e)*1e3
 echo "ct_guard_mv = $&ct_guard_mv"
-meas tran vct_s find v(xmac.ct) at=$&tstop
+let t_b = tstop - 18/2.3005e9
+meas tran vct_s avg v(xmac.ct) from=$&t_b to=$&tstop
 let ct_drift_mv = abs(vct_s - vct_e)*1e3
 echo "ct_drift_mv = $&ct_drift_mv"
 echo "t_sweep_ns = $&tsw"

@@ -186,8 +186,9 @@ while k < 2
 end
 tran 10p 320n 0 10p
 wrdata im3_wave.txt v(ts) v(t1) v(tm)
-meas tran vct0 find v(cts) at=100n
-meas tran vct1 find v(cts) at=310n
+* CT's DC: means over whole beat periods (100 ns) either half of the window
+meas tran vct0 avg v(cts) from=110n to=210n
+meas tran vct1 avg v(cts) from=210n to=310n
 let ct_drift_mv = abs(vct1 - vct0)*1e3
 echo "vtap_set_v = $&vtap_set"
 echo "fs_peak_ghz = $&fs_ghz"
