@@ -1,47 +1,46 @@
 * rt_stack: the tuning element of reactancetrim (the drawn core)
-* Two inversion-mode varactor halves in anti-series, unequal: half A (gate at the tank node T)
-* 2192 um^2, half B (gate at VDD18, the tank's AC ground) 1200 um^2. Sources, drains and body of
-* both halves are the centre tap CT, in one isolated p-well over deep n-well.
-* The isolated p-well with the body at CT: benches/cv_half.sp measured the plan's first choice
-* (body at the substrate) at a stack C ratio of 1.65 to 1.75 over the corners, with 0.6 fF/um^2
-* of gate A's charge returning through the substrate in depletion (single-ended at T, DR11); with
-* the body at CT the ratio is 1.78 to 1.87 and no gate charge returns to the substrate.
-* C falls and frequency rises as VCT rises (Vgs = VDD18 - VCT); above VCT = VDD18 the p-well
-* accumulates and C rises again, so the DAC window ends near VDD18.
-* IM3 (benches/im3.sp, 2 x 0.5 V at T): the stack's IM3 is set mainly by where the 2.14 GHz
-* bias sits on the C-V. Near VCT 1.5 V each half swings into the C-V minimum (Vgs about 0.05 V),
-* where dC/dV changes sign, and the curvature is large; the CT junction sets that bias through
-* the series C. A : B = 1.83 pulls the bias down to VTAP 1.48 V, near-balances the RF split
-* (C_A about C_B + C_pw) and keeps f_low at 1.909 GHz (span, tt); f_high 2.301 GHz.
-* CT is biased from rt_vbuf's output VB through R_ct (res_xhigh_po, about 200 kohm; CT carries
-* about 5.6 pF at the carrier code, 10 MHz reactance 2.8 kohm: R_ct about 70 times it), and
-* through the bypass transmission gate while calibration runs (BYP = 1, BYP_B = 0).
+* Two inversion-mode varactor halves in anti-series. Gates outside: half A's gate at the tank
+* node T, half B's gate at VDD18 (the tank's AC ground). Sources, drains and body of both halves
+* are the centre tap CT. The halves sit in one isolated p-well over deep n-well, with the body
+* tied to CT: benches/cv_half.sp measured the plan's first choice (body at the substrate) at
+* a stack C ratio of 1.65 to 1.75 over the corners, below the 1.76 the +-10% span needs with
+* about 0.7 pF fixed at T, and with 0.6 fF/um^2 of gate A's charge returning through the
+* substrate (single-ended at T, DR11); with the body at CT the ratio is 1.78 to 1.87 and no
+* gate charge returns to the substrate.
+* C falls and frequency rises as VCT rises (Vgs = VDD18 - VCT): inversion at low VCT, depletion
+* near VCT = VDD18; above that the p-well accumulates and C rises again, so the DAC window ends
+* below VDD18.
+* CT is biased from rt_vbuf's output VB through R_ct (res_xhigh_po, about 200 kohm: 10 MHz
+* reactance of CT's 6 to 12 pF is 1.3 to 2.7 kohm, so R_ct is over 70 times it; RC corner
+* 65 to 130 kHz, far below the 10 MHz envelope), and through the bypass transmission gate
+* while calibration runs (BYP = 1, BYP_B = 0), so each code settles in nanoseconds.
 * Ports: T VDD18 CT VB BYP BYP_B VDD33 VSS
 .subckt rt_stack T VDD18 CT VB BYP BYP_B VDD33 VSS
-* ---- half A: gate at T. 5 units of W 400 um (25 fingers of 16 um), L 1 um, plus one of W 192
-* (12 fingers of 16 um): 2192 um^2, the larger half so that C_A is near C_B + C_pw at the bias.
-* Junction areas: S/D strips of 16 um x 0.29 um; junctions at zero bias (S/D and body both CT).
+* ---- half A: gate at T. 4 units of W 400 um (25 fingers of 16 um), L 1 um: 1600 um^2 a half.
+* L 1: overlap is a third of C at L 0.5 (ratio 2.0 against 1.6 there) while the channel
+* resistance stays near 0.5 ohm in inversion (Q about 28 at 5.6 pF); 1600 um^2 gives about
+* 2.7 pF in series at the lowest code and 1.5 pF at the highest (cv_half, tt).
+* Junction areas: S/D strips of 16 um x 0.29 um (13 and 13 strips); the junctions
+* sit at zero bias (S/D and body both CT).
 XA1 CT T CT CT sky130_fd_pr__nfet_g5v0d10v5 w=400 l=1 nf=25 ad=60.3 as=60.3 pd=121.0 ps=121.0
 XA2 CT T CT CT sky130_fd_pr__nfet_g5v0d10v5 w=400 l=1 nf=25 ad=60.3 as=60.3 pd=121.0 ps=121.0
 XA3 CT T CT CT sky130_fd_pr__nfet_g5v0d10v5 w=400 l=1 nf=25 ad=60.3 as=60.3 pd=121.0 ps=121.0
 XA4 CT T CT CT sky130_fd_pr__nfet_g5v0d10v5 w=400 l=1 nf=25 ad=60.3 as=60.3 pd=121.0 ps=121.0
-XA5 CT T CT CT sky130_fd_pr__nfet_g5v0d10v5 w=400 l=1 nf=25 ad=60.3 as=60.3 pd=121.0 ps=121.0
-XAH CT T CT CT sky130_fd_pr__nfet_g5v0d10v5 w=192 l=1 nf=12 ad=27.84 as=32.48 pd=195.5 ps=228.1
-* ---- half B: gate at VDD18. 3 units of W 400 L 1: 1200 um^2, smaller than A by about the
-* p-well junction's share at CT; with A it keeps code 0 below 1.926 GHz
+* ---- half B: gate at VDD18, equal to A (area ratio 1: even orders cancel when balanced)
 XB1 CT VDD18 CT CT sky130_fd_pr__nfet_g5v0d10v5 w=400 l=1 nf=25 ad=60.3 as=60.3 pd=121.0 ps=121.0
 XB2 CT VDD18 CT CT sky130_fd_pr__nfet_g5v0d10v5 w=400 l=1 nf=25 ad=60.3 as=60.3 pd=121.0 ps=121.0
 XB3 CT VDD18 CT CT sky130_fd_pr__nfet_g5v0d10v5 w=400 l=1 nf=25 ad=60.3 as=60.3 pd=121.0 ps=121.0
+XB4 CT VDD18 CT CT sky130_fd_pr__nfet_g5v0d10v5 w=400 l=1 nf=25 ad=60.3 as=60.3 pd=121.0 ps=121.0
 * ---- isolation: p-well (CT) over deep n-well (VDD33), deep n-well in the p-substrate (VSS)
-* Footprint of a W 400 unit with its S/D strips: 16 um x (25 x 1 + 26 x 0.29) um = 521 um^2;
-* 8.5 unit footprints x 1.15 for the well's margin: p-well about 5090 um^2. The kit's cj
-* 0.38 fF/um^2 at zero bias (mj 0.34, pb 0.59) gives about 0.23 fF/um^2 at the 2 V it sits at:
-* 1.17 pF (area term only). The kit's pw2dn diode breaks KCL in ngspice (docs/failures.md), so
-* the junction is an estimated linear load at its bias point; its own C-V is not modelled.
-Cw_pw CT VDD33 1.171p
-* estimated junction load: p-well to deep n-well, 5090 um^2 at about 2 V reverse
-Cw_dnw VDD33 VSS 0.662p
-* estimated junction load: deep n-well to substrate, about 6600 um^2 at 3.3 V reverse (0.1 fF/um^2)
+* p-well about 85 x 85 um around the 8 units. Its junction to the deep n-well loads CT: the kit's
+* cj 0.38 fF/um^2 at zero bias (mj 0.34, pb 0.59) gives about 0.23 fF/um^2 at the 2 V it sits
+* at, 1.7 pF in all. The kit's parasitic pw2dn diode subcircuit breaks KCL in ngspice here (a DC
+* current leaves CT and returns nowhere, see docs/failures.md), so the junction is an estimated
+* load at its bias point; the deep n-well to substrate junction sits between VDD33 and VSS.
+Cw_pw CT VDD33 1.7p
+* estimated junction load: p-well to deep n-well, 7300 um^2 at about 2 V reverse
+Cw_dnw VDD33 VSS 2p
+* estimated junction load: deep n-well to substrate, 10000 um^2
 * ---- centre-tap resistor: res_xhigh_po, w 0.35 um, l 30 um (about 2 kohm/sq: about 200 kohm)
 XRCT VB CT VSS sky130_fd_pr__res_xhigh_po w=0.35 l=30
 * ---- bypass: 5 V transmission gate, 3.3 V gates. W 20 um, L 0.5 um each: a few hundred ohm

@@ -20,6 +20,21 @@ signoff/reactancetrim.toml BENCH --corner CORNER` on the schematics unless said 
   of the stack alone, tt). Cause: not found in the time spent; the diode alone gives no such
   current. Fix: the junction is an estimated capacitive load at its bias point (1.7 pF at CT),
   stated as such in circuits/rt_stack.spice.
+- **IM3 improvement of 3.8 dB with equal halves (im3, tt).** Cause, from seven stack variants run
+  on copies of the im3 and span benches at tt: the 2.14 GHz bias sits near VCT 1.5 V, where each
+  half's 0.5 V swing runs into the C-V minimum (Vgs about 0.05 V) and the curvature is large;
+  the p-well junction at CT adds fixed capacitance and so pushes that bias up. Balancing the RF
+  split alone (C_A = C_B + C_pw) gained about 1 dB; a larger R_ct nothing (it is already 70 times
+  CT's 10 MHz reactance); half B with its body at the substrate was 4.9 dB worse than the single
+  device. Attempts recorded for the im3 row: (1) equal halves, 1.7 pF junction: 3.5 to 3.8 dB
+  over the corners (whole sign-off run); (2) equal halves, junction 1.1 pF from the well's area:
+  6.2 dB at tt, but code 0 peaks at 1.938 GHz (span_low missed); (3) unequal halves, A 2192 um^2
+  and B 1200 um^2, junction 1.17 pF: 6.9 dB at tt (5.5 dB at ss_cold), f_low 1.909 GHz, f_high
+  2.301 GHz, but in the whole sign-off run the cal at ss_cold ended on the upper clamp (code 247,
+  CAL_FAIL, peak 2.259 GHz) and gain fell to 5.7 dB there. Attempt 3 is reverted (its file is
+  not kept in the project) until the search at ss_cold with it is understood; the built stack is
+  attempt 1. The 10 dB row stays missed: two anti-series pairs in series, or a device with a
+  gentler C-V at the carrier, are the next candidates (not simulated).
 - **First stack size tuned the tank too low.** 1800 um^2 a half with the stand-in fixed load
   gave 1.82 to 2.23 GHz; 1500 um^2 gave 1.96 to 2.39 GHz. Fix: 1600 um^2 a half, 1.91 to
   2.33 GHz; the high end still misses 2.354 GHz (span_high pending).
@@ -64,5 +79,12 @@ signoff/reactancetrim.toml BENCH --corner CORNER` on the schematics unless said 
 - **ngspice control vectors vanish between analyses:** a vector made by `let` after an analysis
   lives in that analysis's plot. Fix: carried vectors are made before the first analysis (const
   plot).
+- **CT's DC read from single samples.** The first cal and im3 benches took CT's voltage at one
+  instant, while CT carries a share of the tone; the figures (55 to 70 mV in cal, 270 to 750 mV in
+  im3) were mostly the tone, not a DC move. Fix: means over whole periods of the tone (cal) and
+  of the 10 MHz beat (im3).
+- **Copies of a deck run outside signoff start without ngspice's hs compatibility mode:** the
+  kit's models then fail their parameter check (Dsub negative in a nfet_01v8 bin). Fix: a
+  .spiceinit with `set ngbehavior=hsa` beside any copy run by hand.
 - **`reset` undoes `alter`:** the im3 bench's bias went back to its netlist value after each
   reset. Fix: the bias is a parameter set with alterparam.
