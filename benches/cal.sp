@@ -9,7 +9,7 @@
 * each step (single-bin DFT), fits the tank's resonance and prints peak_ghz and gain_db.
 * Printed here: done_ns (DONE from the release of RST_N), power_mw (both supplies, averaged over
 * 20 to 80 ns after DONE, tone on), code_final, cal_fail, and the guards of the ending
-* (issue DR8 / the settling of the final code): ct_guard_mv, the gap between CT and the buffer's
+* (DR8 and the settling of the final code): ct_guard_mv, the gap between CT and the buffer's
 * output VB at the end of the calibration, and ct_drift_mv, CT's move over the frequency steps
 * (both from means over whole periods of the tone).
 .param t_rel = 300n

@@ -53,5 +53,7 @@ passes.
 clock, opens the bypass on the next edge and raises DONE one clock after that. The cal bench
 measures the peak in the same transient after DONE (no forced operating point) and prints
 ct_guard_mv, CT against the buffer's output at the end of calibration, held by the project's
-row ct_guard (at most 1/4 LSB, 1.2 mV). That row fails at tt (65.6 mV): CT moves after the
-bypass opens, so the case stands open in the pending list.
+row ct_guard (at most 1/4 LSB, 1.2 mV). That row fails at every corner (5.3 to 11.2 mV, means over whole
+periods of the tone, tt 7.5 mV): CT has not reached the buffer's output when the bypass opens,
+which fits the centre tap's settling residual after a clock (DR1). The case stands open in the
+pending list.
