@@ -64,7 +64,7 @@ tran 25p $&tstop 0 25p uic
 meas tran t_done when v(done)=0.9 rise=1
 let done_ns = (t_done - trel)*1e9
 echo "done_ns = $&done_ns"
-* the sweep needs DONE before it starts
+* benches/cal_post.py refuses a value unless DONE came 80 ns before the steps
 let t_p0 = t_done + 20n
 let t_p1 = t_done + 80n
 meas tran i18 avg i(v18) from=$&t_p0 to=$&t_p1
@@ -96,10 +96,11 @@ let t_b = tstop - 18/2.3005e9
 meas tran vct_s avg v(xmac.ct) from=$&t_b to=$&tstop
 let ct_drift_mv = abs(vct_s - vct_e)*1e3
 echo "ct_drift_mv = $&ct_drift_mv"
-echo "t_sweep_ns = $&tsw"
+let t_sweep_ns = tsw*1e9
+echo "t_sweep_ns = $&t_sweep_ns"
 * the frequency steps for benches/cal_post.py: time, v(T), v(RFOUT) from the start of the sweep
 linearize v(xmac.t) v(rfout)
 wrdata cal_sweep.txt v(xmac.t) v(rfout)
-echo "$&tsw $&tseg $&acal" > cal_sweep_info.txt
+echo "$&tsw $&tseg $&acal $&t_done" > cal_sweep_info.txt
 .endc
 .end

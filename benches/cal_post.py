@@ -3,7 +3,8 @@
 
 Reads, in $SIGNOFF_DIR (or the folder given as the only argument), cal_sweep.txt (wrdata of
 v(T) and v(RFOUT)) and cal_sweep_info.txt (start of the steps, step length, source EMF
-amplitude), both written by benches/cal.sp. For each of the 7 steps, 2.14 GHz x (1 + k x 2.5%),
+amplitude, time of DONE), both written by benches/cal.sp. It refuses a value unless DONE came at
+least DONE_LEAD before the steps (the bypass open and the final code held). For each of the 7 steps, 2.14 GHz x (1 + k x 2.5%),
 k = -3..3, it takes the tone's amplitude over whole periods of the step's last 8 ns; it fits the
 tank's resonance to the amplitudes at T (tools/rtmeas.py) and prints
 
@@ -25,6 +26,7 @@ F0 = 2.14e9
 STEPS = [-3, -2, -1, 0, 1, 2, 3]
 SPACING = 0.025
 TAIL = 8e-9
+DONE_LEAD = 80e-9
 
 
 def main(argv):
@@ -32,11 +34,14 @@ def main(argv):
     try:
         with open(os.path.join(d, "cal_sweep_info.txt")) as f:
             words = f.read().split()
-        if len(words) != 3:
-            raise rtmeas.MeasureError("cal_sweep_info.txt: expected 3 numbers, got %r" % words)
-        t_sw, t_seg, a_src = (float(w) for w in words)
+        if len(words) != 4:
+            raise rtmeas.MeasureError("cal_sweep_info.txt: expected 4 numbers, got %r" % words)
+        t_sw, t_seg, a_src, t_done = (float(w) for w in words)
         if t_seg <= TAIL or a_src <= 0:
             raise rtmeas.MeasureError("cal_sweep_info.txt: step %g s or amplitude %g unusable" % (t_seg, a_src))
+        if not (0 < t_done <= t_sw - DONE_LEAD):
+            raise rtmeas.MeasureError("DONE at %g s, not %g s before the steps at %g s: "
+                                      "the calibration had not ended" % (t_done, DONE_LEAD, t_sw))
         t, (vt, vo) = rtmeas.read_wrdata(os.path.join(d, "cal_sweep.txt"), 2)
         freqs, at, ao = [], [], []
         for i, k in enumerate(STEPS):

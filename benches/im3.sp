@@ -3,16 +3,17 @@
 * (biased, input terminated by 50 ohm, no signal), rt_tank (coil, tap C1 into 50 ohm, decap),
 * rt_detector on T, and a tuning element:
 *   copy S: rt_stack, CT from rt_vbuf's VB through R_ct (bypass on until t_byp, then off)
-*   copy 1: one nfet_g5v0d10v5 varactor, drawn as 4 equal parallel parts (gate at T, source, drain and body at its own centre node, which
-*           is decoupled by 20 pF of MIM and biased from the same VB through the same kind of
+*   copy 1: one nfet_g5v0d10v5 varactor, as 4 equal parallel parts (gate at T; source, drain and
+*           body at its own centre node, which is decoupled by 20 pF of MIM and biased from the
+*           same VB through the same kind of
 *           200 kohm res_xhigh_po): a single varactor at the same gate-to-channel bias, its width
 *           w1 set by .ac so its tank peaks within 0.3% of the stack's
 *   copy M: a MIM capacitor (the floor), side wm set the same way
 * The buffer's input VTAP is set by .ac bisection so that copy S peaks at 2.14 GHz.
 * Two tones, 2.135 and 2.145 GHz (two sine sources in series, the first also the .ac source),
-* reach each T through 1 kohm; each source's level
-* is set from the .ac transfer and corrected once from a first transient so that each tone is
-* 0.5 V (+-2%) at T. The final transient runs 320 ns; benches/im3_post.py takes the coherent
+* reach each T through 1 kohm; each source's level is set from the .ac transfer and corrected
+* twice from short transients (a single-bin correlation at each tone) so that each tone is
+* 0.5 V (+-2%) at T. ct_drift_mv: CT's mean over the window's second beat period against its first. The final transient runs 320 ns; benches/im3_post.py takes the coherent
 * 200 ns window from 110 ns (427 and 429 periods), checks the tone levels and prints
 * im3_stack_dbc, im3_single_dbc, floor_dbc, improvement_db (single minus stack), and refuses a
 * value unless the floor lies 10 dB under the stack.

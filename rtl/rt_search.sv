@@ -7,8 +7,9 @@
 //
 // Steps overlap (each step is at most the sum of the steps after it), so a wrong early decision
 // is undone by the later ones, which a plain binary search cannot do. D follows the step down to
-// DMIN, set so that the last pairs span a few percent of the carrier: wide enough that the
-// comparator's offset moves the result little, narrow enough for the balance's curvature error.
+// DMIN = 8 codes (about +-1.4% of the carrier at the steepest slope of the tt C-V): wider pairs
+// make the comparator's offset move the result less, narrower ones cut the balance's curvature
+// error. Setting DMIN by frequency over the corners is still open.
 //
 // One trial takes three clocks:
 //   clock 0: code = k - D, sample = 1 (hold switch tracks)

@@ -12,7 +12,7 @@ HERE = os.path.dirname(os.path.abspath(__file__))
 POST = os.path.join(HERE, "..", "benches", "cal_post.py")
 
 
-def write_case(d, f_peak, q=4.65, vt0=0.2, n_out=0.25, a_src=0.045, info=None):
+def write_case(d, f_peak, q=4.65, vt0=0.2, n_out=0.25, a_src=0.045, info=None, t_done=10e-9):
     t_sw, t_seg = 100e-9, 16e-9
     t = np.arange(t_sw - 2e-9, t_sw + 7 * t_seg + 1e-12, 10e-12)
     vt = np.zeros_like(t)
@@ -27,7 +27,7 @@ def write_case(d, f_peak, q=4.65, vt0=0.2, n_out=0.25, a_src=0.045, info=None):
         for a, b, c in zip(t, vt, vo):
             fh.write("%.6e %.6e %.6e %.6e\n" % (a, b, a, c))
     with open(os.path.join(d, "cal_sweep_info.txt"), "w") as fh:
-        fh.write(info if info is not None else "%g %g %g\n" % (t_sw, t_seg, a_src))
+        fh.write(info if info is not None else "%g %g %g %g\n" % (t_sw, t_seg, a_src, t_done))
 
 
 def run(d):
@@ -58,10 +58,18 @@ class CalPost(unittest.TestCase):
             self.assertNotEqual(rc, 0)
             self.assertNotIn("peak_ghz", figs)
         with tempfile.TemporaryDirectory() as d:
-            write_case(d, 2.14e9, info="100e-9 16e-9\n")
+            write_case(d, 2.14e9, info="100e-9 16e-9 0.045\n")
             rc, figs, _ = run(d)
             self.assertNotEqual(rc, 0)
             self.assertNotIn("peak_ghz", figs)
+
+    def test_done_too_late_fails(self):
+        for t_done in (30e-9, 150e-9):   # 70 ns before the steps, and after them
+            with tempfile.TemporaryDirectory() as d:
+                write_case(d, 2.14e9, t_done=t_done)
+                rc, figs, _ = run(d)
+                self.assertNotEqual(rc, 0)
+                self.assertNotIn("peak_ghz", figs)
 
     def test_peak_outside_the_steps_fails(self):
         with tempfile.TemporaryDirectory() as d:
