@@ -48,9 +48,9 @@ RLOAD rfout 0 50
 XMAC rfin rfout vdd18 vdd33 0 clk rstn done calfail reactancetrim
 .include $ROOT/circuits/reactancetrim.spice
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
-.save v(xmac.t) v(rfout) v(done) v(calfail) v(xmac.ct) v(xmac.vb) i(v18) i(v33)
+.save v(xmac.xcore.t) v(rfout) v(done) v(calfail) v(xmac.xcore.ct) v(xmac.xcore.vb) i(v18) i(v33)
 + v(xmac.c7) v(xmac.c6) v(xmac.c5) v(xmac.c4) v(xmac.c3) v(xmac.c2) v(xmac.c1) v(xmac.c0)
-+ v(xmac.vdet) v(xmac.vheld) v(xmac.cmp)
++ v(xmac.xcore.vdet) v(xmac.xcore.vheld) v(xmac.cmp)
 .csparam tsw = {t_sw}
 .csparam tseg = {t_seg}
 .csparam trel = {t_rel}
@@ -88,19 +88,20 @@ echo "cal_fail = $&cal_fail"
 * CT carries a share of the tone: its DC is the mean over whole periods (30 periods of
 * 2.14 GHz before the steps; 18 periods of the last step, 2.3005 GHz, at the end)
 let t_a = t_end - 30/2.14e9
-meas tran vct_e avg v(xmac.ct) from=$&t_a to=$&t_end
-meas tran vb_e avg v(xmac.vb) from=$&t_a to=$&t_end
+meas tran vct_e avg v(xmac.xcore.ct) from=$&t_a to=$&t_end
+meas tran vb_e avg v(xmac.xcore.vb) from=$&t_a to=$&t_end
 let ct_guard_mv = abs(vct_e - vb_e)*1e3
 echo "ct_guard_mv = $&ct_guard_mv"
 let t_b = tstop - 18/2.3005e9
-meas tran vct_s avg v(xmac.ct) from=$&t_b to=$&tstop
+meas tran vct_s avg v(xmac.xcore.ct) from=$&t_b to=$&tstop
 let ct_drift_mv = abs(vct_s - vct_e)*1e3
 echo "ct_drift_mv = $&ct_drift_mv"
 let t_sweep_ns = tsw*1e9
 echo "t_sweep_ns = $&t_sweep_ns"
-* the frequency steps for benches/cal_post.py: time, v(T), v(RFOUT) from the start of the sweep
-linearize v(xmac.t) v(rfout)
-wrdata cal_sweep.txt v(xmac.t) v(rfout)
+* for benches/cal_post.py: the steps' timing, the source amplitude and DONE's time (written
+* before linearize, which makes a new plot), then time, v(T), v(RFOUT)
 echo "$&tsw $&tseg $&acal $&t_done" > cal_sweep_info.txt
+linearize v(xmac.xcore.t) v(rfout)
+wrdata cal_sweep.txt v(xmac.xcore.t) v(rfout)
 .endc
 .end

@@ -31,8 +31,8 @@ RC0 c0s c0 1k
 VBY byl 0 dc 0
 VSM sml 0 dc 0
 VLA lat 0 dc 0
-XC rfin rfout vdd18 vdd33 0 c7 c6 c5 c4 c3 c2 c1 c0 byl sml lat ac_core
-.include $ROOT/benches/ac_core.inc
+XC rfin rfout vdd18 vdd33 0 c7 c6 c5 c4 c3 c2 c1 c0 byl sml lat cmpo reactancetrim_core
+.include $ROOT/circuits/reactancetrim.spice
 .nodeset v(xc.xbias.vp)=2.0 v(xc.nb_drv)=0.8 v(xc.xbias.su)=0
 .csparam vddv = {vdd}
 .control

@@ -1,5 +1,5 @@
 * stability: the driver's Edwards-Sinsky mu factor with its tank, and rt_vbuf's loop
-* Part 1: ac_core (driver, tank, stack, detector, DAC, buffer, level shifters, bias) between two
+* Part 1: reactancetrim_core (driver, tank, stack, detector, DAC, buffer, level shifters, bias) between two
 * 50 ohm ports (RFIN port 1, RFOUT port 2), bypass off, .sp from 0.1 to 10 GHz at codes 0 and 255;
 * mu = (1 - |S11|^2) / (|S22 - D conj(S11)| + |S12 S21|), D = S11 S22 - S12 S21; mu_min is the least
 * over frequency and both codes (mu > 1: unconditionally stable).
@@ -34,8 +34,8 @@ RC0 c0s c0 1k
 VBY byl 0 dc 0
 VSM sml 0 dc 0
 VLA lat 0 dc 0
-XC rfin rfout vdd18 vdd33 0 c7 c6 c5 c4 c3 c2 c1 c0 byl sml lat ac_core
-.include $ROOT/benches/ac_core.inc
+XC rfin rfout vdd18 vdd33 0 c7 c6 c5 c4 c3 c2 c1 c0 byl sml lat cmpo reactancetrim_core
+.include $ROOT/circuits/reactancetrim.spice
 * ---- part 2: buffer loops, bypass on (1) and off (2); bias from rt_bias
 XB2 vdd18 vdd33 0 nbdrv2 vcas2 nbdet2 nbcmp2 nbbuf2 rt_bias
 VTP vtps 0 dc {0.36*vdd33}

@@ -7,7 +7,10 @@
 * which drive the level shifters, the comparator's latch and the DONE and CAL_FAIL pins: no ideal
 * element stands between analog blocks.
 * The compiled logic is $ROOT/build/rtl/rt_search (`make rtl`).
-.subckt reactancetrim RFIN RFOUT VDD18 VDD33 VSS CLK RST_N DONE CAL_FAIL
+* reactancetrim_core holds the analog blocks and level shifters with the logic's nets as ports
+* (C7..C0, BYPL, SMPL: 1.8 V levels into the level shifters; LATCH; CMP out); the small-signal
+* benches (span, stability) drive those ports from DC levels, the top level from the logic.
+.subckt reactancetrim_core RFIN RFOUT VDD18 VDD33 VSS C7 C6 C5 C4 C3 C2 C1 C0 BYPL SMPL LATCH CMP
 * ---- analog core
 XBIAS VDD18 VDD33 VSS NB_DRV VCAS NB_DET NB_CMP NB_BUF rt_bias
 XDRV RFIN T NB_DRV VCAS VDD18 VSS rt_driver
@@ -30,6 +33,15 @@ XLS1 C1 D1 DB1 VDD18 VDD33 VSS rt_lshift
 XLS0 C0 D0 DB0 VDD18 VDD33 VSS rt_lshift
 XLSB BYPL BYP BYP_B VDD18 VDD33 VSS rt_lshift
 XLSS SMPL SAMPLE_HV SAMPLE_HVB VDD18 VDD33 VSS rt_lshift
+* ---- VDD33 decap: 4 x 50 x 50 um MIM, about 20 pF behind the bond wire
+XDEC33A VDD33 VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+XDEC33B VDD33 VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+XDEC33C VDD33 VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+XDEC33D VDD33 VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+.ends reactancetrim_core
+
+.subckt reactancetrim RFIN RFOUT VDD18 VDD33 VSS CLK RST_N DONE CAL_FAIL
+XCORE RFIN RFOUT VDD18 VDD33 VSS C7 C6 C5 C4 C3 C2 C1 C0 BYPL SMPL LATCH CMP reactancetrim_core
 * ---- the search logic: d_cosim (Icarus), bridges, kit buffers
 XBCLK CLK VSS VSS VDD18 VDD18 CLKI sky130_fd_sc_hd__buf_2
 XBRST RST_N VSS VSS VDD18 VDD18 RSTI sky130_fd_sc_hd__buf_2
@@ -52,11 +64,6 @@ XOS LSMP VSS VSS VDD18 VDD18 SMPL sky130_fd_sc_hd__buf_2
 XOL LLAT VSS VSS VDD18 VDD18 LATCH sky130_fd_sc_hd__buf_4
 XOD LDONE VSS VSS VDD18 VDD18 DONE sky130_fd_sc_hd__buf_2
 XOF LFAIL VSS VSS VDD18 VDD18 CAL_FAIL sky130_fd_sc_hd__buf_2
-* ---- VDD33 decap: 4 x 50 x 50 um MIM, about 20 pF behind the bond wire
-XDEC33A VDD33 VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-XDEC33B VDD33 VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-XDEC33C VDD33 VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-XDEC33D VDD33 VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 * ---- estimated wire loads on the fast digital nets
 Cw_latch LATCH VSS 20f
 * estimated wire load: 20 fF, the latch route to the comparator
