@@ -29,7 +29,7 @@ rt_bias: constant-gm reference (replica of the driver's input device) with start
 ## Results
 
 From `build/signoff/reactancetrim/spec/table.md` of the whole sign-off run (`.ci/run` on a clean
-clone of commit bd5af41, 2026-12-23, 8 min 20 s on 8 cores; `make check` took 499 s). Every figure
+clone of commit c097c7e, 2026-12-23, 8 min 8 s on 8 cores; `make check` took 488 s). Every figure
 is from the **schematics** (kind models; no layout is drawn yet), at the locked corners tt,
 ss_cold (ss, 1.62 V / 2.97 V, -40 C) and ff_hot (ff, 1.98 V / 3.63 V, 85 C). The run ended
 SIGNOFF OPEN: everything that failed is in `signoff/pending`; nothing is signed off yet.
@@ -38,7 +38,7 @@ SIGNOFF OPEN: everything that failed is in `signoff/pending`; nothing is signed 
 |---|---|---|---|---|---|---|---|
 | calibrated tank peak, whole circuit, typical corner | at least 2.0972, at most 2.1828 | 2.1284 | GHz | tt | 2.1284 | 2.1284 | met on the schematic |
 | calibrated tank peak within 2% of 2.14 GHz, whole circuit on transistors | at least 2.0972, at most 2.1828 | 2.1212 | GHz | ss_cold | 2.1212 | 2.133 | met on the schematic |
-| calibrated tank peak within 2% of 2.14 GHz, fixed-seed mismatch samples | at least 2.0972, at most 2.1828 | 2.1083 | GHz | tt sample 1 | 2.1083 | 2.15 | met on the schematic |
+| calibrated tank peak within 2% of 2.14 GHz, fixed-seed mismatch samples | at least 2.0972, at most 2.1828 | 2.1084 | GHz | tt sample 1 | 2.1084 | 2.1498 | met on the schematic |
 | calibration ends within 2 us of reset | at most 2000 | 1614 | ns | ss_cold | 1613.8 | 1614 | met on the schematic |
 | transducer gain, 50 ohm source into 50 ohm, 2.14 GHz, after calibration | at least 6 | 7.389 | dB | ff_hot | 7.389 | 8.095 | met on the schematic |
 | power from both supplies, after calibration | at most 20 | 16.025 | mW | tt | 16.025 | 16.025 | met on the schematic |

@@ -78,7 +78,12 @@ signoff/reactancetrim.toml BENCH --corner CORNER` on the schematics unless said 
 ## Benches
 - **ngspice control vectors vanish between analyses:** a vector made by `let` after an analysis
   lives in that analysis's plot. Fix: carried vectors are made before the first analysis (const
-  plot).
+  plot). The same trap hit cal's DONE time, read after `linearize` (a new plot): every cal run
+  gave no value in the whole sign-off, and the row failed rather than passing. Fix: the time is
+  written before `linearize`.
+- **The cal post took a peak whether or not calibration had ended.** Cause: nothing compared
+  DONE's time with the start of the frequency steps. Fix: benches/cal_post.py refuses a value
+  unless DONE came 80 ns before the steps, with a test.
 - **CT's DC read from single samples.** The first cal and im3 benches took CT's voltage at one
   instant, while CT carries a share of the tone; the figures (55 to 70 mV in cal, 270 to 750 mV in
   im3) were mostly the tone, not a DC move. Fix: means over whole periods of the tone (cal) and
