@@ -8,10 +8,11 @@
 * 16 ns each; benches/cal_post.py takes the tone's amplitude at T and RFOUT in the last 8 ns of
 * each step (single-bin DFT), fits the tank's resonance and prints peak_ghz and gain_db.
 * Printed here: done_ns (DONE from the release of RST_N), power_mw (both supplies, averaged over
-* 20 to 80 ns after DONE, tone on), code_final, cal_fail, and the guards of the ending
-* (DR8 and the settling of the final code): ct_guard_mv, the gap between CT and the buffer's
-* output VB at the end of the calibration, and ct_drift_mv, CT's move over the frequency steps
-* (both from means over whole periods of the tone).
+* 20 to 80 ns after DONE, tone on), bank_final and fine_final (the calibrated codes), cal_fail,
+* and the guards of the ending (DR8 and the settling of the final code): ct_guard_mv, the
+* largest gap between a tap CT1..CT4 of the chain and the buffer's output VB at the end of the
+* calibration, and ct_drift_mv, CT1's move over the frequency steps (both from means over whole
+* periods of the tone).
 .param t_rel = 300n
 .param t_sw = 2000n
 .param t_seg = 16n
@@ -48,8 +49,10 @@ RLOAD rfout 0 50
 XMAC rfin rfout vdd18 vdd33 0 clk rstn done calfail reactancetrim
 .include $ROOT/circuits/reactancetrim.spice
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
-.save v(xmac.xcore.t) v(rfout) v(done) v(calfail) v(xmac.xcore.ct) v(xmac.xcore.vb) i(v18) i(v33)
-+ v(xmac.c7) v(xmac.c6) v(xmac.c5) v(xmac.c4) v(xmac.c3) v(xmac.c2) v(xmac.c1) v(xmac.c0)
+.save v(xmac.xcore.t) v(rfout) v(done) v(calfail) v(xmac.xcore.vb) i(v18) i(v33)
++ v(xmac.xcore.ct1) v(xmac.xcore.ct2) v(xmac.xcore.ct3) v(xmac.xcore.ct4)
++ v(xmac.k5) v(xmac.k4) v(xmac.k3) v(xmac.k2) v(xmac.k1) v(xmac.k0)
++ v(xmac.f5) v(xmac.f4) v(xmac.f3) v(xmac.f2) v(xmac.f1) v(xmac.f0)
 + v(xmac.xcore.vdet) v(xmac.xcore.vheld) v(xmac.cmp)
 .csparam tsw = {t_sw}
 .csparam tseg = {t_seg}
@@ -72,29 +75,54 @@ meas tran i33 avg i(v33) from=$&t_p0 to=$&t_p1
 let power_mw = -(i18*vdd18v + i33*vdd33v)*1e3
 echo "power_mw = $&power_mw"
 let t_end = tsw - 1n
-meas tran b7 find v(xmac.c7) at=$&t_end
-meas tran b6 find v(xmac.c6) at=$&t_end
-meas tran b5 find v(xmac.c5) at=$&t_end
-meas tran b4 find v(xmac.c4) at=$&t_end
-meas tran b3 find v(xmac.c3) at=$&t_end
-meas tran b2 find v(xmac.c2) at=$&t_end
-meas tran b1 find v(xmac.c1) at=$&t_end
-meas tran b0 find v(xmac.c0) at=$&t_end
-let code_final = floor((b7*128+b6*64+b5*32+b4*16+b3*8+b2*4+b1*2+b0)/vdd18v + 0.5)
-echo "code_final = $&code_final"
+meas tran k5 find v(xmac.k5) at=$&t_end
+meas tran k4 find v(xmac.k4) at=$&t_end
+meas tran k3 find v(xmac.k3) at=$&t_end
+meas tran k2 find v(xmac.k2) at=$&t_end
+meas tran k1 find v(xmac.k1) at=$&t_end
+meas tran k0 find v(xmac.k0) at=$&t_end
+meas tran f5 find v(xmac.f5) at=$&t_end
+meas tran f4 find v(xmac.f4) at=$&t_end
+meas tran f3 find v(xmac.f3) at=$&t_end
+meas tran f2 find v(xmac.f2) at=$&t_end
+meas tran f1 find v(xmac.f1) at=$&t_end
+meas tran f0 find v(xmac.f0) at=$&t_end
+* each bit read as 0 or 1 (at half of VDD18)
+let bank_final = (k5 > vdd18v/2)*32 + (k4 > vdd18v/2)*16 + (k3 > vdd18v/2)*8 + (k2 > vdd18v/2)*4 + (k1 > vdd18v/2)*2 + (k0 > vdd18v/2)
+let fine_final = (f5 > vdd18v/2)*32 + (f4 > vdd18v/2)*16 + (f3 > vdd18v/2)*8 + (f2 > vdd18v/2)*4 + (f1 > vdd18v/2)*2 + (f0 > vdd18v/2)
+echo "bank_final = $&bank_final"
+echo "fine_final = $&fine_final"
 meas tran vfail find v(calfail) at=$&t_end
 let cal_fail = floor(vfail/vdd18v + 0.5)
 echo "cal_fail = $&cal_fail"
 * CT carries a share of the tone: its DC is the mean over whole periods (30 periods of
 * 2.14 GHz before the steps; 18 periods of the last step, 2.3005 GHz, at the end)
 let t_a = t_end - 30/2.14e9
-meas tran vct_e avg v(xmac.xcore.ct) from=$&t_a to=$&t_end
 meas tran vb_e avg v(xmac.xcore.vb) from=$&t_a to=$&t_end
-let ct_guard_mv = abs(vct_e - vb_e)*1e3
+meas tran vc1_e avg v(xmac.xcore.ct1) from=$&t_a to=$&t_end
+meas tran vc2_e avg v(xmac.xcore.ct2) from=$&t_a to=$&t_end
+meas tran vc3_e avg v(xmac.xcore.ct3) from=$&t_a to=$&t_end
+meas tran vc4_e avg v(xmac.xcore.ct4) from=$&t_a to=$&t_end
+* the worst of the four taps
+let g1 = abs(vc1_e - vb_e)
+let g2 = abs(vc2_e - vb_e)
+let g3 = abs(vc3_e - vb_e)
+let g4 = abs(vc4_e - vb_e)
+let gw = g1
+if g2 > gw
+  let gw = g2
+end
+if g3 > gw
+  let gw = g3
+end
+if g4 > gw
+  let gw = g4
+end
+let ct_guard_mv = gw*1e3
 echo "ct_guard_mv = $&ct_guard_mv"
 let t_b = tstop - 18/2.3005e9
-meas tran vct_s avg v(xmac.xcore.ct) from=$&t_b to=$&tstop
-let ct_drift_mv = abs(vct_s - vct_e)*1e3
+meas tran vct_s avg v(xmac.xcore.ct1) from=$&t_b to=$&tstop
+let ct_drift_mv = abs(vct_s - vc1_e)*1e3
 echo "ct_drift_mv = $&ct_drift_mv"
 let t_sweep_ns = tsw*1e9
 echo "t_sweep_ns = $&t_sweep_ns"

@@ -1,9 +1,12 @@
-* hold: rt_hold sample/hold, VDET steps across 0.8..1.6 V, 25 ns sample windows
+* hold: rt_hold sample/hold, VDET steps across 0.6..1.6 V, 25 ns sample windows
 * VDET from a follower-like source: a PWL level with 0.5 ns edges through 2 kohm. SAMPLE_HV and
 * SAMPLE_HVB each from a kit inverter on VDD33 (nfet/pfet_g5v0d10v5) driven by a 3.3 V PWL
 * with 0.3 ns edges (complementary PWLs, so both phases see one inverter delay). VHELD is
 * loaded by the real rt_comp's INN (in reset). Windows every 100 ns, sample high 25 ns;
-* VDET steps at each window's start: 0.8 (from the operating point), 1.6, 0.8, 1.2, 1.6, 1.0 V.
+* VDET steps at each window's start: 0.6 (from the operating point), 1.6, 0.6, 1.2, 1.6, 0.7 V:
+* the detector's real range over the corners (0.71 V at ss_cold, 1.0 V at tt, 1.3 V at ff_hot
+* in the detector bench, with the calibration tone's few tens of mV either side), with margin
+* below the lowest.
 * Per window: acq = |VHELD - VDET| as the window closes; pedestal = VHELD 3 ns after the close
 * minus at the close; droop = VHELD 63 ns after the close minus 3 ns after (60 ns of hold).
 * Figures: pedestal_mv, droop_mv, ped_droop_mv, acq_err_mv (worst windows, magnitudes).
@@ -17,7 +20,7 @@ xinva_n shb sp 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.5
 xinvb_p sh sb vdd33 vdd33 sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xinvb_n sh sb 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * VDET source: level through 2 kohm (the detector's output resistance, bench model)
-vlev lev 0 pwl(0 0.8 100n 0.8 100.5n 1.6 200n 1.6 200.5n 0.8 300n 0.8 300.5n 1.2 400n 1.2 400.5n 1.6 500n 1.6 500.5n 1.0)
+vlev lev 0 pwl(0 0.6 100n 0.6 100.5n 1.6 200n 1.6 200.5n 0.6 300n 0.6 300.5n 1.2 400n 1.2 400.5n 1.6 500n 1.6 500.5n 0.7)
 rsrc lev vdet 2k
 xhold vdet sh shb vheld vdd33 0 rt_hold
 * next stage: rt_comp, INN on VHELD, in reset

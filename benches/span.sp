@@ -1,8 +1,17 @@
-* span: small-signal tuning span of the tank (driver, tank, stack, detector load, DAC, buffer)
-* at the lowest (0) and highest (255) codes, bypass off (the state in use). The tone comes from a
-* 50 ohm source at RFIN, RFOUT is loaded by 50 ohm, supplies through bond wires (1 nH, 0.1 ohm).
-* The peak of |v(T)| is found by a coarse .ac (5 MHz) and a fine one (0.5 MHz) around it.
-* Prints f_low_ghz (code 0: most capacitance) and f_high_ghz (code 255).
+* span: small-signal tuning span of the tank (driver, tank, bank, stack, detector load, DAC,
+* buffer: reactancetrim_core with its logic ports held by 1 kohm from DC levels), bypass off (the
+* state in use). The tone comes from a 50 ohm source at RFIN, RFOUT is loaded by 50 ohm, supplies
+* through bond wires (1 nH, 0.1 ohm). The peak of |v(T)| is found by a coarse .ac (5 MHz) and a
+* fine one (0.5 MHz) around it.
+* States (bank code b, fine code f): (63, 63) all capacitance, f_low_ghz; (0, 0) least, f_high_ghz
+* (design review DR13: the bank at its ends); (32, 0) and (32, 63) for the fine range, (0, 32) and
+* (63, 32) for the coarse step; (32, 32) with the bypasses off and on. With C proportional to 1/f^2 at the peak:
+*   coarse_step_pct   the bank's mean step, in % of the tank's capacitance at b = 32
+*   fine_range_steps  the fine range (f = 0 to 63 at b = 32) in coarse steps (DR12: at least 1.5
+*                     so that a carrier at a coarse boundary stays inside the fine range)
+*   fine_range_pct    the same in % of frequency
+*   bypass_shift_pct  the peak at (32, 32) with the bypasses on (as while calibration runs)
+*                     against off, in % (magnitude)
 V18 s18 0 dc {vdd}
 L18 s18 b18 1n
 R18 b18 vdd18 0.1
@@ -12,82 +21,127 @@ R33 b33 vdd33 0.1
 VRF rf0 0 dc 0 ac 1
 RRF rf0 rfin 50
 RLOAD rfout 0 50
-VC7 c7s 0 dc 0
-VC6 c6s 0 dc 0
-VC5 c5s 0 dc 0
-VC4 c4s 0 dc 0
-VC3 c3s 0 dc 0
-VC2 c2s 0 dc 0
-VC1 c1s 0 dc 0
-VC0 c0s 0 dc 0
-RC7 c7s c7 1k
-RC6 c6s c6 1k
-RC5 c5s c5 1k
-RC4 c4s c4 1k
-RC3 c3s c3 1k
-RC2 c2s c2 1k
-RC1 c1s c1 1k
-RC0 c0s c0 1k
+VK5 k5s 0 dc 0
+VK4 k4s 0 dc 0
+VK3 k3s 0 dc 0
+VK2 k2s 0 dc 0
+VK1 k1s 0 dc 0
+VK0 k0s 0 dc 0
+VF5 f5s 0 dc 0
+VF4 f4s 0 dc 0
+VF3 f3s 0 dc 0
+VF2 f2s 0 dc 0
+VF1 f1s 0 dc 0
+VF0 f0s 0 dc 0
+RK5 k5s k5 1k
+RK4 k4s k4 1k
+RK3 k3s k3 1k
+RK2 k2s k2 1k
+RK1 k1s k1 1k
+RK0 k0s k0 1k
+RF5 f5s f5 1k
+RF4 f4s f4 1k
+RF3 f3s f3 1k
+RF2 f2s f2 1k
+RF1 f1s f1 1k
+RF0 f0s f0 1k
 VBY byl 0 dc 0
 VSM sml 0 dc 0
 VLA lat 0 dc 0
-XC rfin rfout vdd18 vdd33 0 c7 c6 c5 c4 c3 c2 c1 c0 byl sml lat cmpo reactancetrim_core
+XC rfin rfout vdd18 vdd33 0 k5 k4 k3 k2 k1 k0 f5 f4 f3 f2 f1 f0 byl sml lat cmpo reactancetrim_core
 .include $ROOT/circuits/reactancetrim.spice
 .nodeset v(xc.xbias.vp)=2.0 v(xc.nb_drv)=0.8 v(xc.xbias.su)=0
 .csparam vddv = {vdd}
 .control
 set num_threads=1
+* the states: b then f
+compose sb values 63 0 32 32 0 63 32
+compose sf values 63 0 0 63 32 32 32
+let fpk = vector(7)
+let fa = 0
+let fb = 0
 let n = 0
-let fl = 0
-let fh = 0
-while n < 2
-  let b = 255*n
-  let bit7 = floor(b/128)
-  let r = b - 128*bit7
-  let bit6 = floor(r/64)
-  let r = r - 64*bit6
-  let bit5 = floor(r/32)
-  let r = r - 32*bit5
-  let bit4 = floor(r/16)
-  let r = r - 16*bit4
-  let bit3 = floor(r/8)
-  let r = r - 8*bit3
-  let bit2 = floor(r/4)
-  let r = r - 4*bit2
-  let bit1 = floor(r/2)
-  let bit0 = r - 2*bit1
-  let v7 = bit7*vddv
-  let v6 = bit6*vddv
-  let v5 = bit5*vddv
-  let v4 = bit4*vddv
-  let v3 = bit3*vddv
-  let v2 = bit2*vddv
-  let v1 = bit1*vddv
-  let v0 = bit0*vddv
-  alter vc7 dc = $&v7
-  alter vc6 dc = $&v6
-  alter vc5 dc = $&v5
-  alter vc4 dc = $&v4
-  alter vc3 dc = $&v3
-  alter vc2 dc = $&v2
-  alter vc1 dc = $&v1
-  alter vc0 dc = $&v0
-  ac lin 281 1.5e9 2.9e9
+while n < 7
+  let b = sb[n]
+  let f = sf[n]
+  let r = b
+  let x = floor(r/32)
+  let r = r - 32*x
+  let v = x*vddv
+  alter vk5 dc = $&v
+  let x = floor(r/16)
+  let r = r - 16*x
+  let v = x*vddv
+  alter vk4 dc = $&v
+  let x = floor(r/8)
+  let r = r - 8*x
+  let v = x*vddv
+  alter vk3 dc = $&v
+  let x = floor(r/4)
+  let r = r - 4*x
+  let v = x*vddv
+  alter vk2 dc = $&v
+  let x = floor(r/2)
+  let r = r - 2*x
+  let v = x*vddv
+  alter vk1 dc = $&v
+  let v = r*vddv
+  alter vk0 dc = $&v
+  let r = f
+  let x = floor(r/32)
+  let r = r - 32*x
+  let v = x*vddv
+  alter vf5 dc = $&v
+  let x = floor(r/16)
+  let r = r - 16*x
+  let v = x*vddv
+  alter vf4 dc = $&v
+  let x = floor(r/8)
+  let r = r - 8*x
+  let v = x*vddv
+  alter vf3 dc = $&v
+  let x = floor(r/4)
+  let r = r - 4*x
+  let v = x*vddv
+  alter vf2 dc = $&v
+  let x = floor(r/2)
+  let r = r - 2*x
+  let v = x*vddv
+  alter vf1 dc = $&v
+  let v = r*vddv
+  alter vf0 dc = $&v
+  ac lin 301 1.4e9 2.9e9
   meas ac fc max_at vm(xc.t)
-  let f1 = fc - 5e6
-  let f2 = fc + 5e6
-  ac lin 21 $&f1 $&f2
+  let fa = fc - 5e6
+  let fb = fc + 5e6
+  ac lin 21 $&fa $&fb
   meas ac ff max_at vm(xc.t)
+  let fpk[n] = ff
   let fg = ff/1e9
-  echo "# code $&b: peak $&fg GHz"
-  if n = 0
-    let fl = fg
-  else
-    let fh = fg
-  end
+  echo "# bank $&b fine $&f: peak $&fg GHz"
   let n = n + 1
 end
+* the bypasses on at the last state (32, 32)
+alter vby dc = $&vddv
+ac lin 21 $&fa $&fb
+meas ac fon max_at vm(xc.t)
+let bypass_shift_pct = 100*abs(fon/fpk[6] - 1)
+let fl = fpk[0]/1e9
+let fh = fpk[1]/1e9
+* capacitance as 1/f^2 (arbitrary scale)
+let c_f0 = 1/fpk[2]^2
+let c_f63 = 1/fpk[3]^2
+let c_b0 = 1/fpk[4]^2
+let c_b63 = 1/fpk[5]^2
+let step = (c_b63 - c_b0)/63
+let fine_range_steps = (c_f63 - c_f0)/step
+let coarse_step_pct = 100*step/(0.5*(c_b0 + c_b63))
+let fine_range_pct = 100*(fpk[2]/fpk[3] - 1)
 echo "f_low_ghz = $&fl"
 echo "f_high_ghz = $&fh"
+echo "coarse_step_pct = $&coarse_step_pct"
+echo "fine_range_steps = $&fine_range_steps"
+echo "fine_range_pct = $&fine_range_pct"
+echo "bypass_shift_pct = $&bypass_shift_pct"
 .endc
 .end

@@ -123,3 +123,65 @@ class ReadWrdata(unittest.TestCase):
 
 if __name__ == "__main__":
     unittest.main()
+
+
+class OwnIm3(unittest.TestCase):
+    """A capacitor C with a cubic term of its own, driven by a voltage that already carries products."""
+    F1, F2 = 2.135e9, 2.145e9
+    T0, T1 = 10e-9, 210e-9
+
+    def record(self, own_rel, floor_rel, k3_sign=1.0):
+        t = np.arange(0, 220e-9, 8e-12)
+        w = 2 * math.pi
+        a = 0.5
+        v = a * np.cos(w * self.F1 * t) + a * np.cos(w * self.F2 * t)
+        # products already on the terminal (from the rest of the circuit)
+        v = v + a * floor_rel * (np.cos(w * (2 * self.F1 - self.F2) * t + 0.7)
+                                 + np.cos(w * (2 * self.F2 - self.F1) * t - 0.3))
+        c = 0.4e-12
+        # i = C dv/dt + the element's own product current at known amplitude
+        dv = np.gradient(v, t)
+        i_lin = c * dv
+        i_fund = c * w * self.F1 * a
+        i_own = k3_sign * own_rel * i_fund * (np.sin(w * (2 * self.F1 - self.F2) * t + 0.2)
+                                              + 0.5 * np.sin(w * (2 * self.F2 - self.F1) * t))
+        return t, v + 1.8, i_lin + i_own
+
+    def test_known_own_product_under_a_higher_floor(self):
+        # own products -60 dBc, products on the terminal at -40 dBc (20 dB above)
+        t, v, i = self.record(1e-3, 1e-2)
+        own, lin, _ = rtmeas.own_im3(t, v, i, self.F1, self.F2, self.T0, self.T1)
+        self.assertAlmostEqual(own, -60.0, delta=0.3)    # a factor of 2 (6 dB) fails
+        self.assertAlmostEqual(lin, -40.0, delta=0.3)
+        # the plain product at the terminal would read the floor, not the element
+        plain, _ = rtmeas.im3(t, v, self.F1, self.F2, self.T0, self.T1)
+        self.assertGreater(plain, -41.0)
+
+    def test_sign_of_the_product_does_not_matter(self):
+        t, v, i = self.record(1e-3, 1e-2, k3_sign=-1.0)
+        own, _, _ = rtmeas.own_im3(t, v, i, self.F1, self.F2, self.T0, self.T1)
+        self.assertAlmostEqual(own, -60.0, delta=0.3)
+
+    def test_tones_in_either_order(self):
+        t, v, i = self.record(1e-3, 1e-2)
+        a = rtmeas.own_im3(t, v, i, self.F1, self.F2, self.T0, self.T1)[0]
+        b = rtmeas.own_im3(t, v, i, self.F2, self.F1, self.T0, self.T1)[0]
+        self.assertAlmostEqual(a, b, delta=1e-9)
+
+    def test_floor_too_far_above_is_refused(self):
+        t, v, i = self.record(1e-5, 1e-2)     # own -100 dBc under a -40 dBc floor: 60 dB
+        with self.assertRaises(MeasureError):
+            rtmeas.own_im3(t, v, i, self.F1, self.F2, self.T0, self.T1)
+
+    def test_bad_input(self):
+        t, v, i = self.record(1e-3, 1e-2)
+        with self.assertRaises(MeasureError):
+            rtmeas.own_im3(t, v, i[:-1], self.F1, self.F2, self.T0, self.T1)
+        with self.assertRaises(MeasureError):
+            rtmeas.own_im3(t, v, i, self.F1, self.F2, self.T0, self.T1 - 0.37e-9)   # not coherent
+        i2 = i.copy()
+        i2[50] = np.inf
+        with self.assertRaises(MeasureError):
+            rtmeas.own_im3(t, v, i2, self.F1, self.F2, self.T0, self.T1)
+        with self.assertRaises(MeasureError):
+            rtmeas.own_im3(t, v, 0 * i, self.F1, self.F2, self.T0, self.T1)

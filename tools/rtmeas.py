@@ -7,6 +7,11 @@
   its amplitude: for |Z| = R / sqrt(1 + Q^2 (f/f0 - f0/f)^2), y = f^2 / |Z|^2 is a quadratic in
   x = f^2 whose constant and square terms give f0^4 (a least-squares fit)
 - im3(t, v, f1, f2, t0, t1): two-tone third-order products against the tones, dBc (the worse side)
+- own_im3(t, v, i, f1, f2, t0, t1, max_lin_db): the third-order products an element makes itself,
+  from its terminal voltage v and its current i: at each product frequency the element's linear
+  response to the voltage already there (its admittance, interpolated from the two tones, times
+  the voltage's product phasor) is subtracted from its current, and what is left is its own
+  product, in dBc of its fundamental current (the worse side)
 
 Every function raises MeasureError on input it cannot judge; nothing returns a default.
 """
@@ -146,3 +151,58 @@ def im3(t, v, f1, f2, t0, t1):
     if worst <= 0:
         raise MeasureError("third-order products exactly zero: not a real record")
     return 20 * math.log10(worst / fund), p
+
+
+def own_im3(t, v, i, f1, f2, t0, t1, max_lin_db=30.0):
+    """The element's own third-order products from its voltage v and current i (coherent window).
+
+    At f3 = 2 f1 - f2 and 2 f2 - f1 the current holds the element's own product plus its linear
+    response Y(f3) V(f3) to the products that the rest of the circuit (driver, detector) put on
+    its terminal. Y is taken at the tones, Y(fk) = I(fk) / V(fk), and interpolated linearly in
+    frequency to f3 (10 MHz outside the tones at 2.14 GHz). Returns (own_dbc, lin_dbc, parts):
+    own_dbc = 20 log10(the worse |I(f3) - Y(f3) V(f3)| / mean |I(f1,2)|); lin_dbc the same for
+    |Y(f3) V(f3)| (the floor seen through the element). A relative error e of the interpolated Y
+    moves the own product by at most e x 10^((lin - own)/20) of itself, so the result is refused
+    when the floor's share lies more than max_lin_db above the element's own product.
+    """
+    t, v = _check(t, v)
+    t2, i = _check(t, i)
+    if t2.shape != t.shape or not np.array_equal(t2, t):
+        raise MeasureError("voltage and current have different time axes")
+    if f1 <= 0 or f2 <= 0 or f1 == f2:
+        raise MeasureError("two distinct positive tone frequencies needed")
+    lo, hi = min(f1, f2), max(f1, f2)
+    span = t1 - t0
+    if span <= 0 or t0 < t[0] - 1e-15 or t1 > t[-1] + 1e-15:
+        raise MeasureError("window %g..%g outside the record %g..%g" % (t0, t1, t[0], t[-1]))
+    freqs = {"f1": lo, "f2": hi, "l3": 2 * lo - hi, "u3": 2 * hi - lo}
+    for fr in freqs.values():
+        n = fr * span
+        if abs(n - round(n)) > 1e-6 * max(1.0, n):
+            raise MeasureError("window of %g s is not coherent with %g Hz" % (span, fr))
+    fmax = 2 * hi - lo
+    V = {k: _dft(t, v, fr, t0, t1, fmax) for k, fr in freqs.items()}
+    I = {k: _dft(t, i, fr, t0, t1, fmax) for k, fr in freqs.items()}
+    if abs(V["f1"]) <= 0 or abs(V["f2"]) <= 0:
+        raise MeasureError("no tone on the element")
+    y1, y2 = I["f1"] / V["f1"], I["f2"] / V["f2"]
+    fund = 0.5 * (abs(I["f1"]) + abs(I["f2"]))
+    if fund <= 0:
+        raise MeasureError("no tone current in the element")
+    parts = {}
+    for k in ("l3", "u3"):
+        y = y1 + (freqs[k] - lo) * (y2 - y1) / (hi - lo)
+        parts[k] = I[k] - y * V[k]
+        parts[k + "_lin"] = y * V[k]
+    own = max(abs(parts["l3"]), abs(parts["u3"]))
+    lin = max(abs(parts["l3_lin"]), abs(parts["u3_lin"]))
+    if own <= 0:
+        raise MeasureError("own third-order products exactly zero: not a real record")
+    own_dbc = 20 * math.log10(own / fund)
+    lin_dbc = 20 * math.log10(lin / fund) if lin > 0 else -math.inf
+    if lin_dbc - own_dbc > max_lin_db:
+        raise MeasureError("the floor seen through the element (%.1f dBc) lies %.1f dB above its own "
+                           "products (%.1f dBc), more than %.0f dB: the subtraction cannot be trusted"
+                           % (lin_dbc, lin_dbc - own_dbc, own_dbc, max_lin_db))
+    parts.update({"I": I, "V": V})
+    return own_dbc, lin_dbc, parts

@@ -39,6 +39,33 @@ signoff/reactancetrim.toml BENCH --corner CORNER` on the schematics unless said 
   gave 1.82 to 2.23 GHz; 1500 um^2 gave 1.96 to 2.39 GHz. Fix: 1600 um^2 a half, 1.91 to
   2.33 GHz; the high end still misses 2.354 GHz (span_high pending).
 
+## The tuning element of Revision 2 (the chain and its wells)
+Runs of this section: copies of the im3 bench with the tuning element's own products (its
+current less its linear response to the products on T; tools/rtmeas.py own_im3), the chain's
+VB forced from a source, a MIM in place of the bank, schematic, tt unless said otherwise.
+- **The kit's p-well junction subcircuit gives a false DC path in ngspice.** With
+  sky130_fd_pr__model__parasitic__diode_pw2dn from a tap to its deep n-well (area and perimeter
+  in um), the operating point put the tap at 0.15 V instead of VB = 1.9 V, with 7.9 uA leaving VB
+  through the 200 kohm tap resistor; the same subcircuit alone behind 200 kohm did not converge
+  (gmin and source stepping failed, a transient operating point followed). Forced to 2.0 V from
+  a source it draws 4 pA and shows the expected 1.97 pF for 7300 um^2, so the fault is in its DC
+  behaviour behind a high impedance (its model line carries `area = 1e12` with currents written
+  per square metre; the exact mechanism inside the model was not isolated). Its effect hid
+  itself: the taps sat at 0.15 V, every device of the chain was in strong inversion, and the
+  first chain runs read 10 to 27 dB against a single device biased where intended. Fix: the
+  junctions are plain junction diodes with the kit's numbers (circuits/rt_wells.spice); the tap
+  then sits at VB with 2 pA.
+- **Tying each deep n-well to VDD33 costs 9 dB against bootstrapping it.** Chain of 8 (4 units a
+  device), Vgb -0.1 V, with correct operating points: 36.5 dB with each deep n-well on 0.86 Mohm
+  to VDD33 (floating at RF, the p-well and deep n-well junctions in series), 27.6 dB for a chain
+  of 4 in the same way, and 16.2 / 10.5 dB for chains of 4 / 2 with the wells tied to VDD33.
+  Cause: the tap's junction to AC ground swings with the tap and is nonlinear; in series with
+  the smaller deep n-well junction the tap sees about a quarter of it. Fix: bootstrapped deep
+  n-wells, and the longest chain (8).
+- **The wells' junctions set the chain's capacitance.** With 4 units a device, the chain showed
+  1.11 pF at T, not the 0.35 pF of 8 devices in series: each tap's junction loads the ladder.
+  Fix: 2 units a device, 0.45 pF at the C minimum (0.447 to 0.50 pF over the window at tt).
+
 ## Bias and driver
 - **Driver gm follows the 5 V device's beta.** The first rt_bias (beta multiplier of 5 V nfets)
   gave driver gm -31% / +48% over ss_cold / ff_hot. Fix: the core pair is a replica of the
@@ -59,7 +86,7 @@ signoff/reactancetrim.toml BENCH --corner CORNER` on the schematics unless said 
 - **Centre tap settles too slowly (DR1).** settle.sp: 12.9 LSB left 30 ns after a 64-code step;
   in the whole-circuit run VTAP overshot and settled over about 100 ns after an 80-code step.
   Cause: buffer gm 1.25 mS into 13 pF (tau 10 ns) and the buffer's input capacitance charged
-  from the fine string. Fix: see the settle figures in docs/design-review.md (DR1).
+  from the fine string. Fix: see the settle figures in the design review table (DR1).
 
 ## Detector, hold and comparator
 - **Detector tracked in 20 to 24 ns:** the filter capacitors loaded the peak node. Fix: 60 uA and
