@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all rtl gmid cal check test signoff clean
+.PHONY: all rtl gmid cal check test tb-search signoff clean
 
 all: rtl
 
@@ -14,6 +14,13 @@ rtl: build/rtl/rt_search
 build/rtl/rt_search: rtl/rt_search.sv
 	@mkdir -p build/rtl
 	iverilog -g2012 -o $@ $<
+
+# the search logic's self-checking bench around a behavioural tank (Icarus); prints failures = N
+tb-search: build/tb/tb_rt_search
+	vvp -n build/tb/tb_rt_search
+build/tb/tb_rt_search: rtl/rt_search.sv tests/tb_rt_search.sv
+	@mkdir -p build/tb
+	iverilog -g2012 -o $@ rtl/rt_search.sv tests/tb_rt_search.sv
 
 # gm/ID tables of the kit devices at the locked corners (committed; regenerate with this)
 gmid:

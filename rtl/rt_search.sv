@@ -1,95 +1,141 @@
-// rt_search: the start-up balanced search of reactancetrim.
+// rt_search: the start-up balanced search of reactancetrim, coarse bank then fine DAC.
 //
-// The tank's capacitance falls and its frequency rises with the code. A trial at code k puts the
-// DAC at k - D, samples the detector's amplitude on the hold capacitor, puts the DAC at k + D and
-// latches the comparator (cmp = 1 when the live amplitude at k + D exceeds the held one at k - D):
-// 1 means the carrier lies above f(k), so k moves up by the trial's step; 0 moves it down.
-//
-// Steps overlap (each step is at most the sum of the steps after it), so a wrong early decision
-// is undone by the later ones, which a plain binary search cannot do. D follows the step down to
-// DMIN = 8 codes (about +-1.4% of the carrier at the steepest slope of the tt C-V): wider pairs
-// make the comparator's offset move the result less, narrower ones cut the balance's curvature
-// error. Setting DMIN by frequency over the corners is still open.
+// The tank's capacitance rises, and its frequency falls, with either code: bank[5:0] (the MIM
+// bank, rt_bank) and fine[5:0] (the varactor chain's DAC). A trial compares the detector's
+// amplitude at two members of a pair: the first member is loaded and sampled on the hold
+// capacitor, the second is loaded and latched against it (cmp = 1 when the live amplitude at
+// the second member exceeds the held one at the first). The second member has more capacitance,
+// so cmp = 1 means the resonance lies above the pair's centre and the trial's variable moves up.
 //
 // One trial takes three clocks:
-//   clock 0: code = k - D, sample = 1 (hold switch tracks)
-//   clock 1: sample = 0 (held), code = k + D
-//   clock 2: latch = 1 (comparator decides; its SR latch keeps cmp until the next latch)
-//   next edge: cmp is read, k moves, the next trial starts.
-// Ending: the final code is loaded with the bypass still on, held for one full settling clock,
-// the bypass opens, and only on the next clock does done rise. cal_fail rises with done when the
-// final code sits at a clamp (the carrier lies outside the window).
+//   clock 0: first member loaded, sample = 1 (the hold switch tracks)
+//   clock 1: sample = 0 (held), second member loaded
+//   clock 2: latch = 1 (the comparator decides; its SR latch keeps cmp until the next latch)
+//   next edge: cmp is read, the variable moves, the next trial's clock 0 starts.
 //
-// All outputs are registers; after reset: code = 128, bypass = 1, others 0.
+// Coarse phase (trials 0..6): fine parked at FMID = 32; on the bank code b from 32, pairs
+// (b - D, b + D) with D = max(step, DB). Steps 16, 10, 6, 4, 2, 1, 1 overlap (each is at most
+// the sum of the steps after it: 16 <= 24, 10 <= 14, 6 <= 8, 4 <= 4, 2 <= 2, 1 <= 1), so a wrong
+// early decision is undone by the later ones; they reach 32 +- 40, past both clamps. DB = 6
+// bank codes (about +-3% of the carrier) keeps the pair's amplitudes apart by more than the
+// comparator's offset at the tank's loaded Q near 4.6. b is clamped to [DB, 63 - DB], so each
+// member stays inside 0..63 (members are saturated there too).
+// Fine phase (trials 7..10): b held; pairs (b - DB, f) and (b + DB, f), both at the same fine
+// code f, so the pair's centre is C(b, f); f from 32 by steps 16, 8, 4, 2 (binary), clamped to
+// [0, 63] (the steps reach 2..62, so the clamp never acts).
+// Ending: the final (b, f) is loaded with the bypass still on and held for one full settling
+// clock; the bypass opens; done rises on the next clock. cal_fail rises with done when b ends
+// at a clamp (DB or 63 - DB): the carrier lies outside what the bank can centre.
+//
+// Clocks from reset release to done: 1 (first member of trial 0) + 3 x 11 trials + 2 (bypass
+// opens, done) = 36 edges, the last at 36 x 50 ns = 1.8 us at 20 MHz (2 us allowed); 11 trials
+// of the 12 allowed. tests/tb_rt_search.sv counts them.
+//
+// All outputs are registers; after reset: bank = 32, fine = 32, bypass = 1, others 0.
 `timescale 1ns/1ps
 
 module rt_search #(
-    parameter int DMIN = 8,   // least half-spacing of a pair, codes
-    parameter int KLO = 8,    // clamp of k: the pair k +- DMIN stays inside 0..255
-    parameter int KHI = 247
+    parameter int DB = 6,          // least half-spacing of a bank pair, bank codes
+    parameter int NCOARSE = 7,     // coarse trials
+    parameter int NFINE = 4        // fine trials
 ) (
     input  logic       clk,
     input  logic       rst_n,
     input  logic       cmp,
-    output logic [7:0] code,
+    output logic [5:0] bank,
+    output logic [5:0] fine,
     output logic       bypass,
     output logic       sample,
     output logic       latch,
     output logic       done,
     output logic       cal_fail
 );
-    localparam int NTRIAL = 10;
+    localparam int NTRIAL = NCOARSE + NFINE;
+    localparam int BLO = DB;         // clamps of b
+    localparam int BHI = 63 - DB;
+    localparam int BMID = 32;
+    localparam int FMID = 32;
 
-    // step of trial i; the sum of the steps after each step is at least that step
+    // step of trial i: coarse steps on b, then fine steps on f
     function automatic int step_of(input int i);
         case (i)
-            0: step_of = 40;
-            1: step_of = 28;
-            2: step_of = 20;
-            3: step_of = 14;
-            4: step_of = 10;
-            5: step_of = 7;
-            6: step_of = 4;
-            7: step_of = 2;
-            8: step_of = 1;
+            0: step_of = 16;
+            1: step_of = 10;
+            2: step_of = 6;
+            3: step_of = 4;
+            4: step_of = 2;
+            5: step_of = 1;
+            6: step_of = 1;
+            7: step_of = 16;
+            8: step_of = 8;
+            9: step_of = 4;
+            10: step_of = 2;
             default: step_of = 1;
         endcase
     endfunction
 
+    // half-spacing of a coarse pair
     function automatic int d_of(input int i);
-        d_of = (step_of(i) > DMIN) ? step_of(i) : DMIN;
+        d_of = (step_of(i) > DB) ? step_of(i) : DB;
     endfunction
 
-    function automatic logic [7:0] sat(input int v);
-        if (v < 0) sat = 8'd0;
-        else if (v > 255) sat = 8'd255;
-        else sat = v[7:0];
+    function automatic logic [5:0] sat6(input int v);
+        if (v < 0) sat6 = 6'd0;
+        else if (v > 63) sat6 = 6'd63;
+        else sat6 = 6'(v);
     endfunction
 
-    function automatic int clampk(input int v);
-        if (v < KLO) clampk = KLO;
-        else if (v > KHI) clampk = KHI;
-        else clampk = v;
+    function automatic int clampb(input int v);
+        if (v < BLO) clampb = BLO;
+        else if (v > BHI) clampb = BHI;
+        else clampb = v;
+    endfunction
+
+    // first member of trial i at (b, f): bank code
+    function automatic logic [5:0] first_bank(input int i, input int bv);
+        if (i < NCOARSE) first_bank = sat6(bv - d_of(i));
+        else first_bank = sat6(bv - DB);
+    endfunction
+
+    // second member of trial i: bank code
+    function automatic logic [5:0] second_bank(input int i, input int bv);
+        if (i < NCOARSE) second_bank = sat6(bv + d_of(i));
+        else second_bank = sat6(bv + DB);
+    endfunction
+
+    // fine code of both members of trial i
+    function automatic logic [5:0] member_fine(input int i, input int fv);
+        if (i < NCOARSE) member_fine = 6'(FMID);
+        else member_fine = sat6(fv);
     endfunction
 
     typedef enum logic [2:0] {S_START, S_HIGH, S_LATCH, S_DEC, S_OPEN, S_DONE} state_t;
 
     state_t     state;
-    logic [7:0] k;
+    logic [5:0] b;       // bank code under search
+    logic [5:0] f;       // fine code under search
     logic [3:0] trial;
-    int         kn;
+    int         bn;      // b and f after this trial's decision
+    int         fn;
 
-    // the trial's decision: cmp = 1 moves k up by its step, 0 down
+    // the trial's decision: cmp = 1 moves the trial's variable up by its step, 0 down
     always_comb begin
-        kn = clampk(cmp ? int'(k) + step_of(int'(trial)) : int'(k) - step_of(int'(trial)));
+        bn = int'(b);
+        fn = int'(f);
+        if (int'(trial) < NCOARSE)
+            bn = clampb(cmp ? int'(b) + step_of(int'(trial)) : int'(b) - step_of(int'(trial)));
+        else
+            fn = int'(sat6(cmp ? int'(f) + step_of(int'(trial)) : int'(f) - step_of(int'(trial))));
     end
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             state    <= S_START;
-            k        <= 8'd128;
+            b        <= 6'(BMID);
+            f        <= 6'(FMID);
             trial    <= 4'd0;
-            code     <= 8'd128;
+            bank     <= 6'(BMID);
+            fine     <= 6'(FMID);
             bypass   <= 1'b1;
             sample   <= 1'b0;
             latch    <= 1'b0;
@@ -98,13 +144,14 @@ module rt_search #(
         end else begin
             case (state)
                 S_START: begin                 // clock 0 of the first trial
-                    code   <= sat(int'(k) - d_of(0));
+                    bank   <= first_bank(0, int'(b));
+                    fine   <= member_fine(0, int'(f));
                     sample <= 1'b1;
                     state  <= S_HIGH;
                 end
-                S_HIGH: begin                  // clock 1: hold k - D, move to k + D
+                S_HIGH: begin                  // clock 1: hold the first member, load the second
                     sample <= 1'b0;
-                    code   <= sat(int'(k) + d_of(int'(trial)));
+                    bank   <= second_bank(int'(trial), int'(b));
                     state  <= S_LATCH;
                 end
                 S_LATCH: begin                 // clock 2: compare
@@ -113,13 +160,16 @@ module rt_search #(
                 end
                 S_DEC: begin                   // decide; clock 0 of the next trial
                     latch <= 1'b0;
-                    k     <= 8'(kn);
+                    b     <= 6'(bn);
+                    f     <= 6'(fn);
                     if (trial == 4'(NTRIAL - 1)) begin
-                        code  <= 8'(kn);       // final code, bypass still on
+                        bank  <= 6'(bn);       // final codes, bypass still on
+                        fine  <= 6'(fn);
                         state <= S_OPEN;
                     end else begin
                         trial  <= trial + 4'd1;
-                        code   <= sat(kn - d_of(int'(trial) + 1));
+                        bank   <= first_bank(int'(trial) + 1, bn);
+                        fine   <= member_fine(int'(trial) + 1, fn);
                         sample <= 1'b1;
                         state  <= S_HIGH;
                     end
@@ -130,7 +180,7 @@ module rt_search #(
                 end
                 S_DONE: begin
                     done     <= 1'b1;
-                    cal_fail <= (k == 8'(KLO)) || (k == 8'(KHI));
+                    cal_fail <= (b == 6'(BLO)) || (b == 6'(BHI));
                 end
                 default: state <= S_START;
             endcase
