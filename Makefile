@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all rtl gmid cal check test tb-search signoff clean
+.PHONY: all rtl gmid cal check test tb-search signoff crossings clean
 
 all: rtl
 
@@ -29,6 +29,11 @@ gmid:
 # the main job: the whole circuit calibrating itself at the typical corner, figures printed
 cal: rtl
 	$(SIGNOFF) sim signoff/reactancetrim.toml cal --corner tt --samples 0
+
+# each block's shortest bench at the crossings of the corners, outside CI: writes doc/crossings.md
+CROSS_BENCHES := bias driver lshift bank dac vbuf detector hold comp span startup
+crossings: rtl
+	$(PYTHON) tools/crossings.py $(CROSS_BENCHES)
 
 # the project's own tests (measurement code)
 test:

@@ -20,7 +20,7 @@
 * Junctions: the wells' junctions (each p-well to its deep n-well, each deep n-well to the
 * substrate) are no drawn devices; circuits/rt_wells.spice models them at the taps and wells,
 * and every circuit that holds rt_stack holds rt_wells beside it.
-* Each deep n-well is bootstrapped: tied to VDD33 through its own res_xhigh_po (about 0.86 Mohm),
+* Each deep n-well is bootstrapped: tied to VDD33 through its own res_xhigh_po (about 50 kohm),
 * so at RF and at the envelope it floats and the p-well junction sits in series with the smaller
 * deep n-well to substrate junction. Measured (copies of the im3 bench, own products at tt,
 * Vgb -0.1 V): 36 dB of improvement with the wells bootstrapped, 27 dB with each well tied to
@@ -55,12 +55,14 @@ XD7B CT4 G4 CT4 CT4 sky130_fd_pr__nfet_g5v0d10v5 w=400 l=1 nf=25 ad=60.3 as=60.3
 XD8A CT4 VDD18 CT4 CT4 sky130_fd_pr__nfet_g5v0d10v5 w=400 l=1 nf=25 ad=60.3 as=60.3 pd=121.0 ps=121.0
 XD8B CT4 VDD18 CT4 CT4 sky130_fd_pr__nfet_g5v0d10v5 w=400 l=1 nf=25 ad=60.3 as=60.3 pd=121.0 ps=121.0
 * ---- isolation: each tap's p-well over its own deep n-well DNk; each deep n-well to VDD33
-* through res_xhigh_po w 0.35 l 150 (about 0.86 Mohm: with about 1.3 pF on DNk the corner is near
-* 150 kHz, far below the 10 MHz envelope)
-XRD1 VDD33 DN1 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=150
-XRD2 VDD33 DN2 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=150
-XRD3 VDD33 DN3 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=150
-XRD4 VDD33 DN4 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=150
+* through res_xhigh_po w 0.35 l 9 (about 50 kohm: with about 1.3 pF on DNk the time constant is
+* 65 ns, so the wells settle within the 200 ns between the supplies' ramp and the release of
+* reset; at 10 MHz the well still sees 4 times its own reactance, and the chain's IM3 improvement
+* read the same, 39.0 dB at tt and vbo 0.25 V, with 50 kohm as with 0.86 Mohm)
+XRD1 VDD33 DN1 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=9
+XRD2 VDD33 DN2 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=9
+XRD3 VDD33 DN3 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=9
+XRD4 VDD33 DN4 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=9
 * ---- tap resistors: res_xhigh_po, w 0.35 um, l 30 um (about 2 kohm/sq: about 200 kohm)
 XRC1 VB CT1 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=30
 XRC2 VB CT2 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=30

@@ -21,9 +21,10 @@ DJP3 CT3 DN3 rt_jpw area=3500 pj=240
 DJS3 VSS DN3 rt_jds area=4600 pj=270
 DJP4 CT4 DN4 rt_jpw area=3500 pj=240
 DJS4 VSS DN4 rt_jds area=4600 pj=270
-* the kit's junction numbers (per um^2 and per um)
-.model rt_jpw d (is={1.4693e-17*1e-12} n=1.0791 cjo={sw_pw_dnw_cj*1e-12} m=0.33982 vj=0.58758
+* the kit's junction numbers (per um^2 and per um; rs in ohm um^2, the kit's 900, divided by the
+* area)
+.model rt_jpw d (rs=900 is={1.4693e-17*1e-12} n=1.0791 cjo={sw_pw_dnw_cj*1e-12} m=0.33982 vj=0.58758
 + cjsw={3.743e-10*1e-6} mjsw=0.23357 vjsw=0.5348)
-.model rt_jds d (is={1.4693e-17*1e-12} n=1.0791 cjo={sw_dnw_sub_cj*1e-12} m=0.49 vj=0.5348
+.model rt_jds d (rs=900 is={1.4693e-17*1e-12} n=1.0791 cjo={sw_dnw_sub_cj*1e-12} m=0.49 vj=0.5348
 + cjsw={8.1664e-10*1e-6} mjsw=0.20024 vjsw=0.5348)
 .ends rt_wells
