@@ -1,19 +1,31 @@
 # reactancetrim: build, run and check. `make cal` runs the whole-circuit calibration at tt;
 # `make check` builds everything, runs the tests and the whole sign-off.
 PYTHON ?= python3
+# KLayout's Python (the layout's picture)
+PYTHON_EXE ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all rtl gmid cal check test signoff clean
+.PHONY: all rtl layout layout-png gmid cal check test signoff clean
 
-all: rtl
+all: rtl layout
 
 # the search logic, compiled for ngspice's d_cosim (Icarus)
 rtl: build/rtl/rt_search
 build/rtl/rt_search: rtl/rt_search.sv
 	@mkdir -p build/rtl
 	iverilog -g2012 -o $@ $<
+
+# the drawn core's layout (gdstk), which signoff/rt_stack.toml checks; the GDS is never committed
+layout: build/layout/rt_stack.gds
+build/layout/rt_stack.gds: layout/rt_stack.py
+	@mkdir -p build/layout
+	$(PYTHON) layout/rt_stack.py $@
+
+# the layout's picture in doc/ (committed; KLayout in batch, whose Python is $$PYTHON_EXE)
+layout-png: build/layout/rt_stack.gds
+	$(PYTHON_EXE) layout/rt_stack_png.py build/layout/rt_stack.gds doc/rt_stack_layout.png 1200
 
 # gm/ID tables of the kit devices at the locked corners (committed; regenerate with this)
 gmid:
@@ -28,7 +40,7 @@ test:
 	$(PYTHON) -m unittest discover -s tests -p 'test_*.py' -v
 
 # the whole sign-off on every configuration; the list of open items is printed last
-signoff: rtl
+signoff: rtl layout
 	@set -e; for c in $(CONFIGS); do echo "== signoff run $$c"; $(SIGNOFF) run $$c; done
 	@echo "== signoff/pending (open items)"; cat signoff/pending
 

@@ -1,55 +1,90 @@
-* rt_stack: the tuning element of reactancetrim (the drawn core)
-* Two inversion-mode varactor halves in anti-series. Gates outside: half A's gate at the tank
-* node T, half B's gate at VDD18 (the tank's AC ground). Sources, drains and body of both halves
-* are the centre tap CT. The halves sit in one isolated p-well over deep n-well, with the body
-* tied to CT: benches/cv_half.sp measured the plan's first choice (body at the substrate) at
-* a stack C ratio of 1.65 to 1.75 over the corners, below the 1.76 the +-10% span needs with
-* about 0.7 pF fixed at T, and with 0.6 fF/um^2 of gate A's charge returning through the
-* substrate (single-ended at T, DR11); with the body at CT the ratio is 1.78 to 1.87 and no
-* gate charge returns to the substrate.
-* C falls and frequency rises as VCT rises (Vgs = VDD18 - VCT): inversion at low VCT, depletion
-* near VCT = VDD18; above that the p-well accumulates and C rises again, so the DAC window ends
-* below VDD18.
-* CT is biased from rt_vbuf's output VB through R_ct (res_xhigh_po, about 200 kohm: 10 MHz
-* reactance of CT's 6 to 12 pF is 1.3 to 2.7 kohm, so R_ct is over 70 times it; RC corner
-* 65 to 130 kHz, far below the 10 MHz envelope), and through the bypass transmission gate
-* while calibration runs (BYP = 1, BYP_B = 0), so each code settles in nanoseconds.
-* Ports: T VDD18 CT VB BYP BYP_B VDD33 VSS
-.subckt rt_stack T VDD18 CT VB BYP BYP_B VDD33 VSS
-* ---- half A: gate at T. 4 units of W 400 um (25 fingers of 16 um), L 1 um: 1600 um^2 a half.
-* L 1: overlap is a third of C at L 0.5 (ratio 2.0 against 1.6 there) while the channel
-* resistance stays near 0.5 ohm in inversion (Q about 28 at 5.6 pF); 1600 um^2 gives about
-* 2.7 pF in series at the lowest code and 1.5 pF at the highest (cv_half, tt).
-* Junction areas: S/D strips of 16 um x 0.29 um (13 and 13 strips); the junctions
-* sit at zero bias (S/D and body both CT).
-XA1 CT T CT CT sky130_fd_pr__nfet_g5v0d10v5 w=400 l=1 nf=25 ad=60.3 as=60.3 pd=121.0 ps=121.0
-XA2 CT T CT CT sky130_fd_pr__nfet_g5v0d10v5 w=400 l=1 nf=25 ad=60.3 as=60.3 pd=121.0 ps=121.0
-XA3 CT T CT CT sky130_fd_pr__nfet_g5v0d10v5 w=400 l=1 nf=25 ad=60.3 as=60.3 pd=121.0 ps=121.0
-XA4 CT T CT CT sky130_fd_pr__nfet_g5v0d10v5 w=400 l=1 nf=25 ad=60.3 as=60.3 pd=121.0 ps=121.0
-* ---- half B: gate at VDD18, equal to A (area ratio 1: even orders cancel when balanced)
-XB1 CT VDD18 CT CT sky130_fd_pr__nfet_g5v0d10v5 w=400 l=1 nf=25 ad=60.3 as=60.3 pd=121.0 ps=121.0
-XB2 CT VDD18 CT CT sky130_fd_pr__nfet_g5v0d10v5 w=400 l=1 nf=25 ad=60.3 as=60.3 pd=121.0 ps=121.0
-XB3 CT VDD18 CT CT sky130_fd_pr__nfet_g5v0d10v5 w=400 l=1 nf=25 ad=60.3 as=60.3 pd=121.0 ps=121.0
-XB4 CT VDD18 CT CT sky130_fd_pr__nfet_g5v0d10v5 w=400 l=1 nf=25 ad=60.3 as=60.3 pd=121.0 ps=121.0
-* ---- isolation: p-well (CT) over deep n-well (VDD33), deep n-well in the p-substrate (VSS)
-* p-well about 85 x 85 um around the 8 units. Its junction to the deep n-well loads CT: the kit's
-* cj 0.38 fF/um^2 at zero bias (mj 0.34, pb 0.59) gives about 0.23 fF/um^2 at the 2 V it sits
-* at, 1.7 pF in all. The kit's parasitic pw2dn diode subcircuit breaks KCL in ngspice here (a DC
-* current leaves CT and returns nowhere, see docs/failures.md), so the junction is an estimated
-* load at its bias point; the deep n-well to substrate junction sits between VDD33 and VSS.
-Cw_pw CT VDD33 1.7p
-* estimated junction load: p-well to deep n-well, 7300 um^2 at about 2 V reverse
-Cw_dnw VDD33 VSS 2p
-* estimated junction load: deep n-well to substrate, 10000 um^2
-* ---- centre-tap resistor: res_xhigh_po, w 0.35 um, l 30 um (about 2 kohm/sq: about 200 kohm)
-XRCT VB CT VSS sky130_fd_pr__res_xhigh_po w=0.35 l=30
-* ---- bypass: 5 V transmission gate, 3.3 V gates. W 20 um, L 0.5 um each: a few hundred ohm
-* across VCT 0.6 to 2 V, so tau into 12 pF stays near 2 ns.
-XBN VB BYP CT VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XBP VB BYP_B CT VDD33 sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
-* ---- estimated wire loads
-Cw_t T VSS 30f
-* estimated wire load: 30 fF, T's strap across the stack to the tank
-Cw_ct CT VSS 20f
-* estimated wire load: 20 fF, CT's strap to the bypass and R_ct
+* rt_stack: the fine tuning element of reactancetrim (the drawn core)
+* An anti-series chain of 8 inversion-mode varactors (nfet_g5v0d10v5, L 1 um), gates outside:
+*
+*   T =G| D1 |CT1| D2 |G= G2 =G| D3 |CT2| D4 |G= G3 =G| D5 |CT3| D6 |G= G4 =G| D7 |CT4| D8 |G= VDD18
+*
+* Each pair (D1 D2, D3 D4, D5 D6, D7 D8) has its source, drain and body on its own tap CTk, in its
+* own isolated p-well over its own deep n-well. Every device sees Vgb = VDD18 - VB at DC and about
+* an eighth of T's swing (a chain of N equal anti-series devices is the pair at 2/N of the tone,
+* the architecture's Revision 2), so its own third order falls by about 40 log10(4) = 24 dB from
+* a pair's at the same bias.
+* Bias: the fine DAC's window sits on the depletion flank of the C-V, from just above the chain's
+* C minimum (VB about VDD18 - 0.05 V at tt, - 0.2 V at ss_cold, + 0.1 V at ff_hot) to about 0.5 V
+* above it; C rises with VB there (0.447 to 0.50 pF at tt, a ratio of 1.12).
+* Taps: each CTk to VB through its own R_ct (res_xhigh_po, about 200 kohm: the tap's 10 MHz
+* reactance with about 3 pF on it is 5 kohm, so R_ct is 40 times it; the high impedance at the
+* envelope frequency keeps the even-order cancellation) and its own bypass transmission gate
+* (on while calibration runs, BYP = 1, BYP_B = 0, so a code settles in nanoseconds).
+* Inner gate nodes G2, G3, G4: each to VDD18 through its own res_xhigh_po (the same 200 kohm) and
+* its own bypass nfet to VDD18 during calibration (their R-C is otherwise near a millisecond).
+* Junctions: the wells' junctions (each p-well to its deep n-well, each deep n-well to the
+* substrate) are no drawn devices; circuits/rt_wells.spice models them at the taps and wells,
+* and every circuit that holds rt_stack holds rt_wells beside it.
+* Each deep n-well is bootstrapped: tied to VDD33 through its own res_xhigh_po (about 0.86 Mohm),
+* so at RF and at the envelope it floats and the p-well junction sits in series with the smaller
+* deep n-well to substrate junction. Measured (copies of the im3 bench, own products at tt,
+* Vgb -0.1 V): 36 dB of improvement with the wells bootstrapped, 27 dB with each well tied to
+* VDD33 (4 units a device).
+* Ports: T VDD18 VB BYP BYP_B VDD33 VSS, and the taps CT1..CT4 and the deep n-wells DN1..DN4,
+* where circuits/rt_wells.spice (the wells' junctions) connects beside this block.
+.subckt rt_stack T VDD18 VB BYP BYP_B VDD33 VSS CT1 CT2 CT3 CT4 DN1 DN2 DN3 DN4
+* ---- devices: each 2 units of W 400 um (25 fingers of 16 um), L 1 um: 800 um^2 a device.
+* L 1: the overlap is a third of C at L 0.5, so the C-V's depletion flank is deeper. The C-V
+* minimum at 2.14 GHz is about 1.72 fF/um^2 at tt (one device's C-V), so a device is about
+* 1.4 pF there; with the taps' junctions the chain shows about 0.45 pF at T, the fine part of
+* the tank. Junction areas: S/D strips of 16 um x 0.29 um (13 strips a side a unit); they sit at
+* zero bias (S/D and body both on the tap).
+* pair 1 (tap CT1): D1 gate at T, D2 gate at G2
+XD1A CT1 T CT1 CT1 sky130_fd_pr__nfet_g5v0d10v5 w=400 l=1 nf=25 ad=60.3 as=60.3 pd=121.0 ps=121.0
+XD1B CT1 T CT1 CT1 sky130_fd_pr__nfet_g5v0d10v5 w=400 l=1 nf=25 ad=60.3 as=60.3 pd=121.0 ps=121.0
+XD2A CT1 G2 CT1 CT1 sky130_fd_pr__nfet_g5v0d10v5 w=400 l=1 nf=25 ad=60.3 as=60.3 pd=121.0 ps=121.0
+XD2B CT1 G2 CT1 CT1 sky130_fd_pr__nfet_g5v0d10v5 w=400 l=1 nf=25 ad=60.3 as=60.3 pd=121.0 ps=121.0
+* pair 2 (tap CT2): D3 gate at G2, D4 gate at G3
+XD3A CT2 G2 CT2 CT2 sky130_fd_pr__nfet_g5v0d10v5 w=400 l=1 nf=25 ad=60.3 as=60.3 pd=121.0 ps=121.0
+XD3B CT2 G2 CT2 CT2 sky130_fd_pr__nfet_g5v0d10v5 w=400 l=1 nf=25 ad=60.3 as=60.3 pd=121.0 ps=121.0
+XD4A CT2 G3 CT2 CT2 sky130_fd_pr__nfet_g5v0d10v5 w=400 l=1 nf=25 ad=60.3 as=60.3 pd=121.0 ps=121.0
+XD4B CT2 G3 CT2 CT2 sky130_fd_pr__nfet_g5v0d10v5 w=400 l=1 nf=25 ad=60.3 as=60.3 pd=121.0 ps=121.0
+* pair 3 (tap CT3): D5 gate at G3, D6 gate at G4
+XD5A CT3 G3 CT3 CT3 sky130_fd_pr__nfet_g5v0d10v5 w=400 l=1 nf=25 ad=60.3 as=60.3 pd=121.0 ps=121.0
+XD5B CT3 G3 CT3 CT3 sky130_fd_pr__nfet_g5v0d10v5 w=400 l=1 nf=25 ad=60.3 as=60.3 pd=121.0 ps=121.0
+XD6A CT3 G4 CT3 CT3 sky130_fd_pr__nfet_g5v0d10v5 w=400 l=1 nf=25 ad=60.3 as=60.3 pd=121.0 ps=121.0
+XD6B CT3 G4 CT3 CT3 sky130_fd_pr__nfet_g5v0d10v5 w=400 l=1 nf=25 ad=60.3 as=60.3 pd=121.0 ps=121.0
+* pair 4 (tap CT4): D7 gate at G4, D8 gate at VDD18 (the tank's AC ground)
+XD7A CT4 G4 CT4 CT4 sky130_fd_pr__nfet_g5v0d10v5 w=400 l=1 nf=25 ad=60.3 as=60.3 pd=121.0 ps=121.0
+XD7B CT4 G4 CT4 CT4 sky130_fd_pr__nfet_g5v0d10v5 w=400 l=1 nf=25 ad=60.3 as=60.3 pd=121.0 ps=121.0
+XD8A CT4 VDD18 CT4 CT4 sky130_fd_pr__nfet_g5v0d10v5 w=400 l=1 nf=25 ad=60.3 as=60.3 pd=121.0 ps=121.0
+XD8B CT4 VDD18 CT4 CT4 sky130_fd_pr__nfet_g5v0d10v5 w=400 l=1 nf=25 ad=60.3 as=60.3 pd=121.0 ps=121.0
+* ---- isolation: each tap's p-well over its own deep n-well DNk; each deep n-well to VDD33
+* through res_xhigh_po w 0.35 l 150 (about 0.86 Mohm: with about 1.3 pF on DNk the corner is near
+* 150 kHz, far below the 10 MHz envelope)
+XRD1 VDD33 DN1 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=150
+XRD2 VDD33 DN2 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=150
+XRD3 VDD33 DN3 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=150
+XRD4 VDD33 DN4 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=150
+* ---- tap resistors: res_xhigh_po, w 0.35 um, l 30 um (about 2 kohm/sq: about 200 kohm)
+XRC1 VB CT1 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=30
+XRC2 VB CT2 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=30
+XRC3 VB CT3 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=30
+XRC4 VB CT4 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=30
+* ---- inner gate resistors to VDD18: the same 200 kohm
+XRG2 VDD18 G2 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=30
+XRG3 VDD18 G3 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=30
+XRG4 VDD18 G4 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=30
+* ---- tap bypasses: 5 V transmission gates, 3.3 V gates, W 20 um, L 0.5 um each: a few hundred
+* ohm over VB 1.4 to 2.5 V, so a tap's 3 pF settles with a time constant near 1 ns
+XBN1 VB BYP CT1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XBP1 VB BYP_B CT1 VDD33 sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XBN2 VB BYP CT2 VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XBP2 VB BYP_B CT2 VDD33 sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XBN3 VB BYP CT3 VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XBP3 VB BYP_B CT3 VDD33 sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XBN4 VB BYP CT4 VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XBP4 VB BYP_B CT4 VDD33 sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* ---- inner gate bypasses: nfet to VDD18, W 20 um L 0.5 um, VGS 1.5 V from the 3.3 V BYP
+* (about 0.3 kohm); the gate nodes sit at VDD18, so no pfet is needed
+XBG2 VDD18 BYP G2 VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XBG3 VDD18 BYP G3 VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XBG4 VDD18 BYP G4 VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* ---- wire loads: none here. The block is drawn (layout/rt_stack.py); its wiring comes from the
+* layout's extraction (signoff/rt_stack.toml), and an ideal capacitor here would fail its LVS.
 .ends rt_stack

@@ -1,0 +1,29 @@
+* rt_wells: the junctions of rt_stack's drawn wells, a model of the layout's parasitic junctions
+* (not a drawn block: the layout has no device here; every circuit holding rt_stack holds this
+* beside it, on the same taps and wells).
+* Each tap's p-well (CTk) to its deep n-well (DNk), and each deep n-well to the substrate (VSS),
+* is a junction diode with the kit's numbers: area cj from the kit's corner parameters
+* sw_pw_dnw_cj and sw_dnw_sub_cj, and mj, pb, sidewall cjsw, mjsw, php and js of the kit's pw2dn
+* and ps2dn models, area and perimeter in um (the kit's scale of 1 um). The kit's own pw2dn
+* subcircuit gives a false DC path in ngspice here (a tap behind its 200 kohm at 0.15 V instead of
+* VB = 1.9 V, 7.9 uA out of VB; the failure notes), so its numbers sit in a plain junction model,
+* whose operating point holds the tap at VB with 2 pA.
+* Areas from rt_stack's plan: each p-well about 3500 um^2, perimeter 240 um (the two devices'
+* 3000 um^2 of fingers and the well's margins), over a deep n-well of about 4600 um^2, perimeter
+* 270 um. The layout's own figures replace these once it is drawn.
+* Ports: CT1 CT2 CT3 CT4 DN1 DN2 DN3 DN4 VSS
+.subckt rt_wells CT1 CT2 CT3 CT4 DN1 DN2 DN3 DN4 VSS
+DJP1 CT1 DN1 rt_jpw area=3500 pj=240
+DJS1 VSS DN1 rt_jds area=4600 pj=270
+DJP2 CT2 DN2 rt_jpw area=3500 pj=240
+DJS2 VSS DN2 rt_jds area=4600 pj=270
+DJP3 CT3 DN3 rt_jpw area=3500 pj=240
+DJS3 VSS DN3 rt_jds area=4600 pj=270
+DJP4 CT4 DN4 rt_jpw area=3500 pj=240
+DJS4 VSS DN4 rt_jds area=4600 pj=270
+* the kit's junction numbers (per um^2 and per um)
+.model rt_jpw d (is={1.4693e-17*1e-12} n=1.0791 cjo={sw_pw_dnw_cj*1e-12} m=0.33982 vj=0.58758
++ cjsw={3.743e-10*1e-6} mjsw=0.23357 vjsw=0.5348)
+.model rt_jds d (is={1.4693e-17*1e-12} n=1.0791 cjo={sw_dnw_sub_cj*1e-12} m=0.49 vj=0.5348
++ cjsw={8.1664e-10*1e-6} mjsw=0.20024 vjsw=0.5348)
+.ends rt_wells
