@@ -87,21 +87,7 @@ XBP4 VB BYP_B CT4 VDD33 sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 ad=5.8 as=5.8 pd
 XBG2 VDD18 BYP G2 VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XBG3 VDD18 BYP G3 VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XBG4 VDD18 BYP G4 VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
-* ---- estimated wire loads
-Cw_t T VSS 30f
-* estimated wire load: 30 fF, T's strap along the chain to the tank
-Cw_g2 G2 VSS 20f
-* estimated wire load: 20 fF, G2's strap between pairs 1 and 2
-Cw_g3 G3 VSS 20f
-* estimated wire load: 20 fF, G3's strap between pairs 2 and 3
-Cw_g4 G4 VSS 20f
-* estimated wire load: 20 fF, G4's strap between pairs 3 and 4
-Cw_ct1 CT1 VSS 15f
-* estimated wire load: 15 fF, CT1's strap to its bypass and R_ct
-Cw_ct2 CT2 VSS 15f
-* estimated wire load: 15 fF, CT2's strap to its bypass and R_ct
-Cw_ct3 CT3 VSS 15f
-* estimated wire load: 15 fF, CT3's strap to its bypass and R_ct
-Cw_ct4 CT4 VSS 15f
-* estimated wire load: 15 fF, CT4's strap to its bypass and R_ct
+* ---- wire loads: none here. The block is drawn (layout/rt_stack.py); its wiring comes from the
+* layout's extraction (signoff/rt_stack.toml, and the layout key of the macro's configuration),
+* and an ideal capacitor here would fail its LVS.
 .ends rt_stack
