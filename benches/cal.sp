@@ -14,7 +14,7 @@
 * calibration, and ct_drift_mv, CT1's move over the frequency steps (both from means over whole
 * periods of the tone).
 .param t_rel = 300n
-.param t_sw = 2000n
+.param t_sw = 2200n
 .param t_seg = 16n
 .param f0 = 2.14e9
 .param a_cal = 0.045
@@ -88,9 +88,9 @@ meas tran f3 find v(xmac.f3) at=$&t_end
 meas tran f2 find v(xmac.f2) at=$&t_end
 meas tran f1 find v(xmac.f1) at=$&t_end
 meas tran f0 find v(xmac.f0) at=$&t_end
-* each bit read as 0 or 1 (at half of VDD18)
-let bank_final = (k5 > vdd18v/2)*32 + (k4 > vdd18v/2)*16 + (k3 > vdd18v/2)*8 + (k2 > vdd18v/2)*4 + (k1 > vdd18v/2)*2 + (k0 > vdd18v/2)
-let fine_final = (f5 > vdd18v/2)*32 + (f4 > vdd18v/2)*16 + (f3 > vdd18v/2)*8 + (f2 > vdd18v/2)*4 + (f1 > vdd18v/2)*2 + (f0 > vdd18v/2)
+* each bit read as 0 or 1 (rounded against VDD18)
+let bank_final = floor((k5*32 + k4*16 + k3*8 + k2*4 + k1*2 + k0)/vdd18v + 0.5)
+let fine_final = floor((f5*32 + f4*16 + f3*8 + f2*4 + f1*2 + f0)/vdd18v + 0.5)
 echo "bank_final = $&bank_final"
 echo "fine_final = $&fine_final"
 meas tran vfail find v(calfail) at=$&t_end
