@@ -60,8 +60,8 @@ VD0 d0s 0 dc {vdd33*(floor(fcode/1) - 2*floor(fcode/2))}
 RD0 d0s d0 1k
 VDB0 db0s 0 dc {vdd33*(1 - (floor(fcode/1) - 2*floor(fcode/2)))}
 RDB0 db0s db0 1k
-XDAC d5 d4 d3 d2 d1 d0 db5 db4 db3 db2 db1 db0 vtap vdd18 vdd33 0 rt_dac
-XBUF vtap vb nbbuf vdd33 0 rt_vbuf
+XDAC d5 d4 d3 d2 d1 d0 db5 db4 db3 db2 db1 db0 vtap vdd18 vdd33 0 nbbuf nbvb rt_dac
+XBUF vtap vb nbvb vdd33 0 rt_vbuf
 * ---- bypass: on until t_byp (the taps settle on VB), then off; from a 1.8 V source through rt_lshift
 VBY byl0 0 dc {vdd} pwl(0 {vdd} {t_byp} {vdd} {t_byp+0.2n} 0)
 RBY byl0 byl 1k

@@ -24,8 +24,8 @@ XBANK T S5 S4 S3 S2 S1 S0 VDD18 VDD33 VSS rt_bank
 XSTACK T VDD18 VB BYP BYP_B VDD33 VSS CT1 CT2 CT3 CT4 DN1 DN2 DN3 DN4 rt_stack
 * the junctions of the chain's wells (a model of the layout's parasitic junctions)
 XWELLS CT1 CT2 CT3 CT4 DN1 DN2 DN3 DN4 VSS rt_wells
-XDAC D5 D4 D3 D2 D1 D0 DB5 DB4 DB3 DB2 DB1 DB0 VTAP VDD18 VDD33 VSS rt_dac
-XVBUF VTAP VB NB_BUF VDD33 VSS rt_vbuf
+XDAC D5 D4 D3 D2 D1 D0 DB5 DB4 DB3 DB2 DB1 DB0 VTAP VDD18 VDD33 VSS NB_BUF NB_VB rt_dac
+XVBUF VTAP VB NB_VB VDD33 VSS rt_vbuf
 XDET T VDET NB_DET VDD33 VSS rt_detector
 XHOLD VDET SAMPLE_HV SAMPLE_HVB VHELD VDD33 VSS rt_hold
 XCMP VDET VHELD LATCH CMP NB_CMP VDD18 VSS rt_comp

@@ -60,9 +60,11 @@
 
 .subckt rt_bank_unit T S VDD33 VSS
 * ---- the two numbers to edit (the main tuning of the bank):
-* smim: the MIM's side, um. 4.4 um gives (4.4 + 0.15)^2 x 2 fF/um^2 = 41.4 fF a unit at nominal
-*       (63 units: 2.61 pF), 48.1 fF at the kit's high corner, 35.3 fF at the low one
-.param smim = 4.4
+* smim: the MIM's side, um. 4.45 um gives (4.45 + 0.15)^2 x 2 fF/um^2 = 42.3 fF a unit at nominal
+*       (63 units: 2.67 pF); 4.4 um (2.61 pF) left the span's low end at 1.9245 GHz at ff_hot
+*       (span bench, against 1.926), and a larger unit shrinks the fine range in coarse steps
+*       (1.60 at ss_cold with 4.4 um, against 1.5)
+.param smim = 4.45
 * wsw: the switch's width, um (nf 2, drain strip shared in the middle). 52 um gives Ron about
 *       36 ohm at ss_cold (1.88 kohm*um): Q_on 43 at ss_cold, 44 at tt, 48 at ff_hot, 8% over
 *       40 for the wiring's resistance, which the schematic does not carry; s_off 0.29 / 0.31

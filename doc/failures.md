@@ -66,6 +66,52 @@ VB forced from a source, a MIM in place of the bank, schematic, tt unless said o
   1.11 pF at T, not the 0.35 pF of 8 devices in series: each tap's junction loads the ladder.
   Fix: 2 units a device, 0.45 pF at the C minimum (0.447 to 0.50 pF over the window at tt).
 
+## The coarse bank and the two-phase search
+Runs: single-unit copies of the bank benches and benches/bank.sp, bank_im3.sp, bank_ron.sp
+through `signoff sim`, schematic, at tt, ss_cold and ff_hot unless said otherwise.
+
+- **Off share and on Q do not close together with the switch's gate held at AC ground.**
+  Cause: s_off/(1 - s_off) = w x Ron x Cd x Q_on, and Ron x Cd of the 5 V nfet (nf 2, L 0.5) is
+  0.74 to 0.88 ps over the corners (bank_ron), plus the pull-up's load; the MIM is 16% above
+  nominal at ss_cold (worst Q) and 15% below at ff_hot (worst s_off), so Q_on >= 40 at ss_cold
+  gave s_off 0.37 to 0.39 at ff_hot. Fix: a 10 kohm res_high_po in each switch's gate, so the
+  off gate follows D at 2.14 GHz and the overlap sits in series with the gate's other
+  capacitances (s_off 0.04 lower, Q_on unchanged).
+- **A pfet pull-up to VDD18 (n-well at VDD33) is too slow at ss_cold and lossy at ff_hot.**
+  Cause: its VSG is VDD18 (1.62 V at ss_cold) against |Vt| near 1.4 V with the well 1.35 V
+  above its source. W 0.5 L 0.5 took 37 ns (W 2: 21 ns) for T's capacitance to come within
+  1/8 of a bank LSB after the switch opened; 3 times stronger at ff_hot, it left the off unit a
+  Q of 11 to 4 and an IM3 of -49 to -39 dBc at two 0.5 V tones. The same pfet from D to T
+  (only 0.3 of T's swing across it) was 2 to 3 times better in Q and IM3 and as slow. Fix: the
+  pfet from VDD33 in series with a clamp nfet (gate VDD33) to D: fast at every corner, nearly
+  free at 2.14 GHz once D sits at the clamp's level, no junction forward-biased.
+- **s_off 0.353 at ff_hot with wsw 56.** Cause: the off share counts T's estimated wire loads
+  (about 48 fF); ff_hot has the smallest MIM. Fix: wsw 52 (Q_on at ss_cold still above 40).
+- **ngspice: `v(node)[i]` is read as indexing a scalar**, and `ac lin 2 f1 f2` gave one row
+  here. Fix: one .ac point a run, the vector copied before indexing.
+
+## The drawn core (layout/rt_stack.py)
+- Butted p+ strips 0.29 um from the gates: Magic's poly.6 wants a butted MV p-tap at least 0.3 um
+  from an MV nMOS gate. Fix: the n+ bands beside each butted strip are 0.30 um.
+- A p+ ring that ran on past the rows' n+ ends (butted along the row, free beyond it): psd.5a at
+  each corner. Fix: the row ends' butted p+ ends flush with the n+, like the inner strips; the
+  p+ rows above and below stand apart.
+- Transmission gate's middle strip (VB) drawn with its metal1 down into the bar that joins the
+  outer strips (CT): LVS found VB shorted to every tap. Fix: in the helper, odd strips' metal1
+  stops at the diffusion; they leave on metal2.
+- Strips chosen by a float remainder (x / pitch % 2): two of the G3 bypass's strips came out
+  unconnected (LVS: two extra devices). Fix: chosen by index.
+- The schematic's estimated wire loads (ideal capacitors) fail signoff's LVS of a drawn block.
+  Fix: removed from circuits/rt_stack.spice; the extraction now carries the wiring.
+- On the extracted netlist the wells' junctions count twice (Magic's plain 120 aF/um^2 area
+  capacitors and rt_wells beside the block): +145 fF at T at tt (632 against 487 fF at VB =
+  VDD18). Kept so: dropping rt_wells would lose the junctions' nonlinearity, and a netlist
+  without Magic's well capacitors holds less than half of its capacitance (the `extracted`
+  key's rule). The extra linear load makes the chain's IM3 and fine range read low, not high.
+- Not a layout fault: the window VB = VDD18 to VDD18 + 0.5 V gives a C ratio of 1.0675 at ff_hot
+  on the schematic (1.0687 extracted), since the C minimum lies near VDD18 + 0.1 V there; the
+  block's row is 1.05.
+
 ## Bias and driver
 - **Driver gm follows the 5 V device's beta.** The first rt_bias (beta multiplier of 5 V nfets)
   gave driver gm -31% / +48% over ss_cold / ff_hot. Fix: the core pair is a replica of the
