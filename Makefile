@@ -7,7 +7,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all rtl layout layout-png gmid cal check test tb-search signoff crossings clean
+.PHONY: all rtl layout extracted layout-png gmid cal check test tb-search signoff crossings clean
 
 all: rtl layout
 
@@ -30,6 +30,13 @@ build/layout/rt_stack.gds: layout/rt_stack.py
 	@mkdir -p build/layout
 	$(PYTHON) layout/rt_stack.py $@
 
+# the drawn core extracted by Magic through signoff, its parallel fingers merged for the
+# whole-circuit benches (signoff/reactancetrim.toml names the merged netlist)
+extracted: build/extracted/rt_stack_merged.spice
+build/extracted/rt_stack_merged.spice: build/layout/rt_stack.gds circuits/rt_stack.spice tools/merge_fingers.py
+	$(SIGNOFF) extract signoff/rt_stack.toml rt_stack
+	$(PYTHON) tools/merge_fingers.py build/extracted/rt_stack.spice $@
+
 # the layout's picture in doc/ (committed; KLayout in batch, whose Python is $$PYTHON_EXE)
 layout-png: build/layout/rt_stack.gds
 	$(PYTHON_EXE) layout/rt_stack_png.py build/layout/rt_stack.gds doc/rt_stack_layout.png 1200
@@ -39,7 +46,7 @@ gmid:
 	$(PYTHON) tools/gmid.py --out tables/gmid
 
 # the main job: the whole circuit calibrating itself at the typical corner, figures printed
-cal: rtl
+cal: rtl layout extracted
 	$(SIGNOFF) sim signoff/reactancetrim.toml cal --corner tt --samples 0
 
 # each block's shortest bench at the crossings of the corners, outside CI: writes doc/crossings.md
@@ -52,7 +59,7 @@ test:
 	$(PYTHON) -m unittest discover -s tests -p 'test_*.py' -v
 
 # the whole sign-off on every configuration; the list of open items is printed last
-signoff: rtl layout
+signoff: rtl layout extracted
 	@set -e; for c in $(CONFIGS); do echo "== signoff run $$c"; $(SIGNOFF) run $$c; done
 	@echo "== signoff/pending (open items)"; cat signoff/pending
 

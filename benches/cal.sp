@@ -54,7 +54,7 @@ XMAC rfin rfout vdd18 vdd33 0 clk rstn done calfail reactancetrim
 + v(xmac.k5) v(xmac.k4) v(xmac.k3) v(xmac.k2) v(xmac.k1) v(xmac.k0)
 + v(xmac.f5) v(xmac.f4) v(xmac.f3) v(xmac.f2) v(xmac.f1) v(xmac.f0)
 + v(xmac.xcore.vdet) v(xmac.xcore.vheld) v(xmac.cmp)
-.options method=gear
+.options method=gear klu
 .csparam tsw = {t_sw}
 .csparam tseg = {t_seg}
 .csparam trel = {t_rel}

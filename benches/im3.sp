@@ -5,7 +5,8 @@
 * rt_bank in the same state, rt_detector on T, and a tuning element behind a 0 V source that
 * reads its current:
 *   copy S: rt_stack, its taps from the fine DAC and buffer (rt_dac, rt_vbuf) at the forced fine
-*           code fcode (parameter; the window's ends 0 and 63 are the project's row), bypass on
+*           code fcode (parameter, 0 by default: the window's bottom; the project's row
+*           im3_window_ends runs 63, its top), bypass on
 *           until t_byp, then off
 *   copy 1: one nfet_g5v0d10v5 varactor (gate at T; source, drain and body on its own centre
 *           node, decoupled by 20 pF of MIM and biased from the same VB through the same kind of
@@ -22,7 +23,7 @@
 * detector put on T), improvement_db (single minus stack) and the floor seen through the stack.
 * Printed here: bank_code, fs_peak_ghz, single_peak_off_pct, w_single_um, vb_v, ct_drift_mv
 * (CT1's mean over the window's second beat period against its first).
-.param fcode = 32
+.param fcode = 0
 .param bcode = 32
 .param w1 = 260
 .param a_s = 0.5
@@ -114,8 +115,12 @@ VTA1 g1a 0 dc 0 ac 1 sin(0 {a_1} 2.135e9)
 VTB1 g1 g1a dc 0 sin(0 {a_1} 2.145e9)
 RT1 g1 t1 1k
 .nodeset v(xb.vp)=2.0 v(nbdrv)=0.8 v(xb.su)=0
+* operating-point hints for the fine DAC's loops (as in the vbuf bench)
+.nodeset v(xdac.va)=0.7 v(xdac.vb_)=0.7 v(xdac.e2)=0.64 v(xdac.out)=1.1 v(xdac.pg)={vdd33-1.17}
+.nodeset v(xdac.pc)={vdd33-1.36} v(xdac.nn)=1.0 v(xdac.nk)=1.25 v(xdac.x)={vdd33-1.43}
+.nodeset v(xdac.sq)={vdd-0.65} v(xdac.tq)={vdd+0.44} v(xdac.sb)={vdd-0.65} v(xdac.t63)={vdd+0.44}
 .save v(ts) v(t1) i(vis) i(vi1) v(cts1) v(vb)
-.options method=gear
+.options method=gear klu
 .control
 set num_threads=1
 * vectors made before the first analysis live in the const plot and outlast each analysis

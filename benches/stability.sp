@@ -6,9 +6,10 @@
 * over frequency and both states (mu > 1: unconditionally stable); mu_1to4_min the least from
 * 1 to 4 GHz alone (the band around the carrier; at 0.1 GHz the series tap makes port 2 nearly
 * lossless and mu sits at its edge of 1).
-* Part 2: rt_vbuf's loop gain, broken by a series AC source between its output VB and its
-* inverting input (rt_vbuf_core), loaded by the real rt_stack (T and VDD18 at the supply), with
-* the bypass on (BYP high) and off; the phase margin at unity gain, the smaller of the two.
+* Part 2: rt_vbuf's loop gain at the fine DAC's mid code, broken by a series AC source between its
+* output VB and its inverting input (rt_vbuf_core), loaded by the real rt_stack (T and VDD18 at
+* the supply, the wells' junctions beside it), with the bypass on (BYP high) and off; the phase
+* margin at unity gain, the smaller of the two (the vbuf bench runs codes 0 and 63).
 * Prints mu_min, mu_min_code0, mu_min_code63, mu_1to4_min, vbuf_pm_deg, vbuf_pm_on_deg, vbuf_pm_off_deg.
 V18 s18 0 dc {vdd}
 L18 s18 b18 1n
@@ -47,18 +48,52 @@ VSM sml 0 dc 0
 VLA lat 0 dc 0
 XC rfin rfout vdd18 vdd33 0 k5 k4 k3 k2 k1 k0 f5 f4 f3 f2 f1 f0 byl sml lat cmpo reactancetrim_core
 .include $ROOT/circuits/reactancetrim.spice
-* ---- part 2: buffer loops, bypass on (1) and off (2); bias from rt_bias
-XB2 vdd18 vdd33 0 nbdrv2 vcas2 nbdet2 nbcmp2 nbbuf2 rt_bias
-VTP vtps 0 dc {0.36*vdd33}
-RTP vtps vtp 10k
-XO1 vtp vinn1 vb1 nbbuf2 vdd33 0 rt_vbuf_core
+* ---- part 2: buffer loops, bypass on (1) and off (2), at the fine DAC's mid code (32): rt_dac
+* gives VTAP and the buffer's bias NB_VB (NB_BUF from a diode-connected nfet_g5v0d10v5 W 2 L 2 fed
+* about 10 uA by a kit resistor), bits at 3.3 V levels through 1 kohm
+VPF0 pf0s 0 dc {vdd33*0}
+RPF0 pf0s pf0 1k
+VPFB0 pfb0s 0 dc {vdd33*1}
+RPFB0 pfb0s pfb0 1k
+VPF1 pf1s 0 dc {vdd33*0}
+RPF1 pf1s pf1 1k
+VPFB1 pfb1s 0 dc {vdd33*1}
+RPFB1 pfb1s pfb1 1k
+VPF2 pf2s 0 dc {vdd33*0}
+RPF2 pf2s pf2 1k
+VPFB2 pfb2s 0 dc {vdd33*1}
+RPFB2 pfb2s pfb2 1k
+VPF3 pf3s 0 dc {vdd33*0}
+RPF3 pf3s pf3 1k
+VPFB3 pfb3s 0 dc {vdd33*1}
+RPFB3 pfb3s pfb3 1k
+VPF4 pf4s 0 dc {vdd33*0}
+RPF4 pf4s pf4 1k
+VPFB4 pfb4s 0 dc {vdd33*1}
+RPFB4 pfb4s pfb4 1k
+VPF5 pf5s 0 dc {vdd33*1}
+RPF5 pf5s pf5 1k
+VPFB5 pfb5s 0 dc {vdd33*0}
+RPFB5 pfb5s pfb5 1k
+XRB2 vdd33 nbuf2 0 sky130_fd_pr__res_xhigh_po w=1 l=111
+XMB2 nbuf2 nbuf2 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XD2 pf5 pf4 pf3 pf2 pf1 pf0 pfb5 pfb4 pfb3 pfb2 pfb1 pfb0 vtp vdd18 vdd33 0 nbuf2 nbvb2 rt_dac
+XO1 vtp vinn1 vb1 nbvb2 vdd33 0 rt_vbuf_core
 VINJ1 vinn1 vb1 dc 0 ac 1
 XS1 vdd18 vdd18 vb1 vdd33 0 vdd33 0 c11 c12 c13 c14 n11 n12 n13 n14 rt_stack
 XW1 c11 c12 c13 c14 n11 n12 n13 n14 0 rt_wells
-XO2 vtp vinn2 vb2 nbbuf2 vdd33 0 rt_vbuf_core
+XO2 vtp vinn2 vb2 nbvb2 vdd33 0 rt_vbuf_core
 VINJ2 vinn2 vb2 dc 0 ac 1
 XS2 vdd18 vdd18 vb2 0 vdd33 vdd33 0 c21 c22 c23 c24 n21 n22 n23 n24 rt_stack
 XW2 c21 c22 c23 c24 n21 n22 n23 n24 0 rt_wells
+* operating-point hints for rt_dac's loops (as in the vbuf bench)
+.nodeset v(xd2.va)=0.7 v(xd2.vb_)=0.7 v(xd2.e2)=0.64 v(xd2.out)=1.1 v(xd2.pg)={vdd33-1.17}
+.nodeset v(xd2.pc)={vdd33-1.36} v(xd2.nn)=1.0 v(xd2.nk)=1.25 v(xd2.x)={vdd33-1.43}
+.nodeset v(xd2.sq)={vdd-0.65} v(xd2.tq)={vdd+0.44} v(xd2.sb)={vdd-0.65} v(xd2.t63)={vdd+0.44}
+.nodeset v(xc.xdac.va)=0.7 v(xc.xdac.vb_)=0.7 v(xc.xdac.e2)=0.64 v(xc.xdac.out)=1.1
+.nodeset v(xc.xdac.pg)={vdd33-1.17} v(xc.xdac.pc)={vdd33-1.36} v(xc.xdac.nn)=1.0 v(xc.xdac.nk)=1.25
+.nodeset v(xc.xdac.x)={vdd33-1.43} v(xc.xdac.sq)={vdd-0.65} v(xc.xdac.tq)={vdd+0.44}
+.nodeset v(xc.xdac.sb)={vdd-0.65} v(xc.xdac.t63)={vdd+0.44}
 .nodeset v(xc.xbias.vp)=2.0 v(xc.nb_drv)=0.8 v(xc.xbias.su)=0 v(xb2.vp)=2.0 v(nbdrv2)=0.8 v(xb2.su)=0
 .csparam vddv = {vdd}
 .control

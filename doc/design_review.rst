@@ -1,59 +1,184 @@
-reactancetrim: cases of the second review that held for the plan
-================================================================
+reactancetrim: the design reviews in the circuit
+================================================
 
-The second review read the plan and the specification; nothing was simulated in it. Each case
-below held for the plan as written. Its state in the design is given with the run that shows it.
+The plan was reviewed twice by reading only (the first round DR1 to DR11 before any circuit; the
+second round DR12 to DR16 on Revision 2, the tuning element), and a second review of the plan
+raised four cases. The first whole circuit then left seven repairs open (R1 to R7). This page
+names each one, its fix in the circuit as built, and the run or test that shows it, or says that
+it is still open and why.
 
-1. A wrong early decision could not be undone
-----------------------------------------------
-A plain binary search over the code keeps every decision. When the carrier lies just below a
-major code boundary, the first wide pair can favour the upper code (on a curved C-V the
-resonant capacitance lies nearer one side), and the later trials can only move down from there:
-the result ends a little over 2% high. The rows sample few carriers, so they can pass while such
-parts fail.
+Runs are ``signoff sim signoff/reactancetrim.toml BENCH --corner CORNER`` (schematics, with the
+drawn rt_stack extracted where its layout key stands) unless said otherwise; figures marked
+"whole run" come from the whole sign-off run named in the README, the others from the runs named
+beside them, made on 2026-12-24.
 
-*In the design:* rtl/rt_search.sv takes overlapping signed steps from code 128
-(40, 28, 20, 14, 10, 7, 4, 2, 1, 1: each step is at most the sum of the steps after it), so a
-later trial can reverse an early one; ten trials of three clocks end within 2 us (DONE 1614 ns
-after reset in the cal run at tt). *Still to build:* the logic's bench around the model, with
-carriers on both sides of every major code boundary (pending: logic_bench).
+First round (DR1 to DR11)
+-------------------------
 
-2. The last pair's spacing is too small for the comparator's offset
---------------------------------------------------------------------
-With a loaded Q near 4.65 and a 0.2 V tone, the pair's difference moves far less than the plan's
-6 mV a code near balance (1.7 mV a code at D = 2 with 0.5% steps), so an allowed 2 mV offset
-moves the result by several codes; smaller steps make it worse. Five mismatch samples cannot
-show the 3-sigma case.
+.. list-table::
+   :header-rows: 1
+   :widths: 6 24 30 40
 
-*In the design:* the last pairs are DMIN = 8 codes either side (about +-1.4% of the carrier at
-the steepest slope of the tt C-V, 0.17% a code near the carrier), not 2 to 4. *Still open:*
-setting the last spacing by frequency (about +-3% at the flattest carrier slope over the
-corners) needs the model's curvature error; the peak with the comparator's offset forced to
-+-3 sigma is not run (pending: model, peak_mismatch).
+   * - #
+     - finding
+     - fix in the circuit
+     - shown by, and status
+   * - DR1
+     - code settling budgeted against the wrong capacitance
+     - rt_vbuf (always on) drives the chain's four taps through their bypasses while calibration
+       runs; the fine DAC steps at most 16 codes a clock after the coarse phase
+     - ``settle`` (the real rt_stack load, codes through rt_lshift): see R1
+   * - DR2
+     - six bits cannot hold the step budget
+     - Revision 2 splits coarse (6-bit MIM bank, 0.94% of C a step at tt) from fine (6-bit DAC
+       over the chain's window, the fine range about 1% of frequency), so a fine step is about
+       0.015% of frequency
+     - ``span`` prints the coarse step and the fine range; ``dac`` the DNL (R2)
+   * - DR3
+     - balance error from unequal steps either side
+     - the pairs are taken on the bank, whose capacitance is linear in its code (DNL 0.005 LSB,
+       ``bank``); both members of a fine trial share the fine code
+     - ``cal`` at three corners (whole run); the model's error over carriers is not built (pending:
+       model)
+   * - DR4
+     - calibration at large signal, row judged small-signal
+     - calibration tone about 0.2 V peak at T (source EMF 45 mV through 50 ohm)
+     - ``cal`` prints vt_peak_v; the comparison of the calibration-level peak with an .ac peak at
+       the final code is not built (open)
+   * - DR5
+     - hold switch cannot pass VDET at low supply
+     - 5 V transmission gate gated from 3.3 V, half-size dummies, 1 pF MIM
+     - ``hold`` now steps VDET over 0.6 to 1.6 V (see R3)
+   * - DR6
+     - corner margin smaller than the MIM spread
+     - the bank's MIM, not the varactors, carries the span; its off share is 0.29 to 0.34
+     - ``span`` at the locked corners (rows span_low, span_high); the crossings by ``make
+       crossings`` (doc/crossings.md)
+   * - DR7
+     - IM3 reference not of equal capacitance or voltage
+     - ``im3``: single device sized by .ac so its tank peaks within 0.3% of the stack's, each tone
+       0.5 V +-2% at T, CT's DC settled, coherent 200 ns window; the figure is each element's own
+       products (R5)
+     - ``im3`` guard figures single_peak_off_pct, tone_err_pct
+   * - DR8
+     - peak and gain measured on a rebuilt circuit
+     - no rebuilt circuit: after DONE the same transient steps the tone through 7 frequencies
+     - ``cal`` prints ct_guard_mv and ct_drift_mv (R1)
+   * - DR9
+     - opposite supplies move the carrier code
+     - the fine window follows the chain's C minimum (a replica of the chain's device at VDD18,
+       and a bandgap-referenced string: no supply in the window's offset); the bank holds the
+       span
+     - ``dac`` prints the window's ends against VDD18; the crossings (doc/crossings.md)
+   * - DR10
+     - whole-circuit run time
+     - cal ends 112 ns after the frequency steps start, 2.2 us after reset's release at 300 ns
+     - the cal run time at tt is in the README (whole run)
+   * - DR11
+     - gate A's substrate path limits IM3
+     - every pair in its own isolated p-well with its body on its tap; no gate charge returns to
+       the substrate
+     - removed by construction; the wells' junctions are modelled (R4)
 
-3. Gain and IM3 belong to the extracted core
---------------------------------------------
-The specification binds gain and IM3 to the extracted core, but the plan judged both on
-schematics in the models configuration, with the only extracted configuration holding one row
-on the stack alone. Wiring resistance and unequal capacitance of the drawn halves could cut the
-IM3 improvement while every locked row passes.
+Second round (DR12 to DR16, Revision 2)
+---------------------------------------
 
-*In the design:* not built yet. The gain and im3 rows stand in the pending list with the reason
-that the core is not drawn; when it is, the cal and im3 benches load rt_stack's extracted
-netlist at every corner (pending: drawn_core, gain, im3).
+.. list-table::
+   :header-rows: 1
+   :widths: 6 24 30 40
 
-4. DONE could come before the final code settles
+   * - #
+     - finding
+     - fix in the circuit
+     - shown by, and status
+   * - DR12
+     - the fine window reaches where the chain is too weak, and the C-V moves under it
+     - chain of 8 on the depletion flank, window from about 0.08 V above the chain's C minimum to
+       about 0.5 V above it, following the minimum through a replica of the device (rt_dac)
+     - project row im3_window_ends (``im3`` with the fine code forced to 0 and 63, every
+       corner); project row fine_range (``span``: the fine range in coarse steps, at least 1.5)
+   * - DR13
+     - the bank's off-state capacitance is outside the budget
+     - 6 bits of one unit; a 10 kohm gate resistor lets the off switch's gate follow its drain
+       (off share 0.311 / 0.287 / 0.339 at tt / ss_cold / ff_hot, ``bank``)
+     - ``span`` with the bank at its ends (rows span_low, span_high) and the coarse step printed;
+       ``bank`` prints the off share
+   * - DR14
+     - the buffer cannot reach the revised window at a supply crossing
+     - rt_vbuf with an nmos input pair
+     - ``vbuf`` prints vb_reach_mv at both opposite-supply crossings (project row vb_reach)
+   * - DR15
+     - bank drains held by a large resistor settle in microseconds
+     - a pfet from VDD33 and a clamp nfet per unit, driven by the bit itself: T's capacitance
+       within 1/8 of a bank step 5.6 to 6.9 ns after a code change (``bank``)
+     - the cal with the carrier at the bank's MSB boundary is not built (open: pending
+       cal_msb_boundary)
+   * - DR16
+     - coarse then fine does not fit in 2 us
+     - 7 coarse and 4 fine trials, 11 in all; DONE on the 36th clock after reset's release
+     - ``make tb-search`` (tests/tb_rt_search.sv: 87 cases, done at clock 36); ``cal`` (row
+       cal_time)
+
+Cases of the second review of the plan
+--------------------------------------
+
+1. *A wrong early decision could not be undone.* The coarse steps overlap (16, 10, 6, 4, 2, 1, 1:
+   each at most the sum of the later ones). ``make tb-search`` runs carriers on both sides of the
+   bank's major boundaries (31/32, 15/16, 47/48) and checks that the final capacitance lands within
+   one coarse step of the resonant one (87 cases, no failure). The bench around the Python model
+   is not built (pending: logic_bench, search_boundary_case).
+2. *The last pair's spacing is too small for the comparator's offset.* The pairs now sit 6 bank
+   codes either side (about +-3% of the carrier) in both phases, at every corner. The cal with the
+   comparator's offset forced to +-3 sigma needs the model (pending: search_offset_case).
+3. *Gain and IM3 belong to the extracted core.* rt_stack is drawn (layout/rt_stack.py),
+   ``signoff run signoff/rt_stack.toml`` passes DRC and LVS, and the macro's configuration holds
+   its layout key, so cal, span, stability and im3 simulate the extracted stack.
+4. *DONE could come before the final code settles.* The logic loads the final codes with the
+   bypass on, holds one full clock, opens the bypass, and raises DONE one clock later; the row
+   ct_guard holds every tap to within 1.2 mV of VB at the end (R1).
+
+Repairs after the first whole circuit (R1 to R7)
 ------------------------------------------------
-The plan gave no clock between loading the final code and opening the bypass, so the natural
-logic loads the code, opens the bypass and raises DONE on one edge, leaving CT to settle through
-R_ct for microseconds while the peak, measured at a forced and settled operating point, still
-passes.
 
-*In the design:* rt_search loads the final code with the bypass on, holds it for one full
-clock, opens the bypass on the next edge and raises DONE one clock after that. The cal bench
-measures the peak in the same transient after DONE (no forced operating point) and prints
-ct_guard_mv, CT against the buffer's output at the end of calibration, held by the project's
-row ct_guard (at most 1/4 LSB, 1.2 mV). That row fails at every corner (5.3 to 11.2 mV, means over whole
-periods of the tone, tt 7.5 mV): CT has not reached the buffer's output when the bypass opens,
-which fits the centre tap's settling residual after a clock (DR1). The case stands open in the
-pending list.
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 54
+
+   * - #
+     - repair
+     - shown by, and status
+   * - R1
+     - ct_guard: the taps had not reached VB when the bypass opened
+     - see the README's table (row ct_guard, ``cal``) and ``settle``'s figures
+   * - R2
+     - DAC DNL at ss_cold and the f(code) bench of DR2
+     - the fine DAC is 6 bits (``dac``: DNL); ``span`` prints the fine range and the coarse step
+       (the largest frequency step inside the window is a fine step, about 0.015%)
+   * - R3
+     - VDET at ss_cold below the hold bench's range
+     - ``hold`` steps VDET over 0.6 to 1.6 V at every corner (0.6 and 0.7 V windows: acquisition
+       within 0.5 mV, pedestal under 0.3 mV); ``comp`` runs at the detector's common mode of each
+       corner (0.71 V at ss_cold). The hold droops by up to 28 mV in 60 ns at 1.6 V (ss_cold),
+       which the detector does not reach at any corner (1.3 V at ff_hot)
+   * - R4
+     - the p-well junction was a fixed estimate; the kit's diode was set aside
+     - cause found in part: the kit's pw2dn subcircuit gives a false DC path behind a high
+       impedance (the tap at 0.15 V instead of 1.9 V, 7.9 uA from VB); its numbers now sit in a
+       plain junction model (circuits/rt_wells.spice) at the drawn areas. Its effect on IM3:
+       with the wells tied to VDD33 the chain read 27.6 dB, with them bootstrapped 36.5 dB
+       (tt, copies of the im3 bench). The p-well's resistance under the gates: taken as about
+       3 kohm/sq (an estimate; the models carry none), a finger's body path with butted p+
+       taps every 1.3 um is about 30 ohm against the finger's 14 fF, a Q near 170 at 2.14 GHz,
+       far above the chain's own (12 to 25, ``stack_cv``)
+   * - R5
+     - the im3 floor and the element's own IM3
+     - each element's own products: its current less its linear response to the products on T
+       (tools/rtmeas.py own_im3, with known-answer tests), refused when the floor lies more than
+       40 dB above them (an interpolation error of at most 0.2%); the floor seen through the stack
+       is printed (floor_dbc). The driver's floor was not lowered
+   * - R6
+     - mu_min met only at its 0.1 GHz edge
+     - ``stability`` prints mu_1to4_min, the least mu from 1 to 4 GHz, beside mu_min
+   * - R7
+     - every calibrated peak below 2.14 GHz
+     - see the error budget in the README
