@@ -38,8 +38,8 @@ First round (DR1 to DR11)
      - balance error from unequal steps either side
      - the pairs are taken on the bank, whose capacitance is linear in its code (DNL 0.005 LSB,
        ``bank``); both members of a fine trial share the fine code
-     - ``cal`` at three corners (whole run); the model's error over carriers is not built (pending:
-       model)
+     - ``cal`` at three corners (whole run): misses for another cause (R7); the model's error over
+       carriers is not built (pending: model)
    * - DR4
      - calibration at large signal, row judged small-signal
      - calibration tone about 0.2 V peak at T (source EMF 45 mV through 50 ohm)
@@ -72,8 +72,10 @@ First round (DR1 to DR11)
      - ``dac`` prints the window's ends against VDD18; the crossings (doc/crossings.md)
    * - DR10
      - whole-circuit run time
-     - cal ends 112 ns after the frequency steps start, 2.2 us after reset's release at 300 ns
-     - the cal run time at tt is in the README (whole run)
+     - cal ends 112 ns after the frequency steps start at 2.2 us; KLU; the extracted stack's
+       fingers merged (23 devices for 456)
+     - open: a cal run takes over 20 minutes (the fine DAC's 394 devices and the bank's 252);
+       the 12-minute goal is missed; the whole run's spec check took 58 minutes on 8 cores
    * - DR11
      - gate A's substrate path limits IM3
      - every pair in its own isolated p-well with its body on its tap; no gate charge returns to
@@ -95,8 +97,11 @@ Second round (DR12 to DR16, Revision 2)
      - the fine window reaches where the chain is too weak, and the C-V moves under it
      - chain of 8 on the depletion flank, window from about 0.08 V above the chain's C minimum to
        about 0.5 V above it, following the minimum through a replica of the device (rt_dac)
-     - project row im3_window_ends (``im3`` with the fine code forced to 0 and 63, every
-       corner); project row fine_range (``span``: the fine range in coarse steps, at least 1.5)
+     - ``im3`` with the fine code forced to the window's bottom (0, the locked rows: 21.0 /
+       22.7 / 23.9 dB at ss_cold / tt / ff_hot, 18.8 to 23.1 dB over ten samples) and top (63,
+       project row im3_window_top: 25.4 to 26.6 dB), whole run, rt_stack extracted; project row
+       fine_range (``span``): 1.64 / 1.32 / 1.99 coarse steps (tt / ss_cold / ff_hot), missed at
+       ss_cold (pending)
    * - DR13
      - the bank's off-state capacitance is outside the budget
      - 6 bits of one unit; a 10 kohm gate resistor lets the off switch's gate follow its drain
@@ -106,7 +111,8 @@ Second round (DR12 to DR16, Revision 2)
    * - DR14
      - the buffer cannot reach the revised window at a supply crossing
      - rt_vbuf with an nmos input pair
-     - ``vbuf`` prints vb_reach_mv at both opposite-supply crossings (project row vb_reach)
+     - ``vbuf`` prints vb_reach_mv (project row vb_reach, at VDD18 1.62 / 1.98 V with VDD33
+       2.97 / 3.63 V at every corner): 0 in all twelve runs (whole run)
    * - DR15
      - bank drains held by a large resistor settle in microseconds
      - a pfet from VDD33 and a clamp nfet per unit, driven by the bit itself: T's capacitance
@@ -149,7 +155,11 @@ Repairs after the first whole circuit (R1 to R7)
      - shown by, and status
    * - R1
      - ct_guard: the taps had not reached VB when the bypass opened
-     - see the README's table (row ct_guard, ``cal``) and ``settle``'s figures
+     - open: in the whole run the taps sit 6.2 mV (tt) to 17.8 mV (a sample) from VB after the
+       bypass opens. Cause: the drawn bypass gates (W 20, bodies at VSS and VDD33) open with
+       sharp edges that rt_lshift skews by about 0.5 ns, so VB takes the nfets' charge first.
+       On a copy of the schematic (bodies at VB, dummies, 200 kohm in each gate line, a hold on
+       each deep n-well) ``settle`` read 0.4 to 1.3 mV; not yet in the drawn core (pending)
    * - R2
      - DAC DNL at ss_cold and the f(code) bench of DR2
      - the fine DAC is 6 bits (``dac``: DNL); ``span`` prints the fine range and the coarse step
@@ -181,4 +191,11 @@ Repairs after the first whole circuit (R1 to R7)
      - ``stability`` prints mu_1to4_min, the least mu from 1 to 4 GHz, beside mu_min
    * - R7
      - every calibrated peak below 2.14 GHz
-     - see the error budget in the README
+     - the cal's seven-step fit is not the cause: fitted to the core's .ac response at three
+       corners it reads the .ac peak within 0.06% with the peak up to 2% off the steps' centre.
+       In the first circuit the pairs sat on the varactor's curved C-V (DR3); they now sit on
+       the bank, linear in its code. On the new element the cal lands 3.2% low at tt for
+       another cause, found in the whole run: the fine DAC's window comes up about 0.24 V away
+       from its operating point when the supplies ramp from zero (VB 2.073 V at code 2 against
+       about 1.83 V), so the fine phase walks to its bottom code (pending: function_typical,
+       peak). The error budget's other terms are not yet measured on the new element

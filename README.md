@@ -1,95 +1,156 @@
 # reactancetrim
 
 A 2.14 GHz PA-driver macro on SKY130 whose output tank tunes itself at start-up to within 2% of
-the carrier. The tuning element is an anti-series pair of inversion-mode varactors (5 V nfet,
-g5v0d10v5) with a high-impedance centre tap; a resistor-string DAC on 3.3 V sets the centre tap
-through a buffer, and a balanced search (SystemVerilog, 20 MHz) compares the detector's amplitude
-at codes either side of resonance, one of them held on a capacitor. The driver is a cascode
-common-source stage with an on-chip 50 ohm termination into a lumped 2 nH coil (Q 10), matched to
-50 ohm by a series tap capacitor.
+the carrier. Coarse tuning is a 6-bit bank of switched MIM units; fine tuning, and the element
+that sets the macro apart, is an anti-series chain of eight inversion-mode varactors (5 V nfet,
+g5v0d10v5) whose four centre taps are biased through high-impedance res_xhigh_po resistors, each
+pair in its own isolated p-well over a bootstrapped deep n-well, so that the tuning element adds
+little distortion. A 6-bit fine DAC on 3.3 V, whose window follows the varactors' C minimum
+through a replica of their device and a bandgap-referenced string, sets the taps through a
+buffer. A balanced search (SystemVerilog, 20 MHz) compares the detector's amplitude at bank codes
+6 either side of its trial, one of them held on a capacitor: coarse on the bank, then fine on the
+DAC. The driver is a cascode common-source stage with an on-chip 50 ohm termination into a lumped
+2 nH coil (Q 10), matched to 50 ohm by a series tap capacitor. The chain (rt_stack) is drawn by a
+gdstk script and passes Magic DRC and netgen LVS; the whole-circuit benches simulate its
+extraction.
 
 ## Block diagram
 
 ```
             VDD18 (bond wire; 100 pF on-chip decap is the tank's AC ground)
-              |                   |
-           [coil 2 nH, Q 10]    [half B gate]
-              |                   |
-RFIN -50R-+-||-[CS + cascode]--T--+--[half A gate]--CT--+--R_ct 200k (res_xhigh_po)--+
-  rt_driver                    |   rt_stack (p-well = CT) +--bypass (calibration)----+-- VB <-[rt_vbuf]<- VTAP <-[rt_dac 8 b]
-                               +--C1 0.55p--RFOUT--(50R)                                              ^ code[7:0]
-                               |   rt_tank                                                            | rt_lshift x10
-                               +--[SF peak detector]--VDET--[S/H, 3.3 V gate]--VHELD                  |
-                                  rt_detector         |      rt_hold            |                     |
-                                                      +--[preamp + StrongARM]---+--CMP--> rt_search (d_cosim, Icarus)
-                                                          rt_comp                   CLK 20 MHz, RST_N -> DONE, CAL_FAIL
-rt_bias: constant-gm reference (replica of the driver's input device) with start-up, on VDD33
+              |                         |
+           [coil 2 nH, Q 10]          (chain's far gate)
+              |                         |
+RFIN -50R-+-||-[CS + cascode]--T--+--[rt_stack: 8 varactors in anti-series, taps CT1..CT4]
+  rt_driver                       |      each tap: R_ct 200k (res_xhigh_po) + bypass -- VB
+                                  |      each p-well over its own deep n-well (50k to VDD33)
+                                  +--[rt_bank: 63 MIM units, 6 bits, 5 V switches]--K[5:0]
+                                  +--C1 0.55p--RFOUT--(50R)                 rt_tank
+                                  +--[SF peak detector]--VDET--[S/H]--VHELD
+                                     rt_detector          |     rt_hold  |
+                                                          +--[preamp + StrongARM]--CMP
+                                                              rt_comp            |
+VB <--[rt_vbuf, nmos input]<-- VTAP <--[rt_dac: replica + bandgap string, 6 b]<--F[5:0]
+                                                                                 |
+   rt_lshift x14 (1.8 V -> 3.3 V)  <-- K[5:0] F[5:0] bypass sample <-- rt_search (d_cosim,
+   rt_bias: constant-gm reference with start-up, on VDD33               Icarus) CLK, RST_N
+                                                                        -> DONE, CAL_FAIL
 ```
 
 ## Results
 
 From `build/signoff/reactancetrim/spec/table.md` of the whole sign-off run (`.ci/run` on a clean
-clone of commit c097c7e, 2026-12-23, 8 min 8 s on 8 cores; `make check` took 488 s). Every figure
-is from the **schematics** (kind models; no layout is drawn yet), at the locked corners tt,
-ss_cold (ss, 1.62 V / 2.97 V, -40 C) and ff_hot (ff, 1.98 V / 3.63 V, 85 C). The run ended
-SIGNOFF OPEN: everything that failed is in `signoff/pending`; nothing is signed off yet.
+clone of commit 067008b, 2026-12-24, 58 minutes for the spec check on 8 cores). Every figure is
+from the schematics of the blocks with the drawn rt_stack **extracted** (Magic, capacitance only,
+its fingers merged; the wells' junctions of rt_wells beside it), at the locked corners tt,
+ss_cold (ss, 1.62 V / 2.97 V, -40 C) and ff_hot (ff, 1.98 V / 3.63 V, 85 C); signoff's own table
+calls this view "schematic", since every block but rt_stack is one. `signoff run
+signoff/rt_stack.toml` on the same clone: DRC, LVS, extraction and its row (cv_ratio) pass.
+The run ended with SIGNOFF FAIL on the pending list it carried then; the list now holds every
+row that failed (`signoff/pending`), so the verdict to expect is SIGNOFF OPEN: nothing is signed
+off.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| calibrated tank peak, whole circuit, typical corner | at least 2.0972, at most 2.1828 | 2.1284 | GHz | tt | 2.1284 | 2.1284 | met on the schematic |
-| calibrated tank peak within 2% of 2.14 GHz, whole circuit on transistors | at least 2.0972, at most 2.1828 | 2.1212 | GHz | ss_cold | 2.1212 | 2.133 | met on the schematic |
-| calibrated tank peak within 2% of 2.14 GHz, fixed-seed mismatch samples | at least 2.0972, at most 2.1828 | 2.1084 | GHz | tt sample 1 | 2.1084 | 2.1498 | met on the schematic |
-| calibration ends within 2 us of reset | at most 2000 | 1614 | ns | ss_cold | 1613.8 | 1614 | met on the schematic |
-| transducer gain, 50 ohm source into 50 ohm, 2.14 GHz, after calibration | at least 6 | 7.389 | dB | ff_hot | 7.389 | 8.095 | met on the schematic |
-| power from both supplies, after calibration | at most 20 | 16.025 | mW | tt | 16.025 | 16.025 | met on the schematic |
-| lowest small-signal tank peak reaches 10% below 2.14 GHz | at most 1.926 | 1.921 | GHz | ff_hot | 1.9035 | 1.921 | met on the schematic |
-| highest small-signal tank peak reaches 10% above 2.14 GHz | at least 2.354 | 2.294 | GHz | ss_cold | 2.294 | 2.323 | missed on the schematic |
-| stack IM3 below a single varactor of equal capacitance, two 0.5 V-peak tones 10 MHz apart | at least 10 | 3.477 | dB | ss_cold | 3.477 | 3.753 | missed on the schematic |
-| stack IM3 improvement, fixed-seed mismatch samples | at least 10 | 2.875 | dB | tt sample 5 | 2.875 | 4.054 | missed on the schematic |
-| stack IM3 improvement reaches 18 dB (stretch) | at least 18 | 3.753 | dB | tt | 3.753 | 3.753 | missed on the schematic (stretch) |
+| calibrated tank peak, whole circuit, typical corner | at least 2.0972, at most 2.1828 | 2.0706 | GHz | tt | 2.0706 | 2.0706 | missed |
+| calibrated tank peak within 2% of 2.14 GHz, whole circuit on transistors | at least 2.0972, at most 2.1828 |  | GHz |  |  |  | not measured |
+| calibrated tank peak within 2% of 2.14 GHz, fixed-seed mismatch samples | at least 2.0972, at most 2.1828 | 2.0702 | GHz | tt sample 2 | 2.0702 | 2.1681 | missed |
+| calibration ends within 2 us of reset | at most 2000 |  | ns |  |  |  | not measured |
+| transducer gain, 50 ohm source into 50 ohm, 2.14 GHz, after calibration | at least 6 |  | dB |  |  |  | not measured |
+| power from both supplies, after calibration | at most 20 | 13.748 | mW | tt | 13.748 | 13.748 | met |
+| lowest small-signal tank peak reaches 10% below 2.14 GHz | at most 1.926 | 1.9175 | GHz | ff_hot | 1.707 | 1.9175 | met |
+| highest small-signal tank peak reaches 10% above 2.14 GHz | at least 2.354 | 2.4255 | GHz | ss_cold | 2.4255 | 2.5605 | met |
+| stack IM3 below a single varactor of equal capacitance, two 0.5 V-peak tones 10 MHz apart | at least 10 | 21.008 | dB | ss_cold | 21.008 | 23.85 | met |
+| stack IM3 improvement, fixed-seed mismatch samples | at least 10 | 18.828 | dB | tt sample 9 | 18.828 | 23.063 | met |
+| stack IM3 improvement reaches 18 dB (stretch) | at least 18 | 22.658 | dB | tt | 22.658 | 22.658 | met (stretch) |
 | the model's calibrated frequency against the whole circuit on transistors | at most 1 |  | % |  |  |  | not measured |
-| the driver's Edwards-Sinsky mu factor, 0.1 to 10 GHz, least over the tuning codes | at least 1 | 1 |  | ff_hot | 1 | 1 | met on the schematic |
-| phase margin of the centre-tap buffer's loop, bypass on and off | at least 45 | 97.361 | deg | ss_cold | 97.361 | 104.8 | met on the schematic |
-| the self-biased reference starts from zero on a supply ramp (1 = started) | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
+| the driver's Edwards-Sinsky mu factor, 0.1 to 10 GHz, least over the tuning codes | at least 1 | 1 |  | ff_hot | 1 | 1 | met |
+| phase margin of the centre-tap buffer's loop, bypass on and off | at least 45 | 84.686 | deg | ss_cold | 84.686 | 86.036 | met |
+| the self-biased reference starts from zero on a supply ramp (1 = started) | at least 1 | 1 |  | tt | 1 | 1 | met |
 | self-checking bench of the search logic around the model: failed checks | at most 0 |  |  |  |  |  | not measured |
 | outputs unknown after reset in Icarus | at most 0 |  |  |  |  |  | not measured |
 | worst setup slack of the routed logic, slow and fast corners | at least 0 |  | ns |  |  |  | not measured |
 | worst hold slack of the routed logic, slow and fast corners | at least 0 |  | ns |  |  |  | not measured |
 | routing violations of the logic's layout | at most 0 |  |  |  |  |  | not measured |
-| CT against the buffer's output at the end of calibration, after DONE and the bypass's opening: 1/4 LSB | at most 1.2 | 11.249 | mV | ss_cold | 5.298 | 11.249 | missed on the schematic |
+| stack IM3 improvement with the fine code forced to the window's top, 63 (design review DR12; the locked rows run its bottom, 0) | at least 10 | 25.387 |  | tt fcode=63 | 25.387 | 26.588 | met |
+| the fine range in coarse steps, so that a carrier at a coarse boundary stays inside it (DR12) | at least 1.5 | 1.3244 |  | ss_cold | 1.3244 | 1.9914 | missed |
+| tank peak with the bypasses on against off, at the mid codes (budget: bypass on against off) | at most 0.3 | 0.24272 | % | tt | 0.10175 | 0.24272 | met |
+| CT against the buffer's output at the end of calibration, after DONE and the bypass's opening: 1/4 LSB | at most 1.2 |  | mV |  |  |  | not measured |
+| the buffer's shortfall from the fine window's ends, codes 0 and 63, at the supplies' crossings (design review DR14) | at most 0 | 0 | mV | tt vdd=1.62 vdd33=2.97 | 0 | 0 | met |
 
-Other figures of the same run (cal bench): final code 173 / 137 / 199 (tt / ss_cold / ff_hot),
-no CAL_FAIL; tone at T after DONE 0.18 / 0.17 / 0.19 V peak; power 9.4 mW at ss_cold and 27.6 mW at
-ff_hot (the specification states power at tt only). The stretch row (18 dB) gates nothing.
-Not yet built: the drawn and extracted core (the specification binds gain and IM3 to it), the
-Python model, the logic's bench, reset test and flow, and the planted faults (see
-`signoff/pending`).
+Other figures of the same run: cal at tt: bank 24, fine 2 (the fine phase walked to its bottom:
+see the failure notes), DONE 1763.9 ns after reset, tone at T 0.144 V after DONE; power 7.95 mW
+at ss_cold and 23.9 mW at ff_hot (the specification states power at tt only); IM3 own products at
+tt -49.3 dBc (stack) against -26.6 dBc (single device), fcode 0; span at tt 1.8065 to 2.488 GHz, the
+bank's step 0.96% of C, the fine range 1.64 steps (0.78% of frequency); mu from 1 to 4 GHz at
+least 1.0039 (tt). The regressions against the first circuit (calibrated peak, gain, cal_time)
+come from the fine DAC's start-up, found and not yet mended (doc/failures.md).
+
+
+## Pins
+
+| pin | kind | what |
+|---|---|---|
+| RFIN | RF input | 50 ohm on-chip termination, DC-blocked into the driver |
+| RFOUT | RF output | to a 50 ohm load through the series tap C1 (0.55 pF) |
+| VDD18 | supply | 1.8 V +-10%: the driver's tank (through the coil), the logic, the level shifters' inputs |
+| VDD33 | supply | 3.3 V +-10%: bias, fine DAC, buffer, detector, hold, level shifters' outputs, bank pull-ups |
+| VSS | ground | |
+| CLK | logic input | 20 MHz calibration clock (1.8 V) |
+| RST_N | logic input | low resets the search; calibration starts when it rises |
+| DONE | logic output | high when calibration has ended (final codes loaded, bypasses open) |
+| CAL_FAIL | logic output | high with DONE when the bank code ended at a clamp (carrier outside the range) |
+
+## Key parameters (design values; measured figures are in the results table)
+
+| parameter | value |
+|---|---|
+| carrier | 2.14 GHz; calibrated to within 2% |
+| coil | 2 nH, Q 10 (outside the drawn core) |
+| coarse bank | 6 bits, 63 MIM units of 42.3 fF (4.45 um square), off share 0.29 to 0.34, on Q 43 to 48 |
+| fine element | 8 nfet_g5v0d10v5 varactors, 2 x W 400 L 1 um each (800 um^2), about 0.45 to 0.6 pF at T |
+| fine window | VB from about 0.05 V to 0.47 V above the chain's C minimum (tt), 6 bits, about 6.7 mV a code |
+| search | 7 coarse and 4 fine balanced trials, pairs 6 bank codes either side; DONE on the 36th clock (1.8 us) |
+| calibration tone | about 0.2 V peak at T (45 mV source EMF through 50 ohm) |
+| drawn core | rt_stack, 302.2 x 122.2 um (layout/rt_stack.py) |
+
+![rt_stack as drawn](doc/rt_stack_layout.png)
 
 ## Use
 
 Two commands do the work (after the set-up below):
 
     make cal      # the main job: the whole circuit calibrating itself at tt, printing its figures
-    make check    # builds everything (the RTL for d_cosim too), runs the tests and the whole sign-off
+    make check    # builds everything (RTL, layout, extraction), runs the tests and the whole sign-off
 
 Set-up: this project needs `signoff` (the project's sign-off command, on PATH), ngspice 45 with
-d_cosim and Icarus Verilog's ivlng library, Icarus Verilog, GNU make, Python 3 with NumPy, and
-the sky130A kit under `PDK_ROOT`. `.ci/run` checks and installs what it can and runs `make check`.
-`make gmid` regenerates the gm/ID tables in tables/gmid/ (tools/gmid.py) that the blocks are sized
-from.
+d_cosim and Icarus Verilog's ivlng library, Icarus Verilog, Magic and netgen (used by signoff),
+GNU make, Python 3 with NumPy and gdstk, and the sky130A kit under `PDK_ROOT`. `.ci/run` checks
+and installs what it can (pip: numpy, gdstk) and runs `make check`. `make gmid` regenerates the
+gm/ID tables in tables/gmid/ (tools/gmid.py) that the blocks are sized from; `make crossings`
+runs each block's shortest bench at the corners' crossings into doc/crossings.md (outside CI);
+`make tb-search` runs the search logic's Icarus bench; `make layout-png` redraws the layout's
+picture.
 
-`signoff run signoff/reactancetrim.toml` judges the design; its last line is the verdict, and only
-SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in
-`signoff/pending`, which `make check` prints at the end.
+`signoff run signoff/reactancetrim.toml` (the macro) and `signoff run signoff/rt_stack.toml`
+(the drawn core: DRC, LVS, extraction and its row) judge the design; the last line is the
+verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed
+stands in `signoff/pending`, which `make check` prints at the end.
 
 ## Layout of the repository
 
 - `circuits/`: one block a file (hand-written SPICE subcircuits), and the top level
-  `circuits/reactancetrim.spice` (ports RFIN RFOUT VDD18 VDD33 VSS CLK RST_N DONE CAL_FAIL).
+  `circuits/reactancetrim.spice` (ports RFIN RFOUT VDD18 VDD33 VSS CLK RST_N DONE CAL_FAIL;
+  reactancetrim_core holds the analog blocks with the logic's nets as ports).
+  `circuits/rt_wells.spice` models the drawn wells' junctions beside rt_stack.
 - `rtl/rt_search.sv`: the search logic, run inside ngspice through d_cosim (Icarus).
+- `layout/`: the drawn core's gdstk script and its picture's generator.
 - `benches/`: plain ngspice decks, and the post-processing of cal and im3 (tools/rtmeas.py).
-- `signoff/`: the configuration, the locked limits (a copy, never edited) and the pending list.
+- `signoff/`: the configurations, the locked limits (a copy, never edited) and the pending list.
 - `tables/gmid/`: gm/ID tables at tt, ss_cold and ff_hot (generated by tools/gmid.py).
-- `docs/design-review.md`: the design review's findings in the circuit; `doc/design_review.rst`:
-  the second review's cases; `docs/failures.md`: design failures with cause and fix.
-- `tests/`: tests of the measurement code; `tests/cases/`: their inputs.
+- `tools/`: measurement code (rtmeas.py), the gm/ID generator, the finger merge of the
+  extraction, the crossings runner.
+- `doc/`: `design_review.rst` (DR1 to DR16, the second review's cases, R1 to R7),
+  `failures.md` (design failures with cause and fix), the layout's picture.
+- `tests/`: tests of the measurement code and tools, the logic's Icarus bench; `tests/cases/`
+  their inputs; `tests/faults/` the planted faults (patches applied to a copy by signoff).

@@ -66,6 +66,23 @@ VB forced from a source, a MIM in place of the bank, schematic, tt unless said o
   1.11 pF at T, not the 0.35 pF of 8 devices in series: each tap's junction loads the ladder.
   Fix: 2 units a device, 0.45 pF at the C minimum (0.447 to 0.50 pF over the window at tt).
 
+- **The whole-circuit calibration lands 3 to 3.5% low at tt (first run on the new element).**
+  Whole sign-off run of commit 067008b (cal at tt and five samples): bank 24, fine 2, peak
+  2.070 to 2.088 GHz, while the same codes give 2.150 GHz in an .ac of the core (span bench
+  with the codes forced) and the cal's seven-step fit reads an .ac response to within 0.06%
+  (checked on the core's .ac at three corners). A transient of the core alone at the fixed codes
+  (24, 2), logic absent, gave 2.086 GHz at the calibration tone and 2.086 GHz at a tenth of it,
+  so it is no large-signal effect. Cause found: at the end of the cal VB sits at 2.073 V at tt,
+  where the fine DAC's operating point puts code 2 near 1.83 V: started from zero supplies in a
+  transient, the fine DAC's bandgap-referenced window comes up about 0.24 V high (ff_hot
+  0.13 V), so the chain sits deeper on its flank (more capacitance), and the fine phase walks to
+  its bottom code. Not fixed yet: the DAC's start-up from a supply ramp was never simulated in
+  its own bench (its benches start from an operating point steered by .nodeset). The rows peak,
+  function_typical and peak_mismatch stand in the pending list with this reason.
+- **The whole-circuit cal takes over 20 minutes a run.** The fine DAC's 394 devices (against 240)
+  and the bank's 252 double the first circuit's count; KLU cut a 400 ns part by 20%. The cal's
+  time-out is 40 minutes; the 12-minute goal is missed.
+
 ## The coarse bank and the two-phase search
 Runs: single-unit copies of the bank benches and benches/bank.sp, bank_im3.sp, bank_ron.sp
 through `signoff sim`, schematic, at tt, ss_cold and ff_hot unless said otherwise.
@@ -90,6 +107,67 @@ through `signoff sim`, schematic, at tt, ss_cold and ff_hot unless said otherwis
 - **ngspice: `v(node)[i]` is read as indexing a scalar**, and `ac lin 2 f1 f2` gave one row
   here. Fix: one .ac point a run, the vector copied before indexing.
 
+## The fine DAC, the buffer and the chain's bypasses
+Note: the bypass changes named below (tap gates with bodies at VB, dummies, gate-line resistors,
+deep n-well holds) were made on a copy of rt_stack's schematic; the drawn rt_stack keeps its W 20
+bypass gates with bodies at VSS and VDD33 and its 50 kohm deep n-well resistors, so those fixes
+are not in the product yet.
+
+Runs: `signoff sim signoff/reactancetrim.toml
+BENCH --corner CORNER` on the schematics, or copies of a bench's deck run by ngspice directly
+where the entry says so.
+
+- **V0 and W as ratios of VDD33 cannot hold the window at the opposite-supply crossings.** Hand
+  estimate from the simulated C minima (-0.055 / -0.222 / +0.087 V at tt / ss_cold / ff_hot) and
+  the replica's tables: with VDD33 +-10% on V0 (about 0.07 V) the code-0 end needs V0 between
+  0.76 and 0.85 V (times the VDD33 ratio) at ff with 2.97 V and at ss with 3.63 V at once, which
+  no ratio gives. Fix: V0 and W from a bandgap-referenced current in a resistor string.
+- **A W 100 nf 25 nfet is not 25 copies of a W 4 nfet in this kit's models.** The sink of the
+  first cut carried 25.3 / 26.8 / 24.7 times its W 4 diode (tt / ss_cold / ff_hot), so V0 moved
+  by +-1.5%. Cause: the model picks its size bin by the total width. Fix: separate W 4 instances
+  (the pfet units, W 20 a finger, did match: 5.000).
+- **A string fed by a current source from the replica loop wandered after each code step.** The
+  charge the tree and VTAP draw at an edge went to S; the replica loop (gm 0.23 mS) restored S
+  over more than 100 ns, and S moved 10 mV (copy of the settle deck, ss_cold). Fix: a quiet
+  replica loop with no switch on it, and the DAC string held at both ends by two amplifiers
+  referenced to it.
+- **The string's top amplifier rang (phase margin 28 deg).** Cause: a W 200 L 2 pass pfet (0.6 pF
+  of gate) and 3.2 pF at the top node against a Miller capacitor of 3 pF. Fix: W 80 L 1, 0.8 pF
+  at the top, a nulling resistor in series with the Miller capacitor: 57 to 61 deg.
+- **Shared bias lines carried the steps into the quiet loop.** A1's and A2's tails share PG / NN
+  with the quiet loop's sources; a 0 to 63 step moved SQ 1.2 mV and TQ 5.7 mV for 50 ns. Fix:
+  decoupling capacitors on PG, PC, NN, NK, a low-pass on NB_BUF, and a capacitor across the quiet
+  string's resistor.
+- **The bypass nfets were off at ss_cold.** With bodies at VSS and gates at VDD33 2.97 V, the
+  inner-gate nfet (source at VDD18 1.62 V) had VGS 1.35 V against a threshold near 1.25 V, and the
+  tap nfets were off above VB of about 1.7 V: G2 lagged the taps by tens of ns. Fix: bodies at
+  their sources (VB for the taps, VDD18 for the inner gates) and transmission gates on the inner
+  gates too.
+- **Opening the bypass with sharp edges left the taps 4 to 12 mV off VB.** rt_lshift's Y falls
+  about 0.5 ns before YB rises; the nfets opened first, VB took their charge (a 34 mV dip) and
+  the pfets then left each tap at VB's dip. Fix: a 200 kohm series resistor in each bypass gate
+  line inside rt_stack (both lines ramp over about 20 ns), dummies sized in simulation.
+- **The taps drifted after the bypass opened (1.7 mV at 100 ns, growing).** Cause: each deep
+  n-well, bootstrapped through 0.86 Mohm, followed the taps' code steps through the p-well
+  junction and relaxed over about 1 us; once the taps floated that relaxation pulled them. Fix: a
+  W 2 pfet holds each deep n-well at VDD33 while the bypass is on (about 2 kohm: still floating at
+  2.14 GHz). A smaller bootstrap resistor made it worse (faster relaxation, same step).
+- **Bypass on and off give different C at T (not closed here).** At 2.14 GHz a tap carries RF,
+  and the bypass's conductance shunts it (the tap's own RF impedance is some tens of ohm). With
+  the first W 20 gates the chain's C at mid-window was +7 to +23% higher with the bypass on than
+  off (cv_chain bench, c_on_vs_off_mid_pct); tap gates of W 5 / 6 with inner-gate W 4 gave +1.5
+  to +3%, but left up to 1 LSB of settling at ss_cold; the built W 10 / 12 taps and W 10 / 11
+  inner gates give +7.3 / +10.1 / +13.2% at ss_cold / tt / ff_hot. With the chain at about 0.45
+  of 2.77 pF that is 0.6 to 1.1% of the carrier between calibration and use. A resistive bypass
+  cannot give both (it needs a few kohm for 1%, about 1 kohm for the settling); not closed.
+- **Settling and the guard at the opposite-supply crossings (listed, not mended).** settle bench
+  with --at: at VDD18 1.98 V with VDD33 2.97 V the 0 to 63 step leaves 0.68 LSB (ss) and 1.12 LSB
+  (ff) after 45 ns (16-code steps 0.14 / 0.21 LSB, within 1/4). VB sits 0.44 V under VDD33 there,
+  the tap gates' nfets are off, and VB, dragged by the taps' current through the buffer's
+  output impedance, settles with about 10 ns; a wider buffer load (W 1080) changed nothing. At
+  VDD18 1.62 V with VDD33 3.63 V (ss) the guard at code 0 is 1.27 mV (the nfets' charge with a
+  3.63 V swing at VB 1.49 V). Both want a larger buffer gm or a different bypass gate drive.
+
 ## The drawn core (layout/rt_stack.py)
 - Butted p+ strips 0.29 um from the gates: Magic's poly.6 wants a butted MV p-tap at least 0.3 um
   from an MV nMOS gate. Fix: the n+ bands beside each butted strip are 0.30 um.
@@ -97,7 +175,7 @@ through `signoff sim`, schematic, at tt, ss_cold and ff_hot unless said otherwis
   each corner. Fix: the row ends' butted p+ ends flush with the n+, like the inner strips; the
   p+ rows above and below stand apart.
 - Transmission gate's middle strip (VB) drawn with its metal1 down into the bar that joins the
-  outer strips (CT): LVS found VB shorted to every tap. Fix: in the helper, odd strips' metal1
+  outer strips (CT): LVS found VB shorted to every tap. Fix: in the script's device function, odd strips' metal1
   stops at the diffusion; they leave on metal2.
 - Strips chosen by a float remainder (x / pitch % 2): two of the G3 bypass's strips came out
   unconnected (LVS: two extra devices). Fix: chosen by index.
