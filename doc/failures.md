@@ -83,6 +83,13 @@ VB forced from a source, a MIM in place of the bank, schematic, tt unless said o
   and the bank's 252 double the first circuit's count; KLU cut a 400 ns part by 20%. The cal's
   time-out is 40 minutes; the 12-minute goal is missed.
 
+- **The span's low end misses at the crossings with the MIM low.** make crossings (doc/crossings.md):
+  1.974 to 1.978 GHz against 1.926 GHz at ff, 85 C with both supplies low, at ss, -40 C with res
+  and cap low, and at ff with VDD18 1.98 V and VDD33 2.97 V; the locked corners reach 1.9175 GHz
+  at worst (ff_hot). Cause: the bank's MIM sits 15% below nominal at the kit's low capacitor
+  corner, and the locked ff_hot corner, the only one with that corner, has the supplies high.
+  Not mended yet: a larger unit shrinks the fine range in coarse steps, already short at ss_cold.
+
 ## The coarse bank and the two-phase search
 Runs: single-unit copies of the bank benches and benches/bank.sp, bank_im3.sp, bank_ron.sp
 through `signoff sim`, schematic, at tt, ss_cold and ff_hot unless said otherwise.
