@@ -126,8 +126,13 @@ while n < 7
   echo "# bank $&b fine $&f: peak $&fg GHz"
   let n = n + 1
 end
-* the bypasses on at the last state (32, 32)
+* the bypasses on at the last state (32, 32): a coarse sweep, then a fine one around its peak
+* (the same resolution as the states above, so the shift is not bounded by a sweep's edge)
 alter vby dc = $&vddv
+ac lin 301 1.4e9 2.9e9
+meas ac fcon max_at vm(xc.t)
+let fa = fcon - 5e6
+let fb = fcon + 5e6
 ac lin 21 $&fa $&fb
 meas ac fon max_at vm(xc.t)
 let bypass_shift_pct = 100*abs(fon/fpk[6] - 1)

@@ -83,7 +83,10 @@ see the failure notes), DONE 1763.9 ns after reset, tone at T 0.144 V after DONE
 at ss_cold and 23.9 mW at ff_hot (the specification states power at tt only); IM3 own products at
 tt -49.3 dBc (stack) against -26.6 dBc (single device), fcode 0; span at tt 1.8065 to 2.488 GHz, the
 bank's step 0.96% of C, the fine range 1.64 steps (0.78% of frequency); mu from 1 to 4 GHz at
-least 1.0039 (tt). The regressions against the first circuit (calibrated peak, gain, cal_time)
+least 1.0039 (tt). After the run the span bench's bypass-on sweep was found to read its shift at
+a sweep's edge (about 5 MHz): mended, the row reads 0.291 / 0.102 / 0.531% (tt / ss_cold / ff_hot,
+`signoff sim signoff/reactancetrim.toml span`), a miss at ff_hot; the table above holds the
+run's figure. The regressions against the first circuit (calibrated peak, gain, cal_time)
 come from the fine DAC's start-up, found and not yet mended (doc/failures.md).
 
 

@@ -234,6 +234,12 @@ where the entry says so.
   NB_CMP ahead of a small StrongARM: 0.01 to 0.11 mV of decision error, 0.16 to 0.49 mV on VHELD.
 
 ## Benches
+- **The span bench read the bypass shift at a sweep's edge.** Its bypass-on sweep spanned 5 MHz
+  either side of the last state's coarse peak, so a shift of more than about 5 MHz read as the
+  edge: 0.2427% at tt and 0.2309% at ff_hot in the whole run (both about 5 MHz), row met.
+  Fix: a coarse sweep and a fine one of their own for the bypass-on state; it now reads 0.291% /
+  0.102% / 0.531% (tt / ss_cold / ff_hot), and the row misses at ff_hot (pending). The crossings
+  table holds values of the earlier bench.
 - **ngspice control vectors vanish between analyses:** a vector made by `let` after an analysis
   lives in that analysis's plot. Fix: carried vectors are made before the first analysis (const
   plot). The same trap hit cal's DONE time, read after `linearize` (a new plot): every cal run
