@@ -14,9 +14,11 @@
 * Taps: each CTk to VB through its own R_ct (res_xhigh_po, about 200 kohm: the tap's 10 MHz
 * reactance with about 3 pF on it is 5 kohm, so R_ct is 40 times it; the high impedance at the
 * envelope frequency keeps the even-order cancellation) and its own bypass transmission gate
-* (on while calibration runs, BYP = 1, BYP_B = 0, so a code settles in nanoseconds).
+* (on while calibration runs, BYP = 1, BYP_B = 0, so a code settles within tens of ns).
 * Inner gate nodes G2, G3, G4: each to VDD18 through its own res_xhigh_po (the same 200 kohm) and
-* its own bypass nfet to VDD18 during calibration (their R-C is otherwise near a millisecond).
+* its own bypass transmission gate to VDD18 during calibration (their R-C is otherwise near a
+* microsecond). Both gate lines are slowed by a resistor each, and each deep n-well is held at
+* VDD33 while the bypass is on (below).
 * Junctions: the wells' junctions (each p-well to its deep n-well, each deep n-well to the
 * substrate) are no drawn devices; circuits/rt_wells.spice models them at the taps and wells,
 * and every circuit that holds rt_stack holds rt_wells beside it.
@@ -72,21 +74,55 @@ XRC4 VB CT4 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=30
 XRG2 VDD18 G2 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=30
 XRG3 VDD18 G3 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=30
 XRG4 VDD18 G4 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=30
-* ---- tap bypasses: 5 V transmission gates, 3.3 V gates, W 20 um, L 0.5 um each: a few hundred
-* ohm over VB 1.4 to 2.5 V, so a tap's 3 pF settles with a time constant near 1 ns
-XBN1 VB BYP CT1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XBP1 VB BYP_B CT1 VDD33 sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XBN2 VB BYP CT2 VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XBP2 VB BYP_B CT2 VDD33 sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XBN3 VB BYP CT3 VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XBP3 VB BYP_B CT3 VDD33 sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XBN4 VB BYP CT4 VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XBP4 VB BYP_B CT4 VDD33 sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
-* ---- inner gate bypasses: nfet to VDD18, W 20 um L 0.5 um, VGS 1.5 V from the 3.3 V BYP
-* (about 0.3 kohm); the gate nodes sit at VDD18, so no pfet is needed
-XBG2 VDD18 BYP G2 VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XBG3 VDD18 BYP G3 VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XBG4 VDD18 BYP G4 VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* ---- bypass gate lines: BYP and BYP_B reach every bypass gate (and the deep n-well holds) through
+* a res_xhigh_po of about 200 kohm each (w 0.35 l 30), BYPI and BYP_BI inside the block; with the
+* gates' own capacitance each line ramps over some tens of ns, so the gates open slowly and their
+* channels' charge leaves through VB (the buffer's low impedance) rather than into the taps, and
+* both lines ramp together, whatever skew rt_lshift leaves between Y and YB.
+XRBY BYP BYPI VSS sky130_fd_pr__res_xhigh_po w=0.35 l=30
+XRBYB BYP_B BYP_BI VSS sky130_fd_pr__res_xhigh_po w=0.35 l=30
+* ---- tap bypasses: 5 V transmission gates, 3.3 V gates, nfet W 5 and pfet W 6 at L 0.5, bodies
+* at VSS and VDD33. Sized in copies of the settle and cv_chain benches (schematic; ct_guard_mv
+* 100 ns after each opening, and the chain's C at T with the bypass on against off at
+* mid-window, c_on_vs_off_mid_pct), at tt / ss_cold / ff_hot, with the gate lines and deep n-well
+* holds here:
+*   W 20 / 20, inner nfet W 20 (the first drawn core): 14.2 mV at tt, +11.1% at tt
+*   W 10 / 12, inner W 10 / 12: 1.21 / 2.13 / 1.88 mV, +0.3 / +0.0 / +0.9% with 500 ohm in series
+*   W 5 / 6, inner W 4 / 5 (built): 0.82 / 1.50 / 1.06 mV, +1.5 / +0.7 / +2.6%
+*   W 4 / 5 and W 3 / 4: 0.96 / 1.79 / 0.96 and 1.21 / 2.07 / 1.09 mV
+* The smaller the gates, the less charge they leave on a tap, and the slower a code settles
+* (16-code step: 1.3 / 3.6 / 0.7 LSB left 45 ns after the edge, settle bench; a fine LSB is
+* about 0.01% of the carrier). Dummies beside the gates made the guard worse at every corner
+* (5.5 mV with half-size dummies): the slow opening already sends most of the charge to VB.
+XBN1 VB BYPI CT1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XBP1 VB BYP_BI CT1 VDD33 sky130_fd_pr__pfet_g5v0d10v5 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XBN2 VB BYPI CT2 VSS sky130_fd_pr__nfet_g5v0d10v5 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XBP2 VB BYP_BI CT2 VDD33 sky130_fd_pr__pfet_g5v0d10v5 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XBN3 VB BYPI CT3 VSS sky130_fd_pr__nfet_g5v0d10v5 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XBP3 VB BYP_BI CT3 VDD33 sky130_fd_pr__pfet_g5v0d10v5 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XBN4 VB BYPI CT4 VSS sky130_fd_pr__nfet_g5v0d10v5 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XBP4 VB BYP_BI CT4 VDD33 sky130_fd_pr__pfet_g5v0d10v5 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* ---- inner gate bypasses to VDD18: transmission gates, nfet W 4 (gate BYPI) and pfet W 5 (gate
+* BYP_BI), L 0.5: an nfet alone (the first drawn core's W 20) left its channel's charge on G2..G4
+* when it opened, and the taps followed the gates down (G 25 to 30 mV low, taps 13 to 25 mV, a
+* copy of the settle bench at tt); the pfet's charge of the other sign balances it
+XBG2 VDD18 BYPI G2 VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XBGP2 VDD18 BYP_BI G2 VDD33 sky130_fd_pr__pfet_g5v0d10v5 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XBG3 VDD18 BYPI G3 VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XBGP3 VDD18 BYP_BI G3 VDD33 sky130_fd_pr__pfet_g5v0d10v5 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XBG4 VDD18 BYPI G4 VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XBGP4 VDD18 BYP_BI G4 VDD33 sky130_fd_pr__pfet_g5v0d10v5 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* ---- deep n-well holds: a pfet W 2 L 0.5 from VDD33 to each DNk, gate BYP_BI (on while the
+* bypass is on), a few kohm: at 2.14 GHz far above the reactance of the deep n-well's junction
+* to the substrate (about 0.2 kohm), so the well still floats at RF, but it holds DNk at VDD33
+* through the code steps. Without it each DNk followed the taps' steps through the p-well
+* junction (+0.25 V on a 0 to 63 step) and was still relaxing through its 50 kohm 200 ns later
+* (66 mV); once the taps floated, that relaxation pulled them (9 to 14 mV 100 ns after the
+* opening, a copy of the settle bench at tt)
+XSDN1 DN1 BYP_BI VDD33 VDD33 sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSDN2 DN2 BYP_BI VDD33 VDD33 sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSDN3 DN3 BYP_BI VDD33 VDD33 sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSDN4 DN4 BYP_BI VDD33 VDD33 sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * ---- wire loads: none here. The block is drawn (layout/rt_stack.py); its wiring comes from the
 * layout's extraction (signoff/rt_stack.toml, and the layout key of the macro's configuration),
 * and an ideal capacitor here would fail its LVS.
