@@ -30,32 +30,35 @@
 * Ports: T VDD18 VB BYP BYP_B VDD33 VSS, and the taps CT1..CT4 and the deep n-wells DN1..DN4,
 * where circuits/rt_wells.spice (the wells' junctions) connects beside this block.
 .subckt rt_stack T VDD18 VB BYP BYP_B VDD33 VSS CT1 CT2 CT3 CT4 DN1 DN2 DN3 DN4
-* ---- devices: each 2 units of W 400 um (25 fingers of 16 um), L 1 um: 800 um^2 a device.
+* ---- devices: each 2 units of W 520 um (25 fingers of 20.8 um), L 1 um: 1040 um^2 a device.
 * L 1: the overlap is a third of C at L 0.5, so the C-V's depletion flank is deeper. The C-V
 * minimum at 2.14 GHz is about 1.72 fF/um^2 at tt (one device's C-V), so a device is about
-* 1.4 pF there; with the taps' junctions the chain shows about 0.45 pF at T, the fine part of
-* the tank. Junction areas: S/D strips of 16 um x 0.29 um (13 strips a side a unit); they sit at
-* zero bias (S/D and body both on the tap).
+* 1.8 pF there. W 520 rather than the first W 400 (0.45 pF at T): the fine window's span in
+* frequency grows with the chain's share of the tank, and at W 400 it was 1.14 coarse steps at
+* ss_cold on the schematic (1.26 at W 480, 1.36 at W 520; span bench, the row wants 1.5), while
+* the span's high end at ss_cold (2.563 / 2.521 GHz on the schematic at W 400 / 520, against
+* 2.354) leaves room. Junction areas: S/D strips of 20.8 um x 0.29 um (13 strips a side a
+* unit); they sit at zero bias (S/D and body both on the tap).
 * pair 1 (tap CT1): D1 gate at T, D2 gate at G2
-XD1A CT1 T CT1 CT1 sky130_fd_pr__nfet_g5v0d10v5 w=400 l=1 nf=25 ad=60.3 as=60.3 pd=121.0 ps=121.0
-XD1B CT1 T CT1 CT1 sky130_fd_pr__nfet_g5v0d10v5 w=400 l=1 nf=25 ad=60.3 as=60.3 pd=121.0 ps=121.0
-XD2A CT1 G2 CT1 CT1 sky130_fd_pr__nfet_g5v0d10v5 w=400 l=1 nf=25 ad=60.3 as=60.3 pd=121.0 ps=121.0
-XD2B CT1 G2 CT1 CT1 sky130_fd_pr__nfet_g5v0d10v5 w=400 l=1 nf=25 ad=60.3 as=60.3 pd=121.0 ps=121.0
+XD1A CT1 T CT1 CT1 sky130_fd_pr__nfet_g5v0d10v5 w=520 l=1 nf=25 ad=78.4 as=78.4 pd=157.3 ps=157.3
+XD1B CT1 T CT1 CT1 sky130_fd_pr__nfet_g5v0d10v5 w=520 l=1 nf=25 ad=78.4 as=78.4 pd=157.3 ps=157.3
+XD2A CT1 G2 CT1 CT1 sky130_fd_pr__nfet_g5v0d10v5 w=520 l=1 nf=25 ad=78.4 as=78.4 pd=157.3 ps=157.3
+XD2B CT1 G2 CT1 CT1 sky130_fd_pr__nfet_g5v0d10v5 w=520 l=1 nf=25 ad=78.4 as=78.4 pd=157.3 ps=157.3
 * pair 2 (tap CT2): D3 gate at G2, D4 gate at G3
-XD3A CT2 G2 CT2 CT2 sky130_fd_pr__nfet_g5v0d10v5 w=400 l=1 nf=25 ad=60.3 as=60.3 pd=121.0 ps=121.0
-XD3B CT2 G2 CT2 CT2 sky130_fd_pr__nfet_g5v0d10v5 w=400 l=1 nf=25 ad=60.3 as=60.3 pd=121.0 ps=121.0
-XD4A CT2 G3 CT2 CT2 sky130_fd_pr__nfet_g5v0d10v5 w=400 l=1 nf=25 ad=60.3 as=60.3 pd=121.0 ps=121.0
-XD4B CT2 G3 CT2 CT2 sky130_fd_pr__nfet_g5v0d10v5 w=400 l=1 nf=25 ad=60.3 as=60.3 pd=121.0 ps=121.0
+XD3A CT2 G2 CT2 CT2 sky130_fd_pr__nfet_g5v0d10v5 w=520 l=1 nf=25 ad=78.4 as=78.4 pd=157.3 ps=157.3
+XD3B CT2 G2 CT2 CT2 sky130_fd_pr__nfet_g5v0d10v5 w=520 l=1 nf=25 ad=78.4 as=78.4 pd=157.3 ps=157.3
+XD4A CT2 G3 CT2 CT2 sky130_fd_pr__nfet_g5v0d10v5 w=520 l=1 nf=25 ad=78.4 as=78.4 pd=157.3 ps=157.3
+XD4B CT2 G3 CT2 CT2 sky130_fd_pr__nfet_g5v0d10v5 w=520 l=1 nf=25 ad=78.4 as=78.4 pd=157.3 ps=157.3
 * pair 3 (tap CT3): D5 gate at G3, D6 gate at G4
-XD5A CT3 G3 CT3 CT3 sky130_fd_pr__nfet_g5v0d10v5 w=400 l=1 nf=25 ad=60.3 as=60.3 pd=121.0 ps=121.0
-XD5B CT3 G3 CT3 CT3 sky130_fd_pr__nfet_g5v0d10v5 w=400 l=1 nf=25 ad=60.3 as=60.3 pd=121.0 ps=121.0
-XD6A CT3 G4 CT3 CT3 sky130_fd_pr__nfet_g5v0d10v5 w=400 l=1 nf=25 ad=60.3 as=60.3 pd=121.0 ps=121.0
-XD6B CT3 G4 CT3 CT3 sky130_fd_pr__nfet_g5v0d10v5 w=400 l=1 nf=25 ad=60.3 as=60.3 pd=121.0 ps=121.0
+XD5A CT3 G3 CT3 CT3 sky130_fd_pr__nfet_g5v0d10v5 w=520 l=1 nf=25 ad=78.4 as=78.4 pd=157.3 ps=157.3
+XD5B CT3 G3 CT3 CT3 sky130_fd_pr__nfet_g5v0d10v5 w=520 l=1 nf=25 ad=78.4 as=78.4 pd=157.3 ps=157.3
+XD6A CT3 G4 CT3 CT3 sky130_fd_pr__nfet_g5v0d10v5 w=520 l=1 nf=25 ad=78.4 as=78.4 pd=157.3 ps=157.3
+XD6B CT3 G4 CT3 CT3 sky130_fd_pr__nfet_g5v0d10v5 w=520 l=1 nf=25 ad=78.4 as=78.4 pd=157.3 ps=157.3
 * pair 4 (tap CT4): D7 gate at G4, D8 gate at VDD18 (the tank's AC ground)
-XD7A CT4 G4 CT4 CT4 sky130_fd_pr__nfet_g5v0d10v5 w=400 l=1 nf=25 ad=60.3 as=60.3 pd=121.0 ps=121.0
-XD7B CT4 G4 CT4 CT4 sky130_fd_pr__nfet_g5v0d10v5 w=400 l=1 nf=25 ad=60.3 as=60.3 pd=121.0 ps=121.0
-XD8A CT4 VDD18 CT4 CT4 sky130_fd_pr__nfet_g5v0d10v5 w=400 l=1 nf=25 ad=60.3 as=60.3 pd=121.0 ps=121.0
-XD8B CT4 VDD18 CT4 CT4 sky130_fd_pr__nfet_g5v0d10v5 w=400 l=1 nf=25 ad=60.3 as=60.3 pd=121.0 ps=121.0
+XD7A CT4 G4 CT4 CT4 sky130_fd_pr__nfet_g5v0d10v5 w=520 l=1 nf=25 ad=78.4 as=78.4 pd=157.3 ps=157.3
+XD7B CT4 G4 CT4 CT4 sky130_fd_pr__nfet_g5v0d10v5 w=520 l=1 nf=25 ad=78.4 as=78.4 pd=157.3 ps=157.3
+XD8A CT4 VDD18 CT4 CT4 sky130_fd_pr__nfet_g5v0d10v5 w=520 l=1 nf=25 ad=78.4 as=78.4 pd=157.3 ps=157.3
+XD8B CT4 VDD18 CT4 CT4 sky130_fd_pr__nfet_g5v0d10v5 w=520 l=1 nf=25 ad=78.4 as=78.4 pd=157.3 ps=157.3
 * ---- isolation: each tap's p-well over its own deep n-well DNk; each deep n-well to VDD33
 * through res_xhigh_po w 0.35 l 9 (about 50 kohm: with about 1.3 pF on DNk the time constant is
 * 65 ns, so the wells settle within the 200 ns between the supplies' ramp and the release of
