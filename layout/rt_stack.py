@@ -2,7 +2,8 @@
 the cell's size and each tap's well figures. Usage: python3 layout/rt_stack.py [OUT.gds]
 
 The schematic is circuits/rt_stack.spice: a chain of 8 nfet_g5v0d10v5 varactors in four isolated
-p-wells, with the taps' resistors and bypass gates and the inner gates' resistors and bypasses.
+p-wells, with the taps' resistors and bypass gates, the inner gates' resistors and bypass gates,
+the two gate lines' resistors and the deep n-wells' resistors and hold pfets.
 Layer numbers are the kit's GDS numbers (sky130A.tech's cifoutput, sky130A.lyp); sizes in um.
 
 - A well holds one pair: 4 units of 25 fingers (W 16, L 1) in two rows of 54 gates, the units
@@ -20,9 +21,20 @@ Layer numbers are the kit's GDS numbers (sky130A.tech's cifoutput, sky130A.lyp);
   (P3, P4) lie on the two diagonals, so both halves share one centroid, and the layout is mirrored
   about the horizontal axis (P1-P4, P3-P2: the chain read backwards), so T and VDD18, G2 and G4,
   CT1 and CT4, CT2 and CT3 are wired alike. G2 and G4 cross at the centre with equal lengths; G3
-  runs down the right side. Each tap's R_ct, deep n-well resistor (5 x 30 um in series) and
-  bypass gate sit beside its well; G2's and G4's resistor and bypass in the centre channel, G3's
-  between P3 and P2. Supply rings on metal4 and a p+ guard ring (VSS) close the cell.
+  runs down the right side. Supply rings on metal4 (inside out: VDD18, VB, BYPI, BYP_BI, VDD33)
+  and a p+ guard ring (VSS) close the cell.
+- Periphery: every bypass gate is a transmission gate of one-finger 5 V devices at L 0.5, the
+  nfet with a butted p+ tap (VSS), the pfet in its own n-well with an n+ tap (VDD33); nfet gates
+  on the BYPI ring, pfet gates on the BYP_BI ring. Beside each well (one drawing, mirrored for
+  the four wells): R_ct, the tap's gate (nfet W 5, pfet W 6, between VB and CTk), the deep n-well's
+  resistor (one res_xhigh_po of l 9) and, just above it, the well's hold pfet (W 2, VDD33 to DNk,
+  gate BYP_BI), its drain on the metal1 from that resistor to the well's n+ ring. G2's resistor
+  and gate (nfet W 4, pfet W 5) in the centre channel above the axis, G4's their mirror below;
+  G3's resistor in the channel between P3 and P2, its gate beside the right rings. The pfets'
+  n-wells keep 4.5 um from every deep n-well (nwell.7).
+- Gate lines: BYP to the BYPI ring through a res_xhigh_po of l 30 in the centre channel above
+  the axis, BYP_B to the BYP_BI ring through its mirror below; the BYP and BYP_B pins sit on the
+  resistors' heads nearer the axis.
 """
 import math
 import os
@@ -349,6 +361,51 @@ def vline(c, layer, x, y0, y1, w):
     rect(c, layer, x - w / 2, y0, x + w / 2, y1)
 
 
+def ntap(c, x0, y0, x1, y1):
+    """An n+ well tap, contacted to metal1 (the caller draws its n-well)."""
+    rect(c, "tap", x0, y0, x1, y1)
+    rect(c, "nsdm", x0 - 0.125, y0 - 0.125, x1 + 0.125, y1 + 0.125)
+    cuts(c, "licon", x0 + 0.12, y0 + 0.12, x1 - 0.12, y1 - 0.12, *CUT["licon"])
+    rect(c, "li", x0 + 0.06, y0 + 0.05, x1 - 0.06, y1 - 0.05)
+    cuts(c, "mcon", x0 + 0.12, y0 + 0.12, x1 - 0.12, y1 - 0.12, 0.17, 0.33)
+    rect(c, "m1", x0, y0, x1, y1)
+
+
+def pfet(c, x, y, w, low=0.8):
+    """A one-finger pfet_g5v0d10v5 (W w, L 0.5) at (x, y) with its n+ tap to the right, both in
+    one n-well (the body, tied to the source by the caller). Returns (strips, gate bus, tap x)."""
+    s, bus = mos(c, x, y, 1, w, 0.5, "p", low=low)
+    xt = x + 1.08 + 0.27
+    ntap(c, xt, y, xt + 0.41, y + w)
+    rect(c, "nw", x - 0.33, y - 0.33, xt + 0.41 + 0.33, y + w + 0.33 + 0.44)
+    return s, bus, xt
+
+
+def tgate(c, xn, xp, y, wn, wp, lown=0.8, lowp=0.8):
+    """A 5 V transmission gate of one-finger devices, L 0.5: the nfet (W wn) at xn with its p+ tap
+    (VSS) butted on its left, the pfet (W wp) at xp with its n+ tap (VDD33) on its right, both
+    from y up. Strip 0 of each device is one side (its metal1 runs `low` below the diffusion),
+    strip 1 the other; the gate buses are at the top. Returns (nfet strips, nfet bus, pfet strips,
+    pfet bus, n+ tap x)."""
+    sn, bn = mos(c, xn, y, 1, wn, 0.5, "n", low=lown)
+    ptap(c, xn - 1.01, y, xn - 0.6, y + wn)
+    rect(c, "nsdm", xn - 0.35, y - 0.125, xn, y + wn + 0.125)        # implants meet halfway
+    rect(c, "psdm", xn - 0.6, y - 0.125, xn - 0.35, y + wn + 0.125)
+    sp, bp, xt = pfet(c, xp, y, wp, low=lowp)
+    return sn, bn, sp, bp, xt
+
+
+def gate_line(c, bus, k, yy):
+    """A gate bus up to metal3, a metal3 line up to yy and across to the left ring k."""
+    stack(c, bus[0], bus[1], bus[2], bus[3], "m1", "m2")
+    xm = (bus[0] + bus[2]) / 2
+    stack(c, xm - 0.3, bus[3] - 0.46, xm + 0.3, bus[3], "m2", "m3")
+    vline(c, "m3", xm, bus[3] - 0.46, yy + 0.4, 0.6)
+    hline(c, "m3", ring_x(k)[0], xm + 0.3, yy, 0.8)
+    ring_stack(c, k, sum(ring_x(k)) / 2, yy)
+    return xm
+
+
 # ---------------------------------------------------------------- floor plan (whole cell, um)
 W_CH, H_CH = 16.0, 8.0                     # channels between the deep n-wells
 OXL = -W_CH / 2 - DNW[2]                   # well origins: left and right columns
@@ -356,7 +413,7 @@ OXR = W_CH / 2 - DNW[0]
 OY = H_CH / 2 - DNW[1]                     # upper row (the lower row is its mirror)
 EDGE_X, EDGE_Y = 136.5, 46.5               # device region; supply rings outside it
 RW, RP = 1.2, 2.4                          # ring width and pitch
-RINGS = ["VDD18", "VB", "BYP", "BYP_B", "VDD33"]
+RINGS = ["VDD18", "VB", "BYPI", "BYP_BI", "VDD33"]   # BYPI and BYP_BI: inner nets, no pins
 
 
 def ring_x(k):      # left ring k: (x0, x1)
@@ -376,50 +433,41 @@ def ring_stack(c, k, x, y, w=1.2, low="m3"):
 
 def make_quadrant(lib):
     """Tap periphery of the upper-left well (P1): R_ct, the deep n-well's resistor (one l 9 um,
-    about 50 kohm), the bypass transmission gate. Mirrored for the other three wells."""
+    about 50 kohm) and its hold pfet, the bypass transmission gate. Mirrored for the other three
+    wells."""
     c = lib.new_cell("rt_tap_side")
     xw_ct = OXL + PR[0]                           # the well's metal2 side bar, left edge
     x_dn = OXL + DNW[0] + 0.2 + 0.205             # the deep n-well's n+ ring, centre
     # resistors: 0 the deep n-well's (l 9, nearest the well), 5 R_ct (l 30); the x positions of
-    # 1..4 stay free
+    # 1..4 stay free of resistors (the hold pfet sits at 2, above the deep n-well's resistor's top)
     xr = [-111.5 - 2.11 * i for i in range(6)]
     yr = 25.0
     heads = [res(c, xr[0], yr, length=9.0)] + [None] * 4 + [res(c, xr[5], yr)]
     top = [h[1] if h else None for h in heads]
     bot = [h[0] if h else None for h in heads]
-    # the deep n-well's resistor: top = DN, bottom = VDD33
+    # the deep n-well's resistor: top = DN (metal1 to the n+ ring and to the hold pfet's drain),
+    # bottom = VDD33
+    xh, yh = -116.5, 32.6                         # the hold pfet (W 2) just above the resistor
     y_dn = top[0][3] - 0.3
-    rect(c, "m1", top[0][0], y_dn, x_dn + 0.2, top[0][3])
+    rect(c, "m1", xh, y_dn, x_dn + 0.2, top[0][3])
     label_at = {"DN": ("m1", x_dn, y_dn + 0.15)}
-    # VDD33 from its bottom to ring 4 on metal3
+    # VDD33 from its bottom to ring 4 on metal3 (the line also takes the gate's and the hold's)
     b4 = bot[0]
     y33 = b4[1] + 0.6
     stack(c, b4[0] - 0.2, y33 - 0.4, b4[2] + 0.2, y33 + 0.4, "m1", "m3")
     hline(c, "m3", ring_x(4)[0], b4[2] + 0.2, y33, 0.8)
     ring_stack(c, 4, sum(ring_x(4)) / 2, y33)
-    # the transmission gate: nfet (BYP) and pfet (BYP_B), W 2 x 10, L 0.5, strips CT VB CT
+    # the transmission gate: nfet W 5 (BYPI), pfet W 6 (BYP_BI), L 0.5, strips CT VB
     yb = 15.0
     xn, xp = -134.0, -130.5
-    sn, bn = mos(c, xn, yb, 2, 10.0, 0.5, "n", low=0.8)
-    sp, bp = mos(c, xp, yb, 2, 10.0, 0.5, "p", low=0.8)
-    ptap(c, xn - 1.01, yb, xn - 0.6, yb + 10.0)
-    rect(c, "nsdm", xn - 0.35, yb - 0.125, xn, yb + 10.125)        # implants meet halfway
-    rect(c, "psdm", xn - 0.6, yb - 0.125, xn - 0.35, yb + 10.125)
-    xt = xp + 1.58 + 0.29 + 0.27                                     # the pfet's n+ tap (VDD33)
-    rect(c, "tap", xt, yb, xt + 0.41, yb + 10.0)
-    rect(c, "nsdm", xt - 0.125, yb - 0.125, xt + 0.535, yb + 10.125)
-    cuts(c, "licon", xt + 0.12, yb + 0.12, xt + 0.29, yb + 9.88, *CUT["licon"])
-    rect(c, "li", xt + 0.06, yb + 0.05, xt + 0.35, yb + 9.95)
-    cuts(c, "mcon", xt + 0.12, yb + 0.12, xt + 0.29, yb + 9.88, 0.17, 0.33)
-    rect(c, "m1", xt, yb, xt + 0.41, yb + 10.0)
-    rect(c, "nw", xp - 0.33, yb - 0.33, xt + 0.41 + 0.33, yb + 10.0 + 0.33 + 0.44)
-    # CT: outer strips of both joined by metal1 below, then metal2 to R_ct and to the well
+    sn, bn, sp, bp, xt = tgate(c, xn, xp, yb, 5.0, 6.0)
+    # CT: strip 0 of both joined by metal1 below, then metal2 to R_ct and to the well
     y_ct = yb - 0.65
     hline(c, "m1", sn[0], -126.0, y_ct, 0.3)
     stack(c, -126.6, y_ct - 0.3, -126.0, y_ct + 0.3, "m1", "m2")
     hline(c, "m2", -126.6, xw_ct + 0.7, y_ct, 0.6)
     label_at["CT"] = ("m2", -124.0, y_ct)
-    # VB: middle strips up to metal2, down to a metal2 line, to R_ct's bottom and to ring 1
+    # VB: strip 1 of both up to metal2, down to a metal2 line, to R_ct's bottom and to ring 1
     y_vb = yb - 1.6
     for s in (sn, sp):
         stack(c, s[1], yb + 0.4, s[1] + 0.29, yb + 1.2, "m1", "m2")
@@ -433,59 +481,105 @@ def make_quadrant(lib):
     # R_ct's top to CT
     stack(c, xrc - 0.3, rct_t[3] - 1.0, xrc + 0.3, rct_t[3] - 0.3, "m1", "m2")
     vline(c, "m2", xrc, y_ct, rct_t[3] - 0.3, 0.6)
-    # BYP (nfet gates), BYP_B (pfet gates), VDD33 (n+ tap) on metal3 to their rings
-    for bus, k, yy in ((bn, 2, yb + 11.4), (bp, 3, yb + 12.8)):
-        stack(c, bus[0], bus[1], bus[2], bus[3], "m1", "m2")
-        xm = (bus[0] + bus[2]) / 2
-        stack(c, xm - 0.3, bus[3] - 0.46, xm + 0.3, bus[3], "m2", "m3")
-        vline(c, "m3", xm, bus[3] - 0.46, yy + 0.4, 0.6)
-        hline(c, "m3", ring_x(k)[0], xm + 0.3, yy, 0.8)
-        ring_stack(c, k, sum(ring_x(k)) / 2, yy)
-    stack(c, xt - 0.1, yb + 8.0, xt + 0.51, yb + 9.0, "m1", "m3")
-    vline(c, "m3", xt + 0.205, yb + 8.5, yb + 14.2 + 0.4, 0.6)
-    hline(c, "m3", ring_x(4)[0], xt + 0.5, yb + 14.2, 0.8)
-    ring_stack(c, 4, sum(ring_x(4)) / 2, yb + 14.2)
+    # BYPI (nfet gate) and BYP_BI (pfet gate) on metal3 to their rings; the n+ tap (VDD33) on the
+    # VDD33 line
+    for bus, k, yy in ((bn, 2, yb + 7.6), (bp, 3, yb + 9.0)):
+        gate_line(c, bus, k, yy)
+    stack(c, xt - 0.1, y33 - 0.4, xt + 0.51, y33 + 0.4, "m1", "m3")
+    # the deep n-well's hold pfet: drain (strip 0) down onto the DN line, source (strip 1) and
+    # n+ tap to VDD33 (metal2 down to the VDD33 line), gate on the pfet's BYP_BI line
+    sh, bh, xth = pfet(c, xh, yh, 2.0, low=yh - y_dn)
+    rect(c, "m1", sh[1], yh + 0.2, xth + 0.41, yh + 1.8)
+    xs = xth - 0.05
+    stack(c, xs - 0.3, yh + 0.6, xs + 0.3, yh + 1.4, "m1", "m2")
+    vline(c, "m2", xs, y33 - 0.4, yh + 1.4, 0.6)
+    stack(c, xs - 0.4, y33 - 0.4, xs + 0.4, y33 + 0.4, "m2", "m3")
+    stack(c, bh[0], bh[1], bh[2], bh[3], "m1", "m3")
+    xg = (bh[0] + bh[2]) / 2
+    xmp = (bp[0] + bp[2]) / 2
+    vline(c, "m3", xg, yb + 9.0 - 0.4, bh[3], 0.6)
+    hline(c, "m3", xmp - 0.3, xg + 0.3, yb + 9.0, 0.8)
     return c, label_at
 
 
-def make_gate_side(lib, turn=False):
-    """An inner gate's resistor to VDD18 and its bypass nfet (VDD18 to G, gate BYP).
-    Upright (the centre channel, above the axis): resistor at x -5.5, nfet at x 1.5.
-    Returns the cell and the points where G, VDD18 and BYP are to be met."""
-    c = lib.new_cell("rt_gate_side" + ("_h" if turn else ""))
-    if not turn:
-        lo, hi = res(c, -5.5, 25.0)
-        s, bus = mos(c, 1.5, 20.0, 2, 10.0, 0.5, "n", low=0.8)
-        ptap(c, 1.5 + 1.87 + 0.6, 20.0, 1.5 + 1.87 + 1.01, 30.0)
-        rect(c, "nsdm", 1.5 + 1.87, 19.875, 1.5 + 1.87 + 0.35, 30.125)
-        rect(c, "psdm", 1.5 + 1.87 + 0.35, 19.875, 1.5 + 1.87 + 0.6, 30.125)
-        # G: outer strips joined below, to x -2 (the G net's metal4); resistor's low head too
-        y_g = 20.0 - 0.65
-        hline(c, "m1", -2.4, s[2] + 0.29, y_g, 0.3)
-        stack(c, -2.4, y_g - 0.4, -1.6, y_g + 0.4, "m1", "m4")
-        yl = lo[1] + 0.6
-        hline(c, "m1", lo[0], -1.6, yl, 0.4)
-        stack(c, -2.4, yl - 0.4, -1.6, yl + 0.4, "m1", "m4")
-        # VDD18: middle strip and the resistor's high head, metal3 up to the ring (x 0)
-        stack(c, s[1], 21.0, s[1] + 0.29, 22.0, "m1", "m2")
-        hline(c, "m2", -0.4, s[1] + 0.29, 21.5, 0.6)
-        stack(c, -0.4, 21.1, 0.4, 21.9, "m2", "m3")
-        yh = hi[3] - 0.6
-        hline(c, "m1", hi[0], 0.4, yh, 0.4)
-        stack(c, -0.4, yh - 0.4, 0.4, yh + 0.4, "m1", "m3")
-        vline(c, "m3", 0.0, 21.1, ring_y(0)[1], 0.8)
-        ring_stack(c, 0, 0.0, sum(ring_y(0)) / 2)
-        # BYP: the gate bus up to metal3, to the ring (x 5)
-        stack(c, bus[0], bus[1], bus[2], bus[3], "m1", "m2")
-        stack(c, bus[0], bus[1], bus[2], bus[3], "m2", "m3")
-        hline(c, "m3", bus[0], 5.4, (bus[1] + bus[3]) / 2, 0.46)
-        vline(c, "m3", 5.0, bus[1], ring_y(2)[1], 0.8)
-        ring_stack(c, 2, 5.0, sum(ring_y(2)) / 2)
+def make_gate_side(lib):
+    """An inner gate's resistor to VDD18 and its bypass transmission gate (VDD18 to G: nfet W 4,
+    gate BYPI; pfet W 5, gate BYP_BI), in the centre channel above the axis: resistor at x -5.5,
+    the gate between x -3.5 and 3.1 (the pfet's n-well 4.9 um from the deep n-wells). Mirrored
+    below the axis for G4."""
+    c = lib.new_cell("rt_gate_side")
+    lo, hi = res(c, -5.5, 25.0)
+    y = 20.0
+    sn, bn, sp, bp, xt = tgate(c, -2.5, 1.0, y, 4.0, 5.0)
+    # G: strip 0 of both joined below, to x -2 (the G net's metal4); the resistor's low head too
+    y_g = y - 0.65
+    hline(c, "m1", -2.4, sp[0] + 0.29, y_g, 0.3)
+    stack(c, -2.4, y_g - 0.4, -1.6, y_g + 0.4, "m1", "m4")
+    yl = lo[1] + 0.6
+    hline(c, "m1", lo[0], -1.6, yl, 0.4)
+    stack(c, -2.4, yl - 0.4, -1.6, yl + 0.4, "m1", "m4")
+    # VDD18: strip 1 of both and the resistor's high head, metal3 up to the ring (x 0)
+    for s in (sn, sp):
+        stack(c, s[1], y + 1.0, s[1] + 0.29, y + 2.0, "m1", "m2")
+    hline(c, "m2", sn[1], sp[1] + 0.29, y + 1.5, 0.6)
+    stack(c, -0.4, y + 1.1, 0.4, y + 1.9, "m2", "m3")
+    yh = hi[3] - 0.6
+    hline(c, "m1", hi[0], 0.4, yh, 0.4)
+    stack(c, -0.4, yh - 0.4, 0.4, yh + 0.4, "m1", "m3")
+    vline(c, "m3", 0.0, y + 1.1, ring_y(0)[1], 0.8)
+    ring_stack(c, 0, 0.0, sum(ring_y(0)) / 2)
+    # BYPI (nfet gate, x -1.96) and BYP_BI (pfet gate, x 1.54) straight up to rings 2 and 3
+    for bus, k in ((bn, 2), (bp, 3)):
+        stack(c, bus[0], bus[1], bus[2], bus[3], "m1", "m3")
+        xm = (bus[0] + bus[2]) / 2
+        vline(c, "m3", xm, bus[1], ring_y(k)[1], 0.6)
+        ring_stack(c, k, xm, sum(ring_y(k)) / 2)
+    # VDD33: the n+ tap up to metal3, across to x 4 and up to ring 4
+    yt = y + 3.9
+    stack(c, xt - 0.1, yt - 0.4, xt + 0.51, yt + 0.4, "m1", "m3")
+    hline(c, "m3", xt - 0.1, 4.3, yt, 0.8)
+    vline(c, "m3", 4.0, yt - 0.4, ring_y(4)[1], 0.6)
+    ring_stack(c, 4, 4.0, sum(ring_y(4)) / 2)
+    return c
+
+
+XG3 = 109.7          # G3's metal4 down the right side
+
+
+def make_g3_side(lib):
+    """G3's resistor to VDD18 (along x in the channel between P3 and P2) and its bypass
+    transmission gate (nfet W 4, pfet W 5) beside the right rings, drawn for the left side and
+    mirrored into place (x to -x)."""
+    c = lib.new_cell("rt_g3_side")
+    near, far = res(c, -84.0, 0.0, turn=True)       # near: G (by the gate), far: VDD18
+    y = -2.5
+    xn, xp = -134.0, -130.5
+    sn, bn, sp, bp, xt = tgate(c, xn, xp, y, 4.0, 5.0)
+    # G: strip 0 of both joined below, along the channel to G3's metal4 and to the resistor
+    y_g = y - 0.65
+    hline(c, "m1", sn[0], near[2] - 0.8, y_g, 0.3)
+    rect(c, "m1", near[2] - 1.1, y_g, near[2] - 0.8, near[3])
+    stack(c, -XG3 - 0.4, y_g - 0.4, -XG3 + 0.4, y_g + 0.4, "m1", "m4")
+    # VDD18: strip 1 of both and the resistor's far head on a metal2 line to ring 0
+    for s in (sn, sp):
+        stack(c, s[1], -0.6, s[1] + 0.29, 0.2, "m1", "m2")
+    hline(c, "m2", ring_x(0)[0], far[2], -0.2, 0.6)
+    stack(c, far[2] - 0.8, -0.5, far[2], 0.1, "m1", "m2")
+    x18 = sum(ring_x(0)) / 2
+    stack(c, x18 - 0.6, -0.8, x18 + 0.6, 0.4, "m2", "m4")
+    # BYPI (nfet gate), BYP_BI (pfet gate) and VDD33 (n+ tap) on metal3 to rings 2, 3 and 4
+    for bus, k, yy in ((bn, 2, 3.6), (bp, 3, 5.0)):
+        gate_line(c, bus, k, yy)
+    stack(c, xt - 0.1, 1.0, xt + 0.51, 1.8, "m1", "m3")
+    vline(c, "m3", xt + 0.205, 1.0, 6.8, 0.6)
+    hline(c, "m3", ring_x(4)[0], xt + 0.505, 6.4, 0.8)
+    ring_stack(c, 4, sum(ring_x(4)) / 2, 6.4)
     return c
 
 
 def route(c):
-    """The chain's gate nets, G3's bypass, the supply rings, the guard ring and the ports."""
+    """The chain's gate nets, the bypass gate lines' resistors, the supply rings, the guard ring
+    and the ports."""
     bar = lambda b, flip, ox: (ox + b[0], -(OY + b[3]) if flip else OY + b[1], ox + b[2], -(OY + b[1]) if flip else OY + b[3])
     b1, b3 = bar(BAR_B, False, OXL), bar(BAR_B, False, OXR)        # inner bars: P1 (G2), P3 (G4)
     b4, b2 = bar(BAR_B, True, OXL), bar(BAR_B, True, OXR)          # P4 (G4), P2 (G2)
@@ -513,32 +607,23 @@ def route(c):
     via34(-4.0, -yb)
     via34(-2.0, -yb)
     vline(c, "m4", -2.0, -19.75, b4[3], 0.8)
-    # G3: P3's outer bar to P2's, metal4 down the right side; its resistor (along x) and bypass
-    # (4 fingers of 5 um) in the channel between P3 and P2
-    xg3 = 109.7
+    # G3: P3's outer bar to P2's, metal4 down the right side (its resistor and bypass: rt_g3_side)
     for t in (t3, t2):
-        rect(c, "m3", t[2] - 0.1, t[1], xg3 + 0.4, t[3])
-        via34(xg3, (t[1] + t[3]) / 2)
-    vline(c, "m4", xg3, t2[1], t3[3], 0.8)
-    lo, hi = res(c, 84.0, 0.0, turn=True)
-    xb = 103.0
-    s, bus = mos(c, xb, -2.7, 4, 5.0, 0.5, "n", low=0.6)
-    ptap(c, xb + 3.45 + 0.6, -2.7, xb + 3.45 + 1.01, 2.3)
-    rect(c, "nsdm", xb + 3.45, -2.825, xb + 3.45 + 0.35, 2.425)
-    rect(c, "psdm", xb + 3.45 + 0.35, -2.825, xb + 3.45 + 0.6, 2.425)
-    y_g = -2.7 - 0.45
-    hline(c, "m1", hi[0] + 0.8, xg3 + 0.4, y_g, 0.3)
-    stack(c, xg3 - 0.4, y_g - 0.4, xg3 + 0.4, y_g + 0.4, "m1", "m4")
-    rect(c, "m1", hi[0] + 0.8, y_g, hi[0] + 1.1, hi[3])
-    for k in (1, 3):
-        stack(c, s[k], -0.6, s[k] + 0.29, 0.2, "m1", "m2")
-    hline(c, "m2", lo[0], ring_x(0)[1] * -1 + RW, -0.2, 0.6)      # VDD18 along the channel
-    stack(c, lo[0], -0.5, lo[0] + 0.8, 0.1, "m1", "m2")
-    x18 = -sum(ring_x(0)) / 2
-    stack(c, x18 - 0.6, -0.8, x18 + 0.6, 0.4, "m2", "m4")
-    stack(c, *bus, "m1", "m3")                                      # BYP to its ring
-    hline(c, "m3", bus[0], -ring_x(2)[0], 2.2, 0.6)
-    stack(c, -sum(ring_x(2)) / 2 - 0.6, 1.7, -sum(ring_x(2)) / 2 + 0.6, 2.5, "m3", "m4")
+        rect(c, "m3", t[2] - 0.1, t[1], XG3 + 0.4, t[3])
+        via34(XG3, (t[1] + t[3]) / 2)
+    vline(c, "m4", XG3, t2[1], t3[3], 0.8)
+    # the gate lines' resistors in the centre channel at x 5.5, opposite the inner gates' own:
+    # BYP to BYPI above the axis (ring 2 at the top), BYP_B to BYP_BI below (ring 3 at the
+    # bottom); the port's pin on the head nearer the axis
+    for sy, port, k in ((1, "BYP", 2), (-1, "BYP_B", 3)):
+        lo, hi = res(c, 5.5, sy * 25.0)
+        yp, yf = sy * 9.0, sy * 41.4
+        stack(c, 5.1, yp - 0.4, 5.9, yp + 0.4, "m1", "m3")
+        label(c, "m3", port, 5.5, yp)
+        stack(c, 5.1, yf - 0.4, 5.9, yf + 0.4, "m1", "m3")
+        ya, yr = yf - sy * 0.4, sy * sum(ring_y(k)) / 2
+        vline(c, "m3", 5.5, min(ya, sy * ring_y(k)[1]), max(ya, sy * ring_y(k)[1]), 0.6)
+        ring_stack(c, k, 5.5, yr)
     # VDD18: P4's outer bar down to its ring; T on P1's outer bar
     xm = (t4[0] + t4[2]) / 2
     vline(c, "m3", xm, -ring_y(0)[1], t4[3], 1.2)
@@ -553,8 +638,8 @@ def route(c):
         rect(c, "m4", x0, -y1, -x0, -y0)
         rect(c, "m4", x0, -y1, x1, y1)
         rect(c, "m4", -x1, -y1, -x0, y1)
-        if net != "VDD18":
-            label(c, "m4", net, 0.0 if k > 1 else -60.0, (y0 + y1) / 2)
+        if net in ("VB", "VDD33"):
+            label(c, "m4", net, 0.0 if net == "VDD33" else -60.0, (y0 + y1) / 2)
     gx, gy = -ring_x(4)[0] + 1.2, ring_y(4)[1] + 1.2
     box = (-gx - 1.0, -gy - 1.0, gx + 1.0, gy + 1.0)
     ring(c, "tap", box, 1.0)
@@ -575,6 +660,7 @@ def build(out):
     well = make_well(lib, row)
     quad, qlabels = make_quadrant(lib)
     gside = make_gate_side(lib)
+    g3side = make_g3_side(lib)
     top = lib.new_cell("rt_stack")
     # wells: P1 upper left, P3 upper right, P4 lower left (mirror of P1), P2 lower right
     wells = {"P1": ((OXL, OY), False), "P3": ((OXR, OY), False), "P4": ((OXL, -OY), True), "P2": ((OXR, -OY), True)}
@@ -585,8 +671,10 @@ def build(out):
     top.add(gdstk.Reference(quad, (0, 0), x_reflection=True))
     top.add(gdstk.Reference(quad, (0, 0), rotation=math.pi, x_reflection=True))
     top.add(gdstk.Reference(quad, (0, 0), rotation=math.pi))
+    # inner gates: G2 above the axis, G4 its mirror below; G3 mirrored to the right side
     top.add(gdstk.Reference(gside, (0, 0)))
     top.add(gdstk.Reference(gside, (0, 0), x_reflection=True))
+    top.add(gdstk.Reference(g3side, (0, 0), rotation=math.pi, x_reflection=True))
     route(top)
     for name, (metal, x, y) in qlabels.items():      # the periphery's nets, one label a well
         for k, (sx, sy) in zip((1, 4, 3, 2), ((1, 1), (1, -1), (-1, 1), (-1, -1))):
