@@ -1,7 +1,9 @@
 * cal: the whole macro on transistors calibrating its own tank, logic acting (d_cosim, Icarus)
 * Power-up from zero: both supplies ramp in 100 ns through bond wires (1 nH, 0.1 ohm) into the
-* macro's own decoupling; RST_N (through a kit buffer) is released at 300 ns; the 20 MHz clock
-* comes from a 50 ohm source through a kit buffer with real edges; the tone comes from a 50 ohm
+* macro's own decoupling; RST_N (through a kit buffer) is released at 1.5 us, after the fine DAC has
+* started (its VTAP stays within 5 mV of its operating point from 1.08 / 1.29 / 1.07 us at tt /
+* ss_cold / ff_hot in the startup bench; released at 300 ns, the search ran on a DAC still
+* slewing, failure notes); the 20 MHz clock comes from a 50 ohm source through a kit buffer with real edges; the tone comes from a 50 ohm
 * source; RFOUT is loaded by 50 ohm.
 * After DONE (bypass open, final code held by the logic) the same transient, with no rebuilt
 * circuit (DR8), steps the tone through 7 frequencies, 2.14 GHz x (1 + k x 2.5%), k = -3..3,
@@ -13,8 +15,8 @@
 * largest gap between a tap CT1..CT4 of the chain and the buffer's output VB at the end of the
 * calibration, and ct_drift_mv, CT1's move over the frequency steps (both from means over whole
 * periods of the tone).
-.param t_rel = 300n
-.param t_sw = 2200n
+.param t_rel = 1500n
+.param t_sw = 3400n
 .param t_seg = 16n
 .param f0 = 2.14e9
 .param a_cal = 0.045

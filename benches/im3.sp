@@ -117,7 +117,7 @@ RT1 g1 t1 1k
 .nodeset v(xb.vp)=2.0 v(nbdrv)=0.8 v(xb.su)=0
 * operating-point hints for the fine DAC's loops (as in the vbuf bench)
 .nodeset v(xdac.va)=0.7 v(xdac.vb_)=0.7 v(xdac.e2)=0.64 v(xdac.out)=1.1 v(xdac.pg)={vdd33-1.17}
-.nodeset v(xdac.pc)={vdd33-1.36} v(xdac.nn)=1.0 v(xdac.nk)=1.25 v(xdac.x)={vdd33-1.43}
+.nodeset v(xdac.pc)={vdd33-1.36} v(xdac.nn)=1.0 v(xdac.nk)=1.25 v(xdac.x)={vdd33-1.43} v(xdac.sns)={vdd33}
 .nodeset v(xdac.sq)={vdd-0.65} v(xdac.tq)={vdd+0.44} v(xdac.sb)={vdd-0.65} v(xdac.t63)={vdd+0.44}
 .save v(ts) v(t1) i(vis) i(vi1) v(cts1) v(vb)
 .options method=gear klu

@@ -54,7 +54,7 @@ XC rfin rfout vdd18 vdd33 0 k5 k4 k3 k2 k1 k0 f5 f4 f3 f2 f1 f0 byl sml lat cmpo
 * operating-point hints for the fine DAC's loops (as in the vbuf bench)
 .nodeset v(xc.xdac.va)=0.7 v(xc.xdac.vb_)=0.7 v(xc.xdac.e2)=0.64 v(xc.xdac.out)=1.1
 .nodeset v(xc.xdac.pg)={vdd33-1.17} v(xc.xdac.pc)={vdd33-1.36} v(xc.xdac.nn)=1.0 v(xc.xdac.nk)=1.25
-.nodeset v(xc.xdac.x)={vdd33-1.43} v(xc.xdac.sq)={vdd-0.65} v(xc.xdac.tq)={vdd+0.44}
+.nodeset v(xc.xdac.x)={vdd33-1.43} v(xc.xdac.sns)={vdd33} v(xc.xdac.sq)={vdd-0.65} v(xc.xdac.tq)={vdd+0.44}
 .nodeset v(xc.xdac.sb)={vdd-0.65} v(xc.xdac.t63)={vdd+0.44}
 .csparam vddv = {vdd}
 .control

@@ -92,7 +92,7 @@ XW2 c21 c22 c23 c24 n21 n22 n23 n24 0 rt_wells
 .nodeset v(xd2.sq)={vdd-0.65} v(xd2.tq)={vdd+0.44} v(xd2.sb)={vdd-0.65} v(xd2.t63)={vdd+0.44}
 .nodeset v(xc.xdac.va)=0.7 v(xc.xdac.vb_)=0.7 v(xc.xdac.e2)=0.64 v(xc.xdac.out)=1.1
 .nodeset v(xc.xdac.pg)={vdd33-1.17} v(xc.xdac.pc)={vdd33-1.36} v(xc.xdac.nn)=1.0 v(xc.xdac.nk)=1.25
-.nodeset v(xc.xdac.x)={vdd33-1.43} v(xc.xdac.sq)={vdd-0.65} v(xc.xdac.tq)={vdd+0.44}
+.nodeset v(xc.xdac.x)={vdd33-1.43} v(xc.xdac.sns)={vdd33} v(xc.xdac.sq)={vdd-0.65} v(xc.xdac.tq)={vdd+0.44}
 .nodeset v(xc.xdac.sb)={vdd-0.65} v(xc.xdac.t63)={vdd+0.44}
 .nodeset v(xc.xbias.vp)=2.0 v(xc.nb_drv)=0.8 v(xc.xbias.su)=0 v(xb2.vp)=2.0 v(nbdrv2)=0.8 v(xb2.su)=0
 .csparam vddv = {vdd}

@@ -64,10 +64,20 @@ XPA PA PG VDD33 VDD33 sky130_fd_pr__pfet_g5v0d10v5 w=20 l=2 ad=5.8 as=5.8 pd=40.
 XCA VA PC PA VDD33 sky130_fd_pr__pfet_g5v0d10v5 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XPB PB PG VDD33 VDD33 sky130_fd_pr__pfet_g5v0d10v5 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XCB VB_ PC PB VDD33 sky130_fd_pr__pfet_g5v0d10v5 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-* mirror master: XDRV (gate OUT, the amplifier's output) draws the current of the diode XPD;
-* OUT sits near 1.1 V, well inside the amplifier's range, whatever VDD33 does
-XPD PG PG VDD33 VDD33 sky130_fd_pr__pfet_g5v0d10v5 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XDRV PG OUT VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* mirror master: XDRV (gate OUT, the amplifier's output) draws the current of the diode XPD, four
+* units wide (XPD0..3, XDRV0..3), carrying 4 I: the diode's gm over PG's capacitance (some 20 unit
+* gates and XCPG) is the loop's second pole, near the UGF with one unit (phase margin 23 deg at
+* tt with XCC 0.8 pF, and a supply ramp then ended in a relaxation cycle of about 1.4 us);
+* with four, 66 / 66 / 66 deg at tt / ss_cold / ff_hot, UGF 3.1 to 3.8 MHz (loop broken at
+* XDRV's gate in a copy of this block). OUT sits near 1.1 V, well inside the amplifier's range
+XPD0 PG PG VDD33 VDD33 sky130_fd_pr__pfet_g5v0d10v5 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XPD1 PG PG VDD33 VDD33 sky130_fd_pr__pfet_g5v0d10v5 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XPD2 PG PG VDD33 VDD33 sky130_fd_pr__pfet_g5v0d10v5 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XPD3 PG PG VDD33 VDD33 sky130_fd_pr__pfet_g5v0d10v5 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XDRV0 PG OUT VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XDRV1 PG OUT VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XDRV2 PG OUT VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XDRV3 PG OUT VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * branch N: one unit into the nfet reference NN: XMN (W 4 L 2 at 1.25 uA/um, Vgs about 1.05 V)
 * under its cascode XMNK (gate NK), the diode taken from the cascode's drain, so XMN works at the
 * same VDS (about 0.3 V) as the sink's units below, whatever S is (uncascoded, the sink's
@@ -97,8 +107,9 @@ XO1 O1 VA OT VDD33 sky130_fd_pr__pfet_g5v0d10v5 w=40 l=2 ad=11.6 as=11.6 pd=80.5
 XO2 OUT VB_ OT VDD33 sky130_fd_pr__pfet_g5v0d10v5 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
 XO3 O1 O1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XO4 OUT O1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* compensation: 20 x 20 um MIM (about 0.8 pF) at OUT, the loop's dominant pole
-XCC OUT VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+* compensation: 30 x 30 um MIM (about 1.8 pF) at OUT, the loop's dominant pole; OUT slews at
+* about 5 V/us on the 10 uA tail when the block starts
+XCC OUT VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 * NB_BUF reaches XOB through a low-pass (res_high_po about 100 kohm, 0.8 pF): the same net biases
 * rt_vbuf's tail, whose drain swings with every code step
 XRNB NB_BUF NBF VSS sky130_fd_pr__res_high_po w=1 l=306
@@ -120,6 +131,27 @@ XPV PV PG VDD33 VDD33 sky130_fd_pr__pfet_g5v0d10v5 w=20 l=2 ad=5.8 as=5.8 pd=40.
 XCV NB_VB PC PV VDD33 sky130_fd_pr__pfet_g5v0d10v5 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XMV NB_VB NB_VB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XCNV NB_VB VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+* ---- start-up: the bandgap loop also holds with no current at all (VA = VB_ = 0, PG at VDD33),
+* and so does the cascode bias (PC at VDD33 shuts every cascode, NN then has no current and
+* XMNC cannot pull PC down). A supply ramp from zero left the block with all mirrors off (VTAP
+* 1.64 V at code 2); with the bandgap alone started, PC stayed at VDD33.
+* Sense: XSUP under the cascode XSUC, a full cascoded unit, feeds SNS against XSUN, a W 1 L 8
+* nfet on NBF (about 1.2 uA, an eighth of the W 2 L 2 reference's current): SNS rises to VDD33
+* only when both the mirror and the cascode bias run. XCSU (about 0.2 pF to VSS) keeps SNS low
+* while the supply ramps. While SNS is low, XSUI lifts VA above VB_ and XSUO lifts OUT, so XDRV
+* turns the mirror on, and XSUJ lifts NN, so XMNC pulls PC down. Injector lengths from a ramp
+* deck (VTAP within 5 mV of its final value, ramp of 100 ns from zero): L 12 / 8 / 8 gave 1.39 /
+* 1.05 / 0.94 us at ss_cold / tt / ff_hot; all at L 12 with no OUT injector 1.5 / 1.2 / 1.1 us;
+* XSUJ at L 4 drove NN to 2.3 V and PC to 0.4 V. What is left is the loops' slewing: the quiet
+* loop's X rises on I_R alone into XCX. Running, the unit's 4.8 uA outweighs XSUN and holds SNS
+* within millivolts of VDD33: the injectors are off.
+XSUP SUM PG VDD33 VDD33 sky130_fd_pr__pfet_g5v0d10v5 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XSUC SNS PC SUM VDD33 sky130_fd_pr__pfet_g5v0d10v5 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XSUN SNS NBF VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XCSU SNS VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XSUI VA SNS VDD33 VDD33 sky130_fd_pr__pfet_g5v0d10v5 w=1 l=12 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSUO OUT SNS VDD33 VDD33 sky130_fd_pr__pfet_g5v0d10v5 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSUJ NN SNS VDD33 VDD33 sky130_fd_pr__pfet_g5v0d10v5 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * ---- 2. replica follower and quiet current loop
 * I_R: two units (nf 2) into X, cascoded like the branches
 XPR PR PG VDD33 VDD33 sky130_fd_pr__pfet_g5v0d10v5 w=40 l=2 nf=2 ad=5.8 as=11.6 pd=40.58 ps=81.16

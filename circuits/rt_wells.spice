@@ -9,8 +9,8 @@
 * VB = 1.9 V, 7.9 uA out of VB; the failure notes), so its numbers sit in a plain junction model,
 * whose operating point holds the tap at VB with 2 pA.
 * Areas as drawn (layout/rt_stack.py prints them): each p-well, inside its n-well ring, 98.49 x
-* 37.05 um (3649 um^2, perimeter 271.1 um); its deep n-well with the ring 101.49 x 40.05 um
-* (4065 um^2, perimeter 283.1 um).
+* 46.65 um (4595 um^2, perimeter 290.3 um); its deep n-well with the ring 101.49 x 49.65 um
+* (5039 um^2, perimeter 302.3 um).
 * With the extracted rt_stack, Magic's extraction already holds these junctions as plain
 * capacitors (about 464 fF from each tap to its deep n-well, 505 fF from each deep n-well to the
 * substrate), so beside the extracted block they count twice: the taps then carry more linear
@@ -18,14 +18,14 @@
 * not high; the nonlinear part is held here alone.
 * Ports: CT1 CT2 CT3 CT4 DN1 DN2 DN3 DN4 VSS
 .subckt rt_wells CT1 CT2 CT3 CT4 DN1 DN2 DN3 DN4 VSS
-DJP1 CT1 DN1 rt_jpw area=3649 pj=271.1
-DJS1 VSS DN1 rt_jds area=4065 pj=283.1
-DJP2 CT2 DN2 rt_jpw area=3649 pj=271.1
-DJS2 VSS DN2 rt_jds area=4065 pj=283.1
-DJP3 CT3 DN3 rt_jpw area=3649 pj=271.1
-DJS3 VSS DN3 rt_jds area=4065 pj=283.1
-DJP4 CT4 DN4 rt_jpw area=3649 pj=271.1
-DJS4 VSS DN4 rt_jds area=4065 pj=283.1
+DJP1 CT1 DN1 rt_jpw area=4595 pj=290.3
+DJS1 VSS DN1 rt_jds area=5039 pj=302.3
+DJP2 CT2 DN2 rt_jpw area=4595 pj=290.3
+DJS2 VSS DN2 rt_jds area=5039 pj=302.3
+DJP3 CT3 DN3 rt_jpw area=4595 pj=290.3
+DJS3 VSS DN3 rt_jds area=5039 pj=302.3
+DJP4 CT4 DN4 rt_jpw area=4595 pj=290.3
+DJS4 VSS DN4 rt_jds area=5039 pj=302.3
 * the kit's junction numbers (per um^2 and per um; rs in ohm um^2, the kit's 900, divided by the
 * area)
 .model rt_jpw d (rs=900 is={1.4693e-17*1e-12} n=1.0791 cjo={sw_pw_dnw_cj*1e-12} m=0.33982 vj=0.58758

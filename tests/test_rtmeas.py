@@ -185,3 +185,50 @@ class OwnIm3(unittest.TestCase):
             rtmeas.own_im3(t, v, i2, self.F1, self.F2, self.T0, self.T1)
         with self.assertRaises(MeasureError):
             rtmeas.own_im3(t, v, 0 * i, self.F1, self.F2, self.T0, self.T1)
+
+
+class SettleTime(unittest.TestCase):
+    """settle_time: a first-order step with a known time constant, a ringing approach from both
+    sides, and records that must be refused."""
+
+    def setUp(self):
+        self.t = np.arange(0, 2e-6, 1e-9)
+
+    def test_first_order_step(self):
+        # 1.8 V reached from 0 with tau 100 ns after a start at 200 ns: |v - 1.8| < 5 mV from
+        # 200 ns + tau ln(1.8 / 5 mV) = 788.6 ns
+        tau, t0 = 100e-9, 200e-9
+        v = np.where(self.t < t0, 0.0, 1.8 * (1 - np.exp(-(self.t - t0) / tau)))
+        ts = rtmeas.settle_time(self.t, v, 1.8, 5e-3)
+        self.assertAlmostEqual(ts, t0 + tau * math.log(1.8 / 5e-3), delta=2e-9)
+        # a band twice as wide settles tau ln 2 earlier (a factor of 2 in the band is seen)
+        ts2 = rtmeas.settle_time(self.t, v, 1.8, 10e-3)
+        self.assertAlmostEqual(ts - ts2, tau * math.log(2), delta=2e-9)
+
+    def test_last_excursion_counts_from_either_side(self):
+        # inside the band early, then an overshoot above, then one below: the last one decides
+        v = np.full(self.t.shape, 1.0)
+        v[(self.t > 300e-9) & (self.t < 400e-9)] = 1.02
+        v[(self.t > 900e-9) & (self.t < 950e-9)] = 0.98
+        self.assertAlmostEqual(rtmeas.settle_time(self.t, v, 1.0, 5e-3), 950e-9, delta=1.5e-9)
+        w = np.full(self.t.shape, 1.0)
+        w[(self.t > 300e-9) & (self.t < 400e-9)] = 0.98
+        w[(self.t > 900e-9) & (self.t < 950e-9)] = 1.02
+        self.assertAlmostEqual(rtmeas.settle_time(self.t, w, 1.0, 5e-3), 950e-9, delta=1.5e-9)
+
+    def test_always_inside(self):
+        v = np.full(self.t.shape, 1.0) + 1e-3 * np.sin(1e7 * self.t)
+        self.assertEqual(rtmeas.settle_time(self.t, v, 1.0, 5e-3), self.t[0])
+
+    def test_refused(self):
+        v = np.linspace(0, 1.0, self.t.size)           # still ramping at the end
+        with self.assertRaises(MeasureError):
+            rtmeas.settle_time(self.t, v, 1.5, 5e-3)
+        with self.assertRaises(MeasureError):
+            rtmeas.settle_time(self.t, v, 1.0, 0.0)     # no band
+        with self.assertRaises(MeasureError):
+            rtmeas.settle_time(self.t, v[:-1], 1.0, 5e-3)
+        bad = np.full(self.t.shape, 1.0)
+        bad[10] = np.nan
+        with self.assertRaises(MeasureError):
+            rtmeas.settle_time(self.t, bad, 1.0, 5e-3)

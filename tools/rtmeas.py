@@ -12,6 +12,8 @@
   response to the voltage already there (its admittance, interpolated from the two tones, times
   the voltage's product phasor) is subtracted from its current, and what is left is its own
   product, in dBc of its fundamental current (the worse side)
+- settle_time(t, v, target, band): the time after which v stays within band of target to the
+  record's end (its first sample's time if it never leaves); refused if the record ends outside
 
 Every function raises MeasureError on input it cannot judge; nothing returns a default.
 """
@@ -206,3 +208,21 @@ def own_im3(t, v, i, f1, f2, t0, t1, max_lin_db=30.0):
                            % (lin_dbc, lin_dbc - own_dbc, own_dbc, max_lin_db))
     parts.update({"I": I, "V": V})
     return own_dbc, lin_dbc, parts
+
+
+def settle_time(t, v, target, band):
+    """The time from which v stays within +-band of target up to the record's end.
+
+    Returns t of the first sample of that final run inside the band (t[0] when the whole record
+    is inside). Raises MeasureError when the last sample lies outside the band (never settled in
+    the record), when band is not positive, or on garbled input."""
+    t, v = _check(t, v)
+    if not (band > 0) or not math.isfinite(target):
+        raise MeasureError("settle_time: band must be positive and target finite (band %r, target %r)"
+                           % (band, target))
+    out = np.abs(v - target) > band
+    if out[-1]:
+        raise MeasureError("settle_time: the record ends %.4g from the target, outside the band %.4g"
+                           % (abs(v[-1] - target), band))
+    idx = np.nonzero(out)[0]
+    return float(t[0] if len(idx) == 0 else t[idx[-1] + 1])

@@ -76,9 +76,17 @@ VB forced from a source, a MIM in place of the bank, schematic, tt unless said o
   where the fine DAC's operating point puts code 2 near 1.83 V: started from zero supplies in a
   transient, the fine DAC's bandgap-referenced window comes up about 0.24 V high (ff_hot
   0.13 V), so the chain sits deeper on its flank (more capacitance), and the fine phase walks to
-  its bottom code. Not fixed yet: the DAC's start-up from a supply ramp was never simulated in
-  its own bench (its benches start from an operating point steered by .nodeset). The rows peak,
-  function_typical and peak_mismatch stand in the pending list with this reason.
+  its bottom code. Found next (a copy of the DAC with rt_bias and rt_vbuf, supplies ramped
+  from zero, code 2): the bandgap current and the cascode bias each also hold with no current
+  at all (VTAP 1.64 V, every mirror off), and a start-up that lifts VA showed the bandgap loop
+  itself marginal: phase margin 23 deg (loop broken at XDRV's gate), the second pole being
+  PG's, one diode unit against some 20 gates and a decoupling capacitor; from the ramp it fell
+  into a relaxation cycle of about 1.4 us (VA 0.16 to 0.75 V), so each run ended wherever the
+  cycle stood. Fix: a start-up (a cascoded sense unit against a small sink; injectors into VA,
+  OUT and NN while the sense is low), the mirror's diode four units wide and 1.8 pF at OUT
+  (66 deg at the three corners), and the cal's reset released at 1.5 us, after the DAC's
+  ready time (1.09 / 1.29 / 1.07 us at tt / ss_cold / ff_hot, startup bench, which now starts
+  the DAC from zero too).
 - **The whole-circuit cal takes over 20 minutes a run.** The fine DAC's 394 devices (against 240)
   and the bank's 252 double the first circuit's count; KLU cut a 400 ns part by 20%. The cal's
   time-out is 40 minutes; the 12-minute goal is missed.
@@ -115,10 +123,12 @@ through `signoff sim`, schematic, at tt, ss_cold and ff_hot unless said otherwis
   here. Fix: one .ac point a run, the vector copied before indexing.
 
 ## The fine DAC, the buffer and the chain's bypasses
-Note: the bypass changes named below (tap gates with bodies at VB, dummies, gate-line resistors,
-deep n-well holds) were made on a copy of rt_stack's schematic; the drawn rt_stack keeps its W 20
-bypass gates with bodies at VSS and VDD33 and its 50 kohm deep n-well resistors, so those fixes
-are not in the product yet.
+Note: the bypass entries below (tap gates with bodies at VB, dummies, W 10 / 12 gates, deep
+n-well resistors of 0.86 Mohm) record a copy of rt_stack's schematic that was not built as it
+stood. The built rt_stack keeps its bodies at VSS and VDD33, has no dummies, W 5 / 6 tap gates
+and W 4 / 5 inner transmission gates, the 200 kohm gate-line resistors, deep n-well resistors
+of 50 kohm with the hold pfets; its record is the entry "The drawn core's bypasses left the
+taps 6 to 18 mV off VB" in the section on the tuning element.
 
 Runs: `signoff sim signoff/reactancetrim.toml
 BENCH --corner CORNER` on the schematics, or copies of a bench's deck run by ngspice directly
@@ -174,6 +184,22 @@ where the entry says so.
   output impedance, settles with about 10 ns; a wider buffer load (W 1080) changed nothing. At
   VDD18 1.62 V with VDD33 3.63 V (ss) the guard at code 0 is 1.27 mV (the nfets' charge with a
   3.63 V swing at VB 1.49 V). Both want a larger buffer gm or a different bypass gate drive.
+
+- **The drawn core's bypasses left the taps 6 to 18 mV off VB (ct_guard) and shifted the peak
+  0.53% at ff_hot (bypass_shift), first whole run on the new element.** Copies of the settle bench
+  with the taps and inner gates printed around the opening (schematic, tt) showed three causes:
+  the inner gates' nfet-only bypass left its channel's charge on G2..G4 (G 25 to 30 mV low, the
+  taps following 13 to 25 mV); each deep n-well, kicked +0.25 V by a 0 to 63 step, was still
+  relaxing through its 50 kohm 200 ns later (66 mV) and pulled the floating taps; and the W 20
+  gates' charge. Attempts, all schematic copies at tt / ss_cold / ff_hot (ct_guard_mv of the
+  settle bench; the chain's C with the bypass on against off at mid-window):
+  500 ohm in series with W 20 gates: 16.5 mV at tt, C within 0.5%; slowed gate lines alone:
+  22.6 mV; inner transmission gates: 14.6 mV; deep n-well holds added: 4.6 mV; gates W 10 / 12:
+  1.21 / 2.13 / 1.88 mV; dummies at half and a tenth of the gates' size: 5.5 and 1.8 mV at tt;
+  W 5 / 6 (built, no series resistor): 0.82 / 1.50 / 1.06 mV, C +1.5 / +0.7 / +2.6%, span bench
+  bypass_shift 0.117% at tt. At ss_cold the guard is set by the code still settling when the
+  bypass opens one clock after the last step (its last step in the settle bench is 50 ns before
+  the opening); not met there yet.
 
 ## The drawn core (layout/rt_stack.py)
 - Butted p+ strips 0.29 um from the gates: Magic's poly.6 wants a butted MV p-tap at least 0.3 um
@@ -255,5 +281,11 @@ where the entry says so.
 - **Copies of a deck run outside signoff start without ngspice's hs compatibility mode:** the
   kit's models then fail their parameter check (Dsub negative in a nfet_01v8 bin). Fix: a
   .spiceinit with `set ngbehavior=hsa` beside any copy run by hand.
+- **With uic, ngspice takes a .nodeset as an initial condition.** The startup bench hinted the
+  started operating point (.nodeset on rt_bias's nodes) for its `op`, and its uic transient then
+  began from those values, not from zero: the start-up it showed was not a start-up. Found when
+  the DAC's copies began at their hints at t = 0. Fix: a .ic of 0 on every hinted node (.ic acts
+  on the transient's start only, not on `op`); rt_bias still starts from true zero at the three
+  corners.
 - **`reset` undoes `alter`:** the im3 bench's bias went back to its netlist value after each
   reset. Fix: the bias is a parameter set with alterparam.
