@@ -7,7 +7,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all rtl layout extracted layout-png gmid cal check test tb-search signoff crossings clean
+.PHONY: all rtl layout extracted layout-png gmid cal cal-msb check test tb-search signoff crossings clean
 
 all: rtl layout
 
@@ -53,6 +53,11 @@ cal: rtl layout extracted
 CROSS_BENCHES := bias driver lshift bank dac vbuf detector hold comp span startup
 crossings: rtl
 	$(PYTHON) tools/crossings.py $(CROSS_BENCHES)
+
+# the calibration with the carrier on the bank's MSB boundary at the three locked corners, outside
+# CI (design review DR15; three cal runs in parallel, about half an hour): writes doc/cal_msb.md
+cal-msb: rtl layout extracted
+	$(PYTHON) tools/cal_msb.py
 
 # the project's own tests (measurement code)
 test:

@@ -6,7 +6,7 @@
 * slewing, failure notes); the 20 MHz clock comes from a 50 ohm source through a kit buffer with real edges; the tone comes from a 50 ohm
 * source; RFOUT is loaded by 50 ohm.
 * After DONE (bypass open, final code held by the logic) the same transient, with no rebuilt
-* circuit (DR8), steps the tone through 7 frequencies, 2.14 GHz x (1 + k x 2.5%), k = -3..3,
+* circuit (DR8), steps the tone through 7 frequencies, f0 x (1 + k x 2.5%), k = -3..3,
 * 16 ns each; benches/cal_post.py takes the tone's amplitude at T and RFOUT in the last 8 ns of
 * each step (single-bin DFT), fits the tank's resonance and prints peak_ghz and gain_db.
 * Printed here: done_ns (DONE from the release of RST_N), power_mw (both supplies, averaged over
@@ -19,6 +19,7 @@
 .param t_sw = 3400n
 .param t_seg = 16n
 .param f0 = 2.14e9
+* f0: the carrier, 2.14 GHz; make cal-msb sets it to the bank's MSB boundary (signoff --at f0=...)
 .param a_cal = 0.045
 * source EMF amplitude (V): about 0.2 V peak at T at resonance
 * ---- supplies through bond wires
@@ -63,6 +64,7 @@ XMAC rfin rfout vdd18 vdd33 0 clk rstn done calfail reactancetrim
 .csparam vdd18v = {vdd}
 .csparam vdd33v = {vdd33}
 .csparam acal = {a_cal}
+.csparam f0v = {f0}
 .control
 set num_threads=1
 let tstop = tsw + 7*tseg
@@ -99,8 +101,8 @@ meas tran vfail find v(calfail) at=$&t_end
 let cal_fail = floor(vfail/vdd18v + 0.5)
 echo "cal_fail = $&cal_fail"
 * CT carries a share of the tone: its DC is the mean over whole periods (30 periods of
-* 2.14 GHz before the steps; 18 periods of the last step, 2.3005 GHz, at the end)
-let t_a = t_end - 30/2.14e9
+* the carrier before the steps; 18 periods of the last step, f0 x 1.075, at the end)
+let t_a = t_end - 30/f0v
 meas tran vb_e avg v(xmac.xcore.vb) from=$&t_a to=$&t_end
 meas tran vc1_e avg v(xmac.xcore.ct1) from=$&t_a to=$&t_end
 meas tran vc2_e avg v(xmac.xcore.ct2) from=$&t_a to=$&t_end
@@ -123,15 +125,15 @@ if g4 > gw
 end
 let ct_guard_mv = gw*1e3
 echo "ct_guard_mv = $&ct_guard_mv"
-let t_b = tstop - 18/2.3005e9
+let t_b = tstop - 18/(f0v*1.075)
 meas tran vct_s avg v(xmac.xcore.ct1) from=$&t_b to=$&tstop
 let ct_drift_mv = abs(vct_s - vc1_e)*1e3
 echo "ct_drift_mv = $&ct_drift_mv"
 let t_sweep_ns = tsw*1e9
 echo "t_sweep_ns = $&t_sweep_ns"
-* for benches/cal_post.py: the steps' timing, the source amplitude and DONE's time (written
-* before linearize, which makes a new plot), then time, v(T), v(RFOUT)
-echo "$&tsw $&tseg $&acal $&t_done" > cal_sweep_info.txt
+* for benches/cal_post.py: the steps' timing, the source amplitude, DONE's time and the carrier
+* (written before linearize, which makes a new plot), then time, v(T), v(RFOUT)
+echo "$&tsw $&tseg $&acal $&t_done $&f0v" > cal_sweep_info.txt
 linearize v(xmac.xcore.t) v(rfout)
 wrdata cal_sweep.txt v(xmac.xcore.t) v(rfout)
 .endc
