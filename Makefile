@@ -45,9 +45,10 @@ layout-png: build/layout/rt_stack.gds
 gmid:
 	$(PYTHON) tools/gmid.py --out tables/gmid
 
-# the main job: the whole circuit calibrating itself at the typical corner, figures printed
+# the main job: the whole circuit calibrating itself at the typical corner, with a short summary;
+# it fails only when the calibration itself fails (rows are judged by make check)
 cal: rtl layout extracted
-	$(SIGNOFF) sim signoff/reactancetrim.toml cal --corner tt --samples 0
+	$(PYTHON) tools/cal_run.py --corner tt
 
 # each block's shortest bench at the crossings of the corners, outside CI: writes doc/crossings.md
 CROSS_BENCHES := bias driver lshift bank dac vbuf detector hold comp span startup

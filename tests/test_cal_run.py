@@ -1,0 +1,36 @@
+"""Tests of tools/cal_run.py's summary: known figures, and the cases that are a failed calibration."""
+import os
+import sys
+import unittest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "tools"))
+import cal_run  # noqa: E402
+
+FIGS = {"done_ns": 1763.88, "bank_final": 16, "fine_final": 54, "cal_fail": 0, "peak_ghz": 2.15209,
+        "gain_db": 6.49, "power_mw": 17.01, "ct_guard_mv": 8.64}
+ROWS = ["peak, met on the schematic: 2.15209 GHz (at least 2.0972, at most 2.1828) at tt",
+        "ct_guard, missed on the schematic: 8.642 mV (at most 1.2) at tt"]
+
+
+class Summary(unittest.TestCase):
+    def test_known_summary(self):
+        lines, failed = cal_run.summary(FIGS, ROWS)
+        text = "\n".join(lines)
+        self.assertIsNone(failed)                  # a missed row is not a failed calibration
+        self.assertIn("bank 16, fine 54", text)
+        self.assertIn("2.1521 GHz, +0.57% from 2.14 GHz", text)   # sign and size of the error
+        self.assertIn("1763.9 ns", text)
+        self.assertIn("ct_guard, missed on the schematic", text)
+
+    def test_below_the_carrier(self):
+        lines, _ = cal_run.summary(dict(FIGS, peak_ghz=2.0706), ROWS)
+        self.assertIn("-3.24% from 2.14 GHz", "\n".join(lines))
+
+    def test_failed_calibrations(self):
+        f = dict(FIGS)
+        del f["done_ns"]
+        self.assertEqual(cal_run.summary(f, ROWS)[1], "DONE never rose")
+        self.assertEqual(cal_run.summary(dict(FIGS, cal_fail=1), ROWS)[1], "CAL_FAIL raised")
+        lines, failed = cal_run.summary({"done_ns": 1800.0, "cal_fail": 0}, [])
+        self.assertIsNone(failed)
+        self.assertIn("peak:          no value", "\n".join(lines))
