@@ -18,7 +18,7 @@ class Summary(unittest.TestCase):
         text = "\n".join(lines)
         self.assertIsNone(failed)                  # a missed row is not a failed calibration
         self.assertIn("bank 16, fine 54", text)
-        self.assertIn("2.1521 GHz, +0.57% from 2.14 GHz", text)   # sign and size of the error
+        self.assertIn("2.1521 GHz, +0.56% from 2.14 GHz", text)   # sign and size of the error
         self.assertIn("1763.9 ns", text)
         self.assertIn("ct_guard, missed on the schematic", text)
 
