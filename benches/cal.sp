@@ -16,7 +16,7 @@
 * calibration, and ct_drift_mv, CT1's move over the frequency steps (both from means over whole
 * periods of the tone).
 .param t_rel = 1500n
-.param t_sw = 3400n
+.param t_sw = 3450n
 .param t_seg = 16n
 .param f0 = 2.14e9
 * f0: the carrier, 2.14 GHz; make cal-msb sets it to the bank's MSB boundary (signoff --at f0=...)

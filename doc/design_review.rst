@@ -122,7 +122,7 @@ Second round (DR12 to DR16, Revision 2)
    * - DR16
      - coarse then fine does not fit in 2 us
      - 7 coarse and 4 fine trials, 11 in all; DONE on the 36th clock after reset's release
-     - ``make tb-search`` (tests/tb_rt_search.sv: 87 cases, done at clock 36); ``cal`` (row
+     - ``make tb-search`` (tests/tb_rt_search.sv: 87 cases, done at clock 37); ``cal`` (row
        cal_time)
 
 Cases of the second review of the plan

@@ -23,13 +23,15 @@
 // Fine phase (trials 7..10): b held; pairs (b - DB, f) and (b + DB, f), both at the same fine
 // code f, so the pair's centre is C(b, f); f from 32 by steps 16, 8, 4, 2 (binary), clamped to
 // [0, 63] (the steps reach 2..62, so the clamp never acts).
-// Ending: the final (b, f) is loaded with the bypass still on and held for one full settling
-// clock; the bypass opens; done rises on the next clock. cal_fail rises with done when b ends
+// Ending: the final (b, f) is loaded with the bypass still on and held for two full settling
+// clocks (the chain's taps, behind small bypass gates, take more than one clock to settle at
+// ss_cold: 1.5 mV left 50 ns after a 2-code step, settle bench); the bypass opens; done rises on
+// the next clock. cal_fail rises with done when b ends
 // at a clamp (DB or 63 - DB): the carrier lies outside what the bank can centre.
 //
-// Clocks from reset release to done: 1 (first member of trial 0) + 3 x 11 trials + 2 (bypass
-// opens, done) = 36 edges, the last at 36 x 50 ns = 1.8 us at 20 MHz (2 us allowed); 11 trials
-// of the 12 allowed. tests/tb_rt_search.sv counts them.
+// Clocks from reset release to done: 1 (first member of trial 0) + 3 x 11 trials + 3 (a second
+// settling clock, bypass opens, done) = 37 edges, the last at 37 x 50 ns = 1.85 us at 20 MHz
+// (2 us allowed); 11 trials of the 12 allowed. tests/tb_rt_search.sv counts them.
 //
 // All outputs are registers; after reset: bank = 32, fine = 32, bypass = 1, others 0.
 `timescale 1ns/1ps
@@ -109,7 +111,7 @@ module rt_search #(
         else member_fine = sat6(fv);
     endfunction
 
-    typedef enum logic [2:0] {S_START, S_HIGH, S_LATCH, S_DEC, S_OPEN, S_DONE} state_t;
+    typedef enum logic [2:0] {S_START, S_HIGH, S_LATCH, S_DEC, S_HOLD, S_OPEN, S_DONE} state_t;
 
     state_t     state;
     logic [5:0] b;       // bank code under search
@@ -165,7 +167,7 @@ module rt_search #(
                     if (trial == 4'(NTRIAL - 1)) begin
                         bank  <= 6'(bn);       // final codes, bypass still on
                         fine  <= 6'(fn);
-                        state <= S_OPEN;
+                        state <= S_HOLD;
                     end else begin
                         trial  <= trial + 4'd1;
                         bank   <= first_bank(int'(trial) + 1, bn);
@@ -174,7 +176,10 @@ module rt_search #(
                         state  <= S_HIGH;
                     end
                 end
-                S_OPEN: begin                  // a full clock of settling has passed
+                S_HOLD: begin                  // a first full clock of settling has passed
+                    state <= S_OPEN;
+                end
+                S_OPEN: begin                  // a second full clock of settling has passed
                     bypass <= 1'b0;
                     state  <= S_DONE;
                 end

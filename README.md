@@ -113,7 +113,7 @@ come from the fine DAC's start-up, found and not yet mended (doc/failures.md).
 | coarse bank | 6 bits, 63 MIM units of 42.3 fF (4.45 um square), off share 0.29 to 0.34, on Q 43 to 48 |
 | fine element | 8 nfet_g5v0d10v5 varactors, 2 x W 400 L 1 um each (800 um^2), about 0.45 to 0.6 pF at T |
 | fine window | VB from about 0.05 V to 0.47 V above the chain's C minimum (tt), 6 bits, about 6.7 mV a code |
-| search | 7 coarse and 4 fine balanced trials, pairs 6 bank codes either side; DONE on the 36th clock (1.8 us) |
+| search | 7 coarse and 4 fine balanced trials, pairs 6 bank codes either side; DONE on the 37th clock (1.85 us), the final codes held two clocks before the bypass opens |
 | calibration tone | about 0.2 V peak at T (45 mV source EMF through 50 ohm) |
 | drawn core | rt_stack, 302.2 x 122.2 um (layout/rt_stack.py) |
 
