@@ -7,7 +7,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all rtl layout extracted layout-png gmid cal check test tb-search signoff crossings clean
+.PHONY: all rtl layout extracted layout-png gmid cal check test tb-search reset-test flow signoff crossings clean
 
 all: rtl layout
 
@@ -23,6 +23,15 @@ tb-search: build/tb/tb_rt_search
 build/tb/tb_rt_search: rtl/rt_search.sv tests/tb_rt_search.sv
 	@mkdir -p build/tb
 	iverilog -g2012 -o $@ rtl/rt_search.sv tests/tb_rt_search.sv
+
+# the search logic's Icarus reset test (tests/tb_rt_search_reset.sv); prints unknown_outputs = N
+reset-test:
+	$(PYTHON) benches/logic.py
+
+# the search logic through the stock ORFS sky130hd flow to a routed layout, timed at the slow and
+# fast corners with a 5% derate (flow/; outputs in build/flow); prints the slacks and violations
+flow:
+	sh flow/run_flow.sh
 
 # the drawn core's layout (gdstk), which signoff/rt_stack.toml checks; the GDS is never committed
 layout: build/layout/rt_stack.gds

@@ -1,0 +1,61 @@
+#!/bin/sh
+# rt_search through the stock ORFS sky130hd flow: synthesis, floorplan, placement, clock tree,
+# global and detailed routing ($FLOW_HOME's `make route`, with flow/config.mk and
+# flow/rt_search.sdc), then the routed layout's timing at the slow and fast corners with the
+# SDC's 5% derate (flow/sta.tcl), and its figures from the reports (flow/flow_report.py):
+#   setup_slack_ns, hold_slack_ns (worst of both corners), route_violations (the router's own).
+# Everything goes under build/flow/, emptied first. Two threads (NUM_CORES). Limits are counts:
+# the detailed router stops after DETAILED_ROUTE_END_ITERATION iterations (flow/config.mk) and
+# reports what is left. Exits non-zero when any step fails or a report does not parse.
+set -eu
+
+ROOT=$(cd "$(dirname "$0")/.." && pwd)
+: "${FLOW_HOME:?FLOW_HOME (the ORFS flow folder) is not set}"
+: "${PDK_ROOT:?PDK_ROOT is not set}"
+for tool in make openroad yosys python3; do
+    command -v "$tool" >/dev/null 2>&1 || { echo "run_flow: $tool is missing" >&2; exit 1; }
+done
+[ -f "$FLOW_HOME/Makefile" ] || { echo "run_flow: no Makefile in FLOW_HOME=$FLOW_HOME" >&2; exit 1; }
+
+WORK="$ROOT/build/flow"
+rm -rf "$WORK"
+mkdir -p "$WORK/sta"
+
+export RT_ROOT="$ROOT"
+NUM_CORES=${NUM_CORES:-2}
+
+start=$(date +%s)
+if ! make -C "$FLOW_HOME" DESIGN_CONFIG="$ROOT/flow/config.mk" WORK_HOME="$WORK" \
+        NUM_CORES="$NUM_CORES" route > "$WORK/make.log" 2>&1; then
+    tail -n 40 "$WORK/make.log" >&2
+    echo "run_flow: the ORFS flow failed (build/flow/make.log)" >&2
+    exit 1
+fi
+
+RES="$WORK/results/sky130hd/rt_search/base"
+REP="$WORK/reports/sky130hd/rt_search/base"
+LOG="$WORK/logs/sky130hd/rt_search/base"
+
+# the corners' libraries and the extraction rules, as the flow itself used them
+vars=$(make -s -C "$FLOW_HOME" DESIGN_CONFIG="$ROOT/flow/config.mk" WORK_HOME="$WORK" \
+        print-SLOW_LIB_FILES print-FAST_LIB_FILES print-RCX_RULES)
+SLOW_LIB_FILES=$(printf '%s\n' "$vars" | sed -n 's/^SLOW_LIB_FILES: //p')
+FAST_LIB_FILES=$(printf '%s\n' "$vars" | sed -n 's/^FAST_LIB_FILES: //p')
+RCX_RULES=$(printf '%s\n' "$vars" | sed -n 's/^RCX_RULES: //p')
+[ -n "$SLOW_LIB_FILES" ] && [ -n "$FAST_LIB_FILES" ] && [ -n "$RCX_RULES" ] || {
+    echo "run_flow: could not read the corners' libraries or RCX_RULES from the flow" >&2; exit 1; }
+export SLOW_LIB_FILES FAST_LIB_FILES RCX_RULES
+export RT_ODB="$RES/5_route.odb"
+export RT_SDC="$ROOT/flow/rt_search.sdc"
+export RT_SPEF="$WORK/sta/rt_search.spef"
+export RT_WRITTEN_SDC="$WORK/sta/rt_search_timed.sdc"
+[ -f "$RT_ODB" ] || { echo "run_flow: no routed database $RT_ODB" >&2; exit 1; }
+
+if ! openroad -no_splash -threads "$NUM_CORES" -exit "$ROOT/flow/sta.tcl" > "$WORK/sta/sta.log" 2>&1; then
+    tail -n 40 "$WORK/sta/sta.log" >&2
+    echo "run_flow: the timing run failed (build/flow/sta/sta.log)" >&2
+    exit 1
+fi
+echo "run_flow: flow and timing took $(( $(date +%s) - start )) s" >&2
+
+python3 "$ROOT/flow/flow_report.py" "$WORK/sta/sta.log" "$REP/5_route_drc.rpt" "$LOG/5_2_route.log"
