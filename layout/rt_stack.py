@@ -6,13 +6,14 @@ p-wells, with the taps' resistors and bypass gates, the inner gates' resistors a
 the two gate lines' resistors and the deep n-wells' resistors and hold pfets.
 Layer numbers are the kit's GDS numbers (sky130A.tech's cifoutput, sky130A.lyp); sizes in um.
 
-- A well holds one pair: 4 units of 25 fingers (W 16, L 1) in two rows of 54 gates, the units
+- A well holds one pair: 4 units of 25 fingers (W 20.8, L 1) in two rows of 54 gates, the units
   read A B over B A (ABBA folded into a cross-quad: each device's two units on a diagonal, one
   centroid for both devices), two dummy fingers at each row end tied to the tap.
 - Body taps: every other source/drain strip holds a butted p+ strip (0.7 um between two n+ bands
   of 0.3 um, the least that poly.6 allows), so every gate has p+ 0.3 um from one of its edges and
   no point of a gate is 1.3 um from a tap; p+ rows run above and below each row of fingers and
-  butted p+ at the row ends. The tap's metal: metal1 on every strip, four metal2 straps a row.
+  butted p+ at the row ends. The tap's metal: metal1 on every strip, four metal2 straps a row,
+  spread evenly along the fingers.
 - Gates: both ends of every finger contacted to a metal1 bus a unit; metal3 combs (device A from
   the well's outer edge, device B from its inner edge) reach every bus of their device at six
   points a unit.
@@ -35,6 +36,13 @@ Layer numbers are the kit's GDS numbers (sky130A.tech's cifoutput, sky130A.lyp);
 - Gate lines: BYP to the BYPI ring through a res_xhigh_po of l 30 in the centre channel above
   the axis, BYP_B to the BYP_BI ring through its mirror below; the BYP and BYP_B pins sit on the
   resistors' heads nearer the axis.
+- Floor plan from FW: the rows' pitch and the wells' height follow the finger width; the device
+  region ends 2.85 um above the upper wells' n-well rings (EDGE_Y; the supply rings start 1 um
+  beyond it, their mirror below), and the periphery's resistors lie on one line 1.4 um above the
+  upper wells' mid-height (Y_RES; mirrored below the axis), with the rest of the periphery at
+  fixed offsets from that line. Across x nothing depends on FW. G2's and G4's metal4 reach from
+  the centre crossing to their bypass gates, whose height follows Y_RES; being mirrors, they
+  stay equal. At FW 20.8 the cell is 302.20 x 141.40 um.
 """
 import math
 import os
@@ -104,7 +112,7 @@ def label(cell, metal, text, x, y, w=0.3):
 
 
 # ---------------------------------------------------------------- the varactor row
-FW, FL = 16.0, 1.0           # finger width (W) and gate length
+FW, FL = 20.8, 1.0           # finger width (W) and gate length
 NUNIT = 25                   # fingers a unit
 NDUM = 2                     # dummy fingers at each row end
 SP, ST = 0.29, 1.30          # plain strip; tap strip (n+ 0.30, p+ 0.70, n+ 0.30)
@@ -114,7 +122,8 @@ GAP_TAP = 0.30               # poly end to the p+ rows
 TROW = 0.41                  # p+ row height
 STRAPS = 4                   # metal2 straps of the tap across a row (few: each crosses every gate)
 COMB_P = 3.7                 # metal3 comb pitch
-STRAP_Y = [(y, y + 0.6) for y in (1.2, 5.4, 9.9, 14.2)]
+STRAP_Y = [(g(FW * (2 * k + 1) / (2 * STRAPS) - 0.3), g(FW * (2 * k + 1) / (2 * STRAPS) + 0.3))
+           for k in range(STRAPS)]     # evenly along the fingers
 
 
 def row_geometry():
@@ -213,7 +222,7 @@ def make_row(lib):
 
 
 # ---------------------------------------------------------------- the well (one pair)
-ROW_PITCH = FW + 2 * (HEAD + GAP_TAP) + TROW          # 18.57
+ROW_PITCH = FW + 2 * (HEAD + GAP_TAP) + TROW          # 22.69
 Y_TOP = ROW_PITCH + FW                                 # top of the upper row's diffusion
 PR = (-RING, -HEAD - GAP_TAP - TROW, ROW_L + RING, Y_TOP + HEAD + GAP_TAP + TROW)  # p+ ring outline
 NW_IN = (PR[0] - 0.43, PR[1] - 0.43, PR[2] + 0.43, PR[3] + 0.43)  # n-well ring, inner edge
@@ -411,7 +420,10 @@ W_CH, H_CH = 16.0, 8.0                     # channels between the deep n-wells
 OXL = -W_CH / 2 - DNW[2]                   # well origins: left and right columns
 OXR = W_CH / 2 - DNW[0]
 OY = H_CH / 2 - DNW[1]                     # upper row (the lower row is its mirror)
-EDGE_X, EDGE_Y = 136.5, 46.5               # device region; supply rings outside it
+EDGE_X = 136.5                             # device region; supply rings outside it
+EDGE_Y = g(OY + NW_OUT[3] + 2.85)          # 2.85 above the upper wells' n-well rings
+Y_MID = g(OY + (DNW[1] + DNW[3]) / 2)      # the upper wells' mid-height
+Y_RES = Y_MID + 1.4                        # centre line of the periphery's resistors above the axis
 RW, RP = 1.2, 2.4                          # ring width and pitch
 RINGS = ["VDD18", "VB", "BYPI", "BYP_BI", "VDD33"]   # BYPI and BYP_BI: inner nets, no pins
 
@@ -441,13 +453,13 @@ def make_quadrant(lib):
     # resistors: 0 the deep n-well's (l 9, nearest the well), 5 R_ct (l 30); the x positions of
     # 1..4 stay free of resistors (the hold pfet sits at 2, above the deep n-well's resistor's top)
     xr = [-111.5 - 2.11 * i for i in range(6)]
-    yr = 25.0
+    yr = Y_RES
     heads = [res(c, xr[0], yr, length=9.0)] + [None] * 4 + [res(c, xr[5], yr)]
     top = [h[1] if h else None for h in heads]
     bot = [h[0] if h else None for h in heads]
     # the deep n-well's resistor: top = DN (metal1 to the n+ ring and to the hold pfet's drain),
     # bottom = VDD33
-    xh, yh = -116.5, 32.6                         # the hold pfet (W 2) just above the resistor
+    xh, yh = -116.5, yr + 7.6                     # the hold pfet (W 2) just above the resistor
     y_dn = top[0][3] - 0.3
     rect(c, "m1", xh, y_dn, x_dn + 0.2, top[0][3])
     label_at = {"DN": ("m1", x_dn, y_dn + 0.15)}
@@ -458,7 +470,7 @@ def make_quadrant(lib):
     hline(c, "m3", ring_x(4)[0], b4[2] + 0.2, y33, 0.8)
     ring_stack(c, 4, sum(ring_x(4)) / 2, y33)
     # the transmission gate: nfet W 5 (BYPI), pfet W 6 (BYP_BI), L 0.5, strips CT VB
-    yb = 15.0
+    yb = yr - 10.0
     xn, xp = -134.0, -130.5
     sn, bn, sp, bp, xt = tgate(c, xn, xp, yb, 5.0, 6.0)
     # CT: strip 0 of both joined by metal1 below, then metal2 to R_ct and to the well
@@ -508,8 +520,8 @@ def make_gate_side(lib):
     the gate between x -3.5 and 3.1 (the pfet's n-well 4.9 um from the deep n-wells). Mirrored
     below the axis for G4."""
     c = lib.new_cell("rt_gate_side")
-    lo, hi = res(c, -5.5, 25.0)
-    y = 20.0
+    lo, hi = res(c, -5.5, Y_RES)
+    y = Y_RES - 5.0
     sn, bn, sp, bp, xt = tgate(c, -2.5, 1.0, y, 4.0, 5.0)
     # G: strip 0 of both joined below, to x -2 (the G net's metal4); the resistor's low head too
     y_g = y - 0.65
@@ -593,7 +605,7 @@ def route(c):
     rect(c, "m3", 1.6, b2[1], b2[0], b2[3])
     via34(-2.0, yb)
     via34(2.0, -yb)
-    vline(c, "m4", -2.0, 1.1, 19.75, 0.8)
+    vline(c, "m4", -2.0, 1.1, Y_RES - 5.25, 0.8)      # up to the gate side's G stack
     hline(c, "m4", -2.4, 2.4, 1.5, 0.8)
     vline(c, "m4", 2.0, b2[1], 1.9, 0.8)
     rect(c, "m3", 3.6, b3[1], b3[0], b3[3])
@@ -606,7 +618,7 @@ def route(c):
     vline(c, "m4", -4.0, b4[1], -1.1, 0.8)
     via34(-4.0, -yb)
     via34(-2.0, -yb)
-    vline(c, "m4", -2.0, -19.75, b4[3], 0.8)
+    vline(c, "m4", -2.0, -(Y_RES - 5.25), b4[3], 0.8)
     # G3: P3's outer bar to P2's, metal4 down the right side (its resistor and bypass: rt_g3_side)
     for t in (t3, t2):
         rect(c, "m3", t[2] - 0.1, t[1], XG3 + 0.4, t[3])
@@ -616,8 +628,8 @@ def route(c):
     # BYP to BYPI above the axis (ring 2 at the top), BYP_B to BYP_BI below (ring 3 at the
     # bottom); the port's pin on the head nearer the axis
     for sy, port, k in ((1, "BYP", 2), (-1, "BYP_B", 3)):
-        lo, hi = res(c, 5.5, sy * 25.0)
-        yp, yf = sy * 9.0, sy * 41.4
+        lo, hi = res(c, 5.5, sy * Y_RES)
+        yp, yf = sy * (Y_RES - 16.0), sy * (Y_RES + 16.4)
         stack(c, 5.1, yp - 0.4, 5.9, yp + 0.4, "m1", "m3")
         label(c, "m3", port, 5.5, yp)
         stack(c, 5.1, yf - 0.4, 5.9, yf + 0.4, "m1", "m3")
