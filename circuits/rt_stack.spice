@@ -37,28 +37,30 @@
 * frequency grows with the chain's share of the tank, and at W 400 it was 1.14 coarse steps at
 * ss_cold on the schematic (1.26 at W 480, 1.36 at W 520; span bench, the row wants 1.5), while
 * the span's high end at ss_cold (2.563 / 2.521 GHz on the schematic at W 400 / 520, against
-* 2.354) leaves room. Junction areas: S/D strips of 20.8 um x 0.29 um (13 strips a side a
-* unit); they sit at zero bias (S/D and body both on the tap).
+* 2.354) leaves room. Junction areas as Magic extracts the drawn unit (layout/rt_stack.py: each
+* finger has a 0.30 x 20.8 um n+ band beside a butted p+ strip and half a 0.29 um plain strip;
+* perimeters count the gate and butted edges): about 115.7 um^2 and 791 um a side a unit; they
+* sit at zero bias (S/D and body all on the tap), so they change nothing electrically.
 * pair 1 (tap CT1): D1 gate at T, D2 gate at G2
-XD1A CT1 T CT1 CT1 sky130_fd_pr__nfet_g5v0d10v5 w=520 l=1 nf=25 ad=78.4 as=78.4 pd=157.3 ps=157.3
-XD1B CT1 T CT1 CT1 sky130_fd_pr__nfet_g5v0d10v5 w=520 l=1 nf=25 ad=78.4 as=78.4 pd=157.3 ps=157.3
-XD2A CT1 G2 CT1 CT1 sky130_fd_pr__nfet_g5v0d10v5 w=520 l=1 nf=25 ad=78.4 as=78.4 pd=157.3 ps=157.3
-XD2B CT1 G2 CT1 CT1 sky130_fd_pr__nfet_g5v0d10v5 w=520 l=1 nf=25 ad=78.4 as=78.4 pd=157.3 ps=157.3
+XD1A CT1 T CT1 CT1 sky130_fd_pr__nfet_g5v0d10v5 w=520 l=1 nf=25 ad=115.7 as=115.7 pd=791 ps=791
+XD1B CT1 T CT1 CT1 sky130_fd_pr__nfet_g5v0d10v5 w=520 l=1 nf=25 ad=115.7 as=115.7 pd=791 ps=791
+XD2A CT1 G2 CT1 CT1 sky130_fd_pr__nfet_g5v0d10v5 w=520 l=1 nf=25 ad=115.7 as=115.7 pd=791 ps=791
+XD2B CT1 G2 CT1 CT1 sky130_fd_pr__nfet_g5v0d10v5 w=520 l=1 nf=25 ad=115.7 as=115.7 pd=791 ps=791
 * pair 2 (tap CT2): D3 gate at G2, D4 gate at G3
-XD3A CT2 G2 CT2 CT2 sky130_fd_pr__nfet_g5v0d10v5 w=520 l=1 nf=25 ad=78.4 as=78.4 pd=157.3 ps=157.3
-XD3B CT2 G2 CT2 CT2 sky130_fd_pr__nfet_g5v0d10v5 w=520 l=1 nf=25 ad=78.4 as=78.4 pd=157.3 ps=157.3
-XD4A CT2 G3 CT2 CT2 sky130_fd_pr__nfet_g5v0d10v5 w=520 l=1 nf=25 ad=78.4 as=78.4 pd=157.3 ps=157.3
-XD4B CT2 G3 CT2 CT2 sky130_fd_pr__nfet_g5v0d10v5 w=520 l=1 nf=25 ad=78.4 as=78.4 pd=157.3 ps=157.3
+XD3A CT2 G2 CT2 CT2 sky130_fd_pr__nfet_g5v0d10v5 w=520 l=1 nf=25 ad=115.7 as=115.7 pd=791 ps=791
+XD3B CT2 G2 CT2 CT2 sky130_fd_pr__nfet_g5v0d10v5 w=520 l=1 nf=25 ad=115.7 as=115.7 pd=791 ps=791
+XD4A CT2 G3 CT2 CT2 sky130_fd_pr__nfet_g5v0d10v5 w=520 l=1 nf=25 ad=115.7 as=115.7 pd=791 ps=791
+XD4B CT2 G3 CT2 CT2 sky130_fd_pr__nfet_g5v0d10v5 w=520 l=1 nf=25 ad=115.7 as=115.7 pd=791 ps=791
 * pair 3 (tap CT3): D5 gate at G3, D6 gate at G4
-XD5A CT3 G3 CT3 CT3 sky130_fd_pr__nfet_g5v0d10v5 w=520 l=1 nf=25 ad=78.4 as=78.4 pd=157.3 ps=157.3
-XD5B CT3 G3 CT3 CT3 sky130_fd_pr__nfet_g5v0d10v5 w=520 l=1 nf=25 ad=78.4 as=78.4 pd=157.3 ps=157.3
-XD6A CT3 G4 CT3 CT3 sky130_fd_pr__nfet_g5v0d10v5 w=520 l=1 nf=25 ad=78.4 as=78.4 pd=157.3 ps=157.3
-XD6B CT3 G4 CT3 CT3 sky130_fd_pr__nfet_g5v0d10v5 w=520 l=1 nf=25 ad=78.4 as=78.4 pd=157.3 ps=157.3
+XD5A CT3 G3 CT3 CT3 sky130_fd_pr__nfet_g5v0d10v5 w=520 l=1 nf=25 ad=115.7 as=115.7 pd=791 ps=791
+XD5B CT3 G3 CT3 CT3 sky130_fd_pr__nfet_g5v0d10v5 w=520 l=1 nf=25 ad=115.7 as=115.7 pd=791 ps=791
+XD6A CT3 G4 CT3 CT3 sky130_fd_pr__nfet_g5v0d10v5 w=520 l=1 nf=25 ad=115.7 as=115.7 pd=791 ps=791
+XD6B CT3 G4 CT3 CT3 sky130_fd_pr__nfet_g5v0d10v5 w=520 l=1 nf=25 ad=115.7 as=115.7 pd=791 ps=791
 * pair 4 (tap CT4): D7 gate at G4, D8 gate at VDD18 (the tank's AC ground)
-XD7A CT4 G4 CT4 CT4 sky130_fd_pr__nfet_g5v0d10v5 w=520 l=1 nf=25 ad=78.4 as=78.4 pd=157.3 ps=157.3
-XD7B CT4 G4 CT4 CT4 sky130_fd_pr__nfet_g5v0d10v5 w=520 l=1 nf=25 ad=78.4 as=78.4 pd=157.3 ps=157.3
-XD8A CT4 VDD18 CT4 CT4 sky130_fd_pr__nfet_g5v0d10v5 w=520 l=1 nf=25 ad=78.4 as=78.4 pd=157.3 ps=157.3
-XD8B CT4 VDD18 CT4 CT4 sky130_fd_pr__nfet_g5v0d10v5 w=520 l=1 nf=25 ad=78.4 as=78.4 pd=157.3 ps=157.3
+XD7A CT4 G4 CT4 CT4 sky130_fd_pr__nfet_g5v0d10v5 w=520 l=1 nf=25 ad=115.7 as=115.7 pd=791 ps=791
+XD7B CT4 G4 CT4 CT4 sky130_fd_pr__nfet_g5v0d10v5 w=520 l=1 nf=25 ad=115.7 as=115.7 pd=791 ps=791
+XD8A CT4 VDD18 CT4 CT4 sky130_fd_pr__nfet_g5v0d10v5 w=520 l=1 nf=25 ad=115.7 as=115.7 pd=791 ps=791
+XD8B CT4 VDD18 CT4 CT4 sky130_fd_pr__nfet_g5v0d10v5 w=520 l=1 nf=25 ad=115.7 as=115.7 pd=791 ps=791
 * ---- isolation: each tap's p-well over its own deep n-well DNk; each deep n-well to VDD33
 * through res_xhigh_po w 0.35 l 9 (about 50 kohm: with about 1.3 pF on DNk the time constant is
 * 65 ns, so the wells settle within the 200 ns between the supplies' ramp and the release of

@@ -12,10 +12,11 @@
 * 46.65 um (4595 um^2, perimeter 290.3 um); its deep n-well with the ring 101.49 x 49.65 um
 * (5039 um^2, perimeter 302.3 um).
 * With the extracted rt_stack, Magic's extraction already holds these junctions as plain
-* capacitors (about 464 fF from each tap to its deep n-well, 505 fF from each deep n-well to the
-* substrate), so beside the extracted block they count twice: the taps then carry more linear
-* load than drawn (145 fF more at T at tt), which makes the chain's IM3 and fine range read low,
-* not high; the nonlinear part is held here alone.
+* capacitors (about 579 fF from each tap to its deep n-well, 624 fF from each deep n-well to the
+* substrate, in the extraction of the W 520 layout), so beside the extracted block they count
+* twice: the taps then carry more linear load than drawn (145 fF more at T at tt with the first,
+* W 400 layout; not measured again), which makes the chain's IM3 and fine range read low, not
+* high; the nonlinear part is held here alone.
 * Ports: CT1 CT2 CT3 CT4 DN1 DN2 DN3 DN4 VSS
 .subckt rt_wells CT1 CT2 CT3 CT4 DN1 DN2 DN3 DN4 VSS
 DJP1 CT1 DN1 rt_jpw area=4595 pj=290.3
