@@ -60,17 +60,20 @@
 
 .subckt rt_bank_unit T S VDD33 VSS
 * ---- the two numbers to edit (the main tuning of the bank):
-* smim: the MIM's side, um. 4.45 um gives (4.45 + 0.15)^2 x 2 fF/um^2 = 42.3 fF a unit at nominal
-*       (63 units: 2.67 pF); 4.4 um (2.61 pF) left the span's low end at 1.9245 GHz at ff_hot
-*       (span bench, against 1.926), and a larger unit shrinks the fine range in coarse steps
-*       (1.60 at ss_cold with 4.4 um, against 1.5)
-.param smim = 4.45
-* wsw: the switch's width, um (nf 2, drain strip shared in the middle). 52 um gives Ron about
+* smim: the MIM's side, um. 4.38 um gives (4.38 + 0.15)^2 x 2 fF/um^2 = 41.0 fF a unit at nominal
+*       (63 units: 2.59 pF). With the chain's devices at W 400, 4.4 um left the span's low end at
+*       1.9245 GHz at ff_hot (span bench, against 1.926); with them at W 520 (more of the
+*       tank's C in the chain), 4.45 um put the span's high end at ss_cold exactly on its limit
+*       (2.354 GHz) and the fine range at 1.46 coarse steps there (against 1.5), while the low
+*       end at ff_hot read 1.8835 GHz: a smaller unit trades that margin for the other two
+.param smim = 4.38
+* wsw: the switch's width, um (nf 2, drain strip shared in the middle); 50 um for the 4.38 um unit
+*       keeps the ratio below. (First sized at 52 um for 4.45 um:) 52 um gives Ron about
 *       36 ohm at ss_cold (1.88 kohm*um): Q_on 43 at ss_cold, 44 at tt, 48 at ff_hot, 8% over
 *       40 for the wiring's resistance, which the schematic does not carry; s_off 0.29 / 0.31
 *       / 0.34 (56 um gave 0.353 at ff_hot). Q_on and s_off both rise with wsw/smim^2: keep
 *       that ratio when resizing
-.param wsw = 52
+.param wsw = 50
 * MIM: T on one plate, D on the other; the bottom plate's parasitic to the substrate is on D
 * (in Cw_d), where the on switch shorts it and an off unit shows only part of it
 XC T D sky130_fd_pr__cap_mim_m3_1 w={smim} l={smim}
