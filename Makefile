@@ -60,9 +60,10 @@ cal: rtl layout extracted
 	$(PYTHON) tools/cal_run.py --corner tt
 
 # each block's shortest bench at the crossings of the corners, outside CI: writes doc/crossings.md
-CROSS_BENCHES := bias driver lshift bank dac vbuf detector hold comp span startup
+CROSS_BENCHES := bias driver lshift bank dac vbuf settle detector hold comp span startup
+CROSS_JOBS ?= 5
 crossings: rtl
-	$(PYTHON) tools/crossings.py $(CROSS_BENCHES)
+	$(PYTHON) tools/crossings.py --jobs $(CROSS_JOBS) $(CROSS_BENCHES)
 
 # the calibration with the carrier on the bank's MSB boundary at the three locked corners, outside
 # CI (design review DR15; three cal runs in parallel, about half an hour): writes doc/cal_msb.md

@@ -18,7 +18,7 @@ doc/crossings.md: one row a bench, crossing and figure, with the command that ma
 whose run gives no value is written as such, with the reason signoff printed; the script exits
 non-zero when any bench failed to run, after writing the table.
 
-Usage: python3 tools/crossings.py [--out doc/crossings.md] BENCH [BENCH ...]
+Usage: python3 tools/crossings.py [--out doc/crossings.md] [--jobs N] BENCH [BENCH ...]
 """
 import argparse
 import csv
@@ -84,9 +84,9 @@ def write_config(src, dst, benches):
         f.write("\n".join(lines) + "\n")
 
 
-def run_bench(cfg, bench, outdir):
+def run_bench(cfg, bench, outdir, jobs):
     cmd = ["signoff", "sim", cfg, bench, "--corner", ",".join(c[0] for c in CROSSINGS),
-           "--out", outdir]
+           "--out", outdir, "-j", str(jobs)]
     r = subprocess.run(cmd, capture_output=True, text=True)
     text = r.stdout + r.stderr
     rows = []
@@ -113,6 +113,7 @@ def main(argv):
     ap.add_argument("benches", nargs="+")
     ap.add_argument("--out", default="doc/crossings.md")
     ap.add_argument("--config", default="signoff/reactancetrim.toml")
+    ap.add_argument("--jobs", type=int, default=5, help="cores for each bench's five runs")
     a = ap.parse_args(argv)
     cfg = "build/crossings/crossings.toml"
     write_config(a.config, cfg, a.benches)
@@ -127,7 +128,7 @@ def main(argv):
     tables = []
     bad = 0
     for b in a.benches:
-        cmd, rows, rc = run_bench(cfg, b, "build/crossings/%s" % b)
+        cmd, rows, rc = run_bench(cfg, b, "build/crossings/%s" % b, a.jobs)
         out.append("- `%s`" % cmd)
         figs = {}
         for corner, k, v in rows:

@@ -116,12 +116,13 @@ come from the fine DAC's start-up, found and not yet mended (doc/failures.md).
 |---|---|
 | carrier | 2.14 GHz; calibrated to within 2% |
 | coil | 2 nH, Q 10 (outside the drawn core) |
-| coarse bank | 6 bits, 63 MIM units of 42.3 fF (4.45 um square), off share 0.29 to 0.34, on Q 43 to 48 |
-| fine element | 8 nfet_g5v0d10v5 varactors, 2 x W 400 L 1 um each (800 um^2), about 0.45 to 0.6 pF at T |
+| coarse bank | 6 bits, 63 MIM units of 41.0 fF (4.38 um square), 5 V switches W 50 um |
+| fine element | 8 nfet_g5v0d10v5 varactors, 2 x W 520 L 1 um each (1040 um^2, fingers of 20.8 um) |
 | fine window | VB from about 0.05 V to 0.47 V above the chain's C minimum (tt), 6 bits, about 6.7 mV a code |
 | search | 7 coarse and 4 fine balanced trials, pairs 6 bank codes either side; DONE on the 37th clock (1.85 us), the final codes held two clocks before the bypass opens |
 | calibration tone | about 0.2 V peak at T (45 mV source EMF through 50 ohm) |
-| drawn core | rt_stack, 302.2 x 122.2 um (layout/rt_stack.py) |
+| drawn core | rt_stack, 302.2 x 141.4 um (layout/rt_stack.py) |
+| start-up | RST_N released at least 1.5 us after the supplies start to rise (the fine DAC is ready 1.07 to 1.29 us after a 100 ns ramp from zero, startup bench), in step with CLK (no synchroniser inside) |
 
 ![rt_stack as drawn](doc/rt_stack_layout.png)
 
@@ -129,7 +130,8 @@ come from the fine DAC's start-up, found and not yet mended (doc/failures.md).
 
 Two commands do the work (after the set-up below):
 
-    make cal      # the main job: the whole circuit calibrating itself at tt, printing its figures
+    make cal      # the main job: the whole circuit calibrating itself at tt (about half an hour),
+                  # then a short summary; it fails only when the calibration itself fails
     make check    # builds everything (RTL, layout, extraction), runs the tests and the whole sign-off
 
 Set-up: this project needs `signoff` (the project's sign-off command, on PATH), ngspice 45 with
@@ -142,7 +144,8 @@ runs each block's shortest bench at the corners' crossings into doc/crossings.md
 (the logic bench's unknown_outputs); `make flow` takes it through the stock ORFS sky130hd flow
 (`FLOW_HOME`) to a routed layout, timed at the slow and fast corners with a 5% derate (the flow
 bench's figures; about 2 to 3 minutes on 2 cores, outputs in build/flow); `make layout-png`
-redraws the layout's picture.
+redraws the layout's picture; `make cal-msb` runs the calibration with the carrier on the bank's
+MSB boundary at the three corners into doc/cal_msb.md (design review DR15, outside CI).
 
 `signoff run signoff/reactancetrim.toml` (the macro) and `signoff run signoff/rt_stack.toml`
 (the drawn core: DRC, LVS, extraction and its row) judge the design; the last line is the
