@@ -1,0 +1,65 @@
+# reactancetrim: datasheet
+
+A 2.14 GHz PA-driver macro on SKY130 whose output tank tunes itself at start-up to within 2% of
+the carrier. Its fine tuning element is an anti-series chain of eight inversion-mode varactors
+(5 V nfet, g5v0d10v5) whose four centre taps are biased through high-impedance resistors, so that
+the element adds little third-order distortion; coarse tuning is a 6-bit bank of switched MIM
+units. A balanced search in logic (20 MHz) sets both at start-up. The README holds the block
+diagram; this page holds what a user of the macro needs.
+
+## Pins and supplies
+
+| pin | kind | what |
+|---|---|---|
+| RFIN | RF input | 50 ohm on-chip termination, DC-blocked into the driver |
+| RFOUT | RF output | to a 50 ohm load through the series tap capacitor (0.55 pF) |
+| VDD18 | supply | 1.8 V +-10%: the driver's tank (through the coil), the logic, the level shifters' inputs |
+| VDD33 | supply | 3.3 V +-10%: bias, fine DAC, buffer, detector, hold, level shifters' outputs, bank pull-ups |
+| VSS | ground | |
+| CLK | logic input (1.8 V) | 20 MHz calibration clock |
+| RST_N | logic input (1.8 V) | low resets the search; calibration starts when it rises |
+| DONE | logic output (1.8 V) | high when calibration has ended: final codes loaded, bypasses open |
+| CAL_FAIL | logic output (1.8 V) | high with DONE when the bank ended at a clamp (the carrier lies outside the range) |
+
+The coil (2 nH, Q 10) sits outside the drawn core, from VDD18 to the tank node.
+
+## Operating conditions
+
+| condition | value |
+|---|---|
+| VDD18 | 1.62 to 1.98 V |
+| VDD33 | 2.97 to 3.63 V |
+| temperature | -40 to 85 C |
+| carrier | 2.14 GHz (the search centres the tank on whatever tone is present at RFIN during calibration) |
+| calibration tone | about 45 mV EMF from 50 ohm (about 0.2 V peak at the tank) |
+| RST_N release | at least 1.5 us after the supplies start to rise from zero: the fine DAC's bandgap-referenced window is ready 1.07 to 1.29 us after a 100 ns ramp (startup bench, schematic, locked corners) |
+| RST_N timing | released in step with CLK (1 to 40 ns after a rising edge, as the flow's constraints assume): there is no reset synchroniser inside |
+
+## Calibration sequence
+
+1. Supplies rise; the references start (rt_bias, and the fine DAC's start-up circuit). RST_N is
+   held low; the search holds bank 32, fine 32, the tap bypasses on.
+2. RST_N rises. Each trial takes three clocks: the first member of a pair of bank codes is
+   loaded and its detector amplitude held on a capacitor; the second member is loaded; the
+   comparator decides which side of the pair's centre the resonance lies.
+3. Coarse phase: 7 trials on the bank (steps 16, 10, 6, 4, 2, 1, 1; pairs 6 codes either side),
+   fine code parked at 32.
+4. Fine phase: 4 trials on the fine DAC (steps 16, 8, 4, 2), the bank held.
+5. The final codes are loaded with the bypasses on and held two clocks; the bypasses open; DONE
+   rises on the next clock, the 37th after reset's release (1.85 us at 20 MHz). CAL_FAIL rises
+   with DONE when the bank ended at a clamp.
+
+## Results
+
+See the results table of the README: the whole sign-off run named there, each row saying
+whether it comes from the schematic, the extracted layout or the model.
+
+## Curves
+
+- The drawn core (layout/rt_stack.py, `make layout-png`):
+
+  ![rt_stack as drawn](rt_stack_layout.png)
+
+Not made yet (the model is not built): frequency against code for each bank state at the three
+corners, IM3 against tone level (chain against single device), and the calibration error's
+histogram over carriers and offsets.
