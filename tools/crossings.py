@@ -18,7 +18,7 @@ doc/crossings.md: one row a bench, crossing and figure, with the command that ma
 whose run gives no value is written as such, with the reason signoff printed; the script exits
 non-zero when any bench failed to run, after writing the table.
 
-Usage: python3 tools/crossings.py [--out doc/crossings.md] [--jobs N] BENCH [BENCH ...]
+Usage: python3 tools/crossings.py [--out doc/crossings.md] [--jobs N] [--reuse] BENCH [BENCH ...]
 """
 import argparse
 import csv
@@ -27,6 +27,9 @@ import os
 import subprocess
 import sys
 import tomllib
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from runfigs import RunError, read_run_figures, run_folder  # noqa: E402
 
 CROSSINGS = [
     ("ff_hot_lowsup", "ff", 1.62, 85, "low", 2.97),
@@ -84,28 +87,26 @@ def write_config(src, dst, benches):
         f.write("\n".join(lines) + "\n")
 
 
-def run_bench(cfg, bench, outdir, jobs):
+def run_bench(cfg, bench, outdir, jobs, reuse=False):
+    """Run BENCH at every crossing (unless reuse and its run folders exist) and read each run's
+    figures from its folder's logs (signoff's summary line cuts long lists short)."""
     cmd = ["signoff", "sim", cfg, bench, "--corner", ",".join(c[0] for c in CROSSINGS),
            "--out", outdir, "-j", str(jobs)]
-    r = subprocess.run(cmd, capture_output=True, text=True)
-    text = r.stdout + r.stderr
+    text, rc = "", 0
+    if not (reuse and os.path.isdir(os.path.join(outdir, "spec", bench))):
+        r = subprocess.run(cmd, capture_output=True, text=True)
+        text, rc = r.stdout + r.stderr, r.returncode
     rows = []
-    for line in text.splitlines():
-        # one line a bench and corner: "BENCH CORNER: name=value, name=value ..."
-        if not line.startswith(bench + " "):
+    for name, *_ in CROSSINGS:
+        try:
+            figs = read_run_figures(run_folder(outdir, bench, name))
+        except RunError as e:
+            last = (text.strip().splitlines() or ["no output"])[-1][:120]
+            rows.append((name, "(no value)", ("%s; %s" % (e, last))[:200]))
             continue
-        head, _, rest = line.partition(": ")
-        corner = head[len(bench) + 1:].strip()
-        if "=" not in rest or "ngspice" in rest.split("=")[0] or "error" in rest.split("=")[0]:
-            rows.append((corner, "(no value)", rest.strip()[:160]))
-            continue
-        for item in rest.split(", "):
-            k, eq, v = item.partition("=")
-            if eq:
-                rows.append((corner, k.strip(), v.strip()))
-    if not rows:
-        rows.append(("(all)", "(no value)", (text.strip().splitlines() or ["no output"])[-1][:160]))
-    return " ".join(cmd), rows, r.returncode
+        for k, v in figs.items():
+            rows.append((name, k, "%.5g" % v))
+    return " ".join(cmd), rows, rc
 
 
 def main(argv):
@@ -114,6 +115,8 @@ def main(argv):
     ap.add_argument("--out", default="doc/crossings.md")
     ap.add_argument("--config", default="signoff/reactancetrim.toml")
     ap.add_argument("--jobs", type=int, default=5, help="cores for each bench's five runs")
+    ap.add_argument("--reuse", action="store_true",
+                    help="read the run folders already under build/crossings instead of running again")
     a = ap.parse_args(argv)
     cfg = "build/crossings/crossings.toml"
     write_config(a.config, cfg, a.benches)
@@ -128,7 +131,7 @@ def main(argv):
     tables = []
     bad = 0
     for b in a.benches:
-        cmd, rows, rc = run_bench(cfg, b, "build/crossings/%s" % b, a.jobs)
+        cmd, rows, rc = run_bench(cfg, b, "build/crossings/%s" % b, a.jobs, a.reuse)
         out.append("- `%s`" % cmd)
         figs = {}
         for corner, k, v in rows:
