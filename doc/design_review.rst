@@ -121,7 +121,8 @@ Second round (DR12 to DR16, Revision 2)
        cal_msb_boundary)
    * - DR16
      - coarse then fine does not fit in 2 us
-     - 7 coarse and 4 fine trials, 11 in all; DONE on the 36th clock after reset's release
+     - 7 coarse and 4 fine trials, 11 in all; the final codes held two clocks; DONE on the 37th
+       clock after reset's release (1.85 us)
      - ``make tb-search`` (tests/tb_rt_search.sv: 87 cases, done at clock 37); ``cal`` (row
        cal_time)
 
@@ -140,8 +141,8 @@ Cases of the second review of the plan
    ``signoff run signoff/rt_stack.toml`` passes DRC and LVS, and the macro's configuration holds
    its layout key, so cal, span, stability and im3 simulate the extracted stack.
 4. *DONE could come before the final code settles.* The logic loads the final codes with the
-   bypass on, holds one full clock, opens the bypass, and raises DONE one clock later; the row
-   ct_guard holds every tap to within 1.2 mV of VB at the end (R1).
+   bypass on, holds two full clocks, opens the bypass, and raises DONE one clock later; the row
+   ct_guard holds every tap to within 1.2 mV of VB at the end (R1, still missed).
 
 Repairs after the first whole circuit (R1 to R7)
 ------------------------------------------------
@@ -155,11 +156,17 @@ Repairs after the first whole circuit (R1 to R7)
      - shown by, and status
    * - R1
      - ct_guard: the taps had not reached VB when the bypass opened
-     - open: in the whole run the taps sit 6.2 mV (tt) to 17.8 mV (a sample) from VB after the
-       bypass opens. Cause: the drawn bypass gates (W 20, bodies at VSS and VDD33) open with
-       sharp edges that rt_lshift skews by about 0.5 ns, so VB takes the nfets' charge first.
-       On a copy of the schematic (bodies at VB, dummies, 200 kohm in each gate line, a hold on
-       each deep n-well) ``settle`` read 0.4 to 1.3 mV; not yet in the drawn core (pending)
+     - mended in part, row still missed. The first drawn core left the taps 6.2 mV (tt) to
+       17.8 mV (a sample) from VB. Causes found in copies of the settle bench (failure notes):
+       the inner gates' nfet-only bypass left its charge on G2..G4, each deep n-well was still
+       relaxing from the last code step, and the W 20 gates' charge. Built: W 5 / 6 tap gates,
+       W 4 / 5 inner transmission gates, 200 kohm in each gate line, a hold pfet on each deep
+       n-well, and the final codes held two clocks (``settle``: 0.82 / 1.50 / 1.06 mV at tt /
+       ss_cold / ff_hot on the schematic; 1.5 to 2.0 mV at the crossings). In the whole-circuit
+       ``cal`` at tt (extracted) the guard reads 5.6 mV, all of it on CT1, the tap next to T
+       (CT2 0.9 mV, CT3 and CT4 within 0.3 mV): with the tone on, the floating tap settles
+       where the chain's C-V puts it under RF, not at VB; not shown by a run without the tone.
+       The calibrated peak is read after the opening, so it already holds that shift (pending)
    * - R2
      - DAC DNL at ss_cold and the f(code) bench of DR2
      - the fine DAC is 6 bits (``dac``: DNL); ``span`` prints the fine range and the coarse step
@@ -194,8 +201,10 @@ Repairs after the first whole circuit (R1 to R7)
      - the cal's seven-step fit is not the cause: fitted to the core's .ac response at three
        corners it reads the .ac peak within 0.06% with the peak up to 2% off the steps' centre.
        In the first circuit the pairs sat on the varactor's curved C-V (DR3); they now sit on
-       the bank, linear in its code. On the new element the cal lands 3.2% low at tt for
-       another cause, found in the whole run: the fine DAC's window comes up about 0.24 V away
-       from its operating point when the supplies ramp from zero (VB 2.073 V at code 2 against
-       about 1.83 V), so the fine phase walks to its bottom code (pending: function_typical,
-       peak). The error budget's other terms are not yet measured on the new element
+       the bank, linear in its code. On the new element the first whole run landed 3.2% low at
+       tt for another cause: the fine DAC did not start from zero supplies (its bandgap and
+       cascode bias held at zero current, and once started its loop, at 23 deg of phase margin,
+       fell into a relaxation cycle), so the fine phase walked to its bottom code. Mended
+       (start-up circuit, 66 deg, reset released after the DAC is ready; ``startup`` prints
+       the DAC's ready time): ``cal`` at tt (extracted) lands at 2.146 GHz (+0.28%, bank 14,
+       fine 6). The error budget's other terms wait for the model (pending)
