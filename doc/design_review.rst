@@ -117,7 +117,10 @@ Second round (DR12 to DR16, Revision 2)
      - bank drains held by a large resistor settle in microseconds
      - a pfet from VDD33 and a clamp nfet per unit, driven by the bit itself: T's capacitance
        within 1/8 of a bank step 5.6 to 6.9 ns after a code change (``bank``)
-     - the cal with the carrier at the bank's MSB boundary is not built (open: pending
+     - ``make cal-msb`` (doc/cal_msb.md, outside CI): the carrier at the mean of the .ac peaks at
+       bank codes 31 and 32; the whole-circuit cal lands within +0.30 to +0.34% of it at the
+       three corners, but ends at bank 24 to 26, not on the boundary: the transient's tank and
+       the .ac differ by about 7 bank codes at the same codes (cause not found; open, pending
        cal_msb_boundary)
    * - DR16
      - coarse then fine does not fit in 2 us

@@ -99,6 +99,16 @@ VB forced from a source, a MIM in place of the bank, schematic, tt unless said o
   Not mended yet: a larger unit shrinks the fine range in coarse steps, already short at ss_cold.
 
 ## The coarse bank and the two-phase search
+- **The calibration at the bank's MSB boundary did not end on the boundary (open).** make cal-msb
+  (doc/cal_msb.md) took the carrier from the msb_freq bench, the mean of the .ac peaks at bank
+  codes 31 and 32 (2.0383 GHz at tt); the whole-circuit cal at that carrier ended at bank 24,
+  fine 30 (tt; 26 and 24 at ss_cold and ff_hot) and calibrated within 0.34% of it at all three
+  corners. So the transient's tank at bank 24 resonates where the .ac puts bank 31.5: some 7
+  bank codes (about 3.4% in frequency) between the transient and the small-signal analysis of
+  the same circuit at the same codes, as in the first whole run's record at codes (24, 2)
+  (2.086 GHz in a transient at the tone and at a tenth of it, 2.150 GHz in an .ac). Cause not
+  found; the search itself was not exercised at 31/32. Next: an .ac and a transient of the core
+  at one fixed code pair in one deck, node by node.
 Runs: single-unit copies of the bank benches and benches/bank.sp, bank_im3.sp, bank_ron.sp
 through `signoff sim`, schematic, at tt, ss_cold and ff_hot unless said otherwise.
 
