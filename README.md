@@ -122,7 +122,7 @@ come from the fine DAC's start-up, found and not yet mended (doc/failures.md).
 | search | 7 coarse and 4 fine balanced trials, pairs 6 bank codes either side; DONE on the 37th clock (1.85 us), the final codes held two clocks before the bypass opens |
 | calibration tone | about 0.2 V peak at T (45 mV source EMF through 50 ohm) |
 | drawn core | rt_stack, 302.2 x 141.4 um (layout/rt_stack.py) |
-| start-up | RST_N released at least 1.5 us after the supplies start to rise (the fine DAC is ready 1.07 to 1.29 us after a 100 ns ramp from zero, startup bench), in step with CLK (no synchroniser inside) |
+| start-up | RST_N released at least 1.7 us after the supplies start to rise (the fine DAC is ready 1.07 to 1.29 us after a 100 ns ramp from zero at the locked corners, up to 1.66 us at the crossings; the cal bench releases it at 1.5 us), in step with CLK (no synchroniser inside) |
 
 ![rt_stack as drawn](doc/rt_stack_layout.png)
 
