@@ -97,11 +97,11 @@ Second round (DR12 to DR16, Revision 2)
      - the fine window reaches where the chain is too weak, and the C-V moves under it
      - chain of 8 on the depletion flank, window from about 0.08 V above the chain's C minimum to
        about 0.5 V above it, following the minimum through a replica of the device (rt_dac)
-     - ``im3`` with the fine code forced to the window's bottom (0, the locked rows: 21.0 /
-       22.7 / 23.9 dB at ss_cold / tt / ff_hot, 18.8 to 23.1 dB over ten samples) and top (63,
-       project row im3_window_top: 25.4 to 26.6 dB), whole run, rt_stack extracted; project row
-       fine_range (``span``): 1.64 / 1.32 / 1.99 coarse steps (tt / ss_cold / ff_hot), missed at
-       ss_cold (pending)
+     - ``im3`` with the fine code forced to the window's bottom (0, the locked rows: 21.8 dB at
+       ss_cold, up to 23.4 dB over the corners, 21.0 to 24.5 dB over ten samples) and top (63,
+       project row im3_window_top: 20.0 to 24.5 dB), whole run on bba973e, rt_stack extracted;
+       project row fine_range (``span``): 1.518 coarse steps at worst (ss_cold), met with the
+       chain at W 520 and the bank's unit at 4.38 um; 1.408 at one crossing (pending)
    * - DR13
      - the bank's off-state capacitance is outside the budget
      - 6 bits of one unit; a 10 kohm gate resistor lets the off switch's gate follow its drain
@@ -166,10 +166,12 @@ Repairs after the first whole circuit (R1 to R7)
        W 4 / 5 inner transmission gates, 200 kohm in each gate line, a hold pfet on each deep
        n-well, and the final codes held two clocks (``settle``: 0.82 / 1.50 / 1.06 mV at tt /
        ss_cold / ff_hot on the schematic; 1.5 to 2.0 mV at the crossings). In the whole-circuit
-       ``cal`` at tt (extracted) the guard reads 5.6 mV, all of it on CT1, the tap next to T
+       ``cal`` at tt (extracted, a run before the whole run) the guard read 5.6 mV, all of it on
+       CT1, the tap next to T
        (CT2 0.9 mV, CT3 and CT4 within 0.3 mV): with the tone on, the floating tap settles
        where the chain's C-V puts it under RF, not at VB; not shown by a run without the tone.
-       The calibrated peak is read after the opening, so it already holds that shift (pending)
+       The calibrated peak is read after the opening, so it already holds that shift. Whole run
+       on bba973e: 6.0 / 9.2 / 6.5 mV at tt / ss_cold / ff_hot (pending, three attempts)
    * - R2
      - DAC DNL at ss_cold and the f(code) bench of DR2
      - the fine DAC is 6 bits (``dac``: DNL); ``span`` prints the fine range and the coarse step
@@ -209,5 +211,9 @@ Repairs after the first whole circuit (R1 to R7)
        cascode bias held at zero current, and once started its loop, at 23 deg of phase margin,
        fell into a relaxation cycle), so the fine phase walked to its bottom code. Mended
        (start-up circuit, 66 deg, reset released after the DAC is ready; ``startup`` prints
-       the DAC's ready time): ``cal`` at tt (extracted) lands at 2.146 GHz (+0.28%, bank 14,
-       fine 6). The error budget's other terms wait for the model (pending)
+       the DAC's ready time): ``cal`` at tt (extracted) reads 2.146 GHz (+0.28%, bank 14,
+       fine 6). Found since (failure notes): the cal's integration (gear, 25 ps) reads the
+       tank's resonance about 3.3% low, so the codes it picks truly resonate about 3.4% above
+       the carrier: the error budget's largest term is the bench's own, and it is open
+       (pending cal_integration); the search also ends its coarse phase on even codes only
+       (pending search_even_codes)

@@ -40,61 +40,58 @@ VB <--[rt_vbuf, nmos input]<-- VTAP <--[rt_dac: replica + bandgap string, 6 b]<-
 ## Results
 
 From `build/signoff/reactancetrim/spec/table.md` of the whole sign-off run (`.ci/run` on a clean
-clone of commit 067008b, 2026-12-24, 58 minutes for the spec check on 8 cores). Every figure is
-from the schematics of the blocks with the drawn rt_stack **extracted** (Magic, capacitance only,
-its fingers merged; the wells' junctions of rt_wells beside it), at the locked corners tt,
-ss_cold (ss, 1.62 V / 2.97 V, -40 C) and ff_hot (ff, 1.98 V / 3.63 V, 85 C); signoff's own table
-calls this view "schematic", since every block but rt_stack is one. `signoff run
-signoff/rt_stack.toml` on the same clone: DRC, LVS, extraction and its row (cv_ratio) pass.
-The run ended with SIGNOFF FAIL on the pending list it carried then; the list now holds every
-row that failed (`signoff/pending`), so the verdict to expect is SIGNOFF OPEN: nothing is signed
-off.
+clone of commit bba973e, 2026-12-24, 74 minutes on 8 cores). Every figure is from the schematics
+of the blocks with the drawn rt_stack **extracted** (Magic, capacitance only, its fingers merged;
+the wells' junctions of rt_wells beside it), at the locked corners tt, ss_cold (ss, 1.62 V /
+2.97 V, -40 C) and ff_hot (ff, 1.98 V / 3.63 V, 85 C); signoff's table calls this view
+"schematic", since every block but rt_stack is one. The logic's rows come from Icarus and the
+ORFS flow. That run ended SIGNOFF FAIL on one row not then in the pending list
+(peak_mismatch, sample 3); the list now holds it, so the verdict to expect is SIGNOFF OPEN:
+nothing is signed off. `signoff run signoff/rt_stack.toml` did not run in that CI (the make
+loop stops at the first configuration that fails); run on the working tree of the same design
+before it: SIGNOFF PASS (DRC, LVS, extraction, cv_ratio 1.0693 to 1.1578).
+
+**Read the calibrated-peak rows with care.** Found after the run (failure notes): the cal
+bench integrates with gear at 25 ps, which reads the tank's resonance about 3.3% low
+(reactancetrim_core at fixed codes: 2.1287 GHz at gear 25 ps, 2.1985 GHz at gear 10 ps, about
+2.21 GHz in the .ac). The codes the search picks then truly resonate some 3.4% above the
+carrier, and the bench's own peak read, made the same way, hides it. The rows below stand on
+that method; the pending row cal_integration keeps this open.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| calibrated tank peak, whole circuit, typical corner | at least 2.0972, at most 2.1828 | 2.0706 | GHz | tt | 2.0706 | 2.0706 | missed |
-| calibrated tank peak within 2% of 2.14 GHz, whole circuit on transistors | at least 2.0972, at most 2.1828 |  | GHz |  |  |  | not measured |
-| calibrated tank peak within 2% of 2.14 GHz, fixed-seed mismatch samples | at least 2.0972, at most 2.1828 | 2.0702 | GHz | tt sample 2 | 2.0702 | 2.1681 | missed |
-| calibration ends within 2 us of reset | at most 2000 |  | ns |  |  |  | not measured |
-| transducer gain, 50 ohm source into 50 ohm, 2.14 GHz, after calibration | at least 6 |  | dB |  |  |  | not measured |
-| power from both supplies, after calibration | at most 20 | 13.748 | mW | tt | 13.748 | 13.748 | met |
-| lowest small-signal tank peak reaches 10% below 2.14 GHz | at most 1.926 | 1.9175 | GHz | ff_hot | 1.707 | 1.9175 | met |
-| highest small-signal tank peak reaches 10% above 2.14 GHz | at least 2.354 | 2.4255 | GHz | ss_cold | 2.4255 | 2.5605 | met |
-| stack IM3 below a single varactor of equal capacitance, two 0.5 V-peak tones 10 MHz apart | at least 10 | 21.008 | dB | ss_cold | 21.008 | 23.85 | met |
-| stack IM3 improvement, fixed-seed mismatch samples | at least 10 | 18.828 | dB | tt sample 9 | 18.828 | 23.063 | met |
-| stack IM3 improvement reaches 18 dB (stretch) | at least 18 | 22.658 | dB | tt | 22.658 | 22.658 | met (stretch) |
+| calibrated tank peak, whole circuit, typical corner | at least 2.0972, at most 2.1828 | 2.1443 | GHz | tt | 2.1443 | 2.1443 | met on the schematic |
+| calibrated tank peak within 2% of 2.14 GHz, whole circuit on transistors | at least 2.0972, at most 2.1828 | 2.1475 | GHz | ff_hot | 2.1387 | 2.1475 | met on the schematic |
+| calibrated tank peak within 2% of 2.14 GHz, fixed-seed mismatch samples | at least 2.0972, at most 2.1828 | 2.0692 | GHz | tt sample 3 | 2.0692 | 2.1501 | missed on the schematic |
+| calibration ends within 2 us of reset | at most 2000 | 1814 | ns | ss_cold | 1813.8 | 1814 | met on the schematic |
+| transducer gain, 50 ohm source into 50 ohm, 2.14 GHz, after calibration | at least 6 | 6.116 | dB | ff_hot | 6.116 | 7.07 | met on the schematic |
+| power from both supplies, after calibration | at most 20 | 18.098 | mW | tt | 18.098 | 18.098 | met on the schematic |
+| lowest small-signal tank peak reaches 10% below 2.14 GHz | at most 1.926 | 1.9 | GHz | ff_hot | 1.697 | 1.9 | met on the schematic |
+| highest small-signal tank peak reaches 10% above 2.14 GHz | at least 2.354 | 2.3665 | GHz | ss_cold | 2.3665 | 2.494 | met on the schematic |
+| stack IM3 below a single varactor of equal capacitance, two 0.5 V-peak tones 10 MHz apart | at least 10 | 21.829 | dB | ss_cold | 21.829 | 23.352 | met on the schematic |
+| stack IM3 improvement, fixed-seed mismatch samples | at least 10 | 20.965 | dB | tt sample 7 | 20.965 | 24.475 | met on the schematic |
+| stack IM3 improvement reaches 18 dB (stretch) | at least 18 | 22.466 | dB | tt | 22.466 | 22.466 | met on the schematic (stretch) |
 | the model's calibrated frequency against the whole circuit on transistors | at most 1 |  | % |  |  |  | not measured |
-| the driver's Edwards-Sinsky mu factor, 0.1 to 10 GHz, least over the tuning codes | at least 1 | 1 |  | ff_hot | 1 | 1 | met |
-| phase margin of the centre-tap buffer's loop, bypass on and off | at least 45 | 84.686 | deg | ss_cold | 84.686 | 86.036 | met |
-| the self-biased reference starts from zero on a supply ramp (1 = started) | at least 1 | 1 |  | tt | 1 | 1 | met |
+| the driver's Edwards-Sinsky mu factor, 0.1 to 10 GHz, least over the tuning codes | at least 1 | 1 |  | ff_hot | 1 | 1 | met on the schematic |
+| phase margin of the centre-tap buffer's loop, bypass on and off | at least 45 | 81.269 | deg | tt | 81.269 | 81.475 | met on the schematic |
+| the self-biased reference starts from zero on a supply ramp (1 = started) | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
 | self-checking bench of the search logic around the model: failed checks | at most 0 |  |  |  |  |  | not measured |
-| outputs unknown after reset in Icarus | at most 0 |  |  |  |  |  | not measured |
-| worst setup slack of the routed logic, slow and fast corners | at least 0 |  | ns |  |  |  | not measured |
-| worst hold slack of the routed logic, slow and fast corners | at least 0 |  | ns |  |  |  | not measured |
-| routing violations of the logic's layout | at most 0 |  |  |  |  |  | not measured |
-| stack IM3 improvement with the fine code forced to the window's top, 63 (design review DR12; the locked rows run its bottom, 0) | at least 10 | 25.387 |  | tt fcode=63 | 25.387 | 26.588 | met |
-| the fine range in coarse steps, so that a carrier at a coarse boundary stays inside it (DR12) | at least 1.5 | 1.3244 |  | ss_cold | 1.3244 | 1.9914 | missed |
-| tank peak with the bypasses on against off, at the mid codes (budget: bypass on against off) | at most 0.3 | 0.24272 | % | tt | 0.10175 | 0.24272 | met |
-| CT against the buffer's output at the end of calibration, after DONE and the bypass's opening: 1/4 LSB | at most 1.2 |  | mV |  |  |  | not measured |
-| the buffer's shortfall from the fine window's ends, codes 0 and 63, at the supplies' crossings (design review DR14) | at most 0 | 0 | mV | tt vdd=1.62 vdd33=2.97 | 0 | 0 | met |
+| outputs unknown after reset in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
+| worst setup slack of the routed logic, slow and fast corners | at least 0 | 0.413 | ns | tt | 0.413 | 0.413 | met |
+| worst hold slack of the routed logic, slow and fast corners | at least 0 | 0.1585 | ns | tt | 0.1585 | 0.1585 | met |
+| routing violations of the logic's layout | at most 0 | 0 |  | tt | 0 | 0 | met |
+| stack IM3 improvement with the fine code forced to the window's top, 63 (design review DR12; the locked rows run its bottom, 0) | at least 10 | 20.015 |  | ff_hot fcode=63 | 20.015 | 24.517 | met on the schematic |
+| the fine range in coarse steps, so that a carrier at a coarse boundary stays inside it (DR12) | at least 1.5 | 1.5181 |  | ss_cold | 1.5181 | 2.1466 | met on the schematic |
+| tank peak with the bypasses on against off, at the mid codes (budget: bypass on against off) | at most 0.3 | 0.02574 | % | ss_cold | 0.023447 | 0.02574 | met on the schematic |
+| CT against the buffer's output at the end of calibration, after DONE and the bypass's opening: 1/4 LSB | at most 1.2 | 9.158 | mV | ss_cold | 6.042 | 9.158 | missed on the schematic |
+| the buffer's shortfall from the fine window's ends, codes 0 and 63, at the supplies' crossings (design review DR14) | at most 0 | 0 | mV | tt vdd=1.62 vdd33=2.97 | 0 | 0 | met on the schematic |
 
-The logic's rows since that run, from `signoff sim signoff/reactancetrim.toml logic` and `... flow`
-alone (not a whole run): unknown_outputs 0 (met); setup slack 0.459 ns and hold slack 0.1804 ns,
-worst of the slow (ss, 1.60 V, 100 C) and fast (ff, 1.95 V, -40 C) libraries after routing with
-the 5% derate (met); 0 routing violations (met). The self-checking bench around the model is not
-built, so logic_bench is still not measured.
-
-Other figures of the same run: cal at tt: bank 24, fine 2 (the fine phase walked to its bottom:
-see the failure notes), DONE 1763.9 ns after reset, tone at T 0.144 V after DONE; power 7.95 mW
-at ss_cold and 23.9 mW at ff_hot (the specification states power at tt only); IM3 own products at
-tt -49.3 dBc (stack) against -26.6 dBc (single device), fcode 0; span at tt 1.8065 to 2.488 GHz, the
-bank's step 0.96% of C, the fine range 1.64 steps (0.78% of frequency); mu from 1 to 4 GHz at
-least 1.0039 (tt). After the run the span bench's bypass-on sweep was found to read its shift at
-a sweep's edge (about 5 MHz): mended, the row reads 0.291 / 0.102 / 0.531% (tt / ss_cold / ff_hot,
-`signoff sim signoff/reactancetrim.toml span`), a miss at ff_hot; the table above holds the
-run's figure. The regressions against the first circuit (calibrated peak, gain, cal_time)
-come from the fine DAC's start-up, found and not yet mended (doc/failures.md).
-
+Other figures of the same run: cal at tt bank 14, fine 54; ss_cold bank 10, fine 34; ff_hot
+bank 24, fine 2; DONE 1813.8 to 1814.0 ns after reset everywhere; power 11.6 mW at ss_cold and
+29.4 mW at ff_hot (the specification states power at tt only), 10.7 to 25.8 mW over the five
+samples (the spread is part of the open peak_mismatch row). Outside CI: `make crossings`
+(doc/crossings.md) and `make cal-msb` (doc/cal_msb.md, design review DR15), both with their
+misses in signoff/pending.
 
 ## Pins
 
@@ -169,7 +166,8 @@ stands in `signoff/pending`, which `make check` prints at the end.
 - `tables/gmid/`: gm/ID tables at tt, ss_cold and ff_hot (generated by tools/gmid.py).
 - `tools/`: measurement code (rtmeas.py), the gm/ID generator, the finger merge of the
   extraction, the crossings runner.
-- `doc/`: `design_review.rst` (DR1 to DR16, the second review's cases, R1 to R7),
-  `failures.md` (design failures with cause and fix), the layout's picture.
+- `doc/`: `datasheet.md`, `design_review.rst` (DR1 to DR16, the second review's cases, R1 to
+  R7), `failures.md` (design failures with cause and fix), `crossings.md` and `cal_msb.md` (the
+  records made outside CI), the layout's picture.
 - `tests/`: tests of the measurement code and tools, the logic's Icarus bench and reset test; `tests/cases/`
   their inputs; `tests/faults/` the planted faults (patches applied to a copy by signoff).

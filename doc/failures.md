@@ -87,6 +87,13 @@ VB forced from a source, a MIM in place of the bank, schematic, tt unless said o
   (66 deg at the three corners), and the cal's reset released at 1.5 us, after the DAC's
   ready time (1.09 / 1.29 / 1.07 us at tt / ss_cold / ff_hot, startup bench, which now starts
   the DAC from zero too).
+- **One mismatch sample still calibrates 3.3% low (open).** Whole run on a clean clone of
+  bba973e, after the DAC's start-up was mended: four of the five fixed-seed samples land at
+  2.1387 to 2.1501 GHz, sample 3 at 2.0692 GHz with bank 24, fine 2 (the fine phase at its
+  bottom, as in the first run on the new element), 10.7 mW and 2.6 dB of gain. The samples'
+  power spreads from 10.7 to 25.8 mW against 18.1 mW at nominal tt, so some self-biased block
+  comes up in another state in some samples; which one (rt_bias's driver reference, the fine
+  DAC's bandgap, the buffer) was not found in this session.
 - **The whole-circuit cal takes over 20 minutes a run.** The fine DAC's 394 devices (against 240)
   and the bank's 252 double the first circuit's count; KLU cut a 400 ns part by 20%. The cal's
   time-out is 40 minutes; the 12-minute goal is missed.
@@ -99,6 +106,28 @@ VB forced from a source, a MIM in place of the bank, schematic, tt unless said o
   Not mended yet: a larger unit shrinks the fine range in coarse steps, already short at ss_cold.
 
 ## The coarse bank and the two-phase search
+- **The coarse search reaches even bank codes only (open).** rtl/rt_search.sv moves b by plus or
+  minus each of its steps 16, 10, 6, 4, 2, 1, 1 from 32, so the parity of b never changes: all
+  128 decision sequences end on even codes from 8 to 42 (the clamps at 6 and 57 bring a few odd
+  codes near the ends). Found by enumerating the sequences in the Python model (branch
+  helper-model, not merged). A balance that falls on an odd code is then left to the fine phase,
+  whose range (1.5 to 2.1 coarse steps) is centred on the parked code: at tt the model ends on
+  bank 18 with the fine code at its top (62), about 0.6% high. Fix, not made yet: a last coarse
+  trial that chooses between b and b + 1 (a step of 0 or 1), with the logic's bench landing on
+  every bank code.
+- **Gear at 25 ps reads the tank's resonance 3.3% low (open; it puts every calibrated-peak
+  figure in doubt).** Copies of reactancetrim_core at fixed codes (14, 6, tt) from the .ac's
+  operating point, tone and frequency steps as in the cal bench (branch helper-model): 2.1287 GHz
+  with gear at 25 ps (the cal and im3 benches' method), 2.1985 GHz with gear at 10 ps, 2.1903 GHz
+  with the trapezoidal rule at 25 ps, about 2.21 GHz in the .ac. Cause: the integration's own
+  frequency warping at 18.7 points a period of 2.14 GHz (second-order gear about -3.3%,
+  trapezoidal about -0.9% there). So the cal bench simulates a tank some 3.3% low: its search
+  chooses codes that truly resonate about 3.4% above the carrier, and its own read of the peak,
+  made with the same method, hides it. This is also the gap between the transient and the .ac
+  found at the bank's MSB boundary (above) and in the first whole run at codes (24, 2). Not
+  mended: the cal at gear 10 ps or trapezoidal at 12.5 ps takes two to three times as long
+  (already about 32 minutes at tt); the calibrated peaks of the results table stand on the
+  25 ps method.
 - **The calibration at the bank's MSB boundary did not end on the boundary (open).** make cal-msb
   (doc/cal_msb.md) took the carrier from the msb_freq bench, the mean of the .ac peaks at bank
   codes 31 and 32 (2.0383 GHz at tt); the whole-circuit cal at that carrier ended at bank 24,
@@ -106,9 +135,9 @@ VB forced from a source, a MIM in place of the bank, schematic, tt unless said o
   corners. So the transient's tank at bank 24 resonates where the .ac puts bank 31.5: some 7
   bank codes (about 3.4% in frequency) between the transient and the small-signal analysis of
   the same circuit at the same codes, as in the first whole run's record at codes (24, 2)
-  (2.086 GHz in a transient at the tone and at a tenth of it, 2.150 GHz in an .ac). Cause not
-  found; the search itself was not exercised at 31/32. Next: an .ac and a transient of the core
-  at one fixed code pair in one deck, node by node.
+  (2.086 GHz in a transient at the tone and at a tenth of it, 2.150 GHz in an .ac). Cause found
+  later (next entries): the transient's integration at gear 25 ps reads the tank 3.3% low; with
+  the search's even codes, the search itself was not exercised at 31/32.
 Runs: single-unit copies of the bank benches and benches/bank.sp, bank_im3.sp, bank_ron.sp
 through `signoff sim`, schematic, at tt, ss_cold and ff_hot unless said otherwise.
 
