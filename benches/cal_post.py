@@ -33,11 +33,7 @@ DONE_LEAD = 80e-9
 def main(argv):
     d = argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_DIR", ".")
     try:
-        with open(os.path.join(d, "cal_sweep_info.txt")) as f:
-            words = f.read().split()
-        if len(words) != 5:
-            raise rtmeas.MeasureError("cal_sweep_info.txt: expected 5 numbers, got %r" % words)
-        t_sw, t_seg, a_src, t_done, f0 = (float(w) for w in words)
+        t_sw, t_seg, a_src, t_done, f0 = rtmeas.read_numbers(os.path.join(d, "cal_sweep_info.txt"), 5)
         if not (F_MIN <= f0 <= F_MAX):
             raise rtmeas.MeasureError("cal_sweep_info.txt: carrier %g Hz outside %g to %g" % (f0, F_MIN, F_MAX))
         if t_seg <= TAIL or a_src <= 0:

@@ -22,11 +22,7 @@ BAND = 5e-3     # volts: under an LSB of the DAC (about 6.7 mV)
 def main(argv):
     d = argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_DIR", ".")
     try:
-        with open(os.path.join(d, "startup_info.txt")) as f:
-            words = f.read().split()
-        if len(words) != 1:
-            raise rtmeas.MeasureError("startup_info.txt: expected 1 number, got %r" % words)
-        v_exp = float(words[0])
+        (v_exp,) = rtmeas.read_numbers(os.path.join(d, "startup_info.txt"), 1)
         t, (v,) = rtmeas.read_wrdata(os.path.join(d, "startup_vtap.txt"), 1)
         ts = rtmeas.settle_time(t, v, v_exp, BAND)
     except (OSError, ValueError, rtmeas.MeasureError) as e:

@@ -232,3 +232,24 @@ class SettleTime(unittest.TestCase):
         bad[10] = np.nan
         with self.assertRaises(MeasureError):
             rtmeas.settle_time(self.t, bad, 1.0, 5e-3)
+
+
+class ReadNumbers(unittest.TestCase):
+    def test_known_and_refused(self):
+        with tempfile.TemporaryDirectory() as d:
+            p = os.path.join(d, "info.txt")
+            with open(p, "w") as f:
+                f.write("3.45e-06 1.6e-08 0.045\n")
+            self.assertEqual(rtmeas.read_numbers(p, 3), [3.45e-06, 1.6e-08, 0.045])
+            with self.assertRaises(MeasureError):
+                rtmeas.read_numbers(p, 4)                       # one short
+            with open(p, "w") as f:
+                f.write("1.0 nan\n")
+            with self.assertRaises(MeasureError):
+                rtmeas.read_numbers(p, 2)
+            with open(p, "w") as f:
+                f.write("1.0 abc\n")
+            with self.assertRaises(MeasureError):
+                rtmeas.read_numbers(p, 2)
+            with self.assertRaises(MeasureError):
+                rtmeas.read_numbers(os.path.join(d, "none.txt"), 1)

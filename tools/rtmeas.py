@@ -1,6 +1,7 @@
 """rtmeas: the measurements reactancetrim's benches make on ngspice waveforms.
 
 - read_wrdata(path, nvec): the columns of an ngspice `wrdata` file (time, value pairs per vector)
+- read_numbers(path, n): the n numbers of a small file a deck writes with `echo ... > file`
 - tone(t, v, f, t0, t1): complex amplitude (peak) of the tone at f in [t0, t1], by a single-bin
   DFT over a whole number of its periods (the window is shortened to fit)
 - resonance(freqs, amps): the peak frequency of a parallel resonator's response from samples of
@@ -24,6 +25,24 @@ import numpy as np
 
 class MeasureError(Exception):
     """A measurement that cannot be made: missing, garbled or too short input."""
+
+
+def read_numbers(path, n):
+    """The n finite numbers, whitespace-separated, of a small file a deck writes (echo > file)."""
+    try:
+        with open(path) as f:
+            words = f.read().split()
+    except OSError as e:
+        raise MeasureError("cannot read %s: %s" % (path, e))
+    if len(words) != n:
+        raise MeasureError("%s: expected %d numbers, got %r" % (path, n, words))
+    try:
+        vals = [float(w) for w in words]
+    except ValueError:
+        raise MeasureError("%s: not numbers: %r" % (path, words))
+    if not all(math.isfinite(v) for v in vals):
+        raise MeasureError("%s: non-finite numbers: %r" % (path, words))
+    return vals
 
 
 def read_wrdata(path, nvec):
