@@ -13,13 +13,17 @@
 //   clock 2: latch = 1 (the comparator decides; its SR latch keeps cmp until the next latch)
 //   next edge: cmp is read, the variable moves, the next trial's clock 0 starts.
 //
-// Coarse phase (trials 0..6): fine parked at FMID = 32; on the bank code b from 32, pairs
-// (b - D, b + D) with D = max(step, DB). Steps 16, 10, 6, 4, 2, 1, 1 overlap (each is at most
-// the sum of the steps after it: 16 <= 24, 10 <= 14, 6 <= 8, 4 <= 4, 2 <= 2, 1 <= 1), so a wrong
-// early decision is undone by the later ones; they reach 32 +- 40, past both clamps. DB = 6
-// bank codes (about +-3% of the carrier) keeps the pair's amplitudes apart by more than the
-// comparator's offset at the tank's loaded Q near 4.6. b is clamped to [DB, 63 - DB], so each
-// member stays inside 0..63 (members are saturated there too).
+// Coarse phase (trials 0..6): fine parked at FMID = 32. The coarse estimate is the half-integer
+// code c = b + 0.5 (b the register), from 31.5; each pair is (b - D, b + D + 1), centred on c, with
+// D = max(step, DB). Trials 0..5 move c by +-16, 10, 6, 4, 2, 1; trial 6 (step 0) ends the phase
+// on the code next to c on the side cmp gives (b or b + 1). Comparisons at half-integer centres
+// put the bank code within half a code of the balance with an ideal comparator, and within half a
+// code plus the comparator's own band otherwise; every code from BLO to BHI can be reached (with
+// steps of +-1 from an integer start the parity was fixed, and the phase ended on even codes only,
+// failure notes). The steps reach 31.5 +- 39, past both clamps. DB = 6 bank codes (about +-3% of
+// the carrier) keeps the pair's amplitudes apart by more than the comparator's offset at the
+// tank's loaded Q near 4.6. b is clamped to [BLO, BHI - 1] in trials 0..5 and ends in
+// [BLO, BHI], so each member stays inside 0..63 (members are saturated there too).
 // Fine phase (trials 7..10): b held; pairs (b - DB, f) and (b + DB, f), both at the same fine
 // code f, so the pair's centre is C(b, f); f from 32 by steps 16, 8, 4, 2 (binary), clamped to
 // [0, 63] (the steps reach 2..62, so the clamp never acts).
@@ -55,7 +59,8 @@ module rt_search #(
     localparam int NTRIAL = NCOARSE + NFINE;
     localparam int BLO = DB;         // clamps of b
     localparam int BHI = 63 - DB;
-    localparam int BMID = 32;
+    localparam int BSTART = 31;      // c = 31.5, the middle of 0..63
+    localparam int BMID = 32;        // the bank's output after reset
     localparam int FMID = 32;
 
     // step of trial i: coarse steps on b, then fine steps on f
@@ -67,7 +72,7 @@ module rt_search #(
             3: step_of = 4;
             4: step_of = 2;
             5: step_of = 1;
-            6: step_of = 1;
+            6: step_of = 0;            // the half step: b or b + 1
             7: step_of = 16;
             8: step_of = 8;
             9: step_of = 4;
@@ -89,7 +94,7 @@ module rt_search #(
 
     function automatic int clampb(input int v);
         if (v < BLO) clampb = BLO;
-        else if (v > BHI) clampb = BHI;
+        else if (v > BHI - 1) clampb = BHI - 1;
         else clampb = v;
     endfunction
 
@@ -101,7 +106,7 @@ module rt_search #(
 
     // second member of trial i: bank code
     function automatic logic [5:0] second_bank(input int i, input int bv);
-        if (i < NCOARSE) second_bank = sat6(bv + d_of(i));
+        if (i < NCOARSE) second_bank = sat6(bv + d_of(i) + 1);
         else second_bank = sat6(bv + DB);
     endfunction
 
@@ -124,7 +129,9 @@ module rt_search #(
     always_comb begin
         bn = int'(b);
         fn = int'(f);
-        if (int'(trial) < NCOARSE)
+        if (int'(trial) == NCOARSE - 1)
+            bn = cmp ? int'(b) + 1 : int'(b);
+        else if (int'(trial) < NCOARSE)
             bn = clampb(cmp ? int'(b) + step_of(int'(trial)) : int'(b) - step_of(int'(trial)));
         else
             fn = int'(sat6(cmp ? int'(f) + step_of(int'(trial)) : int'(f) - step_of(int'(trial))));
@@ -133,7 +140,7 @@ module rt_search #(
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             state    <= S_START;
-            b        <= 6'(BMID);
+            b        <= 6'(BSTART);
             f        <= 6'(FMID);
             trial    <= 4'd0;
             bank     <= 6'(BMID);

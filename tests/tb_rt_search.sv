@@ -17,7 +17,8 @@
 // done within 39 clocks of reset release (and the count printed); at most 12 trials (latch
 // pulses); the final codes loaded with the bypass on and held for a full clock before the bypass
 // opens, done one clock after; in range: |C(bank, fine) - C_res| within one bank code and no
-// cal_fail; out of range: cal_fail.
+// cal_fail; in range with no offset: the coarse phase ends within 0.8 bank codes of the carrier's
+// code (half a code and the pair's asymmetry); out of range: cal_fail.
 // Prints failures = N and ends with a non-zero exit status when N > 0.
 `timescale 1ns/1ps
 
@@ -73,8 +74,8 @@ module tb_rt_search;
     // one calibration from reset; mode 0: in range (accuracy, no cal_fail), 1: out of range
     // (cal_fail), 2: near a clamp (timing and protocol only)
     task automatic run_case(input real cres_pf, input real off, input integer mode);
-        integer clocks, trials, prev_bank, prev_fine, open_clock;
-        real cfin, err;
+        integer clocks, trials, prev_bank, prev_fine, open_clock, bcoarse;
+        real cfin, err, ecoarse;
         bit seen_open;
         ncase = ncase + 1;
         offset = off;
@@ -93,6 +94,7 @@ module tb_rt_search;
         trials = 0;
         seen_open = 0;
         open_clock = 0;
+        bcoarse = -1;
         prev_bank = bank;
         prev_fine = fine;
         while (done !== 1'b1 && clocks < 60) begin
@@ -102,6 +104,8 @@ module tb_rt_search;
             if ((^{bank, fine, bypass, sample, latch, done, cal_fail}) === 1'bx)
                 fail("unknown output");
             if (latch === 1'b1) trials = trials + 1;
+            // the coarse phase's end: the bank code under search when the first fine trial starts
+            if (bcoarse < 0 && dut.trial == 4'(dut.NCOARSE)) bcoarse = dut.b;
             if (bypass === 1'b0 && !seen_open) begin
                 seen_open = 1;
                 open_clock = clocks;
@@ -125,12 +129,19 @@ module tb_rt_search;
         if (trials > 12) fail($sformatf("%0d trials (at most 12)", trials));
         cfin = cap_pf(bank, fine);
         err = cfin - cres_pf;
+        ecoarse = bcoarse - (cres_pf - cap_pf(0, 32)) / CB;
         $display({"case %0d: C_res %.4f pF (bank code %.2f at fine 32), offset %+.3f -> ",
                   "bank %0d fine %0d, C %.4f pF, error %+.2f fF (%+.2f bank codes), ",
-                  "cal_fail %0d, %0d trials, done after %0d clocks"},
+                  "cal_fail %0d, %0d trials, done after %0d clocks; coarse end bank %0d (%+.2f codes)"},
                  ncase, cres_pf, (cres_pf - cap_pf(0, 32)) / CB, off, bank, fine, cfin,
-                 err * 1e3, err / CB, cal_fail, trials, clocks);
+                 err * 1e3, err / CB, cal_fail, trials, clocks, bcoarse, ecoarse);
         if (mode == 0) begin
+            // with no offset the coarse phase ends on the code nearest the balance: within half
+            // a code and the pair's own asymmetry (the balance of A(C - 6 CB) and A(C + 7 CB)
+            // lies up to about 0.3 codes below C_res); a phase ending on even codes only is
+            // up to a whole code off
+            if (off == 0.0 && (ecoarse > 0.8 || ecoarse < -0.8))
+                fail($sformatf("coarse phase ended %+.2f codes from the carrier's code", ecoarse));
             if (err > CB || err < -CB) fail("final capacitance more than one bank code off");
             if (cal_fail !== 1'b0) fail("cal_fail in range");
         end else if (mode == 1) begin
