@@ -1,7 +1,7 @@
 * rt_driver: cascode PA driver into the tank node T.
 * RFIN: 50 ohm source; terminated on chip by RT (res_high_po, 50 ohm to VSS) and coupled to the
-* gate G by a MIM DC block. G is biased from NB_DRV (rt_bias's replica of this pair, W 2.43)
-* through RG, 20 kohm. M1 nfet_01v8 L 0.15 W 440 carries about 7.5 mA at gm/ID 12;
+* gate G by a MIM DC block. G is biased from NB_DRV (rt_bias's replica of this device, 2 x W 2.43)
+* through RG, 20 kohm. M1 nfet_01v8 L 0.15 W 440 carries about 8.1 mA at gm/ID 12 (bias bench, tt);
 * M2 nfet_g5v0d10v5 L 0.5 W 260 (gate VCAS, MIM-decoupled) holds M1's drain X near 0.5 V and
 * takes T's swing (1.3 to 2.3 V at 0.5 V peak; VDS of M2 at least 0.7 V even at 1.62 V - 0.5 V).
 * T: DC at VDD18 through the coil outside this block. VDD18 is not used inside.
@@ -16,7 +16,8 @@ XCB3 RFIN G sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 * RG: gate bias resistor, res_high_po w 1 l 60 (20 kohm): 400x RT, so it does not load RFIN;
 * RG with CB is a 1.4 MHz high-pass, far below 2.14 GHz
 XRG NB_DRV G VSS sky130_fd_pr__res_high_po w=1 l=60
-* M1: gm/ID 12 at 17 uA/um (nfet_01v8_L0.15_tt.csv): W 440 -> 7.5 mA, about 88 mS, so that
+* M1: gm/ID 12 at 17 uA/um (nfet_01v8_L0.15_tt.csv): W 440 -> 7.5 mA (8.1 mA in the bias
+* bench), about 88 mS, so that
 * I(T)/V(G) stays above 60 mS after the cascode's current division at X (gds1 and X's
 * capacitance take about a quarter at 2.14 GHz); 44 fingers of 10 um, shared diffusions
 * (22 drain strips; 21 inner + 2 outer source strips). W 400 (6.8 mA) gave 5.82 dB of gain at
