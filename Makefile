@@ -74,10 +74,13 @@ cal-msb: rtl layout extracted
 test:
 	$(PYTHON) -m unittest discover -s tests -p 'test_*.py' -v
 
-# the whole sign-off on every configuration; the list of open items is printed last
+# the whole sign-off on every configuration (each runs, whatever the one before ended in); the list
+# of open items is printed last, then the configurations that failed (and make fails)
 signoff: rtl layout extracted
-	@set -e; for c in $(CONFIGS); do echo "== signoff run $$c"; $(SIGNOFF) run $$c; done
-	@echo "== signoff/pending (open items)"; cat signoff/pending
+	@failed=""; for c in $(CONFIGS); do echo "== signoff run $$c"; \
+	  $(SIGNOFF) run $$c || failed="$$failed $$c"; done; \
+	echo "== signoff/pending (open items)"; cat signoff/pending; \
+	if [ -n "$$failed" ]; then echo "== signoff failed:$$failed"; exit 1; fi
 
 # everything CI runs: build from source, tests, sign-off
 check: rtl test signoff

@@ -215,5 +215,6 @@ Repairs after the first whole circuit (R1 to R7)
        fine 6). Found since (failure notes): the cal's integration (gear, 25 ps) reads the
        tank's resonance about 3.3% low, so the codes it picks truly resonate about 3.4% above
        the carrier: the error budget's largest term is the bench's own, and it is open
-       (pending cal_integration); the search also ends its coarse phase on even codes only
-       (pending search_even_codes)
+       (pending cal_integration); the search also ended its coarse phase on even codes only,
+       mended (half-integer coarse centres and a last coarse trial ending on b or b + 1;
+       tests/tb_rt_search.sv checks the coarse end within 0.8 codes)

@@ -106,15 +106,20 @@ VB forced from a source, a MIM in place of the bank, schematic, tt unless said o
   Not mended yet: a larger unit shrinks the fine range in coarse steps, already short at ss_cold.
 
 ## The coarse bank and the two-phase search
-- **The coarse search reaches even bank codes only (open).** rtl/rt_search.sv moves b by plus or
-  minus each of its steps 16, 10, 6, 4, 2, 1, 1 from 32, so the parity of b never changes: all
-  128 decision sequences end on even codes from 8 to 42 (the clamps at 6 and 57 bring a few odd
-  codes near the ends). Found by enumerating the sequences in the Python model (branch
-  helper-model, not merged). A balance that falls on an odd code is then left to the fine phase,
-  whose range (1.5 to 2.1 coarse steps) is centred on the parked code: at tt the model ends on
-  bank 18 with the fine code at its top (62), about 0.6% high. Fix, not made yet: a last coarse
-  trial that chooses between b and b + 1 (a step of 0 or 1), with the logic's bench landing on
-  every bank code.
+- **The coarse search reached even bank codes only (mended).** rtl/rt_search.sv moved b by plus
+  or minus each of its steps 16, 10, 6, 4, 2, 1, 1 from 32, so the parity of b never changed: all
+  128 decision sequences ended on even codes from 8 to 42 (the clamps at 6 and 57 brought a few
+  odd codes near the ends). Found by enumerating the sequences in the Python model (branch
+  helper-model, not merged). A balance on an odd code was left to the fine phase, whose range
+  (1.5 to 2.1 coarse steps) is centred on the parked code: at tt the model ended on bank 18 with
+  the fine code at its top (62), about 0.6% high. Fix: the coarse estimate is the half-integer
+  c = b + 0.5 from 31.5, each pair (b - D, b + D + 1) is centred on it, trials 0..5 move it by
+  16, 10, 6, 4, 2, 1, and the seventh coarse trial ends on b or b + 1; same 11 trials and 37
+  clocks. An enumeration over balance points 7 to 56 (ideal comparator) gives a largest coarse
+  error of 0.5 codes against 1.0 before, and 0.5 plus the comparator's band against 1.0 plus it.
+  tests/tb_rt_search.sv now checks that with no offset the coarse phase ends within 0.8 codes of
+  the carrier's code (half a code and the pair's own asymmetry, about 0.3): the old logic fails 4
+  of its cases (up to 1.10 codes), the new ends within -0.30 to +0.70.
 - **Gear at 25 ps reads the tank's resonance 3.3% low (open; it puts every calibrated-peak
   figure in doubt).** Copies of reactancetrim_core at fixed codes (14, 6, tt) from the .ac's
   operating point, tone and frequency steps as in the cal bench (branch helper-model): 2.1287 GHz
@@ -280,6 +285,18 @@ where the entry says so.
   shortened.
 - **NB_DRV taken from the core's own diode loaded the core** with the driver's gate network and
   the core did not start within 3 us. Fix: a separate replica diode for NB_DRV.
+- **One mismatch sample calibrated 3.3% low at 10.7 mW (peak_mismatch).** The whole run's five
+  cal samples drew 10.7 to 25.8 mW against 18.1 mW nominal, and sample 3 ended at bank 24, fine 2
+  with 2.6 dB of gain. Cause, from that sample's own netlist run 1.3 us with no tone: the bias
+  core's current halved (RC's drop 21 mV against 43 mV), and with it every bias: VCAS 1.42 V
+  against 1.84 V, the driver's X node 0.29 V, VDD18 current 3.7 mA against 7.6 mA. The core's
+  current is set by the difference of two gate-source voltages, 0.054 V with K = 2, so a
+  threshold mismatch of some 20 mV between the single-finger MN1 and MN2 halves it; ten
+  fixed-seed samples of the bias bench (a stretch row added in a scratch copy) spread the
+  driver's current from 1.8 to 11.7 mA, sigma 49% of the mean. Fix: K = 8 (0.141 V from the
+  table), two units a side and two units in the NB_DRV replica: 6.7 to 9.1 mA over the same ten
+  seeds (sigma 10.7%); K = 4 gave 20%, K = 8 with one unit 17%. It costs about 0.27 mW from
+  VDD33, and RC was set for 8.1 mA at tt (5.7 at ss_cold, 12.3 at ff_hot, bias bench).
 - **Small-signal gm 47 to 52 mS:** current lost at the cascode node. Fix: cascode node raised to
   about 0.5 V, M1 W 400, M2 W 260.
 
