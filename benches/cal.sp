@@ -3,8 +3,8 @@
 * macro's own decoupling; RST_N (through a kit buffer) is released at 1.5 us, after the fine DAC has
 * started (its VTAP stays within 5 mV of its operating point from 1.08 / 1.29 / 1.07 us at tt /
 * ss_cold / ff_hot in the startup bench; released at 300 ns, the search ran on a DAC still
-* slewing, failure notes); the 20 MHz clock comes from a 50 ohm source through a kit buffer with real edges; the tone comes from a 50 ohm
-* source; RFOUT is loaded by 50 ohm.
+* slewing, failure notes); the 20 MHz clock comes from a 50 ohm source through a kit buffer with
+* real edges; the tone comes from a 50 ohm source; RFOUT is loaded by 50 ohm.
 * After DONE (bypass open, final code held by the logic) the same transient, with no rebuilt
 * circuit (DR8), steps the tone through 7 frequencies, f0 x (1 + k x 2.5%), k = -3..3,
 * 16 ns each; benches/cal_post.py takes the tone's amplitude at T and RFOUT in the last 8 ns of
@@ -57,7 +57,13 @@ XMAC rfin rfout vdd18 vdd33 0 clk rstn done calfail reactancetrim
 + v(xmac.k5) v(xmac.k4) v(xmac.k3) v(xmac.k2) v(xmac.k1) v(xmac.k0)
 + v(xmac.f5) v(xmac.f4) v(xmac.f3) v(xmac.f2) v(xmac.f1) v(xmac.f0)
 + v(xmac.xcore.vdet) v(xmac.xcore.vheld) v(xmac.cmp)
-.options method=gear klu
+* Integration: trapezoidal at a 25 ps step (18.7 points a period of 2.14 GHz). A fixed step warps
+* a tank's resonance: trapezoidal reads it 0.92% low here, gear (second order) 3.4% low, and gear
+* also damps the tank (tools/integration_check.py, its tests hold this bench's warp under 1%).
+* With gear at 25 ps the search chose codes that truly resonated about 3.4% above the carrier and
+* the bench's own peak read hid it (failure notes); 12.5 ps trapezoidal (0.23%) more than doubles
+* the run.
+.options method=trap klu
 .csparam tsw = {t_sw}
 .csparam tseg = {t_seg}
 .csparam trel = {t_rel}

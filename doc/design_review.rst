@@ -212,9 +212,10 @@ Repairs after the first whole circuit (R1 to R7)
        fell into a relaxation cycle), so the fine phase walked to its bottom code. Mended
        (start-up circuit, 66 deg, reset released after the DAC is ready; ``startup`` prints
        the DAC's ready time): ``cal`` at tt (extracted) reads 2.146 GHz (+0.28%, bank 14,
-       fine 6). Found since (failure notes): the cal's integration (gear, 25 ps) reads the
-       tank's resonance about 3.3% low, so the codes it picks truly resonate about 3.4% above
-       the carrier: the error budget's largest term is the bench's own, and it is open
-       (pending cal_integration); the search also ended its coarse phase on even codes only,
+       fine 6). Found since (failure notes): the cal's integration (gear, 25 ps) read the
+       tank's resonance 3.4% low, so the codes it picked truly resonated about 3.4% above
+       the carrier: the error budget's largest term was the bench's own. Mended to 0.92%
+       (trapezoidal at 25 ps; tools/integration_check.py and its tests hold the bench's warp
+       under 1%); the 0.92% stays in the budget (pending cal_integration); the search also ended its coarse phase on even codes only,
        mended (half-integer coarse centres and a last coarse trial ending on b or b + 1;
        tests/tb_rt_search.sv checks the coarse end within 0.8 codes)

@@ -120,19 +120,28 @@ VB forced from a source, a MIM in place of the bank, schematic, tt unless said o
   tests/tb_rt_search.sv now checks that with no offset the coarse phase ends within 0.8 codes of
   the carrier's code (half a code and the pair's own asymmetry, about 0.3): the old logic fails 4
   of its cases (up to 1.10 codes), the new ends within -0.30 to +0.70.
-- **Gear at 25 ps reads the tank's resonance 3.3% low (open; it puts every calibrated-peak
-  figure in doubt).** Copies of reactancetrim_core at fixed codes (14, 6, tt) from the .ac's
-  operating point, tone and frequency steps as in the cal bench (branch helper-model): 2.1287 GHz
-  with gear at 25 ps (the cal and im3 benches' method), 2.1985 GHz with gear at 10 ps, 2.1903 GHz
-  with the trapezoidal rule at 25 ps, about 2.21 GHz in the .ac. Cause: the integration's own
-  frequency warping at 18.7 points a period of 2.14 GHz (second-order gear about -3.3%,
-  trapezoidal about -0.9% there). So the cal bench simulates a tank some 3.3% low: its search
-  chooses codes that truly resonate about 3.4% above the carrier, and its own read of the peak,
-  made with the same method, hides it. This is also the gap between the transient and the .ac
-  found at the bank's MSB boundary (above) and in the first whole run at codes (24, 2). Not
-  mended: the cal at gear 10 ps or trapezoidal at 12.5 ps takes two to three times as long
-  (already about 32 minutes at tt); the calibrated peaks of the results table stand on the
-  25 ps method.
+- **Gear at 25 ps read the tank's resonance 3.4% low (mended to 0.92%: trapezoidal at 25 ps).**
+  Copies of reactancetrim_core at fixed codes (14, 6, tt) from the .ac's operating point, tone
+  and frequency steps as in the cal bench (branch helper-model): 2.1287 GHz with gear at 25 ps
+  (the cal bench's method then), 2.1985 GHz with gear at 10 ps, 2.1903 GHz with the trapezoidal
+  rule at 25 ps, about 2.21 GHz in the .ac. Cause: the integration's own frequency warping at
+  18.7 points a period of 2.14 GHz. tools/integration_check.py rings a parallel RLC (2.14 GHz,
+  Q 20) in ngspice with a bench's method and step and prints the warp beside the method's pole
+  mapping: gear 25 ps -3.365% (theory -3.365%), trapezoidal 25 ps -0.925% (-0.924%),
+  trapezoidal 12.5 ps -0.234%, gear 12.5 ps -0.917%; gear also damps the tank (a ring at gear
+  25 ps kept 0.019 V of 1 V after 10 ns against 0.045 V trapezoidal). So the cal bench
+  simulated a tank 3.4% low: its search chose codes that truly resonated about 3.4% above the
+  carrier, its own read of the peak, made with the same method, hid it, and its gain read low.
+  This was also the gap between the transient and the .ac found at the bank's MSB boundary
+  (below) and in the first whole run at codes (24, 2). Fix: cal.sp integrates trapezoidally at
+  25 ps; a test holds its warp under 1% (tests/test_integration_check.py). The cal at tt
+  (extracted stack, K = 8 bias, scratch copy) then ends at bank 18, fine 46 (14, 54 with gear),
+  reads 2.1471 GHz and 7.23 dB (6.47 dB with gear). Left: the 0.92% warp itself, so the
+  calibrated codes truly resonate about 0.9% above the bench's read (pending cal_integration).
+  Gear at 10 ps failed on a time step too small at 62.5 ns (a clock edge during the supply
+  ramp); trapezoidal at 12.5 ps had not ended after 100 minutes at tt with eight runs sharing
+  the cores (stopped), against 68 minutes at 25 ps. The im3 bench integrates with gear at 10 ps
+  (-0.59%), which places its tones that much off the transient's own tank; not changed.
 - **The calibration at the bank's MSB boundary did not end on the boundary (open).** make cal-msb
   (doc/cal_msb.md) took the carrier from the msb_freq bench, the mean of the .ac peaks at bank
   codes 31 and 32 (2.0383 GHz at tt); the whole-circuit cal at that carrier ended at bank 24,
