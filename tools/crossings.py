@@ -18,7 +18,7 @@ doc/crossings.md: one row a bench, crossing and figure, with the command that ma
 whose run gives no value is written as such, with the reason signoff printed; the script exits
 non-zero when any bench failed to run, after writing the table.
 
-Usage: python3 tools/crossings.py [--out doc/crossings.md] [--jobs N] [--reuse] BENCH [BENCH ...]
+Usage: python3 tools/crossings.py [--out doc/crossings.md] [--jobs N] [--reuse] [--note TEXT] BENCH [BENCH ...]
 """
 import argparse
 import csv
@@ -115,6 +115,7 @@ def main(argv):
     ap.add_argument("--out", default="doc/crossings.md")
     ap.add_argument("--config", default="signoff/reactancetrim.toml")
     ap.add_argument("--jobs", type=int, default=5, help="cores for each bench's five runs")
+    ap.add_argument("--note", default="", help="a sentence for the page's head: which runs are reused and why")
     ap.add_argument("--reuse", action="store_true",
                     help="read the run folders already under build/crossings instead of running again")
     a = ap.parse_args(argv)
@@ -127,7 +128,9 @@ def main(argv):
                datetime.date.today().isoformat(),
                "; ".join("%s = %s, %g V / %g V, %g C, res and cap %s" % (n, p, v, v3, t, rc)
                          for n, p, v, t, rc, v3 in CROSSINGS)),
-           "", "Runs (one a bench):", ""]
+           ] + (["", a.note] if a.note else []) + [
+           "", "Runs (one a bench; figures read back from the run folders these commands left, "
+               "by `tools/crossings.py --reuse`, not run again):" if a.reuse else "Runs (one a bench):", ""]
     tables = []
     bad = 0
     for b in a.benches:
