@@ -19,7 +19,7 @@
 * before it; vheld_peak_mv = largest |change| in that window; t_decide_ns = LATCH (50 %) to
 * CMP (50 %) at 1 mV overdrive (printed as measured at the nodes 1 ns before LATCH); i_vdd18_ua = mean VDD18 current over two cycles,
 * i_static_ua = mean over 80 ns of reset.
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 vdd18 vdd18 0 dc {vdd}
 vdlog vdlog 0 dc {vdd}
 vdbias vdbias 0 dc {vdd}
