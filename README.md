@@ -39,59 +39,53 @@ VB <--[rt_vbuf, nmos input]<-- VTAP <--[rt_dac: replica + bandgap string, 6 b]<-
 
 ## Results
 
-From `build/signoff/reactancetrim/spec/table.md` of the whole sign-off run (`.ci/run` on a clean
-clone of commit bba973e, 2026-12-24, 74 minutes on 8 cores). Every figure is from the schematics
-of the blocks with the drawn rt_stack **extracted** (Magic, capacitance only, its fingers merged;
-the wells' junctions of rt_wells beside it), at the locked corners tt, ss_cold (ss, 1.62 V /
-2.97 V, -40 C) and ff_hot (ff, 1.98 V / 3.63 V, 85 C); signoff's table calls this view
-"schematic", since every block but rt_stack is one. The logic's rows come from Icarus and the
-ORFS flow. That run ended SIGNOFF FAIL on one row not then in the pending list
-(peak_mismatch, sample 3); the list now holds it, so the verdict to expect is SIGNOFF OPEN:
-nothing is signed off. `signoff run signoff/rt_stack.toml` did not run in that CI (the make
-loop stops at the first configuration that fails); run on the working tree of the same design
-before it: SIGNOFF PASS (DRC, LVS, extraction, cv_ratio 1.0693 to 1.1578).
+Read from the run folders (build/signoff/reactancetrim/spec/) of the whole sign-off run (`.ci/run` on a clean
+clone of commit 33d63fb, 2026-12-24). Every figure is from the
+schematics of the blocks with the drawn rt_stack **extracted** (Magic, capacitance only, its
+fingers merged; the wells' junctions of rt_wells beside it), at the locked corners tt, ss_cold
+(ss, 1.62 V / 2.97 V, -40 C) and ff_hot (ff, 1.98 V / 3.63 V, 85 C); signoff's table calls this
+view "schematic", since every block but rt_stack is one. The logic's rows come from Icarus and
+the ORFS flow (not in the table below). The verdict of that run had not been seen when this was
+written (below).
 
-**Read the calibrated-peak rows with care.** Found after the run (failure notes): the cal
-bench integrates with gear at 25 ps, which reads the tank's resonance about 3.3% low
-(reactancetrim_core at fixed codes: 2.1287 GHz at gear 25 ps, 2.1985 GHz at gear 10 ps, about
-2.21 GHz in the .ac). The codes the search picks then truly resonate some 3.4% above the
-carrier, and the bench's own peak read, made the same way, hides it. The rows below stand on
-that method; the pending row cal_integration keeps this open.
+**The calibrated-peak rows carry the cal bench's integration.** The cal bench integrates
+trapezoidally at 25 ps, which reads a 2.14 GHz tank's resonance 0.92% low
+(tools/integration_check.py, which rings an RLC with the bench's method and step): the codes the
+search picks truly resonate about 0.9% above the peak figures below, which the bench reads in
+the same transient (pending cal_integration). Results before this run stood on gear at 25 ps,
+which read the tank 3.4% low.
 
-| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
-|---|---|---|---|---|---|---|---|
-| calibrated tank peak, whole circuit, typical corner | at least 2.0972, at most 2.1828 | 2.1443 | GHz | tt | 2.1443 | 2.1443 | met on the schematic |
-| calibrated tank peak within 2% of 2.14 GHz, whole circuit on transistors | at least 2.0972, at most 2.1828 | 2.1475 | GHz | ff_hot | 2.1387 | 2.1475 | met on the schematic |
-| calibrated tank peak within 2% of 2.14 GHz, fixed-seed mismatch samples | at least 2.0972, at most 2.1828 | 2.0692 | GHz | tt sample 3 | 2.0692 | 2.1501 | missed on the schematic |
-| calibration ends within 2 us of reset | at most 2000 | 1814 | ns | ss_cold | 1813.8 | 1814 | met on the schematic |
-| transducer gain, 50 ohm source into 50 ohm, 2.14 GHz, after calibration | at least 6 | 6.116 | dB | ff_hot | 6.116 | 7.07 | met on the schematic |
-| power from both supplies, after calibration | at most 20 | 18.098 | mW | tt | 18.098 | 18.098 | met on the schematic |
-| lowest small-signal tank peak reaches 10% below 2.14 GHz | at most 1.926 | 1.9 | GHz | ff_hot | 1.697 | 1.9 | met on the schematic |
-| highest small-signal tank peak reaches 10% above 2.14 GHz | at least 2.354 | 2.3665 | GHz | ss_cold | 2.3665 | 2.494 | met on the schematic |
-| stack IM3 below a single varactor of equal capacitance, two 0.5 V-peak tones 10 MHz apart | at least 10 | 21.829 | dB | ss_cold | 21.829 | 23.352 | met on the schematic |
-| stack IM3 improvement, fixed-seed mismatch samples | at least 10 | 20.965 | dB | tt sample 7 | 20.965 | 24.475 | met on the schematic |
-| stack IM3 improvement reaches 18 dB (stretch) | at least 18 | 22.466 | dB | tt | 22.466 | 22.466 | met on the schematic (stretch) |
-| the model's calibrated frequency against the whole circuit on transistors | at most 1 |  | % |  |  |  | not measured |
-| the driver's Edwards-Sinsky mu factor, 0.1 to 10 GHz, least over the tuning codes | at least 1 | 1 |  | ff_hot | 1 | 1 | met on the schematic |
-| phase margin of the centre-tap buffer's loop, bypass on and off | at least 45 | 81.269 | deg | tt | 81.269 | 81.475 | met on the schematic |
-| the self-biased reference starts from zero on a supply ramp (1 = started) | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
-| self-checking bench of the search logic around the model: failed checks | at most 0 |  |  |  |  |  | not measured |
-| outputs unknown after reset in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
-| worst setup slack of the routed logic, slow and fast corners | at least 0 | 0.413 | ns | tt | 0.413 | 0.413 | met |
-| worst hold slack of the routed logic, slow and fast corners | at least 0 | 0.1585 | ns | tt | 0.1585 | 0.1585 | met |
-| routing violations of the logic's layout | at most 0 | 0 |  | tt | 0 | 0 | met |
-| stack IM3 improvement with the fine code forced to the window's top, 63 (design review DR12; the locked rows run its bottom, 0) | at least 10 | 20.015 |  | ff_hot fcode=63 | 20.015 | 24.517 | met on the schematic |
-| the fine range in coarse steps, so that a carrier at a coarse boundary stays inside it (DR12) | at least 1.5 | 1.5181 |  | ss_cold | 1.5181 | 2.1466 | met on the schematic |
-| tank peak with the bypasses on against off, at the mid codes (budget: bypass on against off) | at most 0.3 | 0.02574 | % | ss_cold | 0.023447 | 0.02574 | met on the schematic |
-| CT against the buffer's output at the end of calibration, after DONE and the bypass's opening: 1/4 LSB | at most 1.2 | 9.158 | mV | ss_cold | 6.042 | 9.158 | missed on the schematic |
-| the buffer's shortfall from the fine window's ends, codes 0 and 63, at the supplies' crossings (design review DR14) | at most 0 | 0 | mV | tt vdd=1.62 vdd33=2.97 | 0 | 0 | met on the schematic |
+| Row | Limit | Figures of the run (extracted stack) | Status in the run folders |
+|---|---|---|---|
+| calibrated peak, typical corner (function_typical) | 2.0972 to 2.1828 GHz | 2.1471 GHz at tt (bank 18, fine 46) | met |
+| calibrated peak, every corner (peak) | 2.0972 to 2.1828 GHz | tt 2.1471, ff_hot 2.1483 GHz; ss_cold still running | not judged yet |
+| calibrated peak, five fixed-seed samples (peak_mismatch) | 2.0972 to 2.1828 GHz | 2.1380 to 2.1521 GHz (banks 18 and 19) | met |
+| calibration ends within 2 us of reset (cal_time) | at most 2000 ns | 1813.8 to 1813.9 ns (tt, ff_hot, samples) | met where run |
+| transducer gain after calibration (gain) | at least 6 dB | tt 7.232, ff_hot 6.268 dB (samples 6.42 to 8.06) | met where run |
+| power, both supplies, tt (power) | at most 20 mW | 19.575 mW (ff_hot 30.7; samples 17.0 to 22.4, not judged) | met |
+| CT against VB at the end (ct_guard) | at most 1.2 mV | tt 0.558, ff_hot 1.325 mV (samples 0.55 to 2.04, not judged) | missed at ff_hot (pending) |
+| lowest small-signal peak (span_low) | at most 1.926 GHz | 1.6965 to 1.900 GHz (worst ff_hot) | met |
+| highest small-signal peak (span_high) | at least 2.354 GHz | 2.365 to 2.4935 GHz (worst ss_cold) | met |
+| stack IM3 improvement (im3) | at least 10 dB | 22.012 to 23.373 dB (worst ss_cold) | met |
+| stack IM3 improvement, ten samples (im3_mismatch) | at least 10 dB | 19.936 to 24.806 dB | met |
+| stack IM3 improvement, stretch, tt | at least 18 dB | 22.526 dB | met (stretch) |
+| IM3 improvement at the window's top, fine 63 (DR12) | at least 10 dB | 19.942 to 24.380 dB | met |
+| stability, mu from 0.1 to 10 GHz | at least 1 | 1.00002 (ff_hot); from 1 to 4 GHz at least 1.0031 | met |
+| buffer's phase margin, bypass on and off | at least 45 deg | 79.9 to 81.7 deg | met |
+| start-up from zero (startup) | 1 | 1 at three corners; DAC ready 1.048 / 1.274 / 1.059 us (tt / ss_cold / ff_hot) | met |
+| buffer's reach at the supplies' crossings (vb_reach) | at most 0 mV | 0 mV | met |
+| the model's agreement (model_agreement) | at most 1% | not built | pending |
+| logic's bench around the model (logic_bench) | 0 failures | not built | pending |
 
-Other figures of the same run: cal at tt bank 14, fine 54; ss_cold bank 10, fine 34; ff_hot
-bank 24, fine 2; DONE 1813.8 to 1814.0 ns after reset everywhere; power 11.6 mW at ss_cold and
-29.4 mW at ff_hot (the specification states power at tt only), 10.7 to 25.8 mW over the five
-samples (the spread is part of the open peak_mismatch row). Outside CI: `make crossings`
-(doc/crossings.md) and `make cal-msb` (doc/cal_msb.md, design review DR15), both with their
-misses in signoff/pending.
+Not in this table yet: the signoff verdict and its own table (the run had not ended when this
+was written, its ss_cold cal still running), the flow's and the logic's rows of the same run,
+and `signoff run signoff/rt_stack.toml`, which runs after it. The run before this one (clean
+clone of bba973e, gear at 25 ps, K = 2 bias core) read 2.1387 to 2.1475 GHz at the corners,
+peak_mismatch missed in sample 3 (2.0692 GHz), gain 6.116 dB worst and power 18.1 mW; flow
+setup 0.413 ns, hold 0.1585 ns, 0 route violations; unknown outputs 0; rt_stack SIGNOFF PASS
+on its working tree. Outside CI: `make crossings` (doc/crossings.md; bias, driver, detector and
+startup run again on this bias core) and `make cal-msb` (doc/cal_msb.md, design review DR15,
+made before these changes), both with their misses in signoff/pending.
 
 ## Pins
 

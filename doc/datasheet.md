@@ -32,7 +32,7 @@ The coil (2 nH, Q 10) sits outside the drawn core, from VDD18 to the tank node.
 | temperature | -40 to 85 C |
 | carrier | 2.14 GHz (the search centres the tank on whatever tone is present at RFIN during calibration) |
 | calibration tone | about 45 mV EMF from 50 ohm (about 0.2 V peak at the tank) |
-| RST_N release | at least 1.7 us after the supplies start to rise from zero: the fine DAC's bandgap-referenced window is ready 1.07 to 1.29 us after a 100 ns ramp at the locked corners and 0.95 to 1.66 us at the crossings (startup bench, schematic; the cal bench releases it at 1.5 us) |
+| RST_N release | at least 1.7 us after the supplies start to rise from zero: the fine DAC's bandgap-referenced window is ready 1.07 to 1.29 us after a 100 ns ramp at the locked corners and 0.94 to 1.66 us at the crossings (startup bench, schematic; 1.048 us at tt on the K = 8 bias core; the cal bench releases it at 1.5 us) |
 | RST_N timing | released in step with CLK (1 to 40 ns after a rising edge, as the flow's constraints assume): there is no reset synchroniser inside |
 
 ## Calibration sequence
@@ -42,8 +42,10 @@ The coil (2 nH, Q 10) sits outside the drawn core, from VDD18 to the tank node.
 2. RST_N rises. Each trial takes three clocks: the first member of a pair of bank codes is
    loaded and its detector amplitude held on a capacitor; the second member is loaded; the
    comparator decides which side of the pair's centre the resonance lies.
-3. Coarse phase: 7 trials on the bank (steps 16, 10, 6, 4, 2, 1, 1; pairs 6 codes either side),
-   fine code parked at 32.
+3. Coarse phase: 7 trials on the bank, fine code parked at 32. The estimate is a half-integer
+   code (from 31.5), each pair (b - D, b + D + 1) centred on it with D at least 6; six trials
+   move it by 16, 10, 6, 4, 2, 1 and the seventh ends on the code next to it (b or b + 1), so
+   every bank code from 6 to 57 can be the result.
 4. Fine phase: 4 trials on the fine DAC (steps 16, 8, 4, 2), the bank held.
 5. The final codes are loaded with the bypasses on and held two clocks; the bypasses open; DONE
    rises on the next clock, the 37th after reset's release (1.85 us at 20 MHz). CAL_FAIL rises
