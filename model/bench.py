@@ -48,6 +48,14 @@ from rtmodel import ModelError  # noqa: E402
 F0 = 2.14e9
 A_CAL = 0.045           # the whole run's source EMF (the cal bench's), V
 T_SW = 2000e-9          # start of the frequency steps in the whole run
+# The whole run's integration. Gear (BDF2) at the cal bench's 25 ps, 18.7 points a period of the
+# 2.14 GHz tone, warps a resonator's frequency by -3.3% (its numerical admittance of a capacitor
+# and an inductor at that step); trapezoidal at 25 ps by -0.9%, at 12.5 ps by -0.24%. Measured
+# on reactancetrim_core at fixed codes (bank 14, fine 6, bypass off) from its operating point,
+# tt: gear 25 ps read the peak at 2.1287 GHz, trapezoidal 25 ps at 2.1903 GHz, and the .ac of
+# the same state resonates near 2.21 GHz. The whole run uses trapezoidal at 12.5 ps.
+METHOD = "trap"
+T_STEP = 12.5e-12
 STEPS = [-3, -2, -1, 0, 1, 2, 3]
 SPACING = 0.025
 TAIL = 8e-9
@@ -241,7 +249,7 @@ def main():
             f.write("set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n")
     stdcells = os.path.join(pdk, "sky130A", "libs.ref", "sky130_fd_sc_hd", "spice", "sky130_fd_sc_hd.spice")
     subs = {"HEADER": header, "NETLIST": netlist, "TOP": "top.spice", "STDCELLS": stdcells,
-            "TSW": "%gn" % (T_SW * 1e9), "F0": "%g" % F0,
+            "TSW": "%gn" % (T_SW * 1e9), "F0": "%g" % F0, "METHOD": METHOD, "TSTEP": "%gp" % (T_STEP * 1e12),
             "SB": " ".join(str(s[0]) for s in STATES), "SF": " ".join(str(s[1]) for s in STATES),
             "SY": " ".join(str(s[2]) for s in STATES)}
     for name in ("whole", "tank", "detector", "hold", "settle", "cv"):
@@ -339,6 +347,8 @@ def main():
         ("im3_chain_dbc", levels[-1][1]),
         ("im3_single_dbc", levels[-1][2]),
         ("im3_improvement_db", levels[-1][3]),
+        ("whole_step_ps", T_STEP * 1e12),
+        ("whole_trap_shift_est_pct", -100 * (2 * math.pi * F0 * T_STEP) ** 2 / 12),
         ("bench_s", time.time() - t_start),
     ]
     for name, v in figs:

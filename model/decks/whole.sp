@@ -5,6 +5,8 @@
 * the clock's first rising edge, as in the cal bench). Supplies through bond wires (1 nH, 0.1
 * ohm); the 20 MHz clock and the reset from 50 ohm sources through kit buffers; the tone from a 50
 * ohm source (the cal bench's 0.045 V EMF, about 0.2 V peak at T); RFOUT into 50 ohm.
+* Integration: @METHOD@ with steps of at most @TSTEP@ (model/bench.py gives the reason: gear at
+* 25 ps, the cal bench's, reads the tank's resonance about 3.3% low).
 * After DONE the same transient steps the tone through 7 frequencies, f0 x (1 + k x 2.5%),
 * k = -3..3, 16 ns each, from t_sw; model/bench.py fits the tank's resonance to the tone's
 * amplitude at T in the last 8 ns of each step (tools/rtmeas.py), as benches/cal_post.py does.
@@ -54,7 +56,7 @@ XMAC rfin rfout vdd18 vdd33 0 clk rstn done calfail reactancetrim
 + v(xmac.k5) v(xmac.k4) v(xmac.k3) v(xmac.k2) v(xmac.k1) v(xmac.k0)
 + v(xmac.f5) v(xmac.f4) v(xmac.f3) v(xmac.f2) v(xmac.f1) v(xmac.f0)
 + v(xmac.xcore.vdet) v(xmac.xcore.vheld) v(xmac.cmp)
-.options method=gear klu
+.options method=@METHOD@ klu
 .csparam tsw = {t_sw}
 .csparam tseg = {t_seg}
 .csparam trel = {t_rel}
@@ -64,7 +66,7 @@ XMAC rfin rfout vdd18 vdd33 0 clk rstn done calfail reactancetrim
 .control
 set num_threads=1
 let tstop = tsw + 7*tseg
-tran 25p $&tstop 0 25p
+tran @TSTEP@ $&tstop 0 @TSTEP@
 meas tran t_done when v(done)=0.9 rise=1
 echo "$&tsw $&tseg $&acal $&t_done $&f0v $&trel" > whole_info.txt
 * each trial: the codes of its two members (1 ns before the second member is loaded, and 1 ns
