@@ -54,8 +54,11 @@ T_SW = 2000e-9          # start of the frequency steps in the whole run
 # on reactancetrim_core at fixed codes (bank 14, fine 6, bypass off) from its operating point,
 # tt: gear 25 ps read the peak at 2.1287 GHz, trapezoidal 25 ps at 2.1903 GHz, and the .ac of
 # the same state resonates near 2.21 GHz. The whole run uses trapezoidal at 12.5 ps.
+# At tt on a shared machine the whole run at 12.5 ps did not end within 40 minutes (the bench's
+# first time-out); RT_MODEL_TSTEP_PS in the environment sets a coarser step for a quick look
+# (25: -0.9% of warping), printed as whole_step_ps, never for sign-off.
 METHOD = "trap"
-T_STEP = 12.5e-12
+T_STEP = float(os.environ.get("RT_MODEL_TSTEP_PS", "12.5")) * 1e-12
 STEPS = [-3, -2, -1, 0, 1, 2, 3]
 SPACING = 0.025
 TAIL = 8e-9

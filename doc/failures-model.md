@@ -13,10 +13,24 @@
   made here): a last coarse trial that chooses between b and b + 1 (a step of 1 or 0 rather than
   plus or minus 1), or a fine range of at least two coarse steps; the logic's bench should then
   land on every bank code.
+- **Gear integration at 25 ps reads the tank's resonance 3.3% low.** The model, from .ac of the
+  core, put the whole circuit's calibrated codes (bank 14, fine 6, tt) at 2.22 GHz where the
+  whole-circuit transient (gear, 25 ps, as the cal bench) read 2.146 GHz. A transient of
+  reactancetrim_core alone at those codes from its operating point, tone and frequency steps as
+  in the cal bench, read 2.1287 GHz with gear at 25 ps, 2.1985 GHz with gear at 10 ps and
+  2.1903 GHz with the trapezoidal rule at 25 ps, with the same node voltages (VB 1.8555 V, the
+  bank's off drains 2.549 V) as the .ac's operating point. Cause: the integration's own
+  frequency warping at 18.7 points a period of 2.14 GHz (BDF2: -3.3%; trapezoidal: -0.9%), not
+  the circuit. So every transient of this project at gear 25 ps (cal, and im3's tank) simulates a
+  tank about 3.3% low: the cal bench's search chooses codes that truly resonate about 3.4% above
+  the carrier, and its own read of the peak hides it. Fix in the model bench: trapezoidal at
+  12.5 ps (-0.24% by the same estimate); the cal bench is not changed here.
 - **The whole-circuit run stays long even from its operating point.** The model bench's
   whole-circuit transient (model/decks/whole.sp: supplies up and the fine DAC settled at t = 0,
-  reset released at 50 ns, 2.11 us at 25 ps steps) took the time recorded in model/bench.py's
-  head at tt, against the 12 minutes planned. Cause: about 900 MOSFETs at a step bounded by the
-  2.14 GHz tone, and ngspice lowers trtol to 1 when XSPICE devices (the logic's d_cosim and
-  bridges) are present. Not mended: shortening the run further would need fewer devices (the
-  fine DAC's 394) or a larger step, which the tone's 16 points a period forbid.
+  reset released at 50 ns, DONE 1814 ns after it, 2.11 us in all) took 19.6 minutes at tt with
+  gear at 25 ps (a machine shared with four other ngspice runs), and with the trapezoidal rule
+  at 12.5 ps had not ended after 40 minutes (the bench's first time-out, now 90), against the 12
+  minutes planned. Cause: about 900 MOSFETs at a step bounded by the 2.14 GHz tone (and, for
+  an accurate resonance, by the integration's warping, above), and ngspice lowers trtol to 1
+  when XSPICE devices (the logic's d_cosim and bridges) are present. Not mended: a shorter run
+  needs fewer devices (the fine DAC's 394) or a larger step, which the warping forbids.
