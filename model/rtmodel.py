@@ -8,15 +8,17 @@ The model reads like its equations:
        C(b, f) = C_fix + C_bank(b) + C_chain(VB(f)),   f_res = 1 / (2 pi sqrt(L C)).
    `Tank` holds these parts as the block simulations give them (`fit_tank` takes L and each
    state's C and G from the admittance at T).
-2. The balanced search, step by step as rtl/rt_search.sv does it (`search`): the coarse phase on
-   the bank code b with the fine code parked at 32, pairs (b - D, b + D), D = max(step, 6),
-   steps 16 10 6 4 2 1 1, b clamped to [6, 57]; then the fine phase with b held, pairs
-   (b - 6, f) and (b + 6, f), steps 16 8 4 2 on f, saturated to [0, 63]; cal_fail when b ends at
-   a clamp. Each trial's decision (`Decision`): the first member's amplitude at T (the tank's
-   response at the carrier) goes through the detector (VDET against the amplitude) and is held
-   with the hold's pedestal; the second member's goes through the detector live; the comparator
-   says 1 when VDET(second) - VHELD exceeds its offset. Each member's capacitance carries the
-   settling residue of the code before it: C_eff = C(target) + rho (C(previous) - C(target)).
+2. The balanced search, step by step as rtl/rt_search.sv does it (`search`). Coarse phase on the
+   bank with the fine code parked at 32: the estimate is the half-integer c = b + 0.5 from 31.5,
+   each pair (b - D, b + D + 1) with D = max(step, 6); trials 0..5 move b by +-16, 10, 6, 4, 2, 1
+   (b clamped to [6, 56]) and trial 6 ends the phase on b or b + 1. Fine phase with b held: pairs
+   (b - 6, f) and (b + 6, f), f from 32 by +-16, 8, 4, 2, saturated to [0, 63]; cal_fail when b
+   ends at 6 or 57. Each trial's decision (`Decision`): the first member's amplitude at T (the
+   tank's response at the carrier) goes through the detector (VDET against the amplitude) and is
+   held with the hold's pedestal; the second member's goes through the detector live; the
+   comparator says 1 when VDET(second) - VHELD exceeds its offset. Each member's capacitance
+   carries the settling residue of the code before it: C_eff = C(target) + rho (C(previous) -
+   C(target)).
 3. IM3 of the chain and of a single varactor of equal capacitance (`im3_dbc`, `chain_charge`):
    a chain of N anti-series devices (gates outside) under a voltage forced at T; every inner node
    (taps and inner gates) floats at RF, so by charge balance one charge q passes through every
@@ -27,6 +29,7 @@ The model reads like its equations:
 
 Every function raises ModelError on input it cannot use; nothing returns a default.
 """
+import json
 import math
 
 import numpy as np
@@ -37,11 +40,12 @@ class ModelError(Exception):
 
 
 # ---- constants of rtl/rt_search.sv
-COARSE_STEPS = (16, 10, 6, 4, 2, 1, 1)
+COARSE_STEPS = (16, 10, 6, 4, 2, 1, 0)   # the last coarse trial (step 0) ends on b or b + 1
 FINE_STEPS = (16, 8, 4, 2)
 DB = 6
 BLO, BHI = DB, 63 - DB
-BMID = FMID = 32
+BSTART = 31                               # c = b + 0.5 = 31.5 at reset
+BMID = FMID = 32                          # the codes on the outputs after reset
 
 
 def _finite(name, *xs):
@@ -256,7 +260,27 @@ def _sat6(v):
 
 
 def _clampb(v):
-    return BLO if v < BLO else BHI if v > BHI else v
+    """b's clamp in the coarse trials 0..5: [BLO, BHI - 1], so that b + 1 stays within BHI."""
+    return BLO if v < BLO else BHI - 1 if v > BHI - 1 else v
+
+
+def trial_pair(i, b, f):
+    """The two members (bank, fine) of trial i with the register values b and f."""
+    if i < len(COARSE_STEPS):
+        d = max(COARSE_STEPS[i], DB)
+        return (_sat6(b - d), FMID), (_sat6(b + d + 1), FMID)
+    return (_sat6(b - DB), f), (_sat6(b + DB), f)
+
+
+def trial_next(i, b, f, c):
+    """b and f after trial i's decision c (1: the resonance lies above the pair's centre)."""
+    if i == len(COARSE_STEPS) - 1:
+        return (b + 1 if c else b), f
+    if i < len(COARSE_STEPS):
+        step = COARSE_STEPS[i]
+        return _clampb(b + step if c else b - step), f
+    step = FINE_STEPS[i - len(COARSE_STEPS)]
+    return b, _sat6(f + step if c else f - step)
 
 
 def search(amp_at, decision, c_at=None):
@@ -266,7 +290,7 @@ def search(amp_at, decision, c_at=None):
     capacitance dc added (the settling residue); decision: a Decision. c_at(f): the chain's
     capacitance at fine code f (for the residue); without it there is no residue.
     Returns (b, f, cal_fail, trace), trace a list of (first (b, f), second (b, f), cmp)."""
-    b, f = BMID, FMID
+    b, f = BSTART, FMID
     prev = (BMID, FMID)
     trace = []
 
@@ -276,22 +300,13 @@ def search(amp_at, decision, c_at=None):
             dc = decision.rho * (c_at(before[1]) - c_at(code[1]))
         return amp_at(code[0], code[1], dc)
 
-    for i, step in enumerate(COARSE_STEPS + FINE_STEPS):
-        if i < len(COARSE_STEPS):
-            d = max(step, DB)
-            first = (_sat6(b - d), FMID)
-            second = (_sat6(b + d), FMID)
-        else:
-            first = (_sat6(b - DB), f)
-            second = (_sat6(b + DB), f)
+    for i in range(len(COARSE_STEPS) + len(FINE_STEPS)):
+        first, second = trial_pair(i, b, f)
         a1 = member(first, prev)
         a2 = member(second, first)
         c = decision.cmp(a1, a2)
         trace.append((first, second, c))
-        if i < len(COARSE_STEPS):
-            b = _clampb(b + step if c else b - step)
-        else:
-            f = _sat6(f + step if c else f - step)
+        b, f = trial_next(i, b, f, c)
         prev = second
     return b, f, b in (BLO, BHI), trace
 
@@ -411,3 +426,76 @@ def element_im3(dev, v0, amp, n=8):
     q0 = float(dev._q(v0))
     single = im3_dbc(lambda v: (dev.charge(v0 + v) - q0) / n, amp)
     return chain, single, single - chain
+
+
+# ---- the model's parameters as a record (JSON), written by model/bench.py at a corner
+
+TANK_KEYS = ("l_h", "codes", "vb", "c_ref", "g_ref", "bank_dc", "bank_dg", "byp_dc", "byp_dg",
+             "g_slope", "bank_dgs", "byp_dgs", "f_ref")
+DECISION_KEYS = ("amp_v", "vdet_v", "ped_lvl_v", "ped_v", "offset_v", "rho")
+PARAM_KEYS = ("corner", "about", "tank", "decision", "i_drv_a_per_v", "a_cal_v", "f0_hz", "device_cv")
+
+
+def _plain(x):
+    a = np.asarray(x, float)
+    return float(a) if a.ndim == 0 else [float(v) for v in a]
+
+
+def params_dict(corner, about, tank, decision, i_drv, a_cal, f0, dev):
+    """The parameters of one corner as plain numbers (for save_params)."""
+    return {
+        "corner": str(corner), "about": str(about),
+        "tank": {"l_h": tank.l_h, "codes": _plain(tank.codes), "vb": _plain(tank.vb),
+                 "c_ref": _plain(tank.c_ref), "g_ref": _plain(tank.g_ref),
+                 "bank_dc": _plain(tank.bank_dc), "bank_dg": _plain(tank.bank_dg),
+                 "byp_dc": _plain(tank.byp_dc), "byp_dg": _plain(tank.byp_dg),
+                 "g_slope": _plain(tank.g_slope), "bank_dgs": _plain(tank.bank_dgs),
+                 "byp_dgs": _plain(tank.byp_dgs), "f_ref": tank.f_ref},
+        "decision": {"amp_v": _plain(decision.amp), "vdet_v": _plain(decision.vdet),
+                     "ped_lvl_v": _plain(decision.ped_lvl), "ped_v": _plain(decision.ped),
+                     "offset_v": decision.offset, "rho": decision.rho},
+        "i_drv_a_per_v": float(i_drv), "a_cal_v": float(a_cal), "f0_hz": float(f0),
+        "device_cv": {"v": _plain(dev.v), "c": _plain(dev.c)},
+    }
+
+
+def save_params(path, params):
+    with open(path, "w") as f:
+        json.dump(params, f, indent=1, sort_keys=True)
+        f.write("\n")
+
+
+def load_params(path):
+    """A parameter record -> dict with 'tank' (Tank), 'decision' (Decision), 'device' (Varactor)
+    and the scalars. Raises ModelError on a missing file, a missing or unknown key, or a value the
+    classes refuse."""
+    try:
+        with open(path) as f:
+            raw = json.load(f)
+    except OSError as e:
+        raise ModelError("parameters: cannot read %s: %s" % (path, e))
+    except ValueError as e:
+        raise ModelError("parameters: %s is not JSON: %s" % (path, e))
+    if not isinstance(raw, dict) or set(raw) != set(PARAM_KEYS):
+        raise ModelError("parameters: %s holds keys %s, expected %s"
+                         % (path, sorted(raw) if isinstance(raw, dict) else type(raw).__name__,
+                            sorted(PARAM_KEYS)))
+    t, d, cv = raw["tank"], raw["decision"], raw["device_cv"]
+    if not isinstance(t, dict) or set(t) != set(TANK_KEYS):
+        raise ModelError("parameters: the tank's keys are %s, expected %s" % (sorted(t), sorted(TANK_KEYS)))
+    if not isinstance(d, dict) or set(d) != set(DECISION_KEYS):
+        raise ModelError("parameters: the decision's keys are %s, expected %s"
+                         % (sorted(d), sorted(DECISION_KEYS)))
+    if not isinstance(cv, dict) or set(cv) != {"v", "c"}:
+        raise ModelError("parameters: device_cv needs v and c")
+    try:
+        tank = Tank(**t)
+        dec = Decision(**d)
+        dev = Varactor(cv["v"], cv["c"])
+        scal = {k: float(raw[k]) for k in ("i_drv_a_per_v", "a_cal_v", "f0_hz")}
+    except (TypeError, ValueError) as e:
+        raise ModelError("parameters: %s: %s" % (path, e))
+    _finite("parameters", *scal.values())
+    out = dict(scal, corner=str(raw["corner"]), about=str(raw["about"]), tank=tank, decision=dec,
+               device=dev)
+    return out

@@ -90,7 +90,7 @@ class TestSearch(unittest.TestCase):
         b, f, fail, trace = rtmodel.search(amp_fn(t), ideal_decision())
         self.assertEqual((b, f, fail), (24, 30, False))
         self.assertEqual(len(trace), 11)
-        self.assertEqual(trace[0][:2], ((16, 32), (48, 32)))       # the first pair: 32 -+ 16
+        self.assertEqual(trace[0][:2], ((15, 32), (48, 32)))       # the first pair: 31.5 -+ 16.5
         self.assertEqual(trace[7][:2], ((18, 32), (30, 32)))       # first fine pair: b -+ 6
         self.assertAlmostEqual(t.f_res(b, f, bypass=True) / F0, 1.0, places=9)
 
@@ -134,6 +134,22 @@ class TestSearch(unittest.TestCase):
         # loads 16 after 32: rho x (C(32) - C(16)) = 0.25 x 16 C_F
         self.assertTrue(any(abs(x - 0.25 * 16 * C_F) < 1e-25 for x in seen))
         self.assertTrue(all(x == 0 for x in seen[:14]))     # the coarse phase: the fine code stays
+
+
+    def test_every_bank_code_reached(self):
+        # with an ideal comparator the coarse phase ends on the code nearest the balance: a
+        # carrier at each bank code b (fine parked) ends the coarse phase on b, odd codes too
+        for bc in range(rtmodel.BLO + 1, rtmodel.BHI):
+            t = linear_tank(C_RES - bc * C_B - 32 * C_F)
+            _, _, _, tr = rtmodel.search(amp_fn(t), ideal_decision())
+            self.assertEqual(tr[7][0][0] + rtmodel.DB, bc, "carrier at bank %d" % bc)
+
+    def test_coarse_ends_either_side_of_a_half_code(self):
+        # balance at 20.4 ends on 20, at 20.6 on 21 (unequal in both orders)
+        for frac, want in ((20.4, 20), (20.6, 21)):
+            t = linear_tank(C_RES - frac * C_B - 32 * C_F)
+            _, _, _, tr = rtmodel.search(amp_fn(t), ideal_decision())
+            self.assertEqual(tr[7][0][0] + rtmodel.DB, want)
 
 
 class TestDecision(unittest.TestCase):
