@@ -7,7 +7,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all rtl layout extracted layout-png gmid cal cal-msb check test tb-search reset-test flow signoff crossings clean
+.PHONY: all rtl layout extracted layout-png gmid cal cal-msb model-params records check test tb-search reset-test flow signoff crossings clean
 
 all: rtl layout
 
@@ -69,6 +69,21 @@ crossings: rtl
 # CI (design review DR15; three cal runs in parallel, about half an hour): writes doc/cal_msb.md
 cal-msb: rtl layout extracted
 	$(PYTHON) tools/cal_msb.py
+
+# the model's parameter records at the three locked corners (committed in model/records/): the model
+# bench through signoff at each corner, its whole-circuit run included (about an hour each, three
+# at once), outside CI
+MODEL_CORNERS := tt ss_cold ff_hot
+model-params: rtl layout extracted
+	$(SIGNOFF) sim signoff/reactancetrim.toml model --corner tt,ss_cold,ff_hot -j 3 --out build/model-params
+	@mkdir -p model/records
+	for c in $(MODEL_CORNERS); do cp build/model-params/spec/model/$$c/model_params.json model/records/params_$$c.json || exit 1; done
+
+# the model's records too long for CI and the datasheet's curves (doc/model_records.md and its PNGs),
+# from the committed parameter records and the im3 bench's figures of a whole run; needs matplotlib
+records:
+	$(PYTHON) model/records.py doc/model_records.md $(foreach c,$(MODEL_CORNERS),model/records/params_$(c).json) \
+	  --png-dir doc --im3 model/records/im3_bench.txt
 
 # the project's own tests (measurement code)
 test:

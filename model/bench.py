@@ -20,12 +20,16 @@ Whole circuit (whole.sp): the macro on transistors calibrating itself, logic act
 from its operating point with the supplies up and reset released at 50 ns; then the tone steps
 through 7 frequencies and the tank's peak is fitted as the cal bench's post does it.
 
-Prints (name = number): freq_diff_pct (the row: |model / whole - 1| x 100 of the calibrated peak),
-model_peak_ghz, whole_peak_ghz, the calibrated codes of both, how many of the 11 trials the model
-decides as the transistors did, done_ns, the parameters, and IM3 of the chain and of a single
-device of equal capacitance at two 0.5 V tones (model; the table against the tone level is in
-$SIGNOFF_DIR/model_im3_levels.txt). Exits non-zero, saying why, when a simulation fails or an
-output is missing or garbled.
+Prints (name = number): freq_diff_pct (the row: |model / whole - 1| x 100 of the calibrated peak,
+the model's tank read at the whole run's integration, f_eff below), model_peak_ghz,
+whole_peak_ghz, the calibrated codes of both, how many of the 11 trials the model decides as the
+transistors did, model_true_peak_ghz (the model's codes on the tank as it is, without the
+integration's warp), done_ns, the parameters, and IM3 of the chain and of a single device of equal
+capacitance at two 0.5 V tones (model; the table against the tone level is in
+$SIGNOFF_DIR/model_im3_levels.txt). Writes the parameters to $SIGNOFF_DIR/model_params.json (the
+record that model/records.py and the logic's bench read; `make model-params` copies them to
+model/records/). Exits non-zero, saying why, when a simulation fails or an output is missing or
+garbled.
 """
 import math
 import os
@@ -48,17 +52,15 @@ from rtmodel import ModelError  # noqa: E402
 F0 = 2.14e9
 A_CAL = 0.045           # the whole run's source EMF (the cal bench's), V
 T_SW = 2000e-9          # start of the frequency steps in the whole run
-# The whole run's integration. Gear (BDF2) at the cal bench's 25 ps, 18.7 points a period of the
-# 2.14 GHz tone, warps a resonator's frequency by -3.3% (its numerical admittance of a capacitor
-# and an inductor at that step); trapezoidal at 25 ps by -0.9%, at 12.5 ps by -0.24%. Measured
-# on reactancetrim_core at fixed codes (bank 14, fine 6, bypass off) from its operating point,
-# tt: gear 25 ps read the peak at 2.1287 GHz, trapezoidal 25 ps at 2.1903 GHz, and the .ac of
-# the same state resonates near 2.21 GHz. The whole run uses trapezoidal at 12.5 ps.
-# At tt on a shared machine the whole run at 12.5 ps did not end within 40 minutes (the bench's
-# first time-out); RT_MODEL_TSTEP_PS in the environment sets a coarser step for a quick look
-# (25: -0.9% of warping), printed as whole_step_ps, never for sign-off.
+# The whole run's integration: the cal bench's, trapezoidal at 25 ps (18.7 points a period of the
+# 2.14 GHz tone). A fixed step warps every reactance: the trapezoidal rule's discrete circuit, driven
+# at a tone f, answers as the true circuit would at f_eff = tan(pi f h) / (pi h), so a tank reads
+# about 0.92% low at 25 ps (tools/integration_check.py holds this against a ring in ngspice). The
+# model is compared with the whole run as simulated: `as_simulated` evaluates the model's tank at
+# f_eff, and freq_diff_pct compares like with like. The model's peak without the warp
+# (model_true_peak_ghz) is what the product's tank does at the codes the model's search chose.
 METHOD = "trap"
-T_STEP = float(os.environ.get("RT_MODEL_TSTEP_PS", "12.5")) * 1e-12
+T_STEP = 25e-12
 STEPS = [-3, -2, -1, 0, 1, 2, 3]
 SPACING = 0.025
 TAIL = 8e-9
@@ -198,6 +200,23 @@ def peak_read(response, f0):
         raise BenchError("reading the model's peak: %s" % e)
 
 
+def f_eff(freq, h=T_STEP):
+    """The frequency at which the true circuit answers as the trapezoidal rule's discrete circuit,
+    at a fixed step h, answers at freq: tan(pi freq h) / (pi h)."""
+    x = math.pi * freq * h
+    if not 0 < x < 0.5 * math.pi:
+        raise BenchError("f_eff: %g Hz is beyond the step's Nyquist frequency" % freq)
+    return math.tan(x) / (math.pi * h)
+
+
+def f_apparent(freq, h=T_STEP):
+    """Where the trapezoidal rule's discrete circuit, at a fixed step h, shows a resonance that the
+    true circuit has at freq: atan(pi freq h) / (pi h) (the inverse of f_eff)."""
+    if not freq > 0:
+        raise BenchError("f_apparent: %g Hz is not a frequency" % freq)
+    return math.atan(math.pi * freq * h) / (math.pi * h)
+
+
 def whole_peak(d):
     info = numbers(os.path.join(d, "whole_info.txt"), 6, 1)[0]
     t_sw, t_seg, a_src, t_done, f0, t_rel = info
@@ -289,19 +308,30 @@ def main():
     cv = numbers(os.path.join(d, "device_cv.txt"), 2, 100)
     dev = rtmodel.Varactor(cv[:, 0], cv[:, 1])
 
-    # ---- (1) and (2): the model's calibration
-    def amp_at(b, f, dc):
+    # ---- the parameters as a record (model_params.json in the run folder)
+    rtmodel.save_params(os.path.join(d, "model_params.json"), rtmodel.params_dict(
+        corner, "model/bench.py at %s: the block decks' figures (tank .ac, detector, comparator, "
+        "hold, settling, one device's C-V)" % corner, tank, dec, i_drv, A_CAL, F0, vdd, dev))
+
+    # ---- (1) and (2): the model's calibration, as the whole run simulates it (the tank at f_eff)
+    # and as the product's tank answers (at the tone itself)
+    def amp_at(b, f, dc, sim=True):
         c = tank.c(b, f, bypass=True) + dc
-        return A_CAL * i_drv * tank.z_abs(F0, c, tank.g(b, f, True, F0))
+        fr = f_eff(F0) if sim else F0
+        return A_CAL * i_drv * tank.z_abs(fr, c, tank.g(b, f, True, F0))
 
     bm, fm, failm, trace = rtmodel.search(amp_at, dec, lambda f: tank.c_chain(f, True))
+    f_model = peak_read(lambda fr: tank.response(bm, fm, f_eff(fr), bypass=False), F0)
     f_model_lc = tank.f_res(bm, fm, bypass=False)
-    f_model = peak_read(lambda fr: tank.response(bm, fm, fr, bypass=False), F0)
+    f_model_true = peak_read(lambda fr: tank.response(bm, fm, fr, bypass=False), F0)
+    bt, ft, _, _ = rtmodel.search(lambda b, f, dc: amp_at(b, f, dc, sim=False), dec,
+                                  lambda f: tank.c_chain(f, True))
+    f_true_search = peak_read(lambda fr: tank.response(bt, ft, fr, bypass=False), F0)
     # ---- the whole circuit
     f_whole, done_ns, (bw, fw, failw), trials, sfreqs, samps = whole_peak(d)
     same = sum(1 for (fst, snd, c), tr in zip(trace, trials) if tr[3] == c and tr[1] == fst and tr[2] == snd)
     # the same codes through the model, to split the difference into decision and tank parts
-    f_model_at_whole = peak_read(lambda fr: tank.response(bw, fw, fr, bypass=False), F0)
+    f_model_at_whole = peak_read(lambda fr: tank.response(bw, fw, f_eff(fr), bypass=False), F0)
     # ---- (3) IM3 at the calibrated bias (bypass off: the taps at VB)
     v0 = vdd - tank.vb_of(fm)
     levels = []
@@ -329,6 +359,9 @@ def main():
         ("model_peak_ghz", f_model / 1e9),
         ("whole_peak_ghz", f_whole / 1e9),
         ("model_lc_ghz", f_model_lc / 1e9),
+        ("model_true_peak_ghz", f_model_true / 1e9),
+        ("model_true_search_bank", bt), ("model_true_search_fine", ft),
+        ("model_true_search_peak_ghz", f_true_search / 1e9),
         ("model_at_whole_codes_ghz", f_model_at_whole / 1e9),
         ("model_bank", bm), ("model_fine", fm), ("model_cal_fail", int(failm)),
         ("whole_bank", bw), ("whole_fine", fw), ("whole_cal_fail", failw),
@@ -351,7 +384,7 @@ def main():
         ("im3_single_dbc", levels[-1][2]),
         ("im3_improvement_db", levels[-1][3]),
         ("whole_step_ps", T_STEP * 1e12),
-        ("whole_trap_shift_est_pct", -100 * (2 * math.pi * F0 * T_STEP) ** 2 / 12),
+        ("whole_warp_pct", 100 * (f_apparent(F0) / F0 - 1)),
         ("bench_s", time.time() - t_start),
     ]
     for name, v in figs:

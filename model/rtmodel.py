@@ -259,37 +259,42 @@ def _sat6(v):
     return 0 if v < 0 else 63 if v > 63 else v
 
 
-def _clampb(v):
-    """b's clamp in the coarse trials 0..5: [BLO, BHI - 1], so that b + 1 stays within BHI."""
-    return BLO if v < BLO else BHI - 1 if v > BHI - 1 else v
+def _clampb(v, db=DB):
+    """b's clamp in the coarse trials 0..5: [db, 62 - db], so that b + 1 stays within 63 - db."""
+    return db if v < db else 62 - db if v > 62 - db else v
 
 
-def trial_pair(i, b, f):
-    """The two members (bank, fine) of trial i with the register values b and f."""
+def trial_pair(i, b, f, db=DB):
+    """The two members (bank, fine) of trial i with the register values b and f; db is the pair's
+    least half-spacing (the logic's DB, 6)."""
     if i < len(COARSE_STEPS):
-        d = max(COARSE_STEPS[i], DB)
+        d = max(COARSE_STEPS[i], db)
         return (_sat6(b - d), FMID), (_sat6(b + d + 1), FMID)
-    return (_sat6(b - DB), f), (_sat6(b + DB), f)
+    return (_sat6(b - db), f), (_sat6(b + db), f)
 
 
-def trial_next(i, b, f, c):
+def trial_next(i, b, f, c, db=DB):
     """b and f after trial i's decision c (1: the resonance lies above the pair's centre)."""
     if i == len(COARSE_STEPS) - 1:
         return (b + 1 if c else b), f
     if i < len(COARSE_STEPS):
         step = COARSE_STEPS[i]
-        return _clampb(b + step if c else b - step), f
+        return _clampb(b + step if c else b - step, db), f
     step = FINE_STEPS[i - len(COARSE_STEPS)]
     return b, _sat6(f + step if c else f - step)
 
 
-def search(amp_at, decision, c_at=None):
+def search(amp_at, decision, c_at=None, db=DB):
     """The balanced search of rtl/rt_search.sv.
 
     amp_at(b, f, dc): the tone's amplitude at T with the tank at bank b, fine f, and a
     capacitance dc added (the settling residue); decision: a Decision. c_at(f): the chain's
-    capacitance at fine code f (for the residue); without it there is no residue.
+    capacitance at fine code f (for the residue); without it there is no residue. db: the pairs'
+    least half-spacing and the clamps' distance from the ends (the logic's DB, 6; other values
+    for the records only).
     Returns (b, f, cal_fail, trace), trace a list of (first (b, f), second (b, f), cmp)."""
+    if int(db) != db or not 1 <= db <= 16:
+        raise ModelError("search: db %r outside 1..16" % (db,))
     b, f = BSTART, FMID
     prev = (BMID, FMID)
     trace = []
@@ -301,14 +306,14 @@ def search(amp_at, decision, c_at=None):
         return amp_at(code[0], code[1], dc)
 
     for i in range(len(COARSE_STEPS) + len(FINE_STEPS)):
-        first, second = trial_pair(i, b, f)
+        first, second = trial_pair(i, b, f, db)
         a1 = member(first, prev)
         a2 = member(second, first)
         c = decision.cmp(a1, a2)
         trace.append((first, second, c))
-        b, f = trial_next(i, b, f, c)
+        b, f = trial_next(i, b, f, c, db)
         prev = second
-    return b, f, b in (BLO, BHI), trace
+    return b, f, b in (db, 63 - db), trace
 
 
 # ---- 3. IM3 of the tuning element from the device's C-V
@@ -433,7 +438,8 @@ def element_im3(dev, v0, amp, n=8):
 TANK_KEYS = ("l_h", "codes", "vb", "c_ref", "g_ref", "bank_dc", "bank_dg", "byp_dc", "byp_dg",
              "g_slope", "bank_dgs", "byp_dgs", "f_ref")
 DECISION_KEYS = ("amp_v", "vdet_v", "ped_lvl_v", "ped_v", "offset_v", "rho")
-PARAM_KEYS = ("corner", "about", "tank", "decision", "i_drv_a_per_v", "a_cal_v", "f0_hz", "device_cv")
+PARAM_KEYS = ("corner", "about", "tank", "decision", "i_drv_a_per_v", "a_cal_v", "f0_hz", "vdd18_v",
+              "device_cv")
 
 
 def _plain(x):
@@ -441,7 +447,7 @@ def _plain(x):
     return float(a) if a.ndim == 0 else [float(v) for v in a]
 
 
-def params_dict(corner, about, tank, decision, i_drv, a_cal, f0, dev):
+def params_dict(corner, about, tank, decision, i_drv, a_cal, f0, vdd18, dev):
     """The parameters of one corner as plain numbers (for save_params)."""
     return {
         "corner": str(corner), "about": str(about),
@@ -455,7 +461,7 @@ def params_dict(corner, about, tank, decision, i_drv, a_cal, f0, dev):
                      "ped_lvl_v": _plain(decision.ped_lvl), "ped_v": _plain(decision.ped),
                      "offset_v": decision.offset, "rho": decision.rho},
         "i_drv_a_per_v": float(i_drv), "a_cal_v": float(a_cal), "f0_hz": float(f0),
-        "device_cv": {"v": _plain(dev.v), "c": _plain(dev.c)},
+        "vdd18_v": float(vdd18), "device_cv": {"v": _plain(dev.v), "c": _plain(dev.c)},
     }
 
 
@@ -492,7 +498,7 @@ def load_params(path):
         tank = Tank(**t)
         dec = Decision(**d)
         dev = Varactor(cv["v"], cv["c"])
-        scal = {k: float(raw[k]) for k in ("i_drv_a_per_v", "a_cal_v", "f0_hz")}
+        scal = {k: float(raw[k]) for k in ("i_drv_a_per_v", "a_cal_v", "f0_hz", "vdd18_v")}
     except (TypeError, ValueError) as e:
         raise ModelError("parameters: %s: %s" % (path, e))
     _finite("parameters", *scal.values())

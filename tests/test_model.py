@@ -274,3 +274,32 @@ class TestGarbled(unittest.TestCase):
 
 if __name__ == "__main__":
     unittest.main()
+
+
+class TestBenchWarp(unittest.TestCase):
+    """model/bench.py's effective frequency of the trapezoidal rule at a fixed step."""
+
+    def setUp(self):
+        import bench
+        self.bench = bench
+
+    def test_known_warp(self):
+        # a 2.14 GHz tank at 25 ps shows its resonance 0.926% low, atan(x) / x - 1 with
+        # x = pi f h = 0.168 (tools/integration_check.py: -0.925% in ngspice)
+        fa = self.bench.f_apparent(2.14e9, 25e-12)
+        self.assertAlmostEqual(100 * (fa / 2.14e9 - 1), -0.926, places=3)
+        # f_eff is its inverse: the true circuit at f_eff answers as the discrete one at f
+        self.assertAlmostEqual(self.bench.f_eff(fa, 25e-12) / 2.14e9, 1.0, places=12)
+        fe = self.bench.f_eff(2.14e9, 25e-12)
+        self.assertGreater(fe, 2.14e9)
+        # a quarter of the step: about 16 times smaller (the warp goes as the step squared)
+        fe4 = self.bench.f_eff(2.14e9, 6.25e-12)
+        self.assertAlmostEqual((fe / 2.14e9 - 1) / (fe4 / 2.14e9 - 1), 16.0, delta=0.3)
+
+    def test_beyond_nyquist_fails(self):
+        with self.assertRaises(self.bench.BenchError):
+            self.bench.f_eff(25e9, 25e-12)
+        with self.assertRaises(self.bench.BenchError):
+            self.bench.f_eff(-1.0, 25e-12)
+        with self.assertRaises(self.bench.BenchError):
+            self.bench.f_apparent(0.0, 25e-12)

@@ -363,3 +363,18 @@ where the entry says so.
   corners.
 - **`reset` undoes `alter`:** the im3 bench's bias went back to its netlist value after each
   reset. Fix: the bias is a parameter set with alterparam.
+
+## The model (model/)
+- **The model's whole-circuit run stays long even from its operating point.** The model bench's
+  whole-circuit transient (model/decks/whole.sp: supplies up and the fine DAC settled at t = 0,
+  reset released at 50 ns, 2.11 us in all) took 19.6 minutes at tt with gear at 25 ps (a machine
+  shared with four other ngspice runs) and had not ended after 40 minutes with the trapezoidal rule
+  at 12.5 ps, against 12 minutes a corner. Cause: about 900 MOSFETs (394 in the fine DAC) at a step
+  bounded by the 2.14 GHz tone, and ngspice lowers trtol to 1 when XSPICE devices (the logic's
+  d_cosim and its bridges) are present. Now: trapezoidal at 25 ps, the cal bench's, with the
+  model's tank read at the trapezoidal rule's effective frequency (tan(pi f h) / (pi h)) when it
+  is compared with the whole run; not mended: the run is still over 12 minutes.
+- **The model's first search was the logic's old one** (steps 16 10 6 4 2 1 1 from 32), and it
+  showed the even-code fault above before the logic was mended; the model now follows the logic's
+  half-integer coarse centres and its last trial (b or b + 1), with tests that every bank code
+  from 7 to 56 is reached.
