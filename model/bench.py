@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """model: the command bench of the Python model (model/rtmodel.py) against the whole circuit.
 
-Run by signoff once a corner (`[[bench]] name = "model"` in signoff/reactancetrim.toml), from the
+Run by signoff once a corner (`[[bench]] name = "model"` in signoff/records/model.toml), from the
 project's root, with $SIGNOFF_DIR, $SIGNOFF_HEADER (models, temperature, vdd, vdd33) and
 $SIGNOFF_NETLIST (the cells it lists: every analog block, rt_stack as extracted). It writes its
 decks (model/decks/*.sp with the header, netlist and top level filled in) into $SIGNOFF_DIR and
