@@ -171,7 +171,7 @@ def linear_record(path, c_fix, offset=0.0):
     dec = rtmodel.Decision([0.0, 1.0], [0.5, 1.5], [0.0, 2.0], [0.0, 0.0], offset, 0.0)
     dev = rtmodel.Varactor([-1.0, 0.0, 0.5, 1.0], [1e-12] * 4)
     rtmodel.save_params(path, rtmodel.params_dict("test", "a test record", tank, dec, 1.5e-3 / 0.045,
-                                                  0.045, F0, dev))
+                                                  0.045, F0, 1.8, dev))
     return rtmodel.load_params(path)
 
 

@@ -378,3 +378,10 @@ where the entry says so.
   showed the even-code fault above before the logic was mended; the model now follows the logic's
   half-integer coarse centres and its last trial (b or b + 1), with tests that every bank code
   from 7 to 56 is reached.
+- **The fine phase ends on codes 2 mod 4 only (found by the logic's bench around the model).**
+  Four binary trials of 16, 8, 4 and 2 from 32 reach 16 of the 64 fine codes (2, 6, ..., 62), so
+  the DAC's two least bits never end a calibration: the fine resolution is 4 codes, about 0.07%
+  of the carrier at tt (the fine range of about 1.5 coarse steps of 1.5% over 63 codes), against
+  the 2% window. Not mended: each more trial costs 150 ns, and two more (six in all, every code)
+  would end the calibration at 2.11 us against 2 us; the bench's cases test the trials made at
+  the fine boundaries 15/16, 31/32 and 47/48, never a final code there.
