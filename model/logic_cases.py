@@ -25,10 +25,11 @@ Cases (each a carrier and an offset):
                           trial RESET_AFTER (trials numbered from 0 as in rtl/rt_search.sv)
 each at three comparator offsets: the record's own (rec), and it +3 sigma (p3s) and -3 sigma (m3s).
 
-sigma: the comparator's input-referred mismatch sigma. Neither the README nor the documents in
-doc/ give a simulated figure of it, so the default, 2 mV, is an assumed figure, not a simulated
-one (the comments of the comparator's subcircuit estimate its input pair's share by Pelgrom at
-about 0.46 mV; no Monte Carlo run of it was read). --sigma-mv sets another.
+sigma: the comparator's input-referred mismatch sigma, 0.56 mV by default: rt_comp's own estimate
+from its devices (Pelgrom, the kit's mismatch coefficient of about 5 mV um: 0.46 mV from the
+preamplifier's pair, 0.1 mV from its loads, 0.3 mV from the StrongARM's pair through the
+preamplifier's gain, in quadrature), as model/records.py takes it; an estimate, not a simulated
+figure (no mismatch run of the comparator bench is on record). --sigma-mv sets another.
 
 Also written: the calibrated error at the expected final codes, bypass off, |f_res / carrier - 1|
 in %, for the bench to report and hold to 2% inside the window.
@@ -52,7 +53,7 @@ sys.path.insert(0, HERE)
 import rtmodel  # noqa: E402
 from rtmodel import ModelError  # noqa: E402
 
-SIGMA_MV = 2.0              # assumed, not simulated (see above)
+SIGMA_MV = 0.56             # rt_comp's Pelgrom estimate, not simulated (see above)
 BANK_BOUNDARIES = (16, 32, 48)
 FINE_BOUNDARIES = (16, 32, 48)
 FINE_BANK = 26              # mid-range bank code whose neighbours differ from it in the two lowest
@@ -244,7 +245,7 @@ def main(argv):
     ap.add_argument("record", help="parameter record (JSON) of one corner")
     ap.add_argument("folder", help="folder to write the case files into")
     ap.add_argument("--sigma-mv", type=float, default=SIGMA_MV,
-                    help="comparator mismatch sigma, mV (default %g: assumed, not simulated)" % SIGMA_MV)
+                    help="comparator mismatch sigma, mV (default %g: an estimate, not simulated)" % SIGMA_MV)
     a = ap.parse_args(argv[1:])
     if not a.sigma_mv > 0:
         print("logic_cases: error: --sigma-mv must be a positive number of mV, not %g" % a.sigma_mv,

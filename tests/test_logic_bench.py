@@ -252,7 +252,7 @@ class Cases(unittest.TestCase):
         self.assertAlmostEqual(by["bank16_lo_m3s"]["offset_v"], -0.0084, places=15)
         self.assertEqual([c["reset_after"] for c in cases if c["name"].startswith("reset")], [4, 4, 4])
         self.assertEqual(sum(1 for c in cases if c["reset_after"] >= 0), 3)
-        self.assertEqual(logic_cases.SIGMA_MV, 2.0)
+        self.assertEqual(logic_cases.SIGMA_MV, 0.56)       # rt_comp's Pelgrom estimate
 
     def test_tie_refused(self):
         # the carrier resonates exactly at bank 32, fine 32 with an ideal comparator: the first
