@@ -32,10 +32,11 @@ ROOT = os.path.normpath(os.path.join(os.path.dirname(os.path.abspath(__file__)),
 RTL = [os.path.join(ROOT, "rtl", "rt_search.sv")]
 RESET_TB = os.path.join(ROOT, "tests", "tb_rt_search_reset.sv")
 MODEL_TB = os.path.join(ROOT, "tests", "tb_rt_search_model.sv")
-# The parameter record the model's cases come from. model/records/params_tt.json (the model's
-# record at tt, written by model/bench.py) does not exist yet: until it does, a stand-in written
-# from the numbers of the model's tests (its "about" says so); switch this path when it exists.
-RECORD = os.path.join(ROOT, "tests", "cases", "params_linear_tank.json")
+# The parameter record the model's cases come from: the model's record at tt (model/bench.py's
+# block decks through signoff, copied by `make model-params`)
+RECORD = os.path.join(ROOT, "model", "records", "params_tt.json")
+# the stand-in record from the numbers of the model's tests, for the bench's own tests
+TEST_RECORD = os.path.join(ROOT, "tests", "cases", "params_linear_tank.json")
 
 sys.path.insert(0, os.path.join(ROOT, "model"))
 import logic_cases  # noqa: E402

@@ -231,7 +231,7 @@ class Cases(unittest.TestCase):
     def test_carriers_and_offsets(self):
         # the stand-in record: linear bank and fine parts, so the boundary carriers are the
         # resonances at the fractional codes; the offsets -2.4 mV and -2.4 -+ 6 mV
-        params = rtmodel.load_params(logic.RECORD)
+        params = rtmodel.load_params(logic.TEST_RECORD)
         t = params["tank"]
         c_fix = t.c(0, 0)
         cases = logic_cases.case_list(params, 2e-3)
@@ -266,7 +266,7 @@ class Cases(unittest.TestCase):
 
     def test_missing_or_garbled_record(self):
         with tempfile.TemporaryDirectory() as d:
-            with open(logic.RECORD) as f:
+            with open(logic.TEST_RECORD) as f:
                 good = json.load(f)
             records = {"missing": None, "not json": "{\"corner\": ", "a key missing": dict(good),
                        "a garbled value": json.loads(json.dumps(good))}
@@ -287,7 +287,7 @@ class Cases(unittest.TestCase):
                     with self.assertRaises(BenchError):
                         logic.model_bench(d, record=path)
             r = subprocess.run([sys.executable, os.path.join(HERE, "..", "model", "logic_cases.py"),
-                                logic.RECORD, os.path.join(d, "s"), "--sigma-mv", "-1"],
+                                logic.TEST_RECORD, os.path.join(d, "s"), "--sigma-mv", "-1"],
                                capture_output=True, text=True)
             self.assertNotEqual(r.returncode, 0)
             self.assertIn("sigma", r.stderr)
@@ -301,7 +301,7 @@ class PlantedModelBench(unittest.TestCase):
     def setUpClass(cls):
         cls.tmp = tempfile.TemporaryDirectory()
         d = cls.tmp.name
-        params = rtmodel.load_params(logic.RECORD)
+        params = rtmodel.load_params(logic.TEST_RECORD)
         cases = logic_cases.case_list(params, logic_cases.SIGMA_MV * 1e-3)
         pick = ("bank32_lo_rec", "below_m3s", "reset_bank32_lo_p3s")
         cls.cases = [c for c in cases if c["name"] in pick]
