@@ -9,11 +9,15 @@ Each PARAMS.json is a record that the model bench (model/bench.py) writes at one
 the model (model/rtmodel.py) calibrates:
 
 - carriers across the whole window: N_SWEEP carriers evenly spaced in frequency between the
-  resonances of the bank's clamp codes (fine code 32, bypass on, as the search sees the tank);
-- both sides of every coarse boundary: for each bank code b from the low clamp to the high one
-  less one, carriers at b + 0.5 -+ 0.25 of a code (where the tank at fine 32 resonates);
-- both sides of the fine code's major boundaries 15/16, 31/32 and 47/48 at every bank code the
-  window holds (carriers at f + 0.5 -+ 0.25 of a fine code);
+  resonances 1.2 codes inside the bank's clamp codes (fine code 32, bypass on, as the search sees
+  the tank);
+- both sides of every coarse boundary inside the clamps: for each bank code b from the low clamp
+  plus one to the high clamp less two, carriers at b + 0.5 -+ 0.25 of a code (where the tank at
+  fine 32 resonates);
+- both sides of the fine code's major boundaries 15/16, 31/32 and 47/48 at the bank codes from
+  the low clamp plus two to the high clamp less three (carriers at f + 0.5 -+ 0.25 of a fine
+  code; the fine range reaches about +-0.75 of a bank code, so nearer the clamps the coarse
+  balance crosses them);
 - the comparator's offset forced to -3 sigma and +3 sigma (besides the record's own offset), over
   the same carriers, and the least pair spacing DB of the last pairs from 3 to 9 codes under those
   offsets (the logic uses 6);
@@ -87,20 +91,25 @@ class Model:
         b, f, fail, _ = rtmodel.search(amp_at, dec, lambda x: t.c_chain(x, True), db=db)
         return b, f, fail, 100.0 * (t.f_res(b, f, bypass=False) / fc - 1.0)
 
-    def window(self):
-        """The carriers the bank can centre: between the resonances at the clamp codes."""
-        return self.f_search(63 - rtmodel.DB), self.f_search(rtmodel.DB)
+    def window(self, db=rtmodel.DB):
+        """The carriers the bank can centre without ending at a clamp (db and 63 - db): those
+        whose balance (fine code 32) lies 1.2 codes or more inside the clamps (the coarse phase ends
+        within half a code of the balance plus the pair's asymmetry, up to 0.8 of a code in
+        tests/tb_rt_search.sv)."""
+        return self.f_search(63 - db - 1.2), self.f_search(db + 1.2)
 
 
 def carriers(m):
     lo, hi = m.window()
+    if not lo < hi:
+        raise ModelError("%s: the window is empty (%g to %g Hz)" % (m.corner, lo, hi))
     sweep = list(np.linspace(lo, hi, N_SWEEP))
     coarse = []
-    for b in range(rtmodel.BLO, rtmodel.BHI):
-        for d in (-0.25, 0.25):
+    for b in range(rtmodel.BLO + 1, rtmodel.BHI - 1):
+        for d in (-0.25, 0.25):   # balances from BLO + 1.25 to BHI - 1.25
             coarse.append(m.f_search(b + 0.5 + d))
     fine = []
-    for b in range(rtmodel.BLO + 1, rtmodel.BHI):
+    for b in range(rtmodel.BLO + 2, rtmodel.BHI - 2):
         for fb in (15, 31, 47):
             for d in (-0.25, 0.25):
                 fine.append(m.f_search(b, fb + 0.5 + d))
@@ -163,16 +172,20 @@ def main(argv=None):
             lines.append("| %s | %d (%s only) | | own | %+.3f | %+.3f | %+.3f | %d | |" % (
                 m.corner, len(cs[kind]), kind, errs.min(), errs.max(), errs.mean(),
                 int(np.sum(np.abs(errs) > LIMIT_PCT))))
+        # the spacing study over the window of the widest spacing, so every DB sees the same carriers
+        dlo, dhi = m.window(max(DB_RANGE))
+        dfreqs = list(np.linspace(dlo, dhi, N_SWEEP // 4))
         for db in DB_RANGE:
             w = 0.0
             for off in (m.dec.offset - 3 * sig, m.dec.offset + 3 * sig):
-                errs, _ = sweep_errors(m, cs["sweep"][::4], off, db)
+                errs, _ = sweep_errors(m, dfreqs, off, db)
                 w = max(w, float(np.abs(errs).max()))
             worst_by_db[(m.corner, db)] = w
     lines += ["", "## The last pairs' spacing under a 3-sigma offset", "",
-              "Worst |calibrated error| (%%) over %d carriers across the window with the offset at "
-              "-3 and +3 sigma, against the pairs' least half-spacing DB (bank codes; the logic "
-              "uses %d):" % (len(range(0, N_SWEEP, 4)), rtmodel.DB), "",
+              "Worst |calibrated error| (%%) over %d carriers across the window that the widest "
+              "spacing leaves (clamps at %d and %d), with the offset at -3 and +3 sigma, against the "
+              "pairs' least half-spacing DB (bank codes; the logic uses %d):"
+              % (N_SWEEP // 4, max(DB_RANGE), 63 - max(DB_RANGE), rtmodel.DB), "",
               "| DB | " + " | ".join(names) + " |", "|---|" + "---|" * len(names)]
     for db in DB_RANGE:
         lines.append("| %d | " % db + " | ".join("%.3f" % worst_by_db[(c, db)] for c in names) + " |")
