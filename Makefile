@@ -81,10 +81,11 @@ model-params: rtl layout extracted
 	for c in $(MODEL_CORNERS); do cp build/model-params/spec/model/$$c/model_params.json model/records/params_$$c.json || exit 1; done
 
 # the model's records too long for CI and the datasheet's curves (doc/model_records.md and its PNGs),
-# from the committed parameter records and the im3 bench's figures of a whole run; needs matplotlib
+# from the committed parameter records; with RUN="name of the run" the im3 bench's figures of the
+# whole sign-off run in build/signoff/reactancetrim go beside the model's IM3 curve; needs matplotlib
 records:
 	$(PYTHON) model/records.py doc/model_records.md $(foreach c,$(MODEL_CORNERS),model/records/params_$(c).json) \
-	  --png-dir doc --im3 model/records/im3_bench.txt
+	  --png-dir doc $(if $(RUN),--im3 build/signoff/reactancetrim/spec/values.csv --run "$(RUN)")
 
 # the project's own tests (measurement code)
 test:

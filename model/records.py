@@ -1,8 +1,8 @@
 #!/usr/bin/env python3
 """records: the model's records too long for CI, from its parameter records at each corner.
 
-    python3 model/records.py OUT_MD PARAMS.json [PARAMS.json ...] [--sigma-mv S] [--im3 FILE]
-                             [--png-dir DIR]
+    python3 model/records.py OUT_MD PARAMS.json [PARAMS.json ...] [--sigma-mv S]
+                             [--im3 VALUES.csv --run NAME] [--png-dir DIR]
 
 Each PARAMS.json is a record that the model bench (model/bench.py) writes at one corner
 (model_params.json in its run folder; the committed copies are in model/records/). For each corner
@@ -22,7 +22,8 @@ the model (model/rtmodel.py) calibrates:
   the same carriers, and the least pair spacing DB of the last pairs from 3 to 9 codes under those
   offsets (the logic uses 6);
 - IM3 against the tone level, a chain of 8 and a single device of equal capacitance, at the bias
-  of the fine code the tt carrier calibrates to.
+  of the fine code the tt carrier calibrates to (with --im3 and --run, the im3 bench's
+  improvement at the corners of a whole run beside it).
 
 The calibrated error of a carrier is f_res(b, f) / carrier - 1, f_res the tank's LC resonance with
 the bypasses off (the state after calibration) at the codes the search ends on. Writes OUT_MD (a
@@ -131,8 +132,9 @@ def main(argv=None):
     ap.add_argument("params", nargs="+")
     ap.add_argument("--sigma-mv", type=float, default=SIGMA_MV)
     ap.add_argument("--png-dir")
-    ap.add_argument("--im3", help="a file of 'corner improvement_db' lines: the im3 bench's "
-                    "figures at 0.5 V a tone, with the run named in a '# run:' line")
+    ap.add_argument("--im3", help="a whole run's values.csv (signoff's spec/values.csv): its rows "
+                    "'im3' (the im3 bench's improvement, dB) are put beside the model's curve")
+    ap.add_argument("--run", help="the name of that run (commit, date), required with --im3")
     a = ap.parse_args(argv)
     if not a.sigma_mv > 0:
         raise ModelError("--sigma-mv must be positive")
@@ -203,7 +205,9 @@ def main(argv=None):
               "| tone (V) | chain (dBc) | single (dBc) | improvement (dB) |", "|---|---|---|---|"]
     for row in lev:
         lines.append("| %.2f | %.2f | %.2f | %.2f |" % row)
-    im3_pts = read_im3(a.im3) if a.im3 else None
+    if a.im3 and not a.run:
+        raise ModelError("--im3 needs --run, the name of the run that wrote it")
+    im3_pts = (a.run, read_im3(a.im3)) if a.im3 else None
     if im3_pts:
         lines += ["", "The im3 bench's improvement at 0.5 V a tone (%s): %s" % (
             im3_pts[0], ", ".join("%s %.2f dB" % kv for kv in im3_pts[1]))]
@@ -216,30 +220,29 @@ def main(argv=None):
 
 
 def read_im3(path):
-    """'# run: ...' then 'corner improvement_db' lines -> (run, [(corner, value)])."""
+    """signoff's values.csv (row,where,value,unit,netlist) -> [(where, value)] of the rows 'im3'
+    at the corners (samples left out), in the file's order."""
     try:
         with open(path) as f:
-            text = f.read()
+            lines = f.read().splitlines()
     except OSError as e:
         raise ModelError("--im3: %s" % e)
-    run, pts = None, []
-    for n, line in enumerate(text.splitlines(), 1):
-        s = line.strip()
-        if not s:
-            continue
-        if s.startswith("# run:"):
-            run = s[6:].strip()
-            continue
-        w = s.split()
-        try:
-            if len(w) != 2:
-                raise ValueError
-            pts.append((w[0], float(w[1])))
-        except ValueError:
+    if not lines or lines[0].strip() != "row,where,value,unit,netlist":
+        raise ModelError("--im3: %s does not start with signoff's values.csv header" % path)
+    pts = []
+    for n, line in enumerate(lines[1:], 2):
+        w = line.split(",")
+        if len(w) != 5:
             raise ModelError("--im3: line %d garbled: %r" % (n, line))
-    if not run or not pts:
-        raise ModelError("--im3: needs a '# run:' line and at least one figure")
-    return run, pts
+        if w[0] != "im3" or "sample" in w[1]:
+            continue
+        try:
+            pts.append((w[1], float(w[2])))
+        except ValueError:
+            raise ModelError("--im3: line %d: not a number: %r" % (n, line))
+    if not pts:
+        raise ModelError("--im3: no row im3 in %s" % path)
+    return pts
 
 
 def plots(d, models, hist, lev, im3_pts):

@@ -68,10 +68,12 @@ class TestRecords(unittest.TestCase):
         paths = [write_record(self.d, "tt", C_RES - 24 * C_B - 30 * C_F),
                  write_record(self.d, "ss_cold", C_RES - 30 * C_B - 30 * C_F)]
         out = os.path.join(self.d, "rec.md")
-        im3 = os.path.join(self.d, "im3.txt")
+        im3 = os.path.join(self.d, "values.csv")
         with open(im3, "w") as f:
-            f.write("# run: test\ntt 22.5\nss_cold 20.0\n")
-        self.assertEqual(records.main([out] + paths + ["--im3", im3]), 0)
+            f.write("row,where,value,unit,netlist\nim3,tt,22.5,dB,schematic\n"
+                    "im3,tt_sample_1,19.0,dB,schematic\npeak,tt,2.14,GHz,schematic\n"
+                    "im3,ss_cold,20.0,dB,schematic\n")
+        self.assertEqual(records.main([out] + paths + ["--im3", im3, "--run", "test"]), 0)
         with open(out) as f:
             text = f.read()
         self.assertIn("| tt |", text)
@@ -96,11 +98,17 @@ class TestRecords(unittest.TestCase):
             f.write('{"corner": "tt"}')
         with self.assertRaises(ModelError):
             records.main([out, bad])
-        im3 = os.path.join(self.d, "im3.txt")
+        im3 = os.path.join(self.d, "values.csv")
         with open(im3, "w") as f:
-            f.write("tt twenty\n")
+            f.write("row,where,value,unit,netlist\nim3,tt,twenty,dB,schematic\n")
         with self.assertRaises(ModelError):
-            records.main([out, p, "--im3", im3])
+            records.main([out, p, "--im3", im3, "--run", "test"])
+        with self.assertRaises(ModelError):
+            records.main([out, p, "--im3", im3])            # no run named
+        with open(im3, "w") as f:
+            f.write("row,where,value,unit,netlist\npeak,tt,2.14,GHz,schematic\n")
+        with self.assertRaises(ModelError):
+            records.main([out, p, "--im3", im3, "--run", "test"])   # no im3 row
         with self.assertRaises(ModelError):
             records.main([out, p, "--sigma-mv", "0"])
 
