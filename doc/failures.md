@@ -96,7 +96,14 @@ VB forced from a source, a MIM in place of the bank, schematic, tt unless said o
   DAC's bandgap, the buffer) was not found in this session.
 - **The whole-circuit cal takes over 20 minutes a run.** The fine DAC's 394 devices (against 240)
   and the bank's 252 double the first circuit's count; KLU cut a 400 ns part by 20%. The cal's
-  time-out is 40 minutes; the 12-minute goal is missed.
+  time-out is 40 minutes; the 12-minute goal is missed. Measured since on the trapezoidal cal
+  (a copy of the tt cal deck cut at 200 ns, ngspice's rusage, machine shared with eight runs):
+  8336 time points (the 25 ps step's 8000 and the clock's edges), 2.65 Newton iterations a point,
+  5.8 ms an iteration (about 1000 devices); reltol 2e-3 saved 8%, the option bypass=1 nothing.
+  The 3.56 us run is thus about 148,000 points and 38 minutes of one free core (47 to 150
+  minutes in CI with the cores shared): the step that the tank's warp needs, not the solver,
+  sets the time; starting from the operating point (as the model bench's whole run does) would
+  save the 1.5 us of start-up, about 40%, at the cost of the start from zero supplies.
 
 - **The span's low end misses at the crossings with the MIM low.** make crossings (doc/crossings.md):
   1.974 to 1.978 GHz against 1.926 GHz at ff, 85 C with both supplies low, at ss, -40 C with res
