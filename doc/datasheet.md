@@ -46,7 +46,9 @@ The coil (2 nH, Q 10) sits outside the drawn core, from VDD18 to the tank node.
    code (from 31.5), each pair (b - D, b + D + 1) centred on it with D at least 6; six trials
    move it by 16, 10, 6, 4, 2, 1 and the seventh ends on the code next to it (b or b + 1), so
    every bank code from 6 to 57 can be the result.
-4. Fine phase: 4 trials on the fine DAC (steps 16, 8, 4, 2), the bank held.
+4. Fine phase: 4 trials on the fine DAC (steps 16, 8, 4, 2 from 32), the bank held; the pairs
+   are the bank codes 6 either side at the trial's fine code. Four binary trials end on 16 of the
+   64 fine codes (2, 6, ..., 62): the fine resolution is 4 codes, about 0.07% of the carrier.
 5. The final codes are loaded with the bypasses on and held two clocks; the bypasses open; DONE
    rises on the next clock, the 37th after reset's release (1.85 us at 20 MHz). CAL_FAIL rises
    with DONE when the bank ended at a clamp.
@@ -58,10 +60,29 @@ whether it comes from the schematic, the extracted layout or the model.
 
 ## Curves
 
+Made by `make records` (model/records.py) from the model's parameter records at the three locked
+corners (model/records/, written by the model bench through signoff, `make model-params`); they
+are the model's figures (model/rtmodel.py), not transistor runs. doc/model_records.md holds their
+tables and names the records.
+
+- Tank resonance against the fine code for every bank code, bypasses off (the state after
+  calibration), at tt, ss_cold and ff_hot (model):
+
+  ![frequency against code](freq_vs_code.png)
+
+- The calibration error over carriers across the window, both sides of every coarse boundary and
+  of the fine code's major boundaries, with the comparator's offset at its own value and at
+  -+3 sigma (model; the calibrated error is the LC resonance at the final codes against the
+  carrier):
+
+  ![calibration error histogram](cal_error_hist.png)
+
+- IM3 against the tone level across the element, a chain of eight against a single device of
+  equal capacitance (model: a memoryless chain from one device's C-V, taps floating at RF, no
+  wells, no mismatch, no driver; the im3 bench's improvement of the whole run is in the title):
+
+  ![IM3 against tone level](im3_vs_level.png)
+
 - The drawn core (layout/rt_stack.py, `make layout-png`):
 
   ![rt_stack as drawn](rt_stack_layout.png)
-
-Not made yet (the model is not built): frequency against code for each bank state at the three
-corners, IM3 against tone level (chain against single device), and the calibration error's
-histogram over carriers and offsets.
