@@ -200,8 +200,11 @@ def main(argv=None):
     lines += ["", "## IM3 against tone level (model, %s)" % mt.corner, "",
               "Two equal tones 10 MHz apart across the element; a chain of %d anti-series devices "
               "and a single device of equal small-signal capacitance, at a gate-to-body bias of "
-              "%.3f V (fine code %d at the carrier %.4f GHz):" % (N_CHAIN, vgb, fcal,
-                                                                  mt.p["f0_hz"] / 1e9), "",
+              "%.3f V (fine code %d at the carrier %.4f GHz). The model's chain is ideal: one "
+              "device's C-V repeated, taps floating at RF, no well junctions, no mismatch, no "
+              "driver or detector, so its improvement bounds the element's from above; the im3 "
+              "bench's figures below are the transistors':" % (N_CHAIN, vgb, fcal,
+                                                                mt.p["f0_hz"] / 1e9), "",
               "| tone (V) | chain (dBc) | single (dBc) | improvement (dB) |", "|---|---|---|---|"]
     for row in lev:
         lines.append("| %.2f | %.2f | %.2f | %.2f |" % row)
