@@ -136,10 +136,21 @@ Cases of the second review of the plan
    each at most the sum of the later ones). ``make tb-search`` runs carriers on both sides of the
    bank's major boundaries (31/32, 15/16, 47/48) and checks that the final capacitance lands within
    one coarse step of the resonant one (87 cases, no failure). The bench around the Python model
-   is not built (pending: logic_bench, search_boundary_case).
+   (``logic`` bench, row logic_bench; tests/tb_rt_search_model.sv with cases from
+   model/logic_cases.py and the model's record at tt) takes the comparator's decisions from the
+   model's tank, detector, hold and comparator, on carriers 0.3 of a code either side of the
+   bank's 15/16, 31/32 and 47/48 and of the fine code's, at the comparator's own offset and at
+   -+3 sigma, with a reset in the middle of a calibration and carriers outside the window: the
+   logic's trials equal the model's trial by trial in all 45 cases (failures 0), and a planted
+   fault (the coarse half step's sides swapped) gives 231 failures. The model's records
+   (doc/model_records.md) calibrate both sides of every coarse boundary at three corners.
 2. *The last pair's spacing is too small for the comparator's offset.* The pairs now sit 6 bank
-   codes either side (about +-3% of the carrier) in both phases, at every corner. The cal with the
-   comparator's offset forced to +-3 sigma needs the model (pending: search_offset_case).
+   codes either side (about +-3% of the carrier) in both phases, at every corner. The model's
+   records (doc/model_records.md, ``make records``) calibrate the carriers across the window
+   with the comparator's offset forced to -3 and +3 sigma (0.56 mV, rt_comp's own Pelgrom
+   estimate, not a simulated figure) at three corners, and give the worst error against the
+   pairs' least half-spacing from 3 to 9 codes: it falls as the spacing grows to 6 (0.87% at
+   tt) and little beyond, so the 6 codes stand; these are model figures, not transistor runs.
 3. *Gain and IM3 belong to the extracted core.* rt_stack is drawn (layout/rt_stack.py),
    ``signoff run signoff/rt_stack.toml`` passes DRC and LVS, and the macro's configuration holds
    its layout key, so cal, span, stability and im3 simulate the extracted stack.
