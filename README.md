@@ -39,53 +39,57 @@ VB <--[rt_vbuf, nmos input]<-- VTAP <--[rt_dac: replica + bandgap string, 6 b]<-
 
 ## Results
 
-Read from the run folders (build/signoff/reactancetrim/spec/) of the whole sign-off run (`.ci/run` on a clean
-clone of commit 33d63fb, 2026-12-24). Every figure is from the
-schematics of the blocks with the drawn rt_stack **extracted** (Magic, capacitance only, its
-fingers merged; the wells' junctions of rt_wells beside it), at the locked corners tt, ss_cold
-(ss, 1.62 V / 2.97 V, -40 C) and ff_hot (ff, 1.98 V / 3.63 V, 85 C); signoff's table calls this
-view "schematic", since every block but rt_stack is one. The logic's rows come from Icarus and
-the ORFS flow (not in the table below). The verdict of that run had not been seen when this was
-written (below).
+From the whole sign-off run at the end of the last session: `.ci/run` on a clean clone of commit
+830f613, 2026-12-24 (2 h 35 min on 8 cores; the ss_cold cal alone took 151 minutes). Its
+verdicts: `signoff run signoff/reactancetrim.toml` **SIGNOFF OPEN** (every failed item is in
+signoff/pending: ct_guard, model_agreement, logic_bench), `signoff run signoff/rt_stack.toml`
+**SIGNOFF PASS** (Magic DRC, netgen LVS, extraction, its rows, its planted layout fault caught);
+the unit tests passed. Every analog figure is from the schematics of the blocks with the drawn
+rt_stack **extracted** (Magic, capacitance only, its fingers merged; the wells' junctions of
+rt_wells beside it); signoff's own table of that run calls this "schematic", since every other
+block is one. Corners: tt, ss_cold (ss, 1.62 V / 2.97 V, -40 C), ff_hot (ff, 1.98 V / 3.63 V,
+85 C). The commits after 830f613 add the model, the logic's bench around it and a planted logic
+fault, and change no circuit, bench deck or limit; the logic row below was run on them (see its
+row).
 
 **The calibrated-peak rows carry the cal bench's integration.** The cal bench integrates
-trapezoidally at 25 ps, which reads a 2.14 GHz tank's resonance 0.92% low
-(tools/integration_check.py, which rings an RLC with the bench's method and step): the codes the
-search picks truly resonate about 0.9% above the peak figures below, which the bench reads in
-the same transient (pending cal_integration). Results before this run stood on gear at 25 ps,
-which read the tank 3.4% low.
+trapezoidally at 25 ps, which shows a 2.14 GHz tank's resonance 0.92% low
+(tools/integration_check.py): the search balances the simulated tank, and the bench reads the
+peak in the same transient. The model, from the tank's .ac, puts the product's own calibrated
+peak 0.65% (tt) to 0.88% (ff_hot) above the carrier (model bench, below); pending
+cal_integration.
 
-| Row | Limit | Figures of the run (extracted stack) | Status in the run folders |
-|---|---|---|---|
-| calibrated peak, typical corner (function_typical) | 2.0972 to 2.1828 GHz | 2.1471 GHz at tt (bank 18, fine 46) | met |
-| calibrated peak, every corner (peak) | 2.0972 to 2.1828 GHz | tt 2.1471, ff_hot 2.1483 GHz; ss_cold still running | not judged yet |
-| calibrated peak, five fixed-seed samples (peak_mismatch) | 2.0972 to 2.1828 GHz | 2.1380 to 2.1521 GHz (banks 18 and 19) | met |
-| calibration ends within 2 us of reset (cal_time) | at most 2000 ns | 1813.8 to 1813.9 ns (tt, ff_hot, samples) | met where run |
-| transducer gain after calibration (gain) | at least 6 dB | tt 7.232, ff_hot 6.268 dB (samples 6.42 to 8.06) | met where run |
-| power, both supplies, tt (power) | at most 20 mW | 19.575 mW (ff_hot 30.7; samples 17.0 to 22.4, not judged) | met |
-| CT against VB at the end (ct_guard) | at most 1.2 mV | tt 0.558, ff_hot 1.325 mV (samples 0.55 to 2.04, not judged) | missed at ff_hot (pending) |
-| lowest small-signal peak (span_low) | at most 1.926 GHz | 1.6965 to 1.900 GHz (worst ff_hot) | met |
-| highest small-signal peak (span_high) | at least 2.354 GHz | 2.365 to 2.4935 GHz (worst ss_cold) | met |
-| stack IM3 improvement (im3) | at least 10 dB | 22.012 to 23.373 dB (worst ss_cold) | met |
-| stack IM3 improvement, ten samples (im3_mismatch) | at least 10 dB | 19.936 to 24.806 dB | met |
-| stack IM3 improvement, stretch, tt | at least 18 dB | 22.526 dB | met (stretch) |
-| IM3 improvement at the window's top, fine 63 (DR12) | at least 10 dB | 19.942 to 24.380 dB | met |
-| stability, mu from 0.1 to 10 GHz | at least 1 | 1.00002 (ff_hot); from 1 to 4 GHz at least 1.0031 | met |
-| buffer's phase margin, bypass on and off | at least 45 deg | 79.9 to 81.7 deg | met |
-| start-up from zero (startup) | 1 | 1 at three corners; DAC ready 1.048 / 1.274 / 1.059 us (tt / ss_cold / ff_hot) | met |
-| buffer's reach at the supplies' crossings (vb_reach) | at most 0 mV | 0 mV | met |
-| the model's agreement (model_agreement) | at most 1% | not built | pending |
-| logic's bench around the model (logic_bench) | 0 failures | not built | pending |
+| Row | Limit | Figures of the run | View | Status |
+|---|---|---|---|---|
+| calibrated peak, typical corner (function_typical) | 2.0972 to 2.1828 GHz | 2.1471 GHz (bank 18, fine 46) | extracted stack | met |
+| calibrated peak, every corner (peak) | 2.0972 to 2.1828 GHz | tt 2.1471, ss_cold 2.1423 (bank 12, fine 46), ff_hot 2.1483 GHz (bank 28, fine 26) | extracted stack | met |
+| calibrated peak, five fixed-seed samples (peak_mismatch) | 2.0972 to 2.1828 GHz | 2.1380 to 2.1521 GHz | extracted stack | met |
+| calibration ends within 2 us of reset (cal_time) | at most 2000 ns | 1813.8 to 1814.0 ns | extracted stack | met |
+| transducer gain after calibration (gain) | at least 6 dB | tt 7.232, ss_cold 8.104, ff_hot 6.268 dB | extracted stack | met |
+| power, both supplies, tt (power) | at most 20 mW | 19.575 mW | extracted stack | met |
+| CT against VB at the end (ct_guard) | at most 1.2 mV | tt 0.558, ss_cold 2.584, ff_hot 1.325 mV | extracted stack | **missed** at ss_cold and ff_hot (pending) |
+| lowest small-signal peak (span_low) | at most 1.926 GHz | 1.6965 to 1.900 GHz (worst ff_hot) | extracted stack | met |
+| highest small-signal peak (span_high) | at least 2.354 GHz | 2.365 to 2.4935 GHz (worst ss_cold) | extracted stack | met |
+| stack IM3 improvement (im3) | at least 10 dB | 22.012 to 23.373 dB (worst ss_cold) | extracted stack | met |
+| stack IM3 improvement, ten samples (im3_mismatch) | at least 10 dB | 19.936 to 24.806 dB | extracted stack | met |
+| stack IM3 improvement, stretch, tt | at least 18 dB | 22.526 dB | extracted stack | met (stretch) |
+| IM3 improvement at the window's top, fine 63 (DR12) | at least 10 dB | 19.942 to 24.380 dB | extracted stack | met |
+| fine range in coarse steps (DR12) | at least 1.5 | 1.5188 to 2.1494 (worst ss_cold) | extracted stack | met |
+| peak shift, bypasses on against off | at most 0.3% | 0 to 0.0246% | extracted stack | met |
+| stability, mu from 0.1 to 10 GHz | at least 1 | 1 (ff_hot); from 1 to 4 GHz at least 1.0031 | extracted stack | met |
+| buffer's phase margin, bypass on and off | at least 45 deg | 81.272 to 81.477 deg | schematic | met |
+| start-up from zero (startup) | 1 | 1 at three corners | schematic | met |
+| buffer's reach at the supplies' crossings (vb_reach) | at most 0 mV | 0 mV at twelve crossings | schematic | met |
+| the model against the whole circuit (model_agreement) | at most 1% | 0.229% tt, 0.414% ff_hot (model bench outside CI, `make model-params`) | model and extracted stack | not judged by the run: pending |
+| logic's bench around the model (logic_bench) | 0 failures | the run printed no figure (bench not built then); since: 0 failures in 45 cases (`signoff sim ... logic` on a clean clone of the final commit) | Icarus, model | not judged by the run: pending then |
+| unknown outputs after reset (logic_reset) | 0 | 0 | Icarus | met |
+| routed logic, setup / hold slack at slow and fast corners, 5% derate | at least 0 ns | 0.4326 / 0.1596 ns | ORFS sky130hd | met |
+| routing violations | 0 | 0 | ORFS sky130hd | met |
+| rt_stack: DRC, LVS, cv_ratio | clean | clean; SIGNOFF PASS | drawn layout | met |
 
-Not in this table yet: the signoff verdict and its own table (the run had not ended when this
-was written, its ss_cold cal still running), the flow's and the logic's rows of the same run,
-and `signoff run signoff/rt_stack.toml`, which runs after it. The run before this one (clean
-clone of bba973e, gear at 25 ps, K = 2 bias core) read 2.1387 to 2.1475 GHz at the corners,
-peak_mismatch missed in sample 3 (2.0692 GHz), gain 6.116 dB worst and power 18.1 mW; flow
-setup 0.413 ns, hold 0.1585 ns, 0 route violations; unknown outputs 0; rt_stack SIGNOFF PASS
-on its working tree. Outside CI: `make crossings` (doc/crossings.md; bias, driver, detector and
-startup run again on this bias core) and `make cal-msb` (doc/cal_msb.md, design review DR15,
-made before these changes), both with their misses in signoff/pending.
+Outside CI: `make crossings` (doc/crossings.md), `make cal-msb` (doc/cal_msb.md, design review
+DR15), `make model-params` and `make records` (doc/model_records.md and the datasheet's curves),
+each with its misses in signoff/pending.
 
 ## Pins
 
@@ -121,9 +125,11 @@ made before these changes), both with their misses in signoff/pending.
 
 Two commands do the work (after the set-up below):
 
-    make cal      # the main job: the whole circuit calibrating itself at tt (about half an hour),
-                  # then a short summary; it fails only when the calibration itself fails
-    make check    # builds everything (RTL, layout, extraction), runs the tests and the whole sign-off
+    make cal      # the main job: the whole circuit calibrating itself at tt, then a short summary;
+                  # it fails only when the calibration itself fails (68 minutes in the last whole
+                  # run with eight runs sharing eight cores; about 40 estimated on a free core)
+    make check    # builds everything (RTL, layout, extraction), runs the tests and the whole
+                  # sign-off (2 h 35 min on 8 cores in the last whole run)
 
 Set-up: this project needs `signoff` (the project's sign-off command, on PATH), ngspice 45 with
 d_cosim and Icarus Verilog's ivlng library, Icarus Verilog, Magic and netgen (used by signoff),
