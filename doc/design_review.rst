@@ -38,8 +38,9 @@ First round (DR1 to DR11)
      - balance error from unequal steps either side
      - the pairs are taken on the bank, whose capacitance is linear in its code (DNL 0.005 LSB,
        ``bank``); both members of a fine trial share the fine code
-     - ``cal`` at three corners (whole run): misses for another cause (R7); the model's error over
-       carriers is not built (pending: model)
+     - ``cal`` at three corners (whole run): 2.1423 to 2.1483 GHz; the model's records
+       (doc/model_records.md, model figures) calibrate carriers across the window and both sides
+       of every coarse boundary at three corners within the 2% window
    * - DR4
      - calibration at large signal, row judged small-signal
      - calibration tone about 0.2 V peak at T (source EMF 45 mV through 50 ohm)
@@ -182,7 +183,9 @@ Repairs after the first whole circuit (R1 to R7)
        (CT2 0.9 mV, CT3 and CT4 within 0.3 mV): with the tone on, the floating tap settles
        where the chain's C-V puts it under RF, not at VB; not shown by a run without the tone.
        The calibrated peak is read after the opening, so it already holds that shift. Whole run
-       on bba973e: 6.0 / 9.2 / 6.5 mV at tt / ss_cold / ff_hot (pending, three attempts)
+       on bba973e: 6.0 / 9.2 / 6.5 mV at tt / ss_cold / ff_hot (gear at 25 ps); whole run on
+       830f613 (trapezoidal at 25 ps, K = 8 bias core): 0.558 / 2.584 / 1.325 mV, met at tt
+       only (pending, three attempts)
    * - R2
      - DAC DNL at ss_cold and the f(code) bench of DR2
      - the fine DAC is 6 bits (``dac``: DNL); ``span`` prints the fine range and the coarse step
@@ -229,4 +232,10 @@ Repairs after the first whole circuit (R1 to R7)
        (trapezoidal at 25 ps; tools/integration_check.py and its tests hold the bench's warp
        under 1%); the 0.92% stays in the budget (pending cal_integration); the search also ended its coarse phase on even codes only,
        mended (half-integer coarse centres and a last coarse trial ending on b or b + 1;
-       tests/tb_rt_search.sv checks the coarse end within 0.8 codes)
+       tests/tb_rt_search.sv checks the coarse end within 0.8 codes). Whole run on 830f613:
+       2.1423 to 2.1483 GHz (tt, ss_cold, ff_hot), 2.1380 to 2.1521 GHz in five samples, as the
+       bench reads them. The model (model bench, ``make model-params``; model figures) splits
+       the budget: the whole run's search balances the tank as the 25 ps step shows it, and the
+       model's search on the tank as it is ends 0.65% (tt) and 0.88% (ff_hot) above the carrier
+       (its seven-step peak read; the LC resonance at the same codes reads about 0.3% lower);
+       the comparator's -+3 sigma offset moves the error by about -+0.5% (doc/model_records.md)

@@ -260,6 +260,11 @@ where the entry says so.
   bypass_shift 0.117% at tt. At ss_cold the guard is set by the code still settling when the
   bypass opens one clock after the last step (its last step in the settle bench is 50 ns before
   the opening); not met there yet.
+  Whole run on 830f613 (trapezoidal cal at 25 ps, the tone on, the K = 8 bias core, the final
+  codes held two clocks): 0.558 / 2.584 / 1.325 mV at tt / ss_cold / ff_hot, missed at ss_cold
+  and ff_hot; in the gear runs before it, most of the gap was on CT1 under the tone. Cause at
+  ss_cold not separated between the code still settling (the settle bench's 1.50 mV without the
+  tone) and the tone's shift of the floating taps; not mended (pending ct_guard).
 
 ## The drawn core (layout/rt_stack.py)
 - **Fingers of 20.8 um with the old floor plan: VDD18 and VB shorted (LVS), DRC clean.** Cause:
