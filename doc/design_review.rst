@@ -150,8 +150,10 @@ Cases of the second review of the plan
    records (doc/model_records.md, ``make records``) calibrate the carriers across the window
    with the comparator's offset forced to -3 and +3 sigma (0.56 mV, rt_comp's own Pelgrom
    estimate, not a simulated figure) at three corners, and give the worst error against the
-   pairs' least half-spacing from 3 to 9 codes: it falls as the spacing grows to 6 (0.87% at
-   tt) and little beyond, so the 6 codes stand; these are model figures, not transistor runs.
+   pairs' least half-spacing from 3 to 9 codes: it falls as the spacing grows (tt 1.39% at 3,
+   0.87% at 6, 0.73% at 9; ff_hot, the worst, 2.03%, 1.16% and 0.91%), and at 6 every corner
+   stays within 1.2% under a 3-sigma offset, so the 6 codes stand; these are model figures, not
+   transistor runs.
 3. *Gain and IM3 belong to the extracted core.* rt_stack is drawn (layout/rt_stack.py),
    ``signoff run signoff/rt_stack.toml`` passes DRC and LVS, and the macro's configuration holds
    its layout key, so cal, span, stability and im3 simulate the extracted stack.
@@ -236,6 +238,7 @@ Repairs after the first whole circuit (R1 to R7)
        2.1423 to 2.1483 GHz (tt, ss_cold, ff_hot), 2.1380 to 2.1521 GHz in five samples, as the
        bench reads them. The model (model bench, ``make model-params``; model figures) splits
        the budget: the whole run's search balances the tank as the 25 ps step shows it, and the
-       model's search on the tank as it is ends 0.65% (tt) and 0.88% (ff_hot) above the carrier
+       model's search on the tank as it is ends 0.65% (tt), 0.60% (ss_cold) and 0.88% (ff_hot)
+       above the carrier
        (its seven-step peak read; the LC resonance at the same codes reads about 0.3% lower);
        the comparator's -+3 sigma offset moves the error by about -+0.5% (doc/model_records.md)

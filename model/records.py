@@ -282,18 +282,25 @@ def plots(d, models, hist, lev, im3_pts):
     fig.tight_layout()
     fig.savefig(os.path.join(d, "cal_error_hist.png"))
     plt.close(fig)
-    fig, ax = plt.subplots(figsize=(4.5, 3.0), dpi=90)
+    fig, (ax, ax2) = plt.subplots(1, 2, figsize=(7.5, 3.0), dpi=90)
     lv = [r[0] for r in lev]
     ax.plot(lv, [r[1] for r in lev], "o-", label="chain of %d (model)" % N_CHAIN)
     ax.plot(lv, [r[2] for r in lev], "s-", label="single device (model)")
     ax.set_xlabel("tone amplitude across the element (V)", fontsize=8)
     ax.set_ylabel("IM3 (dBc)", fontsize=8)
-    title = "IM3 against tone level"
-    if im3_pts:
-        title += "; im3 bench: " + ", ".join("%s %.1f dB better" % kv for kv in im3_pts[1])
-    ax.set_title(title, fontsize=7)
+    ax.set_title("IM3 against tone level", fontsize=8)
     ax.legend(fontsize=7)
     ax.tick_params(labelsize=7)
+    ax2.plot(lv, [r[3] for r in lev], "o-", label="model (ideal chain)")
+    if im3_pts:
+        for k, (corner, v) in enumerate(im3_pts[1]):
+            ax2.plot([0.5], [v], "x^v"[k % 3], ms=7, label="im3 bench, %s" % corner)
+    ax2.set_xlabel("tone amplitude across the element (V)", fontsize=8)
+    ax2.set_ylabel("improvement, single minus chain (dB)", fontsize=8)
+    ax2.set_title("Improvement" + (" (bench: %s)" % im3_pts[0][:60] if im3_pts else ""), fontsize=6)
+    ax2.set_ylim(0, None)
+    ax2.legend(fontsize=6)
+    ax2.tick_params(labelsize=7)
     fig.tight_layout()
     fig.savefig(os.path.join(d, "im3_vs_level.png"))
     plt.close(fig)

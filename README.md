@@ -56,8 +56,8 @@ row).
 trapezoidally at 25 ps, which shows a 2.14 GHz tank's resonance 0.92% low
 (tools/integration_check.py): the search balances the simulated tank, and the bench reads the
 peak in the same transient. The model, from the tank's .ac, puts the product's own calibrated
-peak 0.65% (tt) to 0.88% (ff_hot) above the carrier (model bench, below); pending
-cal_integration.
+peak 0.60% (ss_cold) to 0.88% (ff_hot) above the carrier (model bench, below; the model's records
+in doc/model_records.md); pending cal_integration.
 
 | Row | Limit | Figures of the run | View | Status |
 |---|---|---|---|---|
@@ -80,7 +80,7 @@ cal_integration.
 | buffer's phase margin, bypass on and off | at least 45 deg | 81.272 to 81.477 deg | schematic | met |
 | start-up from zero (startup) | 1 | 1 at three corners | schematic | met |
 | buffer's reach at the supplies' crossings (vb_reach) | at most 0 mV | 0 mV at twelve crossings | schematic | met |
-| the model against the whole circuit (model_agreement) | at most 1% | 0.229% tt, 0.414% ff_hot (model bench outside CI, `make model-params`) | model and extracted stack | not judged by the run: pending |
+| the model against the whole circuit (model_agreement) | at most 1% | 0.229% tt, 0.448% ss_cold, 0.414% ff_hot (model bench outside CI, `make model-params`, 2026-12-24) | model and extracted stack | not judged by the run: pending |
 | logic's bench around the model (logic_bench) | 0 failures | the run printed no figure (bench not built then); since: 0 failures in 45 cases (`signoff sim ... logic` on a clean clone of the final commit) | Icarus, model | not judged by the run: pending then |
 | unknown outputs after reset (logic_reset) | 0 | 0 | Icarus | met |
 | routed logic, setup / hold slack at slow and fast corners, 5% derate | at least 0 ns | 0.4326 / 0.1596 ns | ORFS sky130hd | met |
