@@ -55,30 +55,42 @@ _END = "reset test complete"
 _FINISH = re.compile(r"^\S+:\d+: \$finish called at \d+ \(\d+[munpf]?s\)$")
 
 
+def _body_lines(text, what, end):
+    """The lines of a bench's log before its end marker -> (number, stripped line, raw line).
+
+    The log must end with the marker `end` and then vvp's $finish line, with nothing after
+    either (blank lines aside); anything else, a missing marker included (raised once the lines
+    are used up), raises BenchError naming the bench `what`."""
+    ended = finished = False
+    for n, raw in enumerate(text.splitlines(), 1):
+        line = raw.strip()
+        if not line:
+            continue
+        if finished:
+            raise BenchError("%s: line %d after $finish: %r" % (what, n, raw))
+        if _FINISH.match(line):
+            if not ended:
+                raise BenchError("%s: $finish before the end marker (line %d)" % (what, n))
+            finished = True
+            continue
+        if ended:
+            raise BenchError("%s: line %d after the end marker: %r" % (what, n, raw))
+        if line == end:
+            ended = True
+            continue
+        yield n, line, raw
+    if not ended:
+        raise BenchError("%s: no end marker (the %s did not run through)"
+                         % (what, "test" if what.endswith("test") else "bench"))
+
+
 def parse_reset_log(text):
     """The reset test's output -> the number of unknown outputs. Raises BenchError."""
     if text is None or not text.strip():
         raise BenchError("reset test: no output")
     unknowns = 0
     counts = {}
-    ended = False
-    finished = False
-    for n, raw in enumerate(text.splitlines(), 1):
-        line = raw.strip()
-        if not line:
-            continue
-        if finished:
-            raise BenchError("reset test: line %d after $finish: %r" % (n, raw))
-        if _FINISH.match(line):
-            if not ended:
-                raise BenchError("reset test: $finish before the end marker (line %d)" % n)
-            finished = True
-            continue
-        if ended:
-            raise BenchError("reset test: line %d after the end marker: %r" % (n, raw))
-        if line == _END:
-            ended = True
-            continue
+    for n, line, raw in _body_lines(text, "reset test", _END):
         if _UNKNOWN.match(line):
             if counts:
                 raise BenchError("reset test: an unknown listed after the counts (line %d)" % n)
@@ -91,8 +103,6 @@ def parse_reset_log(text):
             counts[m.group(1)] = int(m.group(2))
             continue
         raise BenchError("reset test: unparsed line %d: %r" % (n, raw))
-    if not ended:
-        raise BenchError("reset test: no end marker (the test did not run through)")
     for key in ("checkpoints", "done_rose", "unknown_outputs"):
         if key not in counts:
             raise BenchError("reset test: no %s line" % key)
@@ -129,23 +139,7 @@ def parse_model_log(text, names):
     fails = 0
     seen = []                       # names of the cases whose summary line was read
     counts = {}
-    ended = finished = False
-    for n, raw in enumerate(text.splitlines(), 1):
-        line = raw.strip()
-        if not line:
-            continue
-        if finished:
-            raise BenchError("model bench: line %d after $finish: %r" % (n, raw))
-        if _FINISH.match(line):
-            if not ended:
-                raise BenchError("model bench: $finish before the end marker (line %d)" % n)
-            finished = True
-            continue
-        if ended:
-            raise BenchError("model bench: line %d after the end marker: %r" % (n, raw))
-        if line == _M_END:
-            ended = True
-            continue
+    for n, line, raw in _body_lines(text, "model bench", _M_END):
         m = _M_FAIL.match(line) or _M_CASE.match(line)
         if m:
             if counts:
@@ -167,8 +161,6 @@ def parse_model_log(text, names):
             counts[m.group(1)] = int(m.group(2))
             continue
         raise BenchError("model bench: unparsed line %d: %r" % (n, raw))
-    if not ended:
-        raise BenchError("model bench: no end marker (the bench did not run through)")
     for key in ("cases", "failures"):
         if key not in counts:
             raise BenchError("model bench: no %s line" % key)
