@@ -119,10 +119,11 @@ Second round (DR12 to DR16, Revision 2)
      - a pfet from VDD33 and a clamp nfet per unit, driven by the bit itself: T's capacitance
        within 1/8 of a bank step 5.6 to 6.9 ns after a code change (``bank``)
      - ``make cal-msb`` (doc/cal_msb.md, outside CI): the carrier at the mean of the .ac peaks at
-       bank codes 31 and 32; the whole-circuit cal lands within +0.30 to +0.34% of it at the
-       three corners, but ends at bank 24 to 26, not on the boundary: the transient's tank and
-       the .ac differ by about 7 bank codes at the same codes (cause not found; open, pending
-       cal_msb_boundary)
+       bank codes 31 and 32; with gear at 25 ps the cal landed within +0.30 to +0.34% of it but
+       ended at bank 24 to 26 (the integration's 3.4% warp, since found); run again on the
+       trapezoidal cal and the current search (2026-12-25): +0.405 / +0.398 / +0.281% at tt /
+       ss_cold / ff_hot, ending at bank 28 or 29, still not on the boundary (the 0.92% warp and
+       the pairs' balance; open, pending cal_msb_boundary)
    * - DR16
      - coarse then fine does not fit in 2 us
      - 7 coarse and 4 fine trials, 11 in all; the final codes held two clocks; DONE on the 37th
