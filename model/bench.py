@@ -56,8 +56,8 @@ T_SW = 2000e-9          # start of the frequency steps in the whole run
 # 2.14 GHz tone). A fixed step warps every reactance: the trapezoidal rule's discrete circuit, driven
 # at a tone f, answers as the true circuit would at f_eff = tan(pi f h) / (pi h), so a tank reads
 # about 0.92% low at 25 ps (tools/integration_check.py holds this against a ring in ngspice). The
-# model is compared with the whole run as simulated: `as_simulated` evaluates the model's tank at
-# f_eff, and freq_diff_pct compares like with like. The model's peak without the warp
+# model is compared with the whole run as simulated: its search and peak read evaluate the model's
+# tank at f_eff, and freq_diff_pct compares like with like. The model's peak without the warp
 # (model_true_peak_ghz) is what the product's tank does at the codes the model's search chose.
 METHOD = "trap"
 T_STEP = 25e-12
@@ -315,17 +315,11 @@ def main():
 
     # ---- (1) and (2): the model's calibration, as the whole run simulates it (the tank at f_eff)
     # and as the product's tank answers (at the tone itself)
-    def amp_at(b, f, dc, sim=True):
-        c = tank.c(b, f, bypass=True) + dc
-        fr = f_eff(F0) if sim else F0
-        return A_CAL * i_drv * tank.z_abs(fr, c, tank.g(b, f, True, F0))
-
-    bm, fm, failm, trace = rtmodel.search(amp_at, dec, lambda f: tank.c_chain(f, True))
+    bm, fm, failm, trace = rtmodel.calibrate(tank, dec, A_CAL * i_drv, F0, f_read=f_eff(F0))
     f_model = peak_read(lambda fr: tank.response(bm, fm, f_eff(fr), bypass=False), F0)
     f_model_lc = tank.f_res(bm, fm, bypass=False)
     f_model_true = peak_read(lambda fr: tank.response(bm, fm, fr, bypass=False), F0)
-    bt, ft, _, _ = rtmodel.search(lambda b, f, dc: amp_at(b, f, dc, sim=False), dec,
-                                  lambda f: tank.c_chain(f, True))
+    bt, ft, _, _ = rtmodel.calibrate(tank, dec, A_CAL * i_drv, F0)
     f_true_search = peak_read(lambda fr: tank.response(bt, ft, fr, bypass=False), F0)
     # ---- the whole circuit
     f_whole, done_ns, (bw, fw, failw), trials, sfreqs, samps = whole_peak(d)

@@ -84,28 +84,17 @@ class _Recorder:
         return c
 
 
-def c_between(tank, b, f):
-    """C at a fractional bank code b or fine code f (bypass on): linear between the two codes."""
-    b0, f0 = int(np.floor(b)), int(np.floor(f))
-    b1, f1 = min(b0 + 1, NCODE - 1), min(f0 + 1, NCODE - 1)
-    if b != b0 and f != f0:
-        raise ModelError("c_between: only one of the codes may be fractional")
-    if b != b0:
-        return tank.c(b0, f0) + (b - b0) * (tank.c(b1, f0) - tank.c(b0, f0))
-    return tank.c(b0, f0) + (f - f0) * (tank.c(b0, f1) - tank.c(b0, f0))
-
-
 def carriers(tank):
     """(name, kind, carrier Hz) of the boundary and out-of-window carriers."""
     out = []
     for k in BANK_BOUNDARIES:
         for side, pos in (("lo", k - 0.5 - SIDE), ("hi", k - 0.5 + SIDE)):
             out.append(("bank%d_%s" % (k, side), "in_window",
-                        rtmodel.resonance_hz(tank.l_h, c_between(tank, pos, rtmodel.FMID))))
+                        rtmodel.resonance_hz(tank.l_h, rtmodel.c_between(tank, pos, rtmodel.FMID))))
     for k in FINE_BOUNDARIES:
         for side, pos in (("lo", k - 0.5 - SIDE), ("hi", k - 0.5 + SIDE)):
             out.append(("fine%d_%s" % (k, side), "in_window",
-                        rtmodel.resonance_hz(tank.l_h, c_between(tank, FINE_BANK, pos))))
+                        rtmodel.resonance_hz(tank.l_h, rtmodel.c_between(tank, FINE_BANK, pos))))
     caps = [tank.c(b, f, byp) for b in range(NCODE) for f in range(NCODE) for byp in (True, False)]
     out.append(("below", "out_window", rtmodel.resonance_hz(tank.l_h, max(caps)) * (1 - OUTSIDE)))
     out.append(("above", "out_window", rtmodel.resonance_hz(tank.l_h, min(caps)) * (1 + OUTSIDE)))
@@ -140,13 +129,7 @@ def expected(params, carrier, offset):
     """The model's search at this carrier and offset: (b, f, cal_fail, trace, margins)."""
     tank, d = params["tank"], params["decision"]
     dec = _Recorder(rtmodel.Decision(d.amp, d.vdet, d.ped_lvl, d.ped, offset, d.rho))
-    scale = drive_a(params)
-
-    def amp_at(b, f, dc):
-        c = tank.c(b, f, bypass=True) + dc
-        return scale * tank.z_abs(carrier, c, tank.g(b, f, True, carrier))
-
-    b, f, fail, trace = rtmodel.search(amp_at, dec, lambda code: tank.c_chain(code, True))
+    b, f, fail, trace = rtmodel.calibrate(tank, dec, drive_a(params), carrier)
     return b, f, fail, trace, dec.margins
 
 

@@ -33,7 +33,6 @@ offsets, and IM3 against tone level (with the im3 bench's figures from --im3 bes
 curve). Exits non-zero, saying why, on a missing or garbled record.
 """
 import argparse
-import math
 import os
 import sys
 
@@ -71,25 +70,18 @@ class Model:
         d = self.dec
         return rtmodel.Decision(d.amp, d.vdet, d.ped_lvl, d.ped, offset, d.rho)
 
-    def f_search(self, b, f=32.0):
+    def f_search(self, b, f=32):
         """Where the tank resonates as the search sees it (bypass on) at a fractional bank code b
-        and fine code f: C interpolated linearly between the neighbouring codes."""
-        t = self.tank
-        b0, f0 = int(math.floor(b)), int(math.floor(f))
-        b1, f1 = min(b0 + 1, 63), min(f0 + 1, 63)
-        cb = t.c(b0, f0) + (b - b0) * (t.c(b1, f0) - t.c(b0, f0))
-        c = cb + (f - f0) * (t.c(b0, f1) - t.c(b0, f0))
-        return rtmodel.resonance_hz(t.l_h, c)
+        or fine code f (one of them whole): C interpolated linearly between the neighbouring
+        codes (rtmodel.c_between)."""
+        c = rtmodel.c_between(self.tank, b, f)
+        return rtmodel.resonance_hz(self.tank.l_h, c)
 
     def calibrate(self, fc, offset=None, db=rtmodel.DB):
         """The model's search at carrier fc -> (b, f, cal_fail, error %)."""
         t = self.tank
         dec = self.dec if offset is None else self.decision(offset)
-
-        def amp_at(b, f, dc):
-            return self.scale * t.z_abs(fc, t.c(b, f, True) + dc, t.g(b, f, True, fc))
-
-        b, f, fail, _ = rtmodel.search(amp_at, dec, lambda x: t.c_chain(x, True), db=db)
+        b, f, fail, _ = rtmodel.calibrate(t, dec, self.scale, fc, db=db)
         return b, f, fail, 100.0 * (t.f_res(b, f, bypass=False) / fc - 1.0)
 
     def window(self, db=rtmodel.DB):

@@ -316,6 +316,31 @@ def search(amp_at, decision, c_at=None, db=DB):
     return b, f, b in (db, 63 - db), trace
 
 
+def c_between(tank, b, f):
+    """C at a fractional bank code b or fine code f (bypass on): linear between the two codes."""
+    b0, f0 = int(np.floor(b)), int(np.floor(f))
+    b1, f1 = min(b0 + 1, 63), min(f0 + 1, 63)
+    if b != b0 and f != f0:
+        raise ModelError("c_between: only one of the codes may be fractional")
+    if b != b0:
+        return tank.c(b0, f0) + (b - b0) * (tank.c(b1, f0) - tank.c(b0, f0))
+    return tank.c(b0, f0) + (f - f0) * (tank.c(b0, f1) - tank.c(b0, f0))
+
+
+def calibrate(tank, decision, drive_a, carrier, db=DB, f_read=None):
+    """The model's calibration at a carrier: the search of the logic on the tank's response,
+    amplitude = drive_a x |Z| of state (b, f) with the bypasses on (and the settling residue on
+    the chain's C). f_read: the frequency at which the tank is evaluated, default the carrier
+    (model/bench.py gives the trapezoidal rule's effective frequency to compare with a whole run);
+    the conductance is always taken at the carrier. Returns search()'s (b, f, cal_fail, trace)."""
+    fr = carrier if f_read is None else f_read
+
+    def amp_at(b, f, dc):
+        return drive_a * tank.z_abs(fr, tank.c(b, f, True) + dc, tank.g(b, f, True, carrier))
+
+    return search(amp_at, decision, lambda code: tank.c_chain(code, True), db=db)
+
+
 # ---- 3. IM3 of the tuning element from the device's C-V
 
 class Varactor:
