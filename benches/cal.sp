@@ -1,10 +1,17 @@
 * cal: the whole macro on transistors calibrating its own tank, logic acting (d_cosim, Icarus)
-* Power-up from zero: both supplies ramp in 100 ns through bond wires (1 nH, 0.1 ohm) into the
-* macro's own decoupling; RST_N (through a kit buffer) is released at 1.5 us, after the fine DAC has
-* started (its VTAP stays within 5 mV of its operating point from 1.08 / 1.29 / 1.07 us at tt /
-* ss_cold / ff_hot in the startup bench; released at 300 ns, the search ran on a DAC still
-* slewing, failure notes); the 20 MHz clock comes from a 50 ohm source through a kit buffer with
-* real edges; the tone comes from a 50 ohm source; RFOUT is loaded by 50 ohm.
+* Start: the transient begins at the DC operating point with both supplies up (through bond wires,
+* 1 nH and 0.1 ohm, into the macro's own decoupling) and RST_N low. The logic's reset codes reach
+* the bank and the fine DAC at once (its outputs are 0 at the operating point, and the bypass
+* closes): VB, moved by the step from code 0 to the reset code 32, is within 0.3 mV of where it
+* ends 300 ns later at tt and ff_hot and within 0.4 mV at 400 ns at ss_cold, the slowest (9 mV off
+* at 200 ns; copies of this bench with RST_N held). RST_N (through a kit buffer) is released at
+* t_rel = 500 ns (within 0.2 mV at all three by 480 ns). Power-up from zero supplies
+* is the startup bench's: after a 100 ns ramp the fine DAC is ready (VTAP within 5 mV of this
+* operating point) at 1.08 / 1.29 / 1.07 us (tt / ss_cold / ff_hot), and a release before that
+* lets the search run on a DAC still slewing (failure notes); the datasheet sets the release at
+* least 1.7 us after the supplies. (Ramped from zero with the release at 1.5 us, as before, the
+* first 1.5 us took 40% of the run.) The 20 MHz clock comes from a 50 ohm source through a kit
+* buffer with real edges; the tone comes from a 50 ohm source; RFOUT is loaded by 50 ohm.
 * After DONE (bypass open, final code held by the logic) the same transient, with no rebuilt
 * circuit (DR8), steps the tone through 7 frequencies, f0 x (1 + k x 2.5%), k = -3..3,
 * 16 ns each; benches/cal_post.py takes the tone's amplitude at T and RFOUT in the last 8 ns of
@@ -15,18 +22,18 @@
 * largest gap between a tap CT1..CT4 of the chain and the buffer's output VB at the end of the
 * calibration, and ct_drift_mv, CT1's move over the frequency steps (both from means over whole
 * periods of the tone).
-.param t_rel = 1500n
-.param t_sw = 3450n
+.param t_rel = 500n
+.param t_sw = 2450n
 .param t_seg = 16n
 .param f0 = 2.14e9
 * f0: the carrier, 2.14 GHz; make cal-msb sets it to the bank's MSB boundary (signoff --at f0=...)
 .param a_cal = 0.045
 * source EMF amplitude (V): about 0.2 V peak at T at resonance
 * ---- supplies through bond wires
-V18 s18 0 dc 0 pwl(0 0 100n {vdd})
+V18 s18 0 dc {vdd}
 L18 s18 b18 1n
 R18 b18 vdd18 0.1
-V33 s33 0 dc 0 pwl(0 0 100n {vdd33})
+V33 s33 0 dc {vdd33}
 L33 s33 b33 1n
 R33 b33 vdd33 0.1
 * ---- clock: 20 MHz, 0.2 ns edges, 50 ohm source, kit buffer on the macro's VDD18
@@ -52,6 +59,16 @@ RLOAD rfout 0 50
 XMAC rfin rfout vdd18 vdd33 0 clk rstn done calfail reactancetrim
 .include $ROOT/circuits/reactancetrim.spice
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+* operating-point hints (as in the span bench and the model's whole run): the bias and the fine
+* DAC's loops in their started state, the comparator's SR latch in a defined one
+.nodeset v(xmac.xcore.xbias.vp)=2.0 v(xmac.xcore.nb_drv)=0.8 v(xmac.xcore.xbias.su)=0
+.nodeset v(xmac.xcore.xdac.va)=0.7 v(xmac.xcore.xdac.vb_)=0.7 v(xmac.xcore.xdac.e2)=0.64
+.nodeset v(xmac.xcore.xdac.out)=1.1 v(xmac.xcore.xdac.pg)={vdd33-1.17}
+.nodeset v(xmac.xcore.xdac.pc)={vdd33-1.36} v(xmac.xcore.xdac.nn)=1.0 v(xmac.xcore.xdac.nk)=1.25
+.nodeset v(xmac.xcore.xdac.x)={vdd33-1.43} v(xmac.xcore.xdac.sns)={vdd33}
+.nodeset v(xmac.xcore.xdac.sq)={vdd-0.65} v(xmac.xcore.xdac.tq)={vdd+0.44}
+.nodeset v(xmac.xcore.xdac.sb)={vdd-0.65} v(xmac.xcore.xdac.t63)={vdd+0.44}
+.nodeset v(xmac.xcore.xcmp.q)=0 v(xmac.xcore.xcmp.qb)={vdd}
 .save v(xmac.xcore.t) v(rfout) v(done) v(calfail) v(xmac.xcore.vb) i(v18) i(v33)
 + v(xmac.xcore.ct1) v(xmac.xcore.ct2) v(xmac.xcore.ct3) v(xmac.xcore.ct4)
 + v(xmac.k5) v(xmac.k4) v(xmac.k3) v(xmac.k2) v(xmac.k1) v(xmac.k0)
@@ -63,7 +80,16 @@ XMAC rfin rfout vdd18 vdd33 0 clk rstn done calfail reactancetrim
 * With gear at 25 ps the search chose codes that truly resonated about 3.4% above the carrier and
 * the bench's own peak read hid it (failure notes); 12.5 ps trapezoidal (0.23%) more than doubles
 * the run.
-.options method=trap klu
+* Truncation tolerance: ngspice lowers trtol from 7 to 1 wherever XSPICE A devices sit in a
+* circuit (here the bridges and d_cosim, which hold no charge of their own). With 1, each clock
+* edge through the kit buffers cut the step to 0.05 to 0.5 ps for about 0.3 ns (860 steps of
+* about 7 Newton iterations at the first edge after the release, tt, a copy of this bench), and
+* the edges cost more than the tone. xtrtol = 7 gives back SPICE's usual tolerance; the 25 ps
+* maximum step still sets the step on the tone. The bench as it was before (ramped from zero,
+* released at 1.5 us) with xtrtol = 7 at tt against trtol 1 (the clean-clone run of 830f613): the
+* same codes (18, 46), DONE time and power; peak 2.14504 against 2.1471 GHz (-0.10%), gain 7.225
+* against 7.232 dB, ct_guard 0.459 against 0.558 mV; 431,904 Newton iterations in all.
+.options method=trap klu xtrtol=7
 .csparam tsw = {t_sw}
 .csparam tseg = {t_seg}
 .csparam trel = {t_rel}
@@ -74,7 +100,7 @@ XMAC rfin rfout vdd18 vdd33 0 clk rstn done calfail reactancetrim
 .control
 set num_threads=1
 let tstop = tsw + 7*tseg
-tran 25p $&tstop 0 25p uic
+tran 25p $&tstop 0 25p
 meas tran t_done when v(done)=0.9 rise=1
 let done_ns = (t_done - trel)*1e9
 echo "done_ns = $&done_ns"

@@ -75,8 +75,10 @@ First round (DR1 to DR11)
      - whole-circuit run time
      - cal ends 112 ns after the frequency steps start at 2.2 us; KLU; the extracted stack's
        fingers merged (23 devices for 456)
-     - open: a cal run takes over 20 minutes (the fine DAC's 394 devices and the bank's 252);
-       the 12-minute goal is missed; the whole run's spec check took 58 minutes on 8 cores
+     - open: a cal run takes 20.5 minutes at tt (signoff sim, three other runs on the machine)
+       against the 12-minute goal, since it sets xtrtol = 7 (ngspice's trtol of 1 for XSPICE
+       devices had cut the step at every clock edge) and starts from its operating point; 44 to
+       152 minutes a run before (failure notes; pending cal_run_time)
    * - DR11
      - gate A's substrate path limits IM3
      - every pair in its own isolated p-well with its body on its tap; no gate charge returns to

@@ -61,7 +61,7 @@ def main(argv):
     a = ap.parse_args(argv)
     cmd = ["signoff", "sim", CONFIG, "cal", "--corner", a.corner, "--samples", "0", "--out", a.out]
     print("cal: %s" % " ".join(cmd), flush=True)
-    print("cal: the transient takes about half an hour on one core; a line each minute", flush=True)
+    print("cal: the transient takes about 20 minutes on one core; a line each minute", flush=True)
     t0 = time.time()
     try:
         p = subprocess.Popen(cmd, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)

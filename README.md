@@ -117,7 +117,7 @@ each with its misses in signoff/pending.
 | search | 7 coarse and 4 fine balanced trials, pairs 6 bank codes either side; DONE on the 37th clock (1.85 us), the final codes held two clocks before the bypass opens |
 | calibration tone | about 0.2 V peak at T (45 mV source EMF through 50 ohm) |
 | drawn core | rt_stack, 302.2 x 141.4 um (layout/rt_stack.py) |
-| start-up | RST_N released at least 1.7 us after the supplies start to rise (the fine DAC is ready 1.07 to 1.29 us after a 100 ns ramp from zero at the locked corners, up to 1.66 us at the crossings; the cal bench releases it at 1.5 us), in step with CLK (no synchroniser inside) |
+| start-up | RST_N released at least 1.7 us after the supplies start to rise (the fine DAC is ready 1.07 to 1.29 us after a 100 ns ramp from zero at the locked corners, up to 1.66 us at the crossings; the cal bench starts from the operating point, supplies up, and releases it 500 ns after), in step with CLK (no synchroniser inside) |
 
 ![rt_stack as drawn](doc/rt_stack_layout.png)
 
@@ -126,8 +126,8 @@ each with its misses in signoff/pending.
 Two commands do the work (after the set-up below):
 
     make cal      # the main job: the whole circuit calibrating itself at tt, then a short summary;
-                  # it fails only when the calibration itself fails (68 minutes in the last whole
-                  # run with eight runs sharing eight cores; about 40 estimated on a free core)
+                  # it fails only when the calibration itself fails (20.5 minutes at tt with
+                  # three other ngspice runs on the machine, signoff sim on 2026-12-25)
     make check    # builds everything (RTL, layout, extraction), runs the tests and the whole
                   # sign-off (2 h 35 min on 8 cores in the last whole run)
 

@@ -104,6 +104,23 @@ VB forced from a source, a MIM in place of the bank, schematic, tt unless said o
   minutes in CI with the cores shared): the step that the tank's warp needs, not the solver,
   sets the time; starting from the operating point (as the model bench's whole run does) would
   save the 1.5 us of start-up, about 40%, at the cost of the start from zero supplies.
+  Cause found later: not the step on the tone but ngspice's truncation tolerance. ngspice lowers
+  trtol from 7 to 1 wherever XSPICE A devices are present (the logic's d_cosim and its bridges),
+  and with 1 each clock edge through the kit buffers cut the step to 0.05 to 0.5 ps for about
+  0.3 ns, about 860 steps of 7 Newton iterations each (a copy of the tt cal deck, all nodes saved
+  over the first edge after the release). The first 213 ns from the operating point took 70,098
+  iterations and 243 s with trtol 1, 27,893 and 89 s with xtrtol = 7 (SPICE's usual tolerance);
+  edges met where the cores were shared, and the samples' runs of 44 to 116 minutes, followed
+  how the edges fell. The clean-clone run of 830f613 needed 2 h 35 min and the CI's 2-hour limit
+  stopped it. Fix: the cal bench sets xtrtol = 7 and starts from its operating point with RST_N
+  released at 500 ns (the search starts where VB has settled from the reset code's step); a
+  whole run alone then took 16.5 minutes at tt and ss_cold (copies, release at 200 ns), and
+  20.5 minutes at tt through signoff sim (release at 500 ns, three other runs on the machine).
+  Against the runs before: at tt the same codes (18, 46), DONE time and power, peak 2.145
+  against 2.1471 GHz; the same -0.10% came from xtrtol = 7 alone on the old start (a copy from
+  zero supplies). At ss_cold (copy) bank 12 as before but fine 34 against 46, peak 2.14321
+  against 2.1423 GHz, ct_guard 2.886 against 2.584 mV. Released at 200 ns, VB was still 9 mV from
+  its settled value at ss_cold (a copy with RST_N held), hence the 500 ns.
 
 - **The span's low end misses at the crossings with the MIM low.** make crossings (doc/crossings.md):
   1.974 to 1.978 GHz against 1.926 GHz at ff, 85 C with both supplies low, at ss, -40 C with res
