@@ -70,13 +70,12 @@ crossings: rtl
 cal-msb: rtl layout extracted
 	$(PYTHON) tools/cal_msb.py
 
-# the model's parameter records at the three locked corners (committed in model/records/): the model
-# bench through signoff (signoff/records/model.toml: the macro's configuration and the model bench)
-# at each corner, its whole-circuit run included (about an hour each, three
-# at once), outside CI
+# the model's parameter records at the three locked corners (committed in model/records/): the
+# macro's model bench through signoff at each corner, its whole-circuit run included (about 18
+# minutes a corner on a free core, three at once); the whole sign-off runs the same bench
 MODEL_CORNERS := tt ss_cold ff_hot
 model-params: rtl layout extracted
-	$(SIGNOFF) sim signoff/records/model.toml model --corner tt,ss_cold,ff_hot -j 3 --out build/model-params
+	$(SIGNOFF) sim signoff/reactancetrim.toml model --corner tt,ss_cold,ff_hot -j 3 --out build/model-params
 	@mkdir -p model/records
 	for c in $(MODEL_CORNERS); do cp build/model-params/spec/model/$$c/model_params.json model/records/params_$$c.json || exit 1; done
 

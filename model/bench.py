@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """model: the command bench of the Python model (model/rtmodel.py) against the whole circuit.
 
-Run by signoff once a corner (`[[bench]] name = "model"` in signoff/records/model.toml), from the
+Run by signoff once a corner (`[[bench]] name = "model"` in signoff/reactancetrim.toml), from the
 project's root, with $SIGNOFF_DIR, $SIGNOFF_HEADER (models, temperature, vdd, vdd33) and
 $SIGNOFF_NETLIST (the cells it lists: every analog block, rt_stack as extracted). It writes its
 decks (model/decks/*.sp with the header, netlist and top level filled in) into $SIGNOFF_DIR and
@@ -51,7 +51,7 @@ from rtmodel import ModelError  # noqa: E402
 
 F0 = 2.14e9
 A_CAL = 0.045           # the whole run's source EMF (the cal bench's), V
-T_SW = 2000e-9          # start of the frequency steps in the whole run
+T_SW = 2450e-9          # start of the frequency steps in the whole run (RST_N released at 500 ns)
 # The whole run's integration: the cal bench's, trapezoidal at 25 ps (18.7 points a period of the
 # 2.14 GHz tone). A fixed step warps every reactance: the trapezoidal rule's discrete circuit, driven
 # at a tone f, answers as the true circuit would at f_eff = tan(pi f h) / (pi h), so a tank reads
