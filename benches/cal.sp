@@ -84,12 +84,15 @@ XMAC rfin rfout vdd18 vdd33 0 clk rstn done calfail reactancetrim
 * circuit (here the bridges and d_cosim, which hold no charge of their own). With 1, each clock
 * edge through the kit buffers cut the step to 0.05 to 0.5 ps for about 0.3 ns (860 steps of
 * about 7 Newton iterations at the first edge after the release, tt, a copy of this bench), and
-* the edges cost more than the tone. xtrtol = 7 gives back SPICE's usual tolerance; the 25 ps
-* maximum step still sets the step on the tone. The bench as it was before (ramped from zero,
+* the edges cost more than the tone. xtrtol = 7 (SPICE's usual tolerance) stopped the ff_hot run
+* at 787.5 ns, a clock edge's breakpoint (timestep too small: Newton failed there at any step);
+* xtrtol = 3 and 5 and abstol 1e-11 each passed it (copies to 800 ns, 340 to 366 s), and 3, the
+* tightest, is kept; the 25 ps maximum step still sets the step on the tone. The bench as it was
+* before (ramped from zero,
 * released at 1.5 us) with xtrtol = 7 at tt against trtol 1 (the clean-clone run of 830f613): the
 * same codes (18, 46), DONE time and power; peak 2.14504 against 2.1471 GHz (-0.10%), gain 7.225
 * against 7.232 dB, ct_guard 0.459 against 0.558 mV; 431,904 Newton iterations in all.
-.options method=trap klu xtrtol=7
+.options method=trap klu xtrtol=3
 .csparam tsw = {t_sw}
 .csparam tseg = {t_seg}
 .csparam trel = {t_rel}

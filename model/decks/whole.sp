@@ -7,8 +7,9 @@
 * ohm); the 20 MHz clock and the reset from 50 ohm sources through kit buffers; the tone from a 50
 * ohm source (the cal bench's 0.045 V EMF, about 0.2 V peak at T); RFOUT into 50 ohm.
 * Integration: @METHOD@ with steps of at most @TSTEP@ (model/bench.py gives the reason: gear at
-* 25 ps reads the tank's resonance about 3.3% low), and xtrtol = 7 as in the cal bench (ngspice
-* lowers trtol to 1 for XSPICE devices, which cut the step at every clock edge).
+* 25 ps reads the tank's resonance about 3.3% low), and xtrtol = 3 as in the cal bench (ngspice
+* lowers trtol to 1 for XSPICE devices, which cut the step at every clock edge; 7 stopped the
+* cal bench's ff_hot run at a clock edge).
 * After DONE the same transient steps the tone through 7 frequencies, f0 x (1 + k x 2.5%),
 * k = -3..3, 16 ns each, from t_sw; model/bench.py fits the tank's resonance to the tone's
 * amplitude at T in the last 8 ns of each step (tools/rtmeas.py), as benches/cal_post.py does.
@@ -58,7 +59,7 @@ XMAC rfin rfout vdd18 vdd33 0 clk rstn done calfail reactancetrim
 + v(xmac.k5) v(xmac.k4) v(xmac.k3) v(xmac.k2) v(xmac.k1) v(xmac.k0)
 + v(xmac.f5) v(xmac.f4) v(xmac.f3) v(xmac.f2) v(xmac.f1) v(xmac.f0)
 + v(xmac.xcore.vdet) v(xmac.xcore.vheld) v(xmac.cmp)
-.options method=@METHOD@ klu xtrtol=7
+.options method=@METHOD@ klu xtrtol=3
 .csparam tsw = {t_sw}
 .csparam tseg = {t_seg}
 .csparam trel = {t_rel}
