@@ -38,7 +38,7 @@ First round (DR1 to DR11)
      - balance error from unequal steps either side
      - the pairs are taken on the bank, whose capacitance is linear in its code (DNL 0.005 LSB,
        ``bank``); both members of a fine trial share the fine code
-     - ``cal`` at three corners (whole run): 2.1423 to 2.1483 GHz; the model's records
+     - ``cal`` at three corners (whole run of 45477d4): 2.1414 to 2.1475 GHz; the model's records
        (doc/model_records.md, model figures) calibrate carriers across the window and both sides
        of every coarse boundary at three corners within the 2% window
    * - DR4
@@ -190,7 +190,8 @@ Repairs after the first whole circuit (R1 to R7)
        The calibrated peak is read after the opening, so it already holds that shift. Whole run
        on bba973e: 6.0 / 9.2 / 6.5 mV at tt / ss_cold / ff_hot (gear at 25 ps); whole run on
        830f613 (trapezoidal at 25 ps, K = 8 bias core): 0.558 / 2.584 / 1.325 mV, met at tt
-       only (pending, three attempts)
+       only; whole run on 45477d4 (from the operating point, xtrtol 3): 0.442 / 2.87 / 0.269 mV,
+       missed at ss_cold only (pending, three attempts)
    * - R2
      - DAC DNL at ss_cold and the f(code) bench of DR2
      - the fine DAC is 6 bits (``dac``: DNL); ``span`` prints the fine range and the coarse step
@@ -237,8 +238,8 @@ Repairs after the first whole circuit (R1 to R7)
        (trapezoidal at 25 ps; tools/integration_check.py and its tests hold the bench's warp
        under 1%); the 0.92% stays in the budget (pending cal_integration); the search also ended its coarse phase on even codes only,
        mended (half-integer coarse centres and a last coarse trial ending on b or b + 1;
-       tests/tb_rt_search.sv checks the coarse end within 0.8 codes). Whole run on 830f613:
-       2.1423 to 2.1483 GHz (tt, ss_cold, ff_hot), 2.1380 to 2.1521 GHz in five samples, as the
+       tests/tb_rt_search.sv checks the coarse end within 0.8 codes). Whole run on 45477d4:
+       2.1414 to 2.1475 GHz (tt, ss_cold, ff_hot), 2.1387 to 2.1497 GHz in five samples, as the
        bench reads them. The model (model bench, ``make model-params``; model figures) splits
        the budget: the whole run's search balances the tank as the 25 ps step shows it, and the
        model's search on the tank as it is ends 0.65% (tt), 0.60% (ss_cold) and 0.88% (ff_hot)

@@ -39,18 +39,19 @@ VB <--[rt_vbuf, nmos input]<-- VTAP <--[rt_dac: replica + bandgap string, 6 b]<-
 
 ## Results
 
-From the whole sign-off run at the end of the last session: `.ci/run` on a clean clone of commit
-830f613, 2026-12-24 (2 h 35 min on 8 cores; the ss_cold cal alone took 151 minutes). Its
-verdicts: `signoff run signoff/reactancetrim.toml` **SIGNOFF OPEN** (every failed item is in
-signoff/pending: ct_guard, model_agreement, logic_bench), `signoff run signoff/rt_stack.toml`
-**SIGNOFF PASS** (Magic DRC, netgen LVS, extraction, its rows, its planted layout fault caught);
-the unit tests passed. Every analog figure is from the schematics of the blocks with the drawn
-rt_stack **extracted** (Magic, capacitance only, its fingers merged; the wells' junctions of
-rt_wells beside it); signoff's own table of that run calls this "schematic", since every other
-block is one. Corners: tt, ss_cold (ss, 1.62 V / 2.97 V, -40 C), ff_hot (ff, 1.98 V / 3.63 V,
-85 C). The commits after 830f613 add the model, the logic's bench around it and a planted logic
-fault, and change no circuit, bench deck or limit; the logic row below was run on them (see its
-row).
+From the whole sign-off run of this session: `.ci/run` on a clean clone of commit 45477d4,
+2026-12-25 (62 minutes on 8 cores; the spec check 59 minutes, a cal run 20 to 23 minutes, the
+model bench 23 to 26 minutes a corner). Its verdicts: `signoff run signoff/reactancetrim.toml`
+**SIGNOFF FAIL** on two items only: ct_guard (on the pending list) and the pending row of model_agreement,
+which that run met at every corner (a pending row whose item passes fails; the row was removed
+in the next commit, which changes nothing else that the run reads); `signoff run
+signoff/rt_stack.toml` **SIGNOFF PASS** (Magic DRC, netgen LVS, extraction, its rows, its
+planted layout fault caught); the unit tests passed. Every analog figure is from the schematics
+of the blocks with the drawn rt_stack **extracted** (Magic, capacitance only, its fingers merged;
+the wells' junctions of rt_wells beside it); signoff's own table of that run calls this
+"schematic", since every other block is one. Corners: tt, ss_cold (ss, 1.62 V / 2.97 V, -40 C),
+ff_hot (ff, 1.98 V / 3.63 V, 85 C). The cal bench of that run starts from its operating point
+(supplies up, RST_N released at 500 ns) with ngspice's xtrtol at 3 (failure notes).
 
 **The calibrated-peak rows carry the cal bench's integration.** The cal bench integrates
 trapezoidally at 25 ps, which shows a 2.14 GHz tank's resonance 0.92% low
@@ -61,13 +62,13 @@ in doc/model_records.md); pending cal_integration.
 
 | Row | Limit | Figures of the run | View | Status |
 |---|---|---|---|---|
-| calibrated peak, typical corner (function_typical) | 2.0972 to 2.1828 GHz | 2.1471 GHz (bank 18, fine 46) | extracted stack | met |
-| calibrated peak, every corner (peak) | 2.0972 to 2.1828 GHz | tt 2.1471, ss_cold 2.1423 (bank 12, fine 46), ff_hot 2.1483 GHz (bank 28, fine 26) | extracted stack | met |
-| calibrated peak, five fixed-seed samples (peak_mismatch) | 2.0972 to 2.1828 GHz | 2.1380 to 2.1521 GHz | extracted stack | met |
+| calibrated peak, typical corner (function_typical) | 2.0972 to 2.1828 GHz | 2.1450 GHz (bank 18, fine 46) | extracted stack | met |
+| calibrated peak, every corner (peak) | 2.0972 to 2.1828 GHz | tt 2.1450, ss_cold 2.1414 (bank 12, fine 34), ff_hot 2.1475 GHz (bank 28, fine 26) | extracted stack | met |
+| calibrated peak, five fixed-seed samples (peak_mismatch) | 2.0972 to 2.1828 GHz | 2.1387 to 2.1497 GHz | extracted stack | met |
 | calibration ends within 2 us of reset (cal_time) | at most 2000 ns | 1813.8 to 1814.0 ns | extracted stack | met |
-| transducer gain after calibration (gain) | at least 6 dB | tt 7.232, ss_cold 8.104, ff_hot 6.268 dB | extracted stack | met |
+| transducer gain after calibration (gain) | at least 6 dB | tt 7.225, ss_cold 8.232, ff_hot 6.256 dB | extracted stack | met |
 | power, both supplies, tt (power) | at most 20 mW | 19.575 mW | extracted stack | met |
-| CT against VB at the end (ct_guard) | at most 1.2 mV | tt 0.558, ss_cold 2.584, ff_hot 1.325 mV | extracted stack | **missed** at ss_cold and ff_hot (pending) |
+| CT against VB at the end (ct_guard) | at most 1.2 mV | tt 0.442, ss_cold 2.87, ff_hot 0.269 mV | extracted stack | **missed** at ss_cold (pending) |
 | lowest small-signal peak (span_low) | at most 1.926 GHz | 1.6965 to 1.900 GHz (worst ff_hot) | extracted stack | met |
 | highest small-signal peak (span_high) | at least 2.354 GHz | 2.365 to 2.4935 GHz (worst ss_cold) | extracted stack | met |
 | stack IM3 improvement (im3) | at least 10 dB | 22.012 to 23.373 dB (worst ss_cold) | extracted stack | met |
@@ -80,8 +81,8 @@ in doc/model_records.md); pending cal_integration.
 | buffer's phase margin, bypass on and off | at least 45 deg | 81.272 to 81.477 deg | schematic | met |
 | start-up from zero (startup) | 1 | 1 at three corners | schematic | met |
 | buffer's reach at the supplies' crossings (vb_reach) | at most 0 mV | 0 mV at twelve crossings | schematic | met |
-| the model against the whole circuit (model_agreement) | at most 1% | 0.229% tt, 0.448% ss_cold, 0.414% ff_hot (model bench outside CI, `make model-params`, 2026-12-24) | model and extracted stack | not judged by the run: pending |
-| logic's bench around the model (logic_bench) | 0 failures | the run printed no figure (bench not built then); since: 0 failures in 45 cases (`signoff sim ... logic` on a clean clone of the final commit) | Icarus, model | not judged by the run: pending then |
+| the model against the whole circuit (model_agreement) | at most 1% | 0.306% tt, 0.489% ss_cold, 0.436% ff_hot (trials decided as the transistors did: 8, 10 and 4 of 11) | model and extracted stack | met |
+| logic's bench around the model (logic_bench) | 0 failures | 0 failures in 45 cases | Icarus, model | met |
 | unknown outputs after reset (logic_reset) | 0 | 0 | Icarus | met |
 | routed logic, setup / hold slack at slow and fast corners, 5% derate | at least 0 ns | 0.4326 / 0.1596 ns | ORFS sky130hd | met |
 | routing violations | 0 | 0 | ORFS sky130hd | met |
@@ -129,7 +130,7 @@ Two commands do the work (after the set-up below):
                   # it fails only when the calibration itself fails (20.5 minutes at tt with
                   # three other ngspice runs on the machine, signoff sim on 2026-12-25)
     make check    # builds everything (RTL, layout, extraction), runs the tests and the whole
-                  # sign-off (2 h 35 min on 8 cores in the last whole run)
+                  # sign-off (62 minutes on 8 cores in the last whole run)
 
 Set-up: this project needs `signoff` (the project's sign-off command, on PATH), ngspice 45 with
 d_cosim and Icarus Verilog's ivlng library, Icarus Verilog, Magic and netgen (used by signoff),

@@ -56,21 +56,21 @@ The coil (2 nH, Q 10) sits outside the drawn core, from VDD18 to the tank node.
 ## Results
 
 Transistor figures from the whole sign-off run named in the README (`.ci/run` on a clean clone of
-830f613, 2026-12-24): the blocks' schematics with the drawn rt_stack extracted ("extracted" below);
+45477d4, 2026-12-25): the blocks' schematics with the drawn rt_stack extracted ("extracted" below);
 model figures from the model bench's records (model/records/, 2026-12-24) and model/records.py.
 The README's table has every row.
 
 | figure | value | limit | from |
 |---|---|---|---|
-| calibrated peak, tt / ss_cold / ff_hot | 2.1471 / 2.1423 / 2.1483 GHz | 2.0972 to 2.1828 | extracted, whole run |
-| calibrated peak, five mismatch samples | 2.1380 to 2.1521 GHz | 2.0972 to 2.1828 | extracted, whole run |
+| calibrated peak, tt / ss_cold / ff_hot | 2.1450 / 2.1414 / 2.1475 GHz | 2.0972 to 2.1828 | extracted, whole run |
+| calibrated peak, five mismatch samples | 2.1387 to 2.1497 GHz | 2.0972 to 2.1828 | extracted, whole run |
 | calibration time from reset's release | 1813.8 to 1814.0 ns | at most 2000 | extracted, whole run |
-| gain after calibration | 6.268 (ff_hot) to 8.104 dB | at least 6 | extracted, whole run |
+| gain after calibration | 6.256 (ff_hot) to 8.232 dB | at least 6 | extracted, whole run |
 | power, tt | 19.575 mW | at most 20 | extracted, whole run |
-| CT against VB after DONE | 0.558 / 2.584 / 1.325 mV | at most 1.2 | extracted, whole run: missed at ss_cold and ff_hot |
+| CT against VB after DONE | 0.442 / 2.87 / 0.269 mV | at most 1.2 | extracted, whole run: missed at ss_cold |
 | tuning span, lowest / highest peak | 1.6965 to 1.900 / 2.365 to 2.4935 GHz | at most 1.926 / at least 2.354 | extracted, whole run |
 | IM3 improvement, chain against single, 0.5 V tones | 22.01 to 23.37 dB (samples 19.94 to 24.81) | at least 10 | extracted, whole run |
-| model against the whole circuit, calibrated peak | 0.229 / 0.448 / 0.414% | at most 1 | model bench (outside CI) |
+| model against the whole circuit, calibrated peak | 0.306 / 0.489 / 0.436% | at most 1 | model bench, whole run |
 | calibrated error over carriers, own offset | +0.15 to +0.49% | within 2 | model records |
 | calibrated error, comparator offset at -+3 sigma | -0.49 to +1.18% | within 2 | model records |
 | the logic's bench around the model | 0 failures in 45 cases | 0 | Icarus, model (tt record) |

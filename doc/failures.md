@@ -110,9 +110,9 @@ VB forced from a source, a MIM in place of the bank, schematic, tt unless said o
   0.3 ns, about 860 steps of 7 Newton iterations each (a copy of the tt cal deck, all nodes saved
   over the first edge after the release). The first 213 ns from the operating point took 70,098
   iterations and 243 s with trtol 1, 27,893 and 89 s with xtrtol = 7 (SPICE's usual tolerance);
-  edges met where the cores were shared, and the samples' runs of 44 to 116 minutes, followed
-  how the edges fell. The clean-clone run of 830f613 needed 2 h 35 min and the CI's 2-hour limit
-  stopped it. Fix: the cal bench sets xtrtol = 7 and starts from its operating point with RST_N
+  why the runs spread from 44 to 152 minutes was not analysed further. The clean-clone run of
+  830f613 needed 2 h 35 min and the CI's 2-hour limit stopped it. Fix: the cal bench sets xtrtol
+  (7 first, then 3: the next note) and starts from its operating point with RST_N
   released at 500 ns (the search starts where VB has settled from the reset code's step); a
   whole run alone then took 16.5 minutes at tt and ss_cold (copies, release at 200 ns), and
   20.5 minutes at tt through signoff sim (release at 500 ns, three other runs on the machine).
@@ -121,6 +121,15 @@ VB forced from a source, a MIM in place of the bank, schematic, tt unless said o
   zero supplies). At ss_cold (copy) bank 12 as before but fine 34 against 46, peak 2.14321
   against 2.1423 GHz, ct_guard 2.886 against 2.584 mV. Released at 200 ns, VB was still 9 mV from
   its settled value at ss_cold (a copy with RST_N held), hence the 500 ns.
+- **With xtrtol = 7 the ff_hot cal stopped at a clock edge.** In the clean-clone run of 1a483d3
+  the ff_hot cal ended at 787.5 ns, where the clock source's falling edge begins:
+  timestep too small (3e-23 s), 404 Newton iterations at the last point, the seven other cal runs
+  calibrated. A copy stopped at the same instant, also with itl4 = 100 and with rshunt = 1e12;
+  with xtrtol = 3, xtrtol = 5 or abstol = 1e-11 it passed (copies to 800 ns, 340 to 366 s, no
+  slower than 7). Cause not found beyond the edge's breakpoint. Fix: xtrtol = 3, the tightest
+  that passed, in the cal bench and the model's whole run. In the clean-clone run of 45477d4
+  every cal run ended (20 to 23 minutes each, eight sharing eight cores), and the whole .ci/run
+  took 62 minutes.
 
 - **The span's low end misses at the crossings with the MIM low.** make crossings (doc/crossings.md):
   1.974 to 1.978 GHz against 1.926 GHz at ff, 85 C with both supplies low, at ss, -40 C with res
