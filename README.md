@@ -127,8 +127,8 @@ each with its misses in signoff/pending.
 Two commands do the work (after the set-up below):
 
     make cal      # the main job: the whole circuit calibrating itself at tt, then a short summary;
-                  # it fails only when the calibration itself fails (20.5 minutes at tt with
-                  # three other ngspice runs on the machine, signoff sim on 2026-12-25)
+                  # it fails only when the calibration itself fails (a cal run took 20 to 23
+                  # minutes in the last whole run, eight sharing eight cores)
     make check    # builds everything (RTL, layout, extraction), runs the tests and the whole
                   # sign-off (62 minutes on 8 cores in the last whole run)
 
