@@ -39,13 +39,12 @@ VB <--[rt_vbuf, nmos input]<-- VTAP <--[rt_dac: replica + bandgap string, 6 b]<-
 
 ## Results
 
-From the whole sign-off run of this session: `.ci/run` on a clean clone of commit 45477d4,
-2026-12-25 (62 minutes on 8 cores; the spec check 59 minutes, a cal run 20 to 23 minutes, the
-model bench 23 to 26 minutes a corner). Its verdicts: `signoff run signoff/reactancetrim.toml`
-**SIGNOFF FAIL** on two items only: ct_guard (on the pending list) and the pending row of model_agreement,
-which that run met at every corner (a pending row whose item passes fails; the row was removed
-in the next commit, which changes nothing else that the run reads); `signoff run
-signoff/rt_stack.toml` **SIGNOFF PASS** (Magic DRC, netgen LVS, extraction, its rows, its
+From the whole sign-off run at the end of this session: `.ci/run` on a clean clone of commit
+91a152a with an empty HOME, 2026-12-25 (61 minutes on 8 cores; the spec check 59 minutes, a cal
+run 20 to 23 minutes, the model bench 23 to 26 minutes a corner; the run of 45477d4 before it
+gave the same figures). Its verdicts: `signoff run signoff/reactancetrim.toml` **SIGNOFF OPEN**
+(its one failed item, ct_guard, is in signoff/pending; its three planted faults caught);
+`signoff run signoff/rt_stack.toml` **SIGNOFF PASS** (Magic DRC, netgen LVS, extraction, its rows, its
 planted layout fault caught); the unit tests passed. Every analog figure is from the schematics
 of the blocks with the drawn rt_stack **extracted** (Magic, capacitance only, its fingers merged;
 the wells' junctions of rt_wells beside it); signoff's own table of that run calls this

@@ -56,7 +56,7 @@ The coil (2 nH, Q 10) sits outside the drawn core, from VDD18 to the tank node.
 ## Results
 
 Transistor figures from the whole sign-off run named in the README (`.ci/run` on a clean clone of
-45477d4, 2026-12-25): the blocks' schematics with the drawn rt_stack extracted ("extracted" below);
+91a152a, 2026-12-25): the blocks' schematics with the drawn rt_stack extracted ("extracted" below);
 model figures from the model bench's records (model/records/, 2026-12-24) and model/records.py.
 The README's table has every row.
 
