@@ -129,7 +129,7 @@ Two commands do the work (after the set-up below):
                   # it fails only when the calibration itself fails (a cal run took 20 to 23
                   # minutes in the last whole run, eight sharing eight cores)
     make check    # builds everything (RTL, layout, extraction), runs the tests and the whole
-                  # sign-off (62 minutes on 8 cores in the last whole run)
+                  # sign-off (61 minutes on 8 cores in the last whole run)
 
 Set-up: this project needs `signoff` (the project's sign-off command, on PATH), ngspice 45 with
 d_cosim and Icarus Verilog's ivlng library, Icarus Verilog, Magic and netgen (used by signoff),
