@@ -48,7 +48,8 @@ vin2 vs2 0 dc 0 ac 0
 rsrc2 vs2 rfin2 50
 xdc rfin2 tcap nbdrv vcas vdd18 0 rt_driver
 .nodeset v(xb.ng)=0.8 v(xb.vgc)=2.0 v(xb.xb)=0.8 v(xb.vp)=2.08 v(xb.ns)=0.08 v(xb.su)=0 v(nbdrv)=0.8 v(vcas)=1.84 v(nbcmp)=0.88 v(nbdet)=1.27 v(nbbuf)=1.27
-.save @m.xb.xmn1.msky130_fd_pr__nfet_01v8[gm] @m.xb.xmn1.msky130_fd_pr__nfet_01v8[id] @m.xb.xmn2a.msky130_fd_pr__nfet_01v8[id] v(xb.ns) v(xdc.g) i(vtc) @m.xd.xm2.msky130_fd_pr__nfet_g5v0d10v5[gmbs] @m.xd.xm2.msky130_fd_pr__nfet_g5v0d10v5[cgs] @m.xd.xm2.msky130_fd_pr__nfet_g5v0d10v5[capbs] @m.xd.xm1.msky130_fd_pr__nfet_01v8[capbd] @m.xd.xm1.msky130_fd_pr__nfet_01v8[cgd] @m.xd.xm1.msky130_fd_pr__nfet_01v8[cgg] @m.xd.xm1.msky130_fd_pr__nfet_01v8[gm] @m.xd.xm1.msky130_fd_pr__nfet_01v8[gds] @m.xd.xm2.msky130_fd_pr__nfet_g5v0d10v5[gm] @m.xd.xm1.msky130_fd_pr__nfet_01v8[vdsat] i(vmt) i(vtc) i(vmc) i(vmd) i(vmb) v(rfin) v(xd.g) v(t) v(tk) v(nbdrv) v(vcas) v(xd.x) v(vdd18)
+.save @m.xb.xmn1a.msky130_fd_pr__nfet_01v8[gm] @m.xb.xmn1b.msky130_fd_pr__nfet_01v8[gm]
++ @m.xb.xmn1a.msky130_fd_pr__nfet_01v8[id] @m.xb.xmn1b.msky130_fd_pr__nfet_01v8[id] v(xb.ns) v(xdc.g) i(vtc) @m.xd.xm2.msky130_fd_pr__nfet_g5v0d10v5[gmbs] @m.xd.xm2.msky130_fd_pr__nfet_g5v0d10v5[cgs] @m.xd.xm2.msky130_fd_pr__nfet_g5v0d10v5[capbs] @m.xd.xm1.msky130_fd_pr__nfet_01v8[capbd] @m.xd.xm1.msky130_fd_pr__nfet_01v8[cgd] @m.xd.xm1.msky130_fd_pr__nfet_01v8[cgg] @m.xd.xm1.msky130_fd_pr__nfet_01v8[gm] @m.xd.xm1.msky130_fd_pr__nfet_01v8[gds] @m.xd.xm2.msky130_fd_pr__nfet_g5v0d10v5[gm] @m.xd.xm1.msky130_fd_pr__nfet_01v8[vdsat] i(vmt) i(vtc) i(vmc) i(vmd) i(vmb) v(rfin) v(xd.g) v(t) v(tk) v(nbdrv) v(vcas) v(xd.x) v(vdd18)
 .control
 set num_threads=1
 tran 2n 3u 0 2n uic
@@ -84,10 +85,19 @@ echo "gm1_ms = $&gm1"
 echo "gds1_ms = $&gds1"
 echo "gm2_ms = $&gm2"
 echo "vdsat1 = $&vdsat1"
-* core of rt_bias: gm of MN1 and gm * RC (RC = V(NS) over the current of MN2a..b)
-let gmc = @m.xb.xmn1.msky130_fd_pr__nfet_01v8[gm]*1e3
-let ic_ua = @m.xb.xmn1.msky130_fd_pr__nfet_01v8[id]*1e6
-let rc_k = v(xb.ns)/(2*@m.xb.xmn2a.msky130_fd_pr__nfet_01v8[id])*1e-3
+* core of rt_bias: gm and current of MN1 (MN1a + MN1b), RC = V(NS) over RC's current (the sum
+* of MN2a..p, sixteen units), and their product
+let irc = @m.xb.xmn2a.msky130_fd_pr__nfet_01v8[id] + @m.xb.xmn2b.msky130_fd_pr__nfet_01v8[id]
+let irc = irc + @m.xb.xmn2c.msky130_fd_pr__nfet_01v8[id] + @m.xb.xmn2d.msky130_fd_pr__nfet_01v8[id]
+let irc = irc + @m.xb.xmn2e.msky130_fd_pr__nfet_01v8[id] + @m.xb.xmn2f.msky130_fd_pr__nfet_01v8[id]
+let irc = irc + @m.xb.xmn2g.msky130_fd_pr__nfet_01v8[id] + @m.xb.xmn2h.msky130_fd_pr__nfet_01v8[id]
+let irc = irc + @m.xb.xmn2i.msky130_fd_pr__nfet_01v8[id] + @m.xb.xmn2j.msky130_fd_pr__nfet_01v8[id]
+let irc = irc + @m.xb.xmn2k.msky130_fd_pr__nfet_01v8[id] + @m.xb.xmn2l.msky130_fd_pr__nfet_01v8[id]
+let irc = irc + @m.xb.xmn2m.msky130_fd_pr__nfet_01v8[id] + @m.xb.xmn2n.msky130_fd_pr__nfet_01v8[id]
+let irc = irc + @m.xb.xmn2o.msky130_fd_pr__nfet_01v8[id] + @m.xb.xmn2p.msky130_fd_pr__nfet_01v8[id]
+let rc_k = v(xb.ns)/irc*1e-3
+let gmc = (@m.xb.xmn1a.msky130_fd_pr__nfet_01v8[gm] + @m.xb.xmn1b.msky130_fd_pr__nfet_01v8[gm])*1e3
+let ic_ua = (@m.xb.xmn1a.msky130_fd_pr__nfet_01v8[id] + @m.xb.xmn1b.msky130_fd_pr__nfet_01v8[id])*1e6
 let gmr = gmc*rc_k
 echo "gm_core_ms = $&gmc"
 echo "i_core_ua = $&ic_ua"

@@ -63,7 +63,6 @@ xstackw xstack_ct1 xstack_ct2 xstack_ct3 xstack_ct4 xstack_dn1 xstack_dn2 xstack
 set num_threads=1
 tran 0.1n 2310n
 * the taps' own LSB: code 63 (held 1600..1800) minus code 0 (held 1800..2000)
-let lsbs = 0*vector(4)
 meas tran c63_1 find v(xstack_ct1) at=1795n
 meas tran c00_1 find v(xstack_ct1) at=2195n
 meas tran c63_2 find v(xstack_ct2) at=1795n
@@ -72,7 +71,14 @@ meas tran c63_3 find v(xstack_ct3) at=1795n
 meas tran c00_3 find v(xstack_ct3) at=2195n
 meas tran c63_4 find v(xstack_ct4) at=1795n
 meas tran c00_4 find v(xstack_ct4) at=2195n
-let lsb = ((c63_1 - c00_1) + (c63_2 - c00_2) + (c63_3 - c00_3) + (c63_4 - c00_4))/4/63
+let lsb_s = ((c63_1 - c00_1) + (c63_2 - c00_2) + (c63_3 - c00_3) + (c63_4 - c00_4))/4/63
+* VB rises with the code: an LSB that is not positive is a fault, and every residue below
+* divides by it (a negative one would read every residue as 0)
+if lsb_s <= 0
+  echo "settle: error: the taps' LSB is $&lsb_s V, not positive"
+  quit 1
+end
+let lsb = abs(lsb_s)
 let lsbmv = lsb*1e3
 echo "tap_lsb_mv = $&lsbmv"
 let rw16 = 0

@@ -49,8 +49,8 @@ VLA lat 0 dc 0
 XC rfin rfout vdd18 vdd33 0 k5 k4 k3 k2 k1 k0 f5 f4 f3 f2 f1 f0 byl sml lat cmpo reactancetrim_core
 .include $ROOT/circuits/reactancetrim.spice
 * ---- part 2: buffer loops, bypass on (1) and off (2), at the fine DAC's mid code (32): rt_dac
-* gives VTAP and the buffer's bias NB_VB (NB_BUF from a diode-connected nfet_g5v0d10v5 W 2 L 2 fed
-* about 10 uA by a kit resistor), bits at 3.3 V levels through 1 kohm
+* gives VTAP and the buffer's bias NB_VB (NB_BUF from its own rt_bias, XB2, as in the macro), bits
+* at 3.3 V levels through 1 kohm
 VPF0 pf0s 0 dc {vdd33*0}
 RPF0 pf0s pf0 1k
 VPFB0 pfb0s 0 dc {vdd33*1}
@@ -75,8 +75,7 @@ VPF5 pf5s 0 dc {vdd33*1}
 RPF5 pf5s pf5 1k
 VPFB5 pfb5s 0 dc {vdd33*0}
 RPFB5 pfb5s pfb5 1k
-XRB2 vdd33 nbuf2 0 sky130_fd_pr__res_xhigh_po w=1 l=111
-XMB2 nbuf2 nbuf2 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XB2 vdd18 vdd33 0 nbdrv2 vcas2 nbdet2 nbcmp2 nbuf2 rt_bias
 XD2 pf5 pf4 pf3 pf2 pf1 pf0 pfb5 pfb4 pfb3 pfb2 pfb1 pfb0 vtp vdd18 vdd33 0 nbuf2 nbvb2 rt_dac
 XO1 vtp vinn1 vb1 nbvb2 vdd33 0 rt_vbuf_core
 VINJ1 vinn1 vb1 dc 0 ac 1

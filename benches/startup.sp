@@ -6,15 +6,21 @@
 * rt_bias: the reference current is the current of a nfet_01v8 W 1 L 1 unit load on NB_CMP; its
 * expected value is taken from the operating point of the same circuit at full supplies
 * (started state, steered by .nodeset), before the transient.
-* rt_dac: VTAP's expected value is taken from the same operating point; a DAC has started when
-* VTAP ends within 5 mV of it (an LSB is about 6.7 mV).
+* rt_dac: judged against its own transfer, not against an operating point: a DAC has started
+* when its bandgap's branch current (one mirror unit, XPA) ends above half its design value
+* (4.9 uA at tt) and the string's drop from the replica's source SQ to VTAP at code 2 (R0 and
+* two units carrying the string's current, I x R: the resistor corner cancels, no supply, no
+* threshold) ends within 5% of 0.673 V, its value at tt (0.667 / 0.673 / 0.678 V at ss_cold /
+* tt / ff_hot in this bench, 2026-12-25). A DAC in its other state (VB 2.07 V against 1.83 V
+* at code 2, failure notes) lies 0.24 V outside.
 * Figures: started (1 only if both references of both copies have started: rt_bias within 20 %
-* of its expected current, rt_dac within 5 mV), started_fast, started_slow, i_ref_exp_ua,
+* of its expected current, rt_dac by its current and drop), started_fast, started_slow, i_ref_exp_ua,
 * i_ref_fast_ua, i_ref_slow_ua (averages over the last 0.5 us of 14 us), id_drv_fast_ma,
-* id_drv_slow_ma, dac_started_fast, dac_started_slow, vtap_exp_v, vtap_fast_v, vtap_slow_v, and
+* id_drv_slow_ma, dac_started_fast, dac_started_slow, i_bg_fast_ua, i_bg_slow_ua, v_drop_fast_v,
+* v_drop_slow_v, vtap_exp_v (the operating point's, printed only), vtap_fast_v, vtap_slow_v, and
 * dac_ready_fast_us (benches/startup_post.py): the time from the start of the 100 ns ramp after
-* which VTAP of the f copy stays within 5 mV of its expected value (the calibration's reset is
-* released later).
+* which VTAP of the f copy stays within 5 mV of its value at the end (the calibration's reset is
+* released later); refused unless the f copy's DAC started.
 * fast copy
 v18f vdd18f 0 dc {vdd} pwl(0 0 100n {vdd})
 v33f vdd33f 0 dc {vdd33} pwl(0 0 100n {vdd33})
@@ -67,6 +73,8 @@ xds rfins ts nbdrvs vcass vdd18s 0 rt_driver
 .ic v(xdacs.pg)=0 v(xdacs.pc)=0 v(xdacs.nn)=0 v(xdacs.nk)=0 v(xdacs.x)=0 v(xdacs.sns)=0
 .ic v(xdacs.sq)=0 v(xdacs.tq)=0 v(xdacs.sb)=0 v(xdacs.t63)=0
 .save v(vtapf) v(vtaps) i(vmcf) i(vmcs) i(vmtf) i(vmts) v(xbf.su) v(xbs.su) v(nbcmpf) v(nbcmps)
++ v(xdacf.sq) v(xdacs.sq) @m.xdacf.xpa.msky130_fd_pr__pfet_g5v0d10v5[id]
++ @m.xdacs.xpa.msky130_fd_pr__pfet_g5v0d10v5[id]
 .control
 set num_threads=1
 op
@@ -82,6 +90,12 @@ meas tran aif avg i(vmcf) from=13.5u to=14u
 meas tran ais avg i(vmcs) from=13.5u to=14u
 meas tran adf avg i(vmtf) from=13.5u to=14u
 meas tran ads avg i(vmts) from=13.5u to=14u
+meas tran ibgf avg @m.xdacf.xpa.msky130_fd_pr__pfet_g5v0d10v5[id] from=13.5u to=14u
+meas tran ibgs avg @m.xdacs.xpa.msky130_fd_pr__pfet_g5v0d10v5[id] from=13.5u to=14u
+let dropf = v(vtapf) - v(xdacf.sq)
+let drops = v(vtaps) - v(xdacs.sq)
+meas tran vdf avg dropf from=13.5u to=14u
+meas tran vds avg drops from=13.5u to=14u
 meas tran suf max v(xbf.su) from=0 to=14u
 meas tran sus max v(xbs.su) from=0 to=14u
 let i_ref_exp_ua = $iexp_s
@@ -106,17 +120,27 @@ let tv = time
 let npt = length(tv)
 let vtap_fast_v = vtf[npt-1]
 let vtap_slow_v = vts[npt-1]
+* the DAC's design values: bandgap branch 4.9 uA (floor at half), drop 0.673 V +- 5%
+let i_bg_fast_ua = abs(ibgf)*1e6
+let i_bg_slow_ua = abs(ibgs)*1e6
+let v_drop_fast_v = vdf
+let v_drop_slow_v = vds
 let dac_started_fast = 0
 let dac_started_slow = 0
-if abs(vtap_fast_v - vtap_exp_v) < 5m
-  let dac_started_fast = 1
+if i_bg_fast_ua > 2.45
+  if abs(v_drop_fast_v - 0.673) < 0.03365
+    let dac_started_fast = 1
+  end
 end
-if abs(vtap_slow_v - vtap_exp_v) < 5m
-  let dac_started_slow = 1
+if i_bg_slow_ua > 2.45
+  if abs(v_drop_slow_v - 0.673) < 0.03365
+    let dac_started_slow = 1
+  end
 end
-* the ready time: benches/startup_post.py (tools/rtmeas.py settle_time) on the f copy's VTAP
+* the ready time: benches/startup_post.py (tools/rtmeas.py settle_time) on the f copy's VTAP,
+* against its value at the end, once the DAC is judged started
 wrdata startup_vtap.txt v(vtapf)
-echo "$&vtap_exp_v" > startup_info.txt
+echo "$&vtap_fast_v $&dac_started_fast" > startup_info.txt
 let started = started_fast*started_slow*dac_started_fast*dac_started_slow
 echo "started = $&started"
 echo "started_fast = $&started_fast"
@@ -129,6 +153,10 @@ echo "su_peak_fast_v = $&suf"
 echo "su_peak_slow_v = $&sus"
 echo "dac_started_fast = $&dac_started_fast"
 echo "dac_started_slow = $&dac_started_slow"
+echo "i_bg_fast_ua = $&i_bg_fast_ua"
+echo "i_bg_slow_ua = $&i_bg_slow_ua"
+echo "v_drop_fast_v = $&v_drop_fast_v"
+echo "v_drop_slow_v = $&v_drop_slow_v"
 echo "vtap_fast_v = $&vtap_fast_v"
 echo "vtap_slow_v = $&vtap_slow_v"
 .endc

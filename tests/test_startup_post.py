@@ -13,7 +13,7 @@ sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
 import startup_post  # noqa: E402
 
 
-def write_case(d, t, v, info="1.8268"):
+def write_case(d, t, v, info="1.8268 1"):
     with open(os.path.join(d, "startup_vtap.txt"), "w") as f:
         for a, b in zip(t, v):
             f.write(" %.9e %.9e\n" % (a, b))
@@ -44,6 +44,13 @@ class StartupPost(unittest.TestCase):
         got = float(out.split("=")[1])
         self.assertAlmostEqual(got, 0.3 + 0.1 * math.log(0.6732 / 5e-3), delta=0.006)
 
+    def test_not_started_refused(self):
+        # a waveform that settles, but the bench judged the DAC not started by its transfer
+        v = np.where(self.t < 0.3e-6, 2.5, 1.8268 + 0.6732 * np.exp(-(self.t - 0.3e-6) / 100e-9))
+        with tempfile.TemporaryDirectory() as d:
+            write_case(d, self.t, v, info="1.8268 0")
+            self.assertNotEqual(run(d)[0], 0)
+
     def test_refused(self):
         v = np.full(self.t.shape, 1.9)                 # never reaches 1.8268
         with tempfile.TemporaryDirectory() as d:
@@ -53,9 +60,12 @@ class StartupPost(unittest.TestCase):
             write_case(d, self.t, v, info=None)        # no expected value
             self.assertNotEqual(run(d)[0], 0)
         with tempfile.TemporaryDirectory() as d:
-            write_case(d, self.t, v, info="1.8 1.9")   # garbled
+            write_case(d, self.t, v, info="1.8 1.9 1")   # garbled: three numbers
+            self.assertNotEqual(run(d)[0], 0)
+        with tempfile.TemporaryDirectory() as d:
+            write_case(d, self.t, v, info="1.8 x")     # garbled: not a number
             self.assertNotEqual(run(d)[0], 0)
         with tempfile.TemporaryDirectory() as d:       # no waveform
             with open(os.path.join(d, "startup_info.txt"), "w") as f:
-                f.write("1.8\n")
+                f.write("1.8 1\n")
             self.assertNotEqual(run(d)[0], 0)
