@@ -1,49 +1,7 @@
-"""rt_stack: the drawn core of reactancetrim (gdstk). Writes build/layout/rt_stack.gds and prints
-the cell's size and each tap's well figures. Usage: python3 layout/rt_stack.py [OUT.gds]
-
-The schematic is circuits/rt_stack.spice: a chain of 8 nfet_g5v0d10v5 varactors in four isolated
-p-wells, with the taps' resistors and bypass gates, the inner gates' resistors and bypass gates,
-the two gate lines' resistors and the deep n-wells' resistors and hold pfets.
-Layer numbers are the kit's GDS numbers (sky130A.tech's cifoutput, sky130A.lyp); sizes in um.
-
-- A well holds one pair: 4 units of 25 fingers (W 20.8, L 1) in two rows of 54 gates, the units
-  read A B over B A (ABBA folded into a cross-quad: each device's two units on a diagonal, one
-  centroid for both devices), two dummy fingers at each row end tied to the tap.
-- Body taps: every other source/drain strip holds a butted p+ strip (0.7 um between two n+ bands
-  of 0.3 um, the least that poly.6 allows), so every gate has p+ 0.3 um from one of its edges and
-  no point of a gate is 1.3 um from a tap; p+ rows run above and below each row of fingers and
-  butted p+ at the row ends. The tap's metal: metal1 on every strip, four metal2 straps a row,
-  spread evenly along the fingers.
-- Gates: both ends of every finger contacted to a metal1 bus a unit; metal3 combs (device A from
-  the well's outer edge, device B from its inner edge) reach every bus of their device at six
-  points a unit.
-- Isolation: deep n-well with an n-well ring and its n+ tap (DNk) around the p-well.
-- Wells: P1 P3 over P4 P2 (pair k = Pk). The chain's T-side half (P1, P2) and VDD18-side half
-  (P3, P4) lie on the two diagonals, so both halves share one centroid, and the layout is mirrored
-  about the horizontal axis (P1-P4, P3-P2: the chain read backwards), so T and VDD18, G2 and G4,
-  CT1 and CT4, CT2 and CT3 are wired alike. G2 and G4 cross at the centre with equal lengths; G3
-  runs down the right side. Supply rings on metal4 (inside out: VDD18, VB, BYPI, BYP_BI, VDD33)
-  and a p+ guard ring (VSS) close the cell.
-- Periphery: every bypass gate is a transmission gate of one-finger 5 V devices at L 0.5, the
-  nfet with a butted p+ tap (VSS), the pfet in its own n-well with an n+ tap (VDD33); nfet gates
-  on the BYPI ring, pfet gates on the BYP_BI ring. Beside each well (one drawing, mirrored for
-  the four wells): R_ct, the tap's gate (nfet W 5, pfet W 6, between VB and CTk), the deep n-well's
-  resistor (one res_xhigh_po of l 9) and, just above it, the well's hold pfet (W 2, VDD33 to DNk,
-  gate BYP_BI), its drain on the metal1 from that resistor to the well's n+ ring. G2's resistor
-  and gate (nfet W 4, pfet W 5) in the centre channel above the axis, G4's their mirror below;
-  G3's resistor in the channel between P3 and P2, its gate beside the right rings. The pfets'
-  n-wells keep 4.5 um from every deep n-well (nwell.7).
-- Gate lines: BYP to the BYPI ring through a res_xhigh_po of l 30 in the centre channel above
-  the axis, BYP_B to the BYP_BI ring through its mirror below; the BYP and BYP_B pins sit on the
-  resistors' heads nearer the axis.
-- Floor plan from FW: the rows' pitch and the wells' height follow the finger width; the device
-  region ends 2.85 um above the upper wells' n-well rings (EDGE_Y; the supply rings start 1 um
-  beyond it, their mirror below), and the periphery's resistors lie on one line 1.4 um above the
-  upper wells' mid-height (Y_RES; mirrored below the axis), with the rest of the periphery at
-  fixed offsets from that line. Across x nothing depends on FW. G2's and G4's metal4 reach from
-  the centre crossing to their bypass gates, whose height follows Y_RES; being mirrors, they
-  stay equal. At FW 20.8 the cell is 302.20 x 141.40 um.
-"""
+"""rt_stack: the drawn core of reactancetrim (gdstk), the chain of circuits/rt_stack.spice in four
+isolated p-wells with its taps' and gates' resistors and bypass gates. Writes build/layout/rt_stack.gds
+and prints the cell's size and each tap's well figures. Usage: python3 layout/rt_stack.py [OUT.gds]
+Layers are the kit's GDS numbers (sky130A.tech's cifoutput); sizes in um."""
 import math
 import os
 import sys
@@ -112,6 +70,11 @@ def label(cell, metal, text, x, y, w=0.3):
 
 
 # ---------------------------------------------------------------- the varactor row
+# A well holds one pair: 4 units of 25 fingers in two rows of 54 gates, A B over B A (each
+# device's two units on a diagonal: one centroid for both), two dummies at each row end on the tap.
+# Every other strip holds a butted p+ tap, so no point of a gate is 1.3 um from a tap; metal1 on
+# every strip, metal2 straps across the row. Both ends of every finger on a metal1 bus a unit;
+# metal3 combs (A from the well's outer edge, B from its inner edge) reach each bus at six points.
 FW, FL = 20.8, 1.0           # finger width (W) and gate length
 NUNIT = 25                   # fingers a unit
 NDUM = 2                     # dummy fingers at each row end
@@ -241,6 +204,7 @@ def ring(cell, layer, box, w):
 
 
 def make_well(lib, row):
+    # deep n-well with an n-well ring and its n+ tap (DNk) around the p-well
     c = lib.new_cell("rt_well")
     c.add(gdstk.Reference(row, (ROW_L, 0), rotation=math.pi, x_reflection=True))   # lower row: B A
     c.add(gdstk.Reference(row, (0, ROW_PITCH)))                                      # upper row: A B
@@ -416,6 +380,10 @@ def gate_line(c, bus, k, yy):
 
 
 # ---------------------------------------------------------------- floor plan (whole cell, um)
+# Wells P1 P3 over P4 P2: the T-side half (P1, P2) and the VDD18-side half (P3, P4) on the two
+# diagonals share one centroid; the cell is mirrored about the horizontal axis (the chain read
+# backwards), so T and VDD18, G2 and G4, CT1 and CT4, CT2 and CT3 are wired alike. The rows'
+# pitch and the wells' height follow FW; nothing across x does (302.20 x 141.40 um at FW 20.8).
 W_CH, H_CH = 16.0, 8.0                     # channels between the deep n-wells
 OXL = -W_CH / 2 - DNW[2]                   # well origins: left and right columns
 OXR = W_CH / 2 - DNW[0]
@@ -425,7 +393,7 @@ EDGE_Y = g(OY + NW_OUT[3] + 2.85)          # 2.85 above the upper wells' n-well 
 Y_MID = g(OY + (DNW[1] + DNW[3]) / 2)      # the upper wells' mid-height
 Y_RES = Y_MID + 1.4                        # centre line of the periphery's resistors above the axis
 RW, RP = 1.2, 2.4                          # ring width and pitch
-RINGS = ["VDD18", "VB", "BYPI", "BYP_BI", "VDD33"]   # BYPI and BYP_BI: inner nets, no pins
+RINGS = ["VDD18", "VB", "BYPI", "BYP_BI", "VDD33"]   # metal4, inside out; BYPI, BYP_BI: no pins
 
 
 def ring_x(k):      # left ring k: (x0, x1)
@@ -445,8 +413,9 @@ def ring_stack(c, k, x, y, w=1.2, low="m3"):
 
 def make_quadrant(lib):
     """Tap periphery of the upper-left well (P1): R_ct, the deep n-well's resistor (one l 9 um,
-    about 50 kohm) and its hold pfet, the bypass transmission gate. Mirrored for the other three
-    wells."""
+    about 50 kohm) and its hold pfet (W 2, VDD33 to DNk, gate BYP_BI), the bypass transmission
+    gate (nfet W 5 with a butted p+ tap, pfet W 6 in its own n-well 4.5 um from every deep n-well,
+    both L 0.5, between VB and CTk). Mirrored for the other three wells."""
     c = lib.new_cell("rt_tap_side")
     xw_ct = OXL + PR[0]                           # the well's metal2 side bar, left edge
     x_dn = OXL + DNW[0] + 0.2 + 0.205             # the deep n-well's n+ ring, centre
@@ -590,8 +559,10 @@ def make_g3_side(lib):
 
 
 def route(c):
-    """The chain's gate nets, the bypass gate lines' resistors, the supply rings, the guard ring
-    and the ports."""
+    """The chain's gate nets (G2 and G4 cross at the centre with equal lengths; G3 down the right
+    side), the bypass gate lines' resistors (res_xhigh_po l 30 from BYP and BYP_B to the BYPI and
+    BYP_BI rings, mirrored about the axis), the supply rings, the p+ guard ring (VSS) and the
+    ports."""
     bar = lambda b, flip, ox: (ox + b[0], -(OY + b[3]) if flip else OY + b[1], ox + b[2], -(OY + b[1]) if flip else OY + b[3])
     b1, b3 = bar(BAR_B, False, OXL), bar(BAR_B, False, OXR)        # inner bars: P1 (G2), P3 (G4)
     b4, b2 = bar(BAR_B, True, OXL), bar(BAR_B, True, OXR)          # P4 (G4), P2 (G2)
