@@ -7,7 +7,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all rtl layout extracted layout-png gmid cal cal-msb model-params records check test tb-search reset-test flow signoff crossings clean
+.PHONY: all rtl layout extracted layout-png gmid bench cal cal-msb model-params records check test tb-search reset-test flow signoff crossings clean
 
 all: rtl layout
 
@@ -53,6 +53,13 @@ layout-png: build/layout/rt_stack.gds
 # gm/ID tables of the kit devices at the locked corners (committed; regenerate with this)
 gmid:
 	$(PYTHON) tools/gmid.py --out tables/gmid
+
+# one block bench at one corner (a first run: `make bench` is the tuning span at tt, under a
+# minute); BENCH and CORNER name another, e.g. make bench BENCH=detector CORNER=ss_cold
+BENCH ?= span
+CORNER ?= tt
+bench: rtl layout extracted
+	$(SIGNOFF) sim signoff/reactancetrim.toml $(BENCH) --corner $(CORNER) --out build/bench/$(BENCH)
 
 # the main job: the whole circuit calibrating itself at the typical corner, with a short summary;
 # it fails only when the calibration itself fails (rows are judged by make check)
