@@ -7,7 +7,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all rtl layout extracted layout-png gmid cal cal-msb model-params records check test tb-search reset-test flow signoff crossings clean
+.PHONY: all rtl layout extracted bank-view layout-png gmid cal cal-msb model-params records check test tb-search reset-test flow signoff crossings clean
 
 all: rtl layout
 
@@ -46,6 +46,12 @@ build/extracted/rt_stack_merged.spice: build/layout/rt_stack.gds circuits/rt_sta
 	$(SIGNOFF) extract signoff/rt_stack.toml rt_stack
 	$(PYTHON) tools/merge_fingers.py build/extracted/rt_stack.spice $@
 
+# the bank's simulated view: each bit's identical units as one unit of n (tools/merge_bank.py);
+# circuits/rt_bank.spice stays the design source, signoff/reactancetrim.toml names the view
+bank-view: build/sim/rt_bank.spice
+build/sim/rt_bank.spice: circuits/rt_bank.spice tools/merge_bank.py
+	$(PYTHON) tools/merge_bank.py circuits/rt_bank.spice $@
+
 # the layout's picture in doc/ (committed; KLayout in batch, whose Python is $$PYTHON_EXE)
 layout-png: build/layout/rt_stack.gds
 	$(PYTHON_EXE) layout/rt_stack_png.py build/layout/rt_stack.gds doc/rt_stack_layout.png 1200
@@ -56,25 +62,25 @@ gmid:
 
 # the main job: the whole circuit calibrating itself at the typical corner, with a short summary;
 # it fails only when the calibration itself fails (rows are judged by make check)
-cal: rtl layout extracted
+cal: rtl layout extracted bank-view
 	$(PYTHON) tools/cal_run.py --corner tt
 
 # each block's shortest bench at the crossings of the corners, outside CI: writes doc/crossings.md
 CROSS_BENCHES := bias driver lshift bank dac vbuf settle detector hold comp span startup
 CROSS_JOBS ?= 5
-crossings: rtl
+crossings: rtl bank-view
 	$(PYTHON) tools/crossings.py --jobs $(CROSS_JOBS) $(CROSS_BENCHES)
 
 # the calibration with the carrier on the bank's MSB boundary at the three locked corners, outside
 # CI (design review DR15; three cal runs in parallel, about half an hour): writes doc/cal_msb.md
-cal-msb: rtl layout extracted
+cal-msb: rtl layout extracted bank-view
 	$(PYTHON) tools/cal_msb.py
 
 # the model's parameter records at the three locked corners (committed in model/records/): the
 # macro's model bench through signoff at each corner, its whole-circuit run included (about 18
 # minutes a corner on a free core, three at once); the whole sign-off runs the same bench
 MODEL_CORNERS := tt ss_cold ff_hot
-model-params: rtl layout extracted
+model-params: rtl layout extracted bank-view
 	$(SIGNOFF) sim signoff/reactancetrim.toml model --corner tt,ss_cold,ff_hot -j 3 --out build/model-params
 	@mkdir -p model/records
 	for c in $(MODEL_CORNERS); do cp build/model-params/spec/model/$$c/model_params.json model/records/params_$$c.json || exit 1; done
@@ -92,7 +98,7 @@ test:
 
 # the whole sign-off on every configuration (each runs, whatever the one before ended in); the list
 # of open items is printed last, then the configurations that failed (and make fails)
-signoff: rtl layout extracted
+signoff: rtl layout extracted bank-view
 	@failed=""; for c in $(CONFIGS); do echo "== signoff run $$c"; \
 	  $(SIGNOFF) run $$c || failed="$$failed $$c"; done; \
 	echo "== signoff/pending (open items)"; cat signoff/pending; \

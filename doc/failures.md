@@ -423,3 +423,15 @@ where the entry says so.
   the 2% window. Not mended: each more trial costs 150 ns, and two more (six in all, every code)
   would end the calibration at 2.11 us against 2 us; the bench's cases test the trials made at
   the fine boundaries 15/16, 31/32 and 47/48, never a final code there.
+
+## Run time (the bank's merged view, the im3 bench)
+- **A bank merged by width is not n units in ngspice.** Merging each bit's units into one device
+  of n times the width and fingers failed: ngspice picks the kit's model bin from the total width
+  (the merged bit-5 switch, W 1600 um, has no bin: the widest ends at 1010 um; the merged clamp,
+  W 16 um, falls in another bin than W 0.5), the kit's nfet_g5v0d10v5 shifts its threshold by
+  terms in 1/w, and its body resistors (rbodymod 1, 50 ohm each) stay 50 ohm in the wide device
+  where n units have 50/n. Fix: tools/merge_bank.py keeps each unit's MOSFET sizes and gives the
+  kit device m = mult = n (every stamp times n; the kit's mismatch then draws once for the bit with
+  sigma over sqrt(n)); MIMs and gate resistors are repeated n times. C and Q at T then equal the
+  source's to ngspice's printed digits (tools/bank_views.py, codes 0, 1, 31, 32, 63, tt, ss_cold,
+  ff_hot, schematic, 2026-12-25).
