@@ -1,101 +1,70 @@
 * rt_bank: the coarse tuning bank of reactancetrim, 6 binary bits of one repeated MIM unit
-* T: the tank node (DC at VDD18 through the coil; up to +-1 V of tone in the im3 bench, about
-* 0.2 V peak during calibration). S5..S0: the bits at 3.3 V logic levels from rt_lshift's Y
-* (S high = unit on = capacitance added: higher code = more capacitance = lower frequency).
-* VDD18 is a port of the interface only: no device of the bank connects to it (see the pull-up
-* below). VDD33 feeds the pull-ups and biases their n-wells; VSS ground. The bank draws no static
-* current.
-* Bit i is 2^i copies of rt_bank_unit (1 + 2 + ... + 32 = 63 units), repeated instances, no m=,
-* so the ratios match and the layout tiles one cell.
-*
-* The unit: a MIM (cap_mim_m3_1) from T to the drain node D, and a 5 V nfet switch from D to VSS.
-* Two numbers set it, both at the top of rt_bank_unit: the MIM's side smim and the switch's width
-* wsw. Measured on this schematic (benches/bank.sp and bank_ron.sp, schematic, .ac at 2.14 GHz):
-*   on:  the switch's triode Ron is 2.1 / 1.9 / 2.3 kohm*um at tt / ss_cold / ff_hot (VGS = VDD33,
-*        nf 2, L 0.5); Q = 1/(w Cmim Ron), worst at ss_cold where the MIM is 16% above nominal
-*        (2.23 fF/um^2 and a wider edge in the kit's high corner)
-*   off: what T still sees is Cmim in series with D's capacitance Cd: s_off = Cd/(Cmim + Cd),
-*        and Cd is 0.39 fF per um of switch (overlap 0.31, junction 0.08 at VD 1.8 V) with its
-*        gate held at AC ground. So s_off/(1 - s_off) = w x Ron x Cd x Q_on, and Ron x Cd does
-*        not depend on the switch's width (0.74 / 0.82 / 0.88 ps, plus the pull-up's load):
-*        Q >= 40 at ss_cold (largest MIM) then gave s_off 0.37 to 0.39 at ff_hot (smallest).
-*        The gate resistor RG (below) lets the off switch's gate follow D at 2.14 GHz, so the
-*        overlap sits in series with the gate's other capacitances: s_off falls by about 0.04
-*        (one unit, wsw 56, tt: 0.35 -> 0.31) while Q_on stays.
-*
-* The pull-up (design review, round 2, DR15): off, D must be held high with no static current
-* and settle in nanoseconds, and no junction may forward-bias while D swings about 0.7 of T's
-* swing. Three pull-ups were simulated on one unit (single-unit copies of the bank benches,
-* not kept; tt / ss_cold / ff_hot):
-*   (a) a pfet from D to VDD18, n-well at VDD33 (the plan's first choice): at ss_cold its
-*       VSG = VDD18 = 1.62 V against |Vt| near 1.4 V with the well 1.35 V above the source, so
-*       W 0.5 L 0.5 needs 37 ns to bring T's capacitance within 1/8 of a bank LSB after the
-*       switch opens (21 ns at W 2); the same pfet is 3 times stronger at ff_hot, so that off Q
-*       is 11 (W 0.5) to 4 (W 2), and its conduction sets the off unit's IM3 at -49 dBc (W 0.5)
-*       to -39 dBc (W 1.5) at two 0.5 V tones (tt)
-*   (b) the same pfet from D to T (T sits at VDD18 and D follows T, so only 0.3 of T's swing
-*       lies across it): off Q 2 to 3 times better, -52 dBc, but as slow at ss_cold
-*   (c) built: a pfet gated by S from VDD33 to a node Y, and a clamp nfet from Y to D with its
-*       gate on VDD33. While the switch is off the pfet conducts and the clamp, a source
-*       follower, charges D to about VDD33 - Vt (2.1 / 2.6 / 2.8 V at rest; ss_cold / tt /
-*       ff_hot) with VGS up to VDD33 at the start: the whole bank's capacitance at T is within
-*       1/8 LSB 4.5 to 6.9 ns after S5 crosses mid-supply (31 or 32 units opening, all three
-*       corners). Near its level the clamp is in deep subthreshold, so at 2.14 GHz D is nearly
-*       free: the bank all off has Q 56 to 69 and IM3 -60 to -62 dBc. Tone peaks that pull D
-*       under the clamp's level recharge it, so D's mean rises with the tone (at tt with two
-*       0.5 V tones at T, D runs from 2.06 to 3.51 V) and stays (only leakage discharges it).
-*       Junctions: D touches only n+ in the p-substrate (switch drain, clamp source), reverse-
-*       biased at any D above 0, so D may swing above VDD33; the pfet's
-*       p+ sits at Y, which the clamp isolates from D: Y stays at VDD33 within 15 to 19 mV
-*       of ripple coupled from D (its junction then shunted by the pfet's own channel). While
-*       S falls the pfet and the still-conducting switch overlap for about a nanosecond (2.3
-*       to 3.5 mA peak from VDD33 when 31 units open, benches/bank.sp); with S high the pfet
-*       is off and nothing conducts.
-* The clamp's subthreshold tail keeps D creeping up by about 80 mV a decade of time after the
-* switch opens; T's capacitance 10 ns after the edge is still 1.3 to 2.0 fF above its value at
-* the end of the clock (about two fine-DAC steps, 1/15 of a bank LSB), and 45 ns after it the
-* bank at code 32 is 2.4 to 7.5 fF above its small-signal .ac value (benches/bank.sp): the
-* off drains creep on after calibration ends, lowering the bank by that much.
-* Ports: T S5 S4 S3 S2 S1 S0 VDD18 VDD33 VSS
+* Ports: T S5 S4 S3 S2 S1 S0 VDD18 VDD33 VSS. T: the tank node (DC at VDD18 through the coil).
+* S5..S0: the bits at 3.3 V levels from rt_lshift (S high = unit on = more C = lower frequency).
+* VDD18: an interface port only, no device connects to it. VDD33: the pull-ups and their
+* n-wells. No static current. Bit i is 2^i repeated rt_bank_unit instances (63 units, no m=), so
+* that the ratios match and the layout tiles one cell; tools/merge_bank.py makes the simulated
+* view from this file (one unit of n a bit).
+* Figures below: benches/bank.sp and bank_ron.sp (.ac at 2.14 GHz), schematic.
 
 .subckt rt_bank_unit T S VDD33 VSS
 * ---- the two numbers to edit (the main tuning of the bank):
-* smim: the MIM's side, um. 4.38 um gives (4.38 + 0.15)^2 x 2 fF/um^2 = 41.0 fF a unit at nominal
-*       (63 units: 2.59 pF). With the chain's devices at W 400, 4.4 um left the span's low end at
-*       1.9245 GHz at ff_hot (span bench, against 1.926); with them at W 520 (more of the
-*       tank's C in the chain), 4.45 um put the span's high end at ss_cold exactly on its limit
-*       (2.354 GHz) and the fine range at 1.46 coarse steps there (against 1.5), while the low
-*       end at ff_hot read 1.8835 GHz: a smaller unit trades that margin for the other two
+* smim: the MIM's side, um: (4.38 + 0.15)^2 x 2 fF/um^2 = 41.0 fF a unit at nominal (63 units:
+*       2.59 pF), 16% more at ss_cold (2.23 fF/um^2 and a wider edge). With the chain's devices
+*       at W 400, 4.4 um left the span's low end at 1.9245 GHz at ff_hot (span bench, against
+*       1.926); with them at W 520, 4.45 um put the span's high end at ss_cold on its limit
+*       (2.354 GHz) and the fine range at 1.46 coarse steps there (against 1.5), the low end at
+*       ff_hot at 1.8835 GHz: a smaller unit trades that margin for the other two
 .param smim = 4.38
-* wsw: the switch's width, um (nf 2, drain strip shared in the middle); 50 um for the 4.38 um unit
-*       keeps the ratio below. (First sized at 52 um for 4.45 um:) 52 um gives Ron about
-*       36 ohm at ss_cold (1.88 kohm*um): Q_on 43 at ss_cold, 44 at tt, 48 at ff_hot, 8% over
-*       40 for the wiring's resistance, which the schematic does not carry; s_off 0.29 / 0.31
-*       / 0.34 (56 um gave 0.353 at ff_hot). Q_on and s_off both rise with wsw/smim^2: keep
-*       that ratio when resizing
+* wsw: the switch's width, um; 50 um for the 4.38 um unit keeps wsw/smim^2, on which Q_on and
+*       s_off both rise. (52 um for 4.45 um: Ron about 36 ohm at ss_cold, Q_on 43 / 44 / 48 at
+*       ss_cold / tt / ff_hot, 8% over 40 for the wiring's resistance, which the schematic does
+*       not carry; s_off 0.29 / 0.31 / 0.34; 56 um gave 0.353 at ff_hot)
 .param wsw = 50
 * MIM: T on one plate, D on the other; the bottom plate's parasitic to the substrate is on D
 * (in Cw_d), where the on switch shorts it and an off unit shows only part of it
 XC T D sky130_fd_pr__cap_mim_m3_1 w={smim} l={smim}
 * switch: nfet_g5v0d10v5 L 0.5 (the least length), nf 2 so that D is one shared strip
-* (ad = wsw/2 x 0.29, half of a single finger's); body on VSS
+* (ad = wsw/2 x 0.29, half of a single finger's); body on VSS. On (VGS = VDD33): triode Ron
+* 2.1 / 1.9 / 2.3 kohm*um at tt / ss_cold / ff_hot, Q_on = 1/(w Cmim Ron), worst at ss_cold
+* (largest MIM). Off: T sees Cmim in series with D's Cd, s_off = Cd/(Cmim + Cd); Cd is 0.39 fF
+* per um of switch (overlap 0.31, junction 0.08 at VD 1.8 V), so s_off/(1 - s_off) =
+* w Ron Cd Q_on with Ron Cd 0.74 / 0.82 / 0.88 ps whatever the width: Q_on >= 40 at ss_cold
+* gave s_off 0.37 to 0.39 at ff_hot before RG (below)
 XMSW D G VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w={wsw} l=0.5 nf=2 ad={wsw*0.145} as={wsw*0.29}
 + pd={wsw+0.58} ps={2*wsw+1.16}
 * gate resistor: res_high_po w 0.35 l 9, about 10 kohm (718 ohm head + 997 ohm/um body). The off
 * gate's capacitance (overlaps, depleted channel) is about 20 fF (X = 3.7 kohm at 2.14 GHz),
-* so RG lets the gate follow D; the on gate (about 110 fF with the channel) charges through it
-* with tau about 1.1 ns. 20 kohm would raise the off Q from 46 to 83 (tt) but delay the opening
-* by 1.5 ns more; 5 kohm halves the off Q (gate loss peaks where RG equals the gate's reactance)
+* so RG lets the gate follow D and the overlap sits in series with the gate's other
+* capacitances: s_off 0.04 lower (one unit, wsw 56, tt: 0.35 -> 0.31), Q_on unchanged. The on
+* gate (about 110 fF with the channel) charges through it with tau about 1.1 ns. 20 kohm would
+* raise the off Q from 46 to 83 (tt) but delay the opening by 1.5 ns more; 5 kohm halves the
+* off Q (gate loss peaks where RG equals the gate's reactance)
 XRG S G VSS sky130_fd_pr__res_high_po w=0.35 l=9
-* pull-up pfet: pfet_g5v0d10v5 W 1 L 1, source and n-well at VDD33, gate S. At VSG = VDD33 it
-* gives about 61 / 68 uA (ss_cold / tt, pfet_g5v0d10v5_L1 tables, VDS 1.65 V), which charges D
-* (Cmim + Cd, about 65 fF) by 2 V in a few ns through the clamp; L 1 halves what L 0.5 would
-* draw during the overlap while S falls
+* pull-up (design review, round 2, DR15): off, D is held high with no static current and settles
+* in nanoseconds, with no junction forward-biased while D swings about 0.7 of T's swing. A pfet
+* from D to VDD18 needed 37 ns at ss_cold (W 0.5; its VSG only 1.62 V) and was 3 times
+* stronger at ff_hot (off Q 11 to 4, IM3 -49 to -39 dBc at two 0.5 V tones); from D to T it
+* was as slow (single-unit copies of the bank benches, not kept). Built: this pfet, gated by S,
+* from VDD33 to Y, and the clamp below from Y to D. pfet_g5v0d10v5 W 1 L 1, source and n-well at
+* VDD33: about 61 / 68 uA at VSG = VDD33 (ss_cold / tt, pfet_g5v0d10v5_L1 tables, VDS 1.65 V),
+* charging D (Cmim + Cd, about 65 fF) by 2 V in a few ns; L 1 halves what L 0.5 would draw
+* while S falls and the switch still conducts (about 1 ns; 2.3 to 3.5 mA peak from VDD33 when
+* 31 units open, benches/bank.sp). Its p+ sits at Y, which the clamp isolates from D: Y stays
+* at VDD33 within 15 to 19 mV of ripple coupled from D
 XMPU Y S VDD33 VDD33 sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* clamp: nfet_g5v0d10v5 W 0.5 L 0.5, gate VDD33, source D, body VSS. Its level is VDD33 less a
-* threshold raised by D's 2 V above the body (vth 0.84 / 0.96 / 0.72 V at VSB 0 in the L 0.5
-* tables). The least width: its source junction and overlap add only about 0.4 fF to D, and
-* a wider clamp (W 1) settled no faster (the pfet limits the charge)
+* clamp: nfet_g5v0d10v5 W 0.5 L 0.5, gate VDD33, source D, body VSS: a source follower that
+* charges D to VDD33 less a threshold raised by D's 2 V above the body (vth 0.84 / 0.96 / 0.72 V
+* at VSB 0, L 0.5 tables): D at 2.1 / 2.6 / 2.8 V at rest (ss_cold / tt / ff_hot), the whole
+* bank within 1/8 LSB 4.5 to 6.9 ns after S5 crosses mid-supply (31 or 32 units opening). Near
+* that level it is in deep subthreshold, so D is nearly free at 2.14 GHz: the bank all off has
+* Q 56 to 69 and IM3 -60 to -62 dBc. Tone peaks that pull D under its level recharge D, so D's
+* mean rises with the tone (2.06 to 3.51 V at tt, two 0.5 V tones at T) and stays (only leakage
+* discharges it); D touches only n+ in the p-substrate, reverse-biased at any D above 0. Its
+* subthreshold tail lets D creep up about 80 mV a decade of time after the switch opens: T's
+* C 10 ns after the edge is 1.3 to 2.0 fF above its final value (about two fine-DAC steps), and
+* 45 ns after it the bank at code 32 is 2.4 to 7.5 fF above its .ac value. The least width:
+* its junction and overlap add only about 0.4 fF to D, and W 1 settled no faster
 XMCL Y VDD33 D VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 Cw_d D VSS 1.5f
 * estimated wire load: 1.5 fF on D, the MIM's bottom plate (about 21 um^2 of metal 3 over the
