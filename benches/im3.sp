@@ -16,13 +16,15 @@
 * nearest 2.14 GHz at the forced fine code.
 * Two tones, 2.135 and 2.145 GHz (two sine sources in series, the first also the .ac source),
 * reach each T through 1 kohm; each source's level is set from the .ac transfer and corrected
-* twice from short transients (a single-bin correlation at each tone) so that each tone is
-* 0.5 V (+-2%) at T. The final transient runs 320 ns (gear integration); benches/im3_post.py takes
+* once from a 210 ns transient (more below) so that each tone is 0.5 V (+-2%) at T. The final
+* transient runs 320 ns (gear integration); benches/im3_post.py takes
 * the coherent 200 ns window from 110 ns (427 and 429 periods), checks the tone levels and prints
 * each element's own products (its current less its linear response to what the driver and the
 * detector put on T), improvement_db (single minus stack) and the floor seen through the stack.
 * Printed here: bank_code, fs_peak_ghz, single_peak_off_pct, w_single_um, vb_v, ct_drift_mv
-* (CT1's mean over the window's second beat period against its first).
+* (CT1's mean over the window's second beat period against its first), ac_level_err_pct (the
+* largest tone error at the .ac's levels, in the 210 ns transient), final_runs (1, or 2 where
+* the final transient was corrected once more).
 .param fcode = 0
 .param bcode = 32
 .param w1 = 260
@@ -139,6 +141,10 @@ let a1_v = 0
 let ct_drift_mv = 0
 let vb_v = 0
 let n = 0
+let final_runs = 0
+let cs = 0
+let c1c = 0
+let ac_level_err_pct = 0
 * ---- 1. the bank code: successive approximation for the largest code whose peak stays above
 * 2.14 GHz (a higher code is more capacitance), then the nearer of it and the next code
 let k = 5
@@ -198,13 +204,32 @@ let a1_v = 0.5/h1
 alterparam a_s = $&as_v
 alterparam a_1 = $&a1_v
 reset
-* two corrections, each from the tones' amplitudes over 60..160 ns (a single-bin correlation
-* at each tone; the window is 1/(10 MHz), so the other tone does not leak into it)
+* the levels' large-signal correction: the transfer at T taken as H(A) = H0 (1 + c A^2) (H0 the
+* .ac's; c from a transient's mean tone level at its amplitude A), solved for 0.5 V by ten fixed-
+* point steps. First from a short transient, the final one's first 210 ns (tones over 110..210 ns,
+* the first beat period of the post's window: a single-bin correlation at each tone over one beat
+* period, so the other tone does not leak into it), then the final transient (320 ns; the post's
+* window, 110..310 ns); where a tone of it lies more than 1% from 0.5 V, corrected once more from
+* it and run again (the post still holds each to 2%)
 let k = 0
-while k < 2
-  tran 10p 160n 0 10p
-  linearize v(ts) v(t1)
-  let msk = time ge 60e-9
+while k < 3
+  if k < 1
+    tran 10p 210n 0 10p
+    linearize v(ts) v(t1)
+    let msk = (time ge 110e-9)*(time lt 210e-9)
+  else
+    tran 10p 320n 0 10p
+    let final_runs = k
+    wrdata im3_wave.txt v(ts) i(vis) v(t1) i(vi1)
+* CT1's DC: means over whole beat periods (100 ns) either half of the window
+    meas tran vct0 avg v(cts1) from=110n to=210n
+    meas tran vct1 avg v(cts1) from=210n to=310n
+    meas tran vbm avg v(vb) from=110n to=310n
+    let ct_drift_mv = abs(vct1 - vct0)*1e3
+    let vb_v = vbm
+    linearize v(ts) v(t1)
+    let msk = (time ge 110e-9)*(time lt 310e-9)
+  end
   let nm = mean(msk)
   let c1 = msk*cos(2*pi*2.135e9*time)
   let s1 = msk*sin(2*pi*2.135e9*time)
@@ -212,29 +237,52 @@ while k < 2
   let s2 = msk*sin(2*pi*2.145e9*time)
   let xs = v(ts) - mean(msk*v(ts))/nm
   let x1 = v(t1) - mean(msk*v(t1))/nm
-  let es = (sqrt(mean(xs*c1)^2 + mean(xs*s1)^2) + sqrt(mean(xs*c2)^2 + mean(xs*s2)^2))/nm
-  let e1 = (sqrt(mean(x1*c1)^2 + mean(x1*s1)^2) + sqrt(mean(x1*c2)^2 + mean(x1*s2)^2))/nm
-* es is the mean of the two tones' amplitudes (2 x correlation / 2 tones)
-  let as_v = as_v*0.5/es
-  let a1_v = a1_v*0.5/e1
-  alterparam a_s = $&as_v
-  alterparam a_1 = $&a1_v
-  reset
+* each tone's amplitude: 2 x its correlation
+  let es1 = 2*sqrt(mean(xs*c1)^2 + mean(xs*s1)^2)/nm
+  let es2 = 2*sqrt(mean(xs*c2)^2 + mean(xs*s2)^2)/nm
+  let e11 = 2*sqrt(mean(x1*c1)^2 + mean(x1*s1)^2)/nm
+  let e12 = 2*sqrt(mean(x1*c2)^2 + mean(x1*s2)^2)/nm
+  let em = abs(es1/0.5 - 1)
+  if abs(es2/0.5 - 1) > em
+    let em = abs(es2/0.5 - 1)
+  end
+  if abs(e11/0.5 - 1) > em
+    let em = abs(e11/0.5 - 1)
+  end
+  if abs(e12/0.5 - 1) > em
+    let em = abs(e12/0.5 - 1)
+  end
+  if k < 1
+    let ac_level_err_pct = em*100
+  end
   let k = k + 1
+  if k > 1
+    if em < 0.01
+      let k = 3
+    end
+  end
+  if k < 3
+* c of each copy from its mean level, then A = 0.5/(H0 (1 + c A^2))
+    let cs = ((es1 + es2)/(2*as_v*hs) - 1)/as_v^2
+    let c1c = ((e11 + e12)/(2*a1_v*h1) - 1)/a1_v^2
+    let n = 0
+    while n < 10
+      let as_v = 0.5/(hs*(1 + cs*as_v^2))
+      let a1_v = 0.5/(h1*(1 + c1c*a1_v^2))
+      let n = n + 1
+    end
+    alterparam a_s = $&as_v
+    alterparam a_1 = $&a1_v
+    reset
+  end
 end
-tran 10p 320n 0 10p
-wrdata im3_wave.txt v(ts) i(vis) v(t1) i(vi1)
-* CT1's DC: means over whole beat periods (100 ns) either half of the window
-meas tran vct0 avg v(cts1) from=110n to=210n
-meas tran vct1 avg v(cts1) from=210n to=310n
-meas tran vbm avg v(vb) from=110n to=310n
-let ct_drift_mv = abs(vct1 - vct0)*1e3
-let vb_v = vbm
 echo "bank_code = $&b"
 echo "fs_peak_ghz = $&fs_ghz"
 echo "single_peak_off_pct = $&d1_pct"
 echo "w_single_um = $&w1v"
 echo "vb_v = $&vb_v"
 echo "ct_drift_mv = $&ct_drift_mv"
+echo "final_runs = $&final_runs"
+echo "ac_level_err_pct = $&ac_level_err_pct"
 .endc
 .end

@@ -435,3 +435,11 @@ where the entry says so.
   sigma over sqrt(n)); MIMs and gate resistors are repeated n times. C and Q at T then equal the
   source's to ngspice's printed digits (tools/bank_views.py, codes 0, 1, 31, 32, 63, tt, ss_cold,
   ff_hot, schematic, 2026-12-25).
+- **The im3 bench's tones are 5 to 7.5% off at the .ac's levels, and a proportional correction
+  leaves 0.7%.** At two 0.5 V tones the single varactor's tank answers 5 to 7.5% above the .ac's
+  small-signal transfer (tt, ss_cold, ff_hot, merged bank, 2026-12-25), so no run can skip the
+  correction; scaling the sources by 0.5 over the level read left the single copy 0.7% low (its
+  transfer rises with the level). Fix: one correction from a 210 ns transient (the final one's
+  first beat period of the post's window) with the transfer taken as H0 (1 + c A^2) through the
+  .ac's H0; the final transient runs again, corrected once more, only where a tone of it lies
+  over 1% from 0.5 V (ff_hot at fcode 0). The post still holds each tone to 2%.
