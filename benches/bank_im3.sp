@@ -3,7 +3,8 @@
 * T (node tk) is fed at DC vdd from two sine sources in series (the first also the .ac source)
 * through 50 ohm; the bank's current is read in a 0 V source in series. The bits come from six
 * rt_lshift (on their own vdd33 supply) whose inputs sit at 0 or vdd through 500 ohm; VDD18 and
-* the bank's VDD33 come through a 1 nH, 0.1 ohm bond wire each. Run time: about 2 minutes a state.
+* the bank's VDD33 come through a 1 nH, 0.1 ohm bond wire each. Run time: about 40 s a state with
+* the bank's merged view (1.7 minutes with its 63 units; signoff sim at tt, 2026-12-25).
 * Per state: the tones' source levels are set from the .ac transfer to T so that each tone is
 * 0.5 V peak at T; a 240 ns transient (2.5 ps steps); a coherent 200 ns window from 40 ns (427
 * and 429 periods of the tones, 425 and 431 of the products) gives by single-bin correlation
