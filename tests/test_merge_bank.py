@@ -1,5 +1,6 @@
-"""Tests of tools/merge_bank.py: a small bank with a known merge, the design source, and
-sources it must refuse."""
+"""Tests of tools/merge_bank.py (a small bank with a known merge, the design source, sources it
+must refuse) and of tools/bank_views.py's deck and reading (no simulation)."""
+import math
 import os
 import subprocess
 import sys
@@ -10,6 +11,8 @@ HERE = os.path.dirname(os.path.abspath(__file__))
 ROOT = os.path.join(HERE, "..")
 TOOL = os.path.join(ROOT, "tools", "merge_bank.py")
 CASES = os.path.join(HERE, "cases")
+sys.path.insert(0, os.path.join(ROOT, "tools"))
+import bank_views  # noqa: E402
 
 
 def run(src):
@@ -154,6 +157,43 @@ class Refusals(unittest.TestCase):
 
     def test_missing_file(self):
         self.refused("no_such_bank.spice", "No such file")
+
+
+class BankViews(unittest.TestCase):
+    """tools/bank_views.py, the one-off check of the merged view against the source."""
+
+    def test_c_and_q(self):
+        w = 2 * math.pi * bank_views.F
+        c, q = bank_views.c_q(w * 1e-12 / 50, w * 1e-12)          # 1 pF at Q 50
+        self.assertAlmostEqual(c, 1.0)
+        self.assertAlmostEqual(q, 50.0)
+        c, q = bank_views.c_q(w * 2e-12 / 25, w * 2e-12)          # 2 pF at Q 25: not swapped
+        self.assertAlmostEqual(c, 2.0)
+        self.assertAlmostEqual(q, 25.0)
+
+    def test_bits_of_a_code(self):
+        deck = bank_views.deck("tt", [33], "a.spice", "b.spice")
+        self.assertIn("VS33_0 s33_0 0 dc {vdd33*1}", deck)         # LSB and MSB high
+        self.assertIn("VS33_5 s33_5 0 dc {vdd33*1}", deck)
+        self.assertIn("VS33_1 s33_1 0 dc {vdd33*0}", deck)
+        self.assertIn("Xsrc33 tsrc33 gsrc33_5 gsrc33_4", deck)     # S5 first, as rt_bank's ports
+        self.assertEqual(deck.count(".include %s" % os.path.abspath("a.spice")), 1)
+        self.assertEqual(deck.count(".include %s" % os.path.abspath("b.spice")), 1)
+
+    def test_read_y(self):
+        with tempfile.TemporaryDirectory() as d:
+            p = os.path.join(d, "y.txt")
+            with open(p, "w") as f:
+                f.write("real(y) = 1.0e-04\nimag(y) = 1.1e-02\n")
+            self.assertEqual(bank_views.read_y(p), (1.0e-04, 1.1e-02))
+            for text in ("real(y) = 1.0e-04\n", "real(y) = -1e-4\nimag(y) = 1e-2\n",
+                         "real(y) = nan\nimag(y) = 1e-2\n", "real(y) = 1e-4\nimag(y) = x\n"):
+                with open(p, "w") as f:
+                    f.write(text)
+                with self.assertRaises(ValueError):
+                    bank_views.read_y(p)
+            with self.assertRaises(OSError):
+                bank_views.read_y(os.path.join(d, "none.txt"))
 
 
 if __name__ == "__main__":

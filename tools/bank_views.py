@@ -87,6 +87,11 @@ def read_y(path):
     return re_, im_
 
 
+def c_q(re_, im_):
+    """C (pF) and Q of an admittance G + jB at F: C = B/w, Q = B/G."""
+    return im_ / (2 * math.pi * F) * 1e12, im_ / re_
+
+
 def main(argv):
     ap = argparse.ArgumentParser()
     ap.add_argument("--corners", default="tt,ss_cold,ff_hot")
@@ -113,7 +118,6 @@ def main(argv):
             print("bank_views: error: ngspice failed at %s (see %s/run.log)" % (corner, d),
                   file=sys.stderr)
             return 1
-        w = 2 * math.pi * F
         for c in codes:
             try:
                 (gs, bs), (gm, bm) = [read_y(os.path.join(d, "y_%s_%d.txt" % (v, c)))
@@ -121,11 +125,12 @@ def main(argv):
             except (OSError, ValueError) as e:
                 print("bank_views: error: %s" % e, file=sys.stderr)
                 return 1
-            dc, dq = bm / bs - 1, (bm / gm) / (bs / gs) - 1
+            (cs, qs), (cm, qm) = c_q(gs, bs), c_q(gm, bm)
+            dc, dq = cm / cs - 1, qm / qs - 1
             worst = max(worst, abs(dc), abs(dq))
             failed |= abs(dc) > TOL or abs(dq) > TOL
             print("| %s | %d | %.5f | %.5f | %+.5f | %.3f | %.3f | %+.5f |"
-                  % (corner, c, bs / w * 1e12, bm / w * 1e12, 100 * dc, bs / gs, bm / gm, 100 * dq))
+                  % (corner, c, cs, cm, 100 * dc, qs, qm, 100 * dq))
     print("worst_diff_pct = %.5f" % (100 * worst))
     return 1 if failed else 0
 
