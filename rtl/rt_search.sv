@@ -1,43 +1,4 @@
-// rt_search: the start-up balanced search of reactancetrim, coarse bank then fine DAC.
-//
-// The tank's capacitance rises, and its frequency falls, with either code: bank[5:0] (the MIM
-// bank, rt_bank) and fine[5:0] (the varactor chain's DAC). A trial compares the detector's
-// amplitude at two members of a pair: the first member is loaded and sampled on the hold
-// capacitor, the second is loaded and latched against it (cmp = 1 when the live amplitude at
-// the second member exceeds the held one at the first). The second member has more capacitance,
-// so cmp = 1 means the resonance lies above the pair's centre and the trial's variable moves up.
-//
-// One trial takes three clocks:
-//   clock 0: first member loaded, sample = 1 (the hold switch tracks)
-//   clock 1: sample = 0 (held), second member loaded
-//   clock 2: latch = 1 (the comparator decides; its SR latch keeps cmp until the next latch)
-//   next edge: cmp is read, the variable moves, the next trial's clock 0 starts.
-//
-// Coarse phase (trials 0..6): fine parked at FMID = 32. The coarse estimate is the half-integer
-// code c = b + 0.5 (b the register), from 31.5; each pair is (b - D, b + D + 1), centred on c, with
-// D = max(step, DB). Trials 0..5 move c by +-16, 10, 6, 4, 2, 1; trial 6 (step 0) ends the phase
-// on the code next to c on the side cmp gives (b or b + 1). Comparisons at half-integer centres
-// put the bank code within half a code of the balance with an ideal comparator, and within half a
-// code plus the comparator's own band otherwise; every code from BLO to BHI can be reached (with
-// steps of +-1 from an integer start the parity was fixed, and the phase ended on even codes only,
-// failure notes). The steps reach 31.5 +- 39, past both clamps. DB = 6 bank codes (about +-3% of
-// the carrier) keeps the pair's amplitudes apart by more than the comparator's offset at the
-// tank's loaded Q near 4.6. b is clamped to [BLO, BHI - 1] in trials 0..5 and ends in
-// [BLO, BHI], so each member stays inside 0..63 (members are saturated there too).
-// Fine phase (trials 7..10): b held; pairs (b - DB, f) and (b + DB, f), both at the same fine
-// code f, so the pair's centre is C(b, f); f from 32 by steps 16, 8, 4, 2 (binary), clamped to
-// [0, 63] (the steps reach 2..62, so the clamp never acts).
-// Ending: the final (b, f) is loaded with the bypass still on and held for two full settling
-// clocks (the chain's taps, behind small bypass gates, take more than one clock to settle at
-// ss_cold: 1.5 mV left 50 ns after a 2-code step, settle bench); the bypass opens; done rises on
-// the next clock. cal_fail rises with done when b ends
-// at a clamp (DB or 63 - DB): the carrier lies outside what the bank can centre.
-//
-// Clocks from reset release to done: 1 (first member of trial 0) + 3 x 11 trials + 3 (a second
-// settling clock, bypass opens, done) = 37 edges, the last at 37 x 50 ns = 1.85 us at 20 MHz
-// (2 us allowed); 11 trials of the 12 allowed. tests/tb_rt_search.sv counts them.
-//
-// All outputs are registers; after reset: bank = 32, fine = 32, bypass = 1, others 0.
+// rt_search: the start-up balanced search of reactancetrim, coarse on the MIM bank, then fine on the varactor DAC.
 `timescale 1ns/1ps
 
 module rt_search #(
@@ -63,82 +24,103 @@ module rt_search #(
     localparam int BMID = 32;        // the bank's output after reset
     localparam int FMID = 32;
 
+    // a code with room for a step past either end (-16 .. 80); 4-state, so an unknown
+    // decision stays unknown through the arithmetic
+    typedef logic signed [7:0] code_t;
+
+    function automatic code_t wide(input logic [5:0] v);
+        wide = code_t'({2'b00, v});
+    endfunction
+
     // step of trial i: coarse steps on b, then fine steps on f
-    function automatic int step_of(input int i);
+    function automatic code_t step_of(input logic [3:0] i);
         case (i)
-            0: step_of = 16;
-            1: step_of = 10;
-            2: step_of = 6;
-            3: step_of = 4;
-            4: step_of = 2;
-            5: step_of = 1;
-            6: step_of = 0;            // the half step: b or b + 1
-            7: step_of = 16;
-            8: step_of = 8;
-            9: step_of = 4;
-            10: step_of = 2;
-            default: step_of = 1;
+            4'd0: step_of = 8'sd16;
+            4'd1: step_of = 8'sd10;
+            4'd2: step_of = 8'sd6;
+            4'd3: step_of = 8'sd4;
+            4'd4: step_of = 8'sd2;
+            4'd5: step_of = 8'sd1;
+            4'd6: step_of = 8'sd0;     // the half step: b or b + 1
+            4'd7: step_of = 8'sd16;
+            4'd8: step_of = 8'sd8;
+            4'd9: step_of = 8'sd4;
+            4'd10: step_of = 8'sd2;
+            default: step_of = 8'sd1;
         endcase
     endfunction
 
-    // half-spacing of a coarse pair
-    function automatic int d_of(input int i);
-        d_of = (step_of(i) > DB) ? step_of(i) : DB;
+    // half-spacing of a coarse pair: max(step, DB)
+    function automatic code_t d_of(input logic [3:0] i);
+        d_of = (step_of(i) > code_t'(DB)) ? step_of(i) : code_t'(DB);
     endfunction
 
-    function automatic logic [5:0] sat6(input int v);
-        if (v < 0) sat6 = 6'd0;
-        else if (v > 63) sat6 = 6'd63;
-        else sat6 = 6'(v);
+    // saturation and clamps as selections, which merge an unknown input's bits
+    function automatic logic [5:0] sat6(input code_t v);
+        sat6 = (v < 8'sd0) ? 6'd0 : (v > 8'sd63) ? 6'd63 : 6'(v);
     endfunction
 
-    function automatic int clampb(input int v);
-        if (v < BLO) clampb = BLO;
-        else if (v > BHI - 1) clampb = BHI - 1;
-        else clampb = v;
+    function automatic code_t clampb(input code_t v);
+        clampb = (v < code_t'(BLO)) ? code_t'(BLO) : (v > code_t'(BHI - 1)) ? code_t'(BHI - 1) : v;
     endfunction
 
     // first member of trial i at (b, f): bank code
-    function automatic logic [5:0] first_bank(input int i, input int bv);
-        if (i < NCOARSE) first_bank = sat6(bv - d_of(i));
-        else first_bank = sat6(bv - DB);
+    function automatic logic [5:0] first_bank(input logic [3:0] i, input code_t bv);
+        first_bank = (i < 4'(NCOARSE)) ? sat6(bv - d_of(i)) : sat6(bv - code_t'(DB));
     endfunction
 
     // second member of trial i: bank code
-    function automatic logic [5:0] second_bank(input int i, input int bv);
-        if (i < NCOARSE) second_bank = sat6(bv + d_of(i) + 1);
-        else second_bank = sat6(bv + DB);
+    function automatic logic [5:0] second_bank(input logic [3:0] i, input code_t bv);
+        second_bank = (i < 4'(NCOARSE)) ? sat6(bv + d_of(i) + 8'sd1) : sat6(bv + code_t'(DB));
     endfunction
 
     // fine code of both members of trial i
-    function automatic logic [5:0] member_fine(input int i, input int fv);
-        if (i < NCOARSE) member_fine = 6'(FMID);
-        else member_fine = sat6(fv);
+    function automatic logic [5:0] member_fine(input logic [3:0] i, input code_t fv);
+        member_fine = (i < 4'(NCOARSE)) ? 6'(FMID) : sat6(fv);
     endfunction
 
     typedef enum logic [2:0] {S_START, S_HIGH, S_LATCH, S_DEC, S_HOLD, S_OPEN, S_DONE} state_t;
+
+    // reset synchroniser: asserts with rst_n, releases on a rising edge and then a falling one,
+    // so the search starts on the second rising edge after rst_n rises (one clock more)
+    logic rs1, rst_i;
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) rs1 <= 1'b0;
+        else rs1 <= 1'b1;
+    end
+    always_ff @(negedge clk or negedge rst_n) begin
+        if (!rst_n) rst_i <= 1'b0;
+        else rst_i <= rs1;
+    end
+
+    // the comparator's decision, taken at the falling edge in the middle of the latch pulse
+    // (cmp settles within 3 ns of latch rising; comparator bench); no decision reads cmp itself
+    logic cmp_q;
+    always_ff @(negedge clk) begin
+        if (latch) cmp_q <= cmp;
+    end
 
     state_t     state;
     logic [5:0] b;       // bank code under search
     logic [5:0] f;       // fine code under search
     logic [3:0] trial;
-    int         bn;      // b and f after this trial's decision
-    int         fn;
+    code_t      bn;      // b and f after this trial's decision
+    code_t      fn;
 
-    // the trial's decision: cmp = 1 moves the trial's variable up by its step, 0 down
+    // the trial's decision: cmp_q = 1 moves the trial's variable up by its step, 0 down
     always_comb begin
-        bn = int'(b);
-        fn = int'(f);
-        if (int'(trial) == NCOARSE - 1)
-            bn = cmp ? int'(b) + 1 : int'(b);
-        else if (int'(trial) < NCOARSE)
-            bn = clampb(cmp ? int'(b) + step_of(int'(trial)) : int'(b) - step_of(int'(trial)));
+        bn = wide(b);
+        fn = wide(f);
+        if (trial == 4'(NCOARSE - 1))
+            bn = cmp_q ? wide(b) + 8'sd1 : wide(b);
+        else if (trial < 4'(NCOARSE))
+            bn = clampb(cmp_q ? wide(b) + step_of(trial) : wide(b) - step_of(trial));
         else
-            fn = int'(sat6(cmp ? int'(f) + step_of(int'(trial)) : int'(f) - step_of(int'(trial))));
+            fn = wide(sat6(cmp_q ? wide(f) + step_of(trial) : wide(f) - step_of(trial)));
     end
 
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin
+    always_ff @(posedge clk or negedge rst_i) begin
+        if (!rst_i) begin
             state    <= S_START;
             b        <= 6'(BSTART);
             f        <= 6'(FMID);
@@ -153,14 +135,14 @@ module rt_search #(
         end else begin
             case (state)
                 S_START: begin                 // clock 0 of the first trial
-                    bank   <= first_bank(0, int'(b));
-                    fine   <= member_fine(0, int'(f));
+                    bank   <= first_bank(4'd0, wide(b));
+                    fine   <= member_fine(4'd0, wide(f));
                     sample <= 1'b1;
                     state  <= S_HIGH;
                 end
                 S_HIGH: begin                  // clock 1: hold the first member, load the second
                     sample <= 1'b0;
-                    bank   <= second_bank(int'(trial), int'(b));
+                    bank   <= second_bank(trial, wide(b));
                     state  <= S_LATCH;
                 end
                 S_LATCH: begin                 // clock 2: compare
@@ -169,16 +151,16 @@ module rt_search #(
                 end
                 S_DEC: begin                   // decide; clock 0 of the next trial
                     latch <= 1'b0;
-                    b     <= 6'(bn);
-                    f     <= 6'(fn);
+                    b     <= bn[5:0];
+                    f     <= fn[5:0];
                     if (trial == 4'(NTRIAL - 1)) begin
-                        bank  <= 6'(bn);       // final codes, bypass still on
-                        fine  <= 6'(fn);
+                        bank  <= bn[5:0];      // final codes, bypass still on
+                        fine  <= fn[5:0];
                         state <= S_HOLD;
                     end else begin
                         trial  <= trial + 4'd1;
-                        bank   <= first_bank(int'(trial) + 1, bn);
-                        fine   <= member_fine(int'(trial) + 1, fn);
+                        bank   <= first_bank(trial + 4'd1, bn);
+                        fine   <= member_fine(trial + 4'd1, fn);
                         sample <= 1'b1;
                         state  <= S_HIGH;
                     end

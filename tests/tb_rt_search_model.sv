@@ -17,8 +17,9 @@
 //   detector   VDET(A): numpy's interp inside the table, the end segments' lines beyond it
 //   hold       at the falling edge while sample = 1: VHELD = VDET(A_first) + pedestal(VDET), the
 //              pedestal by numpy's interp (held constant beyond the table's ends)
-//   compare    at the falling edge while latch = 1: cmp = (VDET(A_second) - VHELD > offset); the
-//              logic reads it on the next rising edge, as in the circuit
+//   compare    1 ns after the rising edge that raises latch: cmp = (VDET(A_second) - VHELD >
+//              offset); the logic captures it at the falling edge and reads it on the next rising
+//              edge, as in the circuit
 // The only operation that may differ from Python's in the last bit is hypot ($hypot is the C
 // library's); model/logic_cases.py refuses a case whose comparator input lies within 1e-12 V of
 // its threshold, so the decisions are the model's.
@@ -30,7 +31,7 @@
 //   - no output X or Z at any rising edge of the run; sample and latch never high together;
 //   - each trial's pair (first and second member's bank and fine) and decision equal the model's
 //     trace, trial by trial; exactly 11 trials;
-//   - done within 37 rising edges of reset's release (the count of rtl/rt_search.sv's header);
+//   - done within 38 rising edges of reset's release (the datasheet's calibration sequence);
 //     the bypass open at done;
 //   - final bank, fine and cal_fail equal the model's;
 //   - in the window: the model's calibrated error at the final codes (bypass off) within 2%;
@@ -48,7 +49,7 @@
 module tb_rt_search_model;
     localparam real PI = 3.141592653589793;     // the double of Python's math.pi
     localparam int NTRIAL = 11;                 // trials of a calibration (rtl/rt_search.sv)
-    localparam int NDONE = 37;                  // rising edges from reset's release to done (same)
+    localparam int NDONE = 38;                  // rising edges from reset's release to done (same)
     localparam int NWAIT = 60;                  // rising edges waited for done before giving up
     localparam int NPT = 256;                   // most points of the detector's or pedestal's table
     localparam int NCODE = 64;
@@ -274,6 +275,31 @@ module tb_rt_search_model;
                 prev_f = 32;
                 pb1 = -1; pf1 = -1;
             end else begin
+                if (latch === 1'b1) begin
+                    // the comparator decides 1 ns after the edge that raised latch
+                    pb2 = bank; pf2 = fine;
+                    if (unknown({bank, fine, 5'b0}) || pb1 < 0) begin
+                        c = 0;
+                        fail($sformatf("trial %0d: no first member sampled, or the second unknown", ntr));
+                    end else begin
+                        v2 = vdet(amp(bank, fine, pf1));
+                        c = (v2 - held > offset) ? 1 : 0;
+                    end
+                    cmp = c[0];
+                    if (ntr >= NTRIAL) begin
+                        fail($sformatf("trial %0d: more than %0d trials", ntr, NTRIAL));
+                    end else if (pb1 != xb1[ntr] || pf1 != xf1[ntr] || pb2 != xb2[ntr] ||
+                                 pf2 != xf2[ntr] || c != xc[ntr]) begin
+                        when = "";
+                        if (reset_clock < 0 && reset_after >= 0) when = "before the reset, ";
+                        fail($sformatf("%strial %0d: (%0d,%0d)/(%0d,%0d) cmp %0d, model (%0d,%0d)/(%0d,%0d) cmp %0d",
+                                       when, ntr, pb1, pf1, pb2, pf2, c,
+                                       xb1[ntr], xf1[ntr], xb2[ntr], xf2[ntr], xc[ntr]));
+                    end
+                    prev_f = fine;
+                    pb1 = -1;
+                    ntr = ntr + 1;
+                end
                 @(negedge clk);
                 if (sample === 1'b1 && latch === 1'b1 && !both_seen) begin
                     both_seen = 1;
@@ -288,30 +314,6 @@ module tb_rt_search_model;
                         v1 = vdet(amp(bank, fine, prev_f));
                         held = v1 + interp(1, v1);
                     end
-                end
-                if (latch === 1'b1) begin
-                    pb2 = bank; pf2 = fine;
-                    if (unknown({bank, fine, 5'b0}) || pb1 < 0) begin
-                        c = 0;
-                        fail($sformatf("trial %0d: no first member sampled, or the second unknown", ntr));
-                    end else begin
-                        v2 = vdet(amp(bank, fine, pf1));
-                        c = (v2 - held > offset) ? 1 : 0;
-                    end
-                    cmp <= c[0];
-                    if (ntr >= NTRIAL) begin
-                        fail($sformatf("trial %0d: more than %0d trials", ntr, NTRIAL));
-                    end else if (pb1 != xb1[ntr] || pf1 != xf1[ntr] || pb2 != xb2[ntr] ||
-                                 pf2 != xf2[ntr] || c != xc[ntr]) begin
-                        when = "";
-                        if (reset_clock < 0 && reset_after >= 0) when = "before the reset, ";
-                        fail($sformatf("%strial %0d: (%0d,%0d)/(%0d,%0d) cmp %0d, model (%0d,%0d)/(%0d,%0d) cmp %0d",
-                                       when, ntr, pb1, pf1, pb2, pf2, c,
-                                       xb1[ntr], xf1[ntr], xb2[ntr], xf2[ntr], xc[ntr]));
-                    end
-                    prev_f = fine;
-                    pb1 = -1;
-                    ntr = ntr + 1;
                 end
             end
         end

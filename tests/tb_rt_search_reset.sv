@@ -15,13 +15,18 @@
 //              edge for 3 clocks ("reset held"), the comparator keeping its last decision;
 //   run 2      RST_N rises again; checked at each falling edge for 45 clocks, past DONE (36
 //              clocks), the comparator deciding by a fixed pseudo-random sequence ("run 2");
-//   after done RST_N falls and rises once more, 2 clocks each ("reset after done", "run 3").
+//   after done RST_N falls and rises once more, 2 clocks each ("reset after done", "run 3");
+//   run 4      RST_N falls and rises again with the comparator unknown at the first decision
+//              only: the bank must read unknown at every falling edge from then to DONE, and
+//              the bank and cal_fail at DONE (not counted in unknown_outputs).
 // Prints, one a line:
 //   unknown: POINT at T ns: OUTPUT = VALUE     for each unknown output found
 //   checkpoints = N                            check points passed through
 //   done_rose = 0|1                            whether DONE rose in run 2 (the whole calibration
 //                                              ran through)
 //   unknown_outputs = N
+//   cmp_unknown_hidden = 0|1                   1 when run 4's bank read as a number (or DONE
+//                                              never rose): the unknown decision was hidden
 //   reset test complete
 `timescale 1ns/1ps
 
@@ -42,19 +47,23 @@ module tb_rt_search_reset;
         #25 clk = ~clk;
     end
 
-    // the comparator: decides while latch is high, at the falling edge, by a fixed 16-bit LFSR
-    // sequence; keeps its decision otherwise (an SR latch)
+    // the comparator: decides 2 ns after the rising edge that raises latch, by a fixed 16-bit
+    // LFSR sequence, or unknown while cmp_x is set; keeps its decision otherwise (an SR latch)
     logic [15:0] lfsr = 16'hACE1;
-    always @(negedge clk) begin
+    bit cmp_x = 0;
+    always @(posedge clk) begin
+        #2;
         if (latch === 1'b1) begin
-            cmp <= lfsr[0];
-            lfsr <= {lfsr[0] ^ lfsr[2] ^ lfsr[3] ^ lfsr[5], lfsr[15:1]};
+            cmp = cmp_x ? 1'bx : lfsr[0];
+            lfsr = {lfsr[0] ^ lfsr[2] ^ lfsr[3] ^ lfsr[5], lfsr[15:1]};
         end
     end
 
     integer unknown_outputs = 0;
     integer checkpoints = 0;
     bit done_rose = 0;
+    bit bank_known = 0;         // run 4: the bank read as a number after the unknown decision
+    bit done4 = 0;              // run 4: DONE rose
 
     task automatic check(input string point);
         checkpoints = checkpoints + 1;
@@ -109,9 +118,26 @@ module tb_rt_search_reset;
         clocks_checked(2, "reset after done");
         #10 rst_n = 1'b1;
         clocks_checked(2, "run 3");
+        // run 4: the comparator unknown at the first decision; not counted as unknown outputs:
+        // the bank must show it (X, not a number) from that decision to DONE
+        #10 rst_n = 1'b0;
+        clocks_checked(2, "reset before run 4");
+        cmp_x = 1;
+        #10 rst_n = 1'b1;
+        @(negedge latch);
+        cmp_x = 0;
+        repeat (45) begin
+            @(negedge clk);
+            if (!$isunknown(bank) && done !== 1'b1) bank_known = 1;
+            if (done === 1'b1 && !done4) begin
+                done4 = 1;
+                if (!$isunknown(bank) || !$isunknown(cal_fail)) bank_known = 1;
+            end
+        end
         $display("checkpoints = %0d", checkpoints);
         $display("done_rose = %0d", done_rose);
         $display("unknown_outputs = %0d", unknown_outputs);
+        $display("cmp_unknown_hidden = %0d", (bank_known || !done4) ? 1 : 0);
         $display("reset test complete");
         $finish;
     end
