@@ -7,7 +7,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all rtl layout extracted layout-png gmid cal cal-msb model-params records check test tb-search reset-test flow signoff crossings clean
+.PHONY: all rtl layout extracted layout-png gmid cal cal-msb model-params records check test reset-test flow signoff crossings clean
 
 all: rtl layout
 
@@ -17,16 +17,10 @@ build/rtl/rt_search: rtl/rt_search.sv
 	@mkdir -p build/rtl
 	iverilog -g2012 -o $@ $<
 
-# the search logic's self-checking bench around a behavioural tank (Icarus); prints failures = N
-tb-search: build/tb/tb_rt_search
-	vvp -n build/tb/tb_rt_search
-build/tb/tb_rt_search: rtl/rt_search.sv tests/tb_rt_search.sv
-	@mkdir -p build/tb
-	iverilog -g2012 -o $@ rtl/rt_search.sv tests/tb_rt_search.sv
-
-# the search logic's Icarus reset test (tests/tb_rt_search_reset.sv); prints unknown_outputs = N
+# the search logic's bench (benches/logic.py) at tt: the block decks' tank, the Icarus reset test,
+# the bench around the model and the oracle; prints unknown_outputs, failures and more
 reset-test:
-	$(PYTHON) benches/logic.py
+	$(SIGNOFF) sim signoff/reactancetrim.toml logic --corner tt --out build/logic
 
 # the search logic through the stock ORFS sky130hd flow to a routed layout, timed at the slow and
 # fast corners with a 5% derate (flow/; outputs in build/flow); prints the slacks and violations

@@ -1,45 +1,57 @@
 #!/usr/bin/env python3
 """logic: the search logic's Icarus benches, as one command bench (signoff/reactancetrim.toml).
 
-Runs, in $SIGNOFF_DIR (or the folder given as the only argument, else a temporary one), both
-around rtl/rt_search.sv (iverilog -g2012, vvp):
-- the reset test, tests/tb_rt_search_reset.sv;
+Run by signoff at tt, in $SIGNOFF_DIR, with $SIGNOFF_HEADER and $SIGNOFF_NETLIST (the cells the
+bench lists). First the model's block decks (model/decks: tank, detector, comp, hold, settle,
+filled and read by model/bench.py's functions) run one after another on this netlist and give
+the tank and the decision (block_params); then, around rtl/rt_search.sv (iverilog -g2012, vvp):
+- the reset test, tests/tb_rt_search_reset.sv, with its run of an unknown comparator;
 - the bench around the model, tests/tb_rt_search_model.sv, on the cases that model/logic_cases.py
-  writes from the parameter record RECORD (below) into model_cases/ (the comparator's sigma at
-  logic_cases' default); its log is model_bench.log;
+  writes from those parameters into model_cases/ (the comparator's sigma at logic_cases'
+  default); its log is model_bench.log;
+- the oracle (model/oracle.py) on each case's final codes as the logic left them: the best
+  state of a brute-force look over the tank, a bound of a few fine codes plus the comparator's
+  band, CAL_FAIL against the range the search centres;
 and prints
 
-    unknown_outputs   outputs of rt_search found X or Z, summed over the reset test's check points
-    failures          failed checks of the bench around the model, over all its cases (row
-                      logic_bench)
-    cases             the cases the bench around the model ran
+    unknown_outputs     outputs of rt_search found X or Z, summed over the reset test's check
+                        points (row logic_reset)
+    failures            model_failures + oracle_failures + cmp_unknown_hidden (row logic_bench)
+    model_failures      failed checks of the bench around the model, over all its cases
+    oracle_failures     failed oracle checks, over all cases
+    cmp_unknown_hidden  1 when the reset test's unknown comparator left the bank a number
+    oracle_margin_codes the least (bound - error) over the judged cases, fine codes
+    pair_bias_pct       the worst |f_res(balance) / f_res(best) - 1| over the judged cases, %:
+                        how far a pair's balance puts the tank from the carrier (not judged)
+    cases               the cases the bench around the model ran
 
 Every line that either bench prints must parse. The figures are printed only when both benches
 ran through: each compiled with no message, vvp ended normally, the end marker, the counts and
 the listed lines agree; the reset test's DONE rose (the calibration ran through) or unknowns were
-found; the bench around the model ran every case written, in order, by name. Exits non-zero,
-printing why, when a tool or the record is missing, the cases cannot be written, the compile or a
-run fails, or any line does not parse.
+found; the bench around the model ran every case written, in order, by name; the oracle judged
+at least one case inside the range. Exits non-zero, printing why, outside signoff, when a tool or
+a block deck's output is missing, a deck fails, the cases cannot be written, the compile or a run
+fails, or any line does not parse.
 """
 import os
 import re
 import shutil
 import subprocess
 import sys
-import tempfile
+
+import numpy as np
 
 ROOT = os.path.normpath(os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
 RTL = [os.path.join(ROOT, "rtl", "rt_search.sv")]
 RESET_TB = os.path.join(ROOT, "tests", "tb_rt_search_reset.sv")
 MODEL_TB = os.path.join(ROOT, "tests", "tb_rt_search_model.sv")
-# The parameter record the model's cases come from: the model's record at tt (model/bench.py's
-# block decks through signoff, copied by `make model-params`)
-RECORD = os.path.join(ROOT, "model", "records", "params_tt.json")
 # the stand-in record from the numbers of the model's tests, for the bench's own tests
 TEST_RECORD = os.path.join(ROOT, "tests", "cases", "params_linear_tank.json")
 
 sys.path.insert(0, os.path.join(ROOT, "model"))
+import bench as model_decks  # noqa: E402  (model/bench.py: the block decks' fill, run and read)
 import logic_cases  # noqa: E402
+import oracle  # noqa: E402
 import rtmodel  # noqa: E402
 from rtmodel import ModelError  # noqa: E402
 
@@ -49,7 +61,7 @@ class BenchError(Exception):
 
 
 _UNKNOWN = re.compile(r"^unknown: (.+) at (\d+(?:\.\d+)?) ns: (bank|fine|bypass|sample|latch|done|cal_fail) = ([01xzXZ]+)$")
-_COUNT = re.compile(r"^(checkpoints|done_rose|unknown_outputs) = (\d+)$")
+_COUNT = re.compile(r"^(checkpoints|done_rose|unknown_outputs|cmp_unknown_hidden) = (\d+)$")
 _END = "reset test complete"
 # the line vvp prints at $finish
 _FINISH = re.compile(r"^\S+:\d+: \$finish called at \d+ \(\d+[munpf]?s\)$")
@@ -85,7 +97,7 @@ def _body_lines(text, what, end):
 
 
 def parse_reset_log(text):
-    """The reset test's output -> the number of unknown outputs. Raises BenchError."""
+    """The reset test's output -> (unknown outputs, cmp_unknown_hidden). Raises BenchError."""
     if text is None or not text.strip():
         raise BenchError("reset test: no output")
     unknowns = 0
@@ -103,9 +115,11 @@ def parse_reset_log(text):
             counts[m.group(1)] = int(m.group(2))
             continue
         raise BenchError("reset test: unparsed line %d: %r" % (n, raw))
-    for key in ("checkpoints", "done_rose", "unknown_outputs"):
+    for key in ("checkpoints", "done_rose", "unknown_outputs", "cmp_unknown_hidden"):
         if key not in counts:
             raise BenchError("reset test: no %s line" % key)
+    if counts["cmp_unknown_hidden"] not in (0, 1):
+        raise BenchError("reset test: cmp_unknown_hidden = %d" % counts["cmp_unknown_hidden"])
     if counts["checkpoints"] < 1:
         raise BenchError("reset test: no check point was passed")
     if counts["done_rose"] not in (0, 1):
@@ -116,22 +130,24 @@ def parse_reset_log(text):
     if counts["done_rose"] == 0 and unknowns == 0:
         raise BenchError("reset test: DONE never rose and nothing was unknown: the calibration "
                          "did not run through, so the test is incomplete")
-    return unknowns
+    return unknowns, counts["cmp_unknown_hidden"]
 
 
 _M_FAIL = re.compile(r"^FAIL case (\d+) (\S+): (.+)$")
 _M_CASE = re.compile(r"^case (\d+) (\S+): (in_window|out_window), carrier (\d+\.\d+) GHz, "
-                     r"offset ([+-]\d+\.\d+) mV, reset after trial (-1|\d+): bank ([0-9xz]+) "
-                     r"fine ([0-9xz]+) cal_fail ([01xz]), done at edge (-1|\d+); model bank (\d+) "
+                     r"offset ([+-]\d+\.\d+) mV, reset after trial (-1|\d+): bank ([0-9xzXZ]+) "
+                     r"fine ([0-9xzXZ]+) cal_fail ([01xzXZ]), done at edge (-1|\d+); model bank (\d+) "
                      r"fine (\d+) cal_fail ([01]), error (\d+\.\d+)%$")
 _M_COUNT = re.compile(r"^(cases|failures) = (\d+)$")
 _M_END = "model bench complete"
 
 
-def parse_model_log(text, names):
+def parse_model_log(text, names, finals=None):
     """The output of the bench around the model -> the number of failed checks.
 
-    names: the cases written, in order; the bench must have run each, by name. Raises BenchError."""
+    names: the cases written, in order; the bench must have run each, by name. finals: a list
+    that receives each case's final (bank, fine, cal_fail) as printed (digits or x / z), in
+    order. Raises BenchError."""
     if text is None or not text.strip():
         raise BenchError("model bench: no output")
     if not names:
@@ -153,6 +169,8 @@ def parse_model_log(text, names):
                 fails += 1
             else:
                 seen.append(name)
+                if finals is not None:
+                    finals.append((m.group(7), m.group(8), m.group(9)))
             continue
         m = _M_COUNT.match(line)
         if m:
@@ -199,6 +217,7 @@ def simulate(exe, *plusargs):
 
 
 def reset_test(workdir):
+    """-> (unknown outputs, cmp_unknown_hidden)."""
     exe = os.path.join(workdir, "tb_rt_search_reset.vvp")
     compile_tb(RTL + [RESET_TB], exe)
     text = simulate(exe)
@@ -207,10 +226,35 @@ def reset_test(workdir):
     return parse_reset_log(text)
 
 
-def model_bench(workdir, record=RECORD):
-    """Writes the cases from the record, runs the bench around the model -> (failures, cases)."""
+def drive_a(params):
+    return params["a_cal_v"] * params["i_drv_a_per_v"]
+
+
+def judge_all(params, cases, finals):
+    """The oracle on each case's final codes -> (failure lines, least margin in fine codes)."""
+    if len(finals) != len(cases):
+        raise BenchError("oracle: %d final codes for %d cases" % (len(finals), len(cases)))
+    lines, margin, bias = [], None, 0.0
+    for k, (case, (b, f, flag)) in enumerate(zip(cases, finals), 1):
+        try:
+            fails, figs = oracle.judge(params["tank"], params["decision"], drive_a(params),
+                                       case["carrier_hz"], case["offset_v"], b, f, flag)
+        except ModelError as e:
+            raise BenchError("oracle, case %d %s: %s" % (k, case["name"], e))
+        lines += ["FAIL oracle case %d %s: %s" % (k, case["name"], m) for m in fails]
+        if "err_codes" in figs:
+            m = figs["bound_codes"] - figs["err_codes"]
+            margin = m if margin is None else min(margin, m)
+            bias = max(bias, abs(figs["pair_bias_pct"]))
+    if margin is None:
+        raise BenchError("oracle: no case inside the range was judged")
+    return lines, margin, bias
+
+
+def model_bench(workdir, params):
+    """Writes the cases from the parameters, runs the bench around the model and the oracle
+    -> (model failures, oracle failure lines, least margin, worst pair bias, cases)."""
     try:
-        params = rtmodel.load_params(record)
         cases = logic_cases.case_list(params, logic_cases.SIGMA_MV * 1e-3)
         folder = os.path.join(workdir, "model_cases")
         logic_cases.write_cases(params, folder, cases)
@@ -221,31 +265,100 @@ def model_bench(workdir, record=RECORD):
     text = simulate(exe, "+cases=" + folder)
     with open(os.path.join(workdir, "model_bench.log"), "w") as f:
         f.write(text)
-    return parse_model_log(text, [c["name"] for c in cases]), len(cases)
+    finals = []
+    fails = parse_model_log(text, [c["name"] for c in cases], finals)
+    lines, margin, bias = judge_all(params, cases, finals)
+    return fails, lines, margin, bias, len(cases)
 
 
-def run_all(workdir):
-    unknown = reset_test(workdir)
-    failures, cases = model_bench(workdir)
-    return unknown, failures, cases
+# the block decks the parameters need, in the order model/bench.py runs them
+BLOCK_DECKS = ("tank", "detector", "comp", "hold", "settle")
+
+
+def _env(name):
+    v = os.environ.get(name)
+    if not v:
+        raise BenchError("$%s is not set: run through signoff (signoff sim ... logic)" % name)
+    return v
+
+
+def block_params(workdir):
+    """The tank and the decision at this corner from the model's block decks, run here one
+    after another on $SIGNOFF_NETLIST (as model/bench.py runs them) -> a parameter dict."""
+    header, netlist = _env("SIGNOFF_HEADER"), _env("SIGNOFF_NETLIST")
+    pdk, vdd = _env("PDK_ROOT"), float(_env("SIGNOFF_VDD"))
+    # the top level names the compiled logic; the tank deck loads it, so compile it here
+    compile_tb(RTL, os.path.join(workdir, "rt_search"))
+    with open(os.path.join(ROOT, "circuits", "reactancetrim.spice")) as f:
+        top = f.read()
+    if "$ROOT/build/rtl/rt_search" not in top:
+        raise BenchError("circuits/reactancetrim.spice no longer names $ROOT/build/rtl/rt_search")
+    with open(os.path.join(workdir, "top.spice"), "w") as f:
+        f.write(top.replace("$ROOT/build/rtl/rt_search", "./rt_search"))
+    if not os.environ.get("SPICE_USERINIT_DIR"):
+        with open(os.path.join(workdir, ".spiceinit"), "w") as f:
+            f.write("set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n")
+    stdcells = os.path.join(pdk, "sky130A", "libs.ref", "sky130_fd_sc_hd", "spice", "sky130_fd_sc_hd.spice")
+    states = model_decks.STATES
+    subs = {"HEADER": header, "NETLIST": netlist, "TOP": "top.spice", "STDCELLS": stdcells,
+            "F0": "%g" % model_decks.F0,
+            "SB": " ".join(str(x[0]) for x in states), "SF": " ".join(str(x[1]) for x in states),
+            "SY": " ".join(str(x[2]) for x in states)}
+    try:
+        for stale in ("tank_op.txt", "tank_ac.txt", "hold_table.txt"):
+            if os.path.exists(os.path.join(workdir, stale)):
+                os.remove(os.path.join(workdir, stale))
+        for name in BLOCK_DECKS:
+            if name == "comp":
+                det = model_decks.numbers(os.path.join(workdir, "detector_table.txt"), 2, 6)
+                subs["CM"] = "%.4f" % float(np.interp(0.2, det[:, 0], det[:, 1]))
+            model_decks.fill(name + ".sp", os.path.join(workdir, name + ".sp"), subs)
+            model_decks.run(workdir, name)
+        freqs, ys, vb, i_drv = model_decks.read_tank(workdir)
+        tank = model_decks.build_tank(freqs, ys, vb)[0]
+        hold = model_decks.numbers(os.path.join(workdir, "hold_table.txt"), 2, 6)
+        hold = hold[np.argsort(hold[:, 0])]
+        offset = model_decks.numbers(os.path.join(workdir, "comp_offset.txt"), 1, 1)[0, 0]
+        rho = model_decks.numbers(os.path.join(workdir, "settle_residue.txt"), 1, 1)[0, 0]
+        dec = rtmodel.Decision(det[:, 0], det[:, 1], hold[:, 0], hold[:, 1], offset, rho)
+    except model_decks.BenchError as e:
+        raise BenchError("block decks: %s" % e)
+    except ModelError as e:
+        raise BenchError("block decks' parameters: %s" % e)
+    return {"tank": tank, "decision": dec, "i_drv_a_per_v": i_drv, "a_cal_v": model_decks.A_CAL,
+            "vdd18_v": vdd}
+
+
+def run_all(workdir, params=None):
+    """-> the figures, name and value, in print order. params: None runs the block decks."""
+    if params is None:
+        params = block_params(workdir)
+    unknown, hidden = reset_test(workdir)
+    fails, lines, margin, bias, cases = model_bench(workdir, params)
+    for line in lines:
+        print("# " + line)
+    return [("unknown_outputs", unknown),
+            ("failures", fails + len(lines) + hidden),
+            ("model_failures", fails),
+            ("oracle_failures", len(lines)),
+            ("cmp_unknown_hidden", hidden),
+            ("oracle_margin_codes", margin),
+            ("pair_bias_pct", bias),
+            ("cases", cases)]
 
 
 def main(argv):
-    workdir = argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_DIR")
+    workdir = os.environ.get("SIGNOFF_DIR")
     try:
-        if workdir:
-            os.makedirs(workdir, exist_ok=True)
-            unknown, failures, cases = run_all(workdir)
-        else:
-            with tempfile.TemporaryDirectory() as d:
-                unknown, failures, cases = run_all(d)
+        if not workdir:
+            raise BenchError("$SIGNOFF_DIR is not set: run through signoff (signoff sim ... logic)")
+        os.makedirs(workdir, exist_ok=True)
+        figs = run_all(workdir)
     except (BenchError, OSError) as e:
         print("logic: %s" % e, file=sys.stderr)
         return 1
-    print("# model cases from %s" % os.path.relpath(RECORD, ROOT))
-    print("unknown_outputs = %d" % unknown)
-    print("failures = %d" % failures)
-    print("cases = %d" % cases)
+    for name, v in figs:
+        print(("%s = %.4f" if isinstance(v, float) else "%s = %d") % (name, v))
     return 0
 
 

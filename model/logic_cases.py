@@ -15,15 +15,25 @@ tables the Icarus bench needs to take the same decisions from the logic's own ou
   amplitude is drive x |Z| at the carrier, |Z| = 1 / hypot(G, w C_eff - 1 / (w L)).
 
 Cases (each a carrier and an offset):
-  bankBB_lo / bankBB_hi   the carrier where the tank at (b, 32), bypass on, resonates at
-                          b = BB - 0.5 -+ 0.3 (C linear between the two codes): both sides of the
-                          bank's major boundaries 15/16, 31/32, 47/48
+  posP                    the carrier where the tank at (b, 32), bypass on, resonates at bank code
+                          b = P (C linear between the two codes), P = 5.5, 6.5, ..., 57.5, at the
+                          record's offset only
+  edgeP                   the carrier that a pair sees at bank code P (oracle.Carrier.position:
+                          about half a code below the resonance's code, the members' unequal
+                          loss): P = 6.2, 6.8, 56.2, 56.8 at the record's offset only, and 7.7,
+                          55.3 at each offset; with outP, both sides of the range that the search
+                          centres (oracle.RANGE: 6.5 to 56.5)
+  outP                    the carrier that resonates at bank code P = 4.0 or 61.0 (as posP),
+                          outside the pairs' span, at each offset
+  bankBB_lo / bankBB_hi   the same at b = BB - 0.5 -+ 0.3: both sides of the bank's boundaries
+                          7/8, 15/16, ..., 55/56
   fineFF_lo / fineFF_hi   the same for the fine code at bank FINE_BANK: f = FF - 0.5 -+ 0.3
   below / above           3% below the lowest and above the highest resonance that any state
                           reaches (bypass on or off): outside the window, must raise cal_fail
   reset_bank32_lo         the carrier of bank32_lo with the reset pulled low for a clock after
                           trial RESET_AFTER (trials numbered from 0 as in rtl/rt_search.sv)
-each at three comparator offsets: the record's own (rec), and it +3 sigma (p3s) and -3 sigma (m3s).
+each but posP and the first edges at three comparator offsets: the record's own (rec), and it +3 sigma (p3s) and -3
+sigma (m3s).
 
 sigma: the comparator's input-referred mismatch sigma, 0.56 mV by default: rt_comp's own estimate
 from its devices (Pelgrom, the kit's mismatch coefficient of about 5 mV um: 0.46 mV from the
@@ -50,11 +60,16 @@ import numpy as np
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, HERE)
+import oracle  # noqa: E402
 import rtmodel  # noqa: E402
 from rtmodel import ModelError  # noqa: E402
 
 SIGMA_MV = 0.56             # rt_comp's Pelgrom estimate, not simulated (see above)
-BANK_BOUNDARIES = (16, 32, 48)
+BANK_BOUNDARIES = (8, 16, 24, 32, 40, 48, 56)
+SWEEP = tuple(k + 0.5 for k in range(5, 58))
+EDGES_REC = (6.2, 6.8, 56.2, 56.8)          # pair positions: the range's edges -+ 0.3
+EDGES_IN = (7.7, 55.3)                      # pair positions 1.2 inside (past the band at 3 sigma)
+EDGES_OUT = (4.0, 61.0)                     # resonances' codes outside the pairs' span
 FINE_BOUNDARIES = (16, 32, 48)
 FINE_BANK = 26              # mid-range bank code whose neighbours differ from it in the two lowest
                             # bits only, so no major bank boundary mixes into the fine cases
@@ -84,9 +99,38 @@ class _Recorder:
         return c
 
 
-def carriers(tank):
-    """(name, kind, carrier Hz) of the boundary and out-of-window carriers."""
-    out = []
+def bank_carrier(tank, pos):
+    return rtmodel.resonance_hz(tank.l_h, rtmodel.c_between(tank, pos, rtmodel.FMID))
+
+
+def pair_carrier(params, pos):
+    """The carrier that a pair sees at bank code pos (bisection on the resonance's code)."""
+    tank, drive = params["tank"], drive_a(params)
+
+    def seen(q):
+        return oracle.Carrier(tank, params["decision"], drive, bank_carrier(tank, q)).position()
+
+    lo, hi = pos - 3.0, pos + 3.0
+    if not seen(lo) < pos < seen(hi):
+        raise ModelError("no carrier puts the pair at bank code %g within 3 codes of it" % pos)
+    for _ in range(40):
+        mid = 0.5 * (lo + hi)
+        lo, hi = (mid, hi) if seen(mid) < pos else (lo, mid)
+    return bank_carrier(tank, 0.5 * (lo + hi))
+
+
+def sweep(params):
+    """(name, kind, carrier Hz) of the carriers at every half code and at the range's edges,
+    for the record's offset alone."""
+    return ([("pos%.1f" % p, "in_window", bank_carrier(params["tank"], p)) for p in SWEEP]
+            + [("edge%.1f" % p, "in_window", pair_carrier(params, p)) for p in EDGES_REC])
+
+
+def carriers(params):
+    """(name, kind, carrier Hz) of the edge, boundary and out-of-window carriers."""
+    tank = params["tank"]
+    out = [("edge%.1f" % p, "in_window", pair_carrier(params, p)) for p in EDGES_IN]
+    out += [("out%.1f" % p, "in_window", bank_carrier(tank, p)) for p in EDGES_OUT]
     for k in BANK_BOUNDARIES:
         for side, pos in (("lo", k - 0.5 - SIDE), ("hi", k - 0.5 + SIDE)):
             out.append(("bank%d_%s" % (k, side), "in_window",
@@ -107,8 +151,9 @@ def case_list(params, sigma_v):
         raise ModelError("sigma must be a positive number of volts, not %r" % (sigma_v,))
     off = params["decision"].offset
     offsets = (("rec", off), ("p3s", off + 3 * sigma_v), ("m3s", off - 3 * sigma_v))
-    cs = carriers(params["tank"])
-    cases = []
+    cs = carriers(params)
+    cases = [dict(name="%s_rec" % name, kind=kind, carrier_hz=fc, offset_v=off, reset_after=-1)
+             for name, kind, fc in sweep(params)]
     for tag, o in offsets:
         for name, kind, fc in cs:
             cases.append(dict(name="%s_%s" % (name, tag), kind=kind, carrier_hz=fc, offset_v=o,

@@ -1,7 +1,7 @@
 """Tests of benches/logic.py and model/logic_cases.py: the reset test's and the model bench's
-output parsed with known answers, bad output and failed tools refused; the model's cases with
-known answers, a missing or garbled record refused; and the model bench run on a planted wrong
-expectation, which it must count as failed."""
+output parsed with known answers, bad output and failed tools refused; the oracle's verdicts
+gathered over cases; the model's cases with known answers, a missing or garbled record refused;
+and the model bench run on a planted wrong expectation, which it must count as failed."""
 import json
 import math
 import os
@@ -17,12 +17,14 @@ sys.path.insert(0, os.path.join(HERE, "..", "benches"))
 import logic  # noqa: E402
 from logic import BenchError  # noqa: E402
 import logic_cases  # noqa: E402  (model/, on the path through logic)
+import oracle  # noqa: E402
 import rtmodel  # noqa: E402
 from rtmodel import ModelError  # noqa: E402
 
 CLEAN = """checkpoints = 76
 done_rose = 1
 unknown_outputs = 0
+cmp_unknown_hidden = 0
 reset test complete
 tests/tb_rt_search_reset.sv:116: $finish called at 3660000 (1ps)
 """
@@ -32,6 +34,7 @@ unknown: reset, clock running at 50.0 ns: fine = 10x0z0
 checkpoints = 76
 done_rose = 1
 unknown_outputs = 2
+cmp_unknown_hidden = 0
 reset test complete
 tests/tb_rt_search_reset.sv:116: $finish called at 3660000 (1ps)
 """
@@ -39,10 +42,13 @@ tests/tb_rt_search_reset.sv:116: $finish called at 3660000 (1ps)
 
 class Parse(unittest.TestCase):
     def test_known_answers(self):
-        self.assertEqual(logic.parse_reset_log(CLEAN), 0)
-        self.assertEqual(logic.parse_reset_log(TWO), 2)
+        self.assertEqual(logic.parse_reset_log(CLEAN), (0, 0))
+        self.assertEqual(logic.parse_reset_log(TWO), (2, 0))
+        # the unknown comparator's decision hidden (the bank read as a number)
+        self.assertEqual(logic.parse_reset_log(CLEAN.replace("cmp_unknown_hidden = 0", "cmp_unknown_hidden = 1")),
+                         (0, 1))
         # unknowns found though DONE never rose: still a result
-        self.assertEqual(logic.parse_reset_log(TWO.replace("done_rose = 1", "done_rose = 0")), 2)
+        self.assertEqual(logic.parse_reset_log(TWO.replace("done_rose = 1", "done_rose = 0")), (2, 0))
 
     def test_refused(self):
         bad = {
@@ -55,6 +61,8 @@ class Parse(unittest.TestCase):
             "count disagrees": TWO.replace("unknown_outputs = 2", "unknown_outputs = 1"),
             "missed count": TWO.replace("unknown_outputs = 2", "unknown_outputs = 0"),
             "no count": CLEAN.replace("unknown_outputs = 0\n", ""),
+            "no hidden count": CLEAN.replace("cmp_unknown_hidden = 0\n", ""),
+            "hidden count not 0 or 1": CLEAN.replace("cmp_unknown_hidden = 0", "cmp_unknown_hidden = 2"),
             "printed twice": CLEAN.replace("unknown_outputs = 0\n",
                                            "unknown_outputs = 0\nunknown_outputs = 0\n"),
             "no check point": CLEAN.replace("checkpoints = 76", "checkpoints = 0"),
@@ -83,23 +91,36 @@ class Tools(unittest.TestCase):
 
     def test_missing_iverilog_fails(self):
         with tempfile.TemporaryDirectory() as d:
-            env = dict(os.environ, PATH=d)
-            r = subprocess.run([sys.executable, os.path.join(HERE, "..", "benches", "logic.py"), d],
-                               capture_output=True, text=True, env=env)
-            self.assertNotEqual(r.returncode, 0)
-            self.assertEqual(r.stdout, "")
-            self.assertIn("iverilog", r.stderr)
+            path = os.environ["PATH"]
+            os.environ["PATH"] = d
+            try:
+                with self.assertRaises(BenchError) as e:
+                    logic.reset_test(d)
+                self.assertIn("iverilog", str(e.exception))
+            finally:
+                os.environ["PATH"] = path
 
+    def test_outside_signoff_fails(self):
+        # no run folder, then no header and netlist: the bench says so and prints no figure
+        with tempfile.TemporaryDirectory() as d:
+            for what, env in (("SIGNOFF_DIR", {}), ("SIGNOFF_HEADER", {"SIGNOFF_DIR": d})):
+                with self.subTest(what):
+                    clean = {k: v for k, v in os.environ.items() if not k.startswith("SIGNOFF_")}
+                    r = subprocess.run([sys.executable, os.path.join(HERE, "..", "benches", "logic.py")],
+                                       capture_output=True, text=True, env=dict(clean, **env))
+                    self.assertNotEqual(r.returncode, 0)
+                    self.assertEqual(r.stdout, "")
+                    self.assertIn(what, r.stderr)
 
 
 # ---- the bench around the model
 
 NAMES = ["bank32_lo_rec", "below_rec"]
 SUMMARY1 = ("case 1 bank32_lo_rec: in_window, carrier 2.146217 GHz, offset -2.000 mV, reset after "
-            "trial -1: bank 31 fine 38 cal_fail 0, done at edge 37; model bank 31 fine 38 cal_fail 0, "
+            "trial -1: bank 31 fine 38 cal_fail 0, done at edge 38; model bank 31 fine 38 cal_fail 0, "
             "error 0.1084%\n")
 SUMMARY2 = ("case 2 below_rec: out_window, carrier 1.871777 GHz, offset -2.000 mV, reset after trial "
-            "-1: bank 57 fine 62 cal_fail 1, done at edge 37; model bank 57 fine 62 cal_fail 1, "
+            "-1: bank 57 fine 62 cal_fail 1, done at edge 38; model bank 57 fine 62 cal_fail 1, "
             "error 5.0492%\n")
 TAIL = "model bench complete\ntests/tb_rt_search_model.sv:360: $finish called at 4012000 (1ps)\n"
 MODEL_CLEAN = SUMMARY1 + SUMMARY2 + "cases = 2\nfailures = 0\n" + TAIL
@@ -114,9 +135,13 @@ class ParseModel(unittest.TestCase):
     def test_known_answers(self):
         self.assertEqual(logic.parse_model_log(MODEL_CLEAN, NAMES), 0)
         self.assertEqual(logic.parse_model_log(MODEL_THREE, NAMES), 3)
-        # an unknown code in the logic's summary is still a line that parses
+        # an unknown code in the logic's summary is still a line that parses, and its finals
+        # come back as printed, in order
+        finals = []
         self.assertEqual(logic.parse_model_log(
-            MODEL_THREE.replace("bank 32 fine 38 cal_fail 0, done", "bank x fine 38 cal_fail x, done"), NAMES), 3)
+            MODEL_THREE.replace("bank 32 fine 38 cal_fail 0, done", "bank x fine 3X cal_fail x, done"), NAMES,
+            finals), 3)
+        self.assertEqual(finals, [("x", "3X", "x"), ("57", "62", "1")])
 
     def test_refused(self):
         bad = {
@@ -236,7 +261,18 @@ class Cases(unittest.TestCase):
         c_fix = t.c(0, 0)
         cases = logic_cases.case_list(params, 2e-3)
         by = {c["name"]: c for c in cases}
-        self.assertEqual(len(cases), 45)
+        # 53 half codes and 4 edges at the record's offset; at each of three offsets 2 edges, 2
+        # outside, 14 bank and 6 fine boundaries, below and above; 3 resets
+        self.assertEqual(len(cases), 53 + 4 + 3 * (2 + 2 + 14 + 6 + 2) + 3)
+        for p in (5.5, 31.5, 57.5):
+            want = 1 / (2 * math.pi * math.sqrt(L * (c_fix + p * C_B + 32 * C_F)))
+            self.assertAlmostEqual(by["pos%.1f_rec" % p]["carrier_hz"] / want, 1, places=12)
+        # the edges where the pair sees them (the stand-in's members are equally lossy: the
+        # pair sees the resonance's own code)
+        for name, p in (("edge6.2_rec", 6.2), ("edge56.8_rec", 56.8), ("edge7.7_m3s", 7.7)):
+            seen = oracle.Carrier(t, params["decision"], logic.drive_a(params), by[name]["carrier_hz"]).position()
+            self.assertAlmostEqual(seen, p, places=6)
+        self.assertEqual(sum(1 for c in cases if c["offset_v"] == params["decision"].offset), 53 + 4 + 26 + 1)
         for k in (16, 32, 48):
             for side, pos in (("lo", k - 0.8), ("hi", k - 0.2)):
                 want = 1 / (2 * math.pi * math.sqrt(L * (c_fix + pos * C_B + 32 * C_F)))
@@ -284,8 +320,6 @@ class Cases(unittest.TestCase):
                     self.assertNotEqual(r.returncode, 0)
                     self.assertIn("logic_cases: error", r.stderr)
                     self.assertFalse(os.path.exists(os.path.join(out, "cases.txt")))
-                    with self.assertRaises(BenchError):
-                        logic.model_bench(d, record=path)
             r = subprocess.run([sys.executable, os.path.join(HERE, "..", "model", "logic_cases.py"),
                                 logic.TEST_RECORD, os.path.join(d, "s"), "--sigma-mv", "-1"],
                                capture_output=True, text=True)
@@ -302,6 +336,7 @@ class PlantedModelBench(unittest.TestCase):
         cls.tmp = tempfile.TemporaryDirectory()
         d = cls.tmp.name
         params = rtmodel.load_params(logic.TEST_RECORD)
+        cls.params = params
         cases = logic_cases.case_list(params, logic_cases.SIGMA_MV * 1e-3)
         pick = ("bank32_lo_rec", "below_m3s", "reset_bank32_lo_p3s")
         cls.cases = [c for c in cases if c["name"] in pick]
@@ -352,6 +387,37 @@ class PlantedModelBench(unittest.TestCase):
                 fails, text = self.run_on(self.altered(fname, old, new))
                 self.assertEqual(fails, 1, text)
                 self.assertIn("FAIL " + where, text)
+
+    def test_oracle_on_the_bench(self):
+        # the logic's own finals pass the oracle; a fine code 12 codes off (twice the few codes),
+        # a flipped flag and an unknown code fail it; the least margin is found in both orders
+        _, text = self.run_on(self.folder)
+        finals = []
+        logic.parse_model_log(text, self.names, finals)
+        lines, margin, bias = logic.judge_all(self.params, self.cases, finals)
+        self.assertEqual(lines, [])
+        self.assertGreater(margin, 0)
+        self.assertLess(bias, 1e-3)           # equally lossy members: no pair bias
+        b, f, flag = finals[0]
+        for what, bad in (("fine", (b, str(int(f) + 12), flag)), ("flag", (b, f, "1")), ("unknown", ("x", f, flag))):
+            with self.subTest(what):
+                lines, _, _ = logic.judge_all(self.params, self.cases, [bad] + finals[1:])
+                self.assertEqual(len(lines), 1, lines)
+                self.assertTrue(lines[0].startswith("FAIL oracle case 1 bank32_lo_rec: "), lines)
+        # the outside case's flag cleared
+        lines, _, _ = logic.judge_all(self.params, self.cases, [finals[0], finals[1][:2] + ("0",), finals[2]])
+        self.assertEqual(len(lines), 1, lines)
+        self.assertIn("case 2 below_m3s", lines[0])
+        # the least margin of two judged cases with unequal margins, in both orders
+        a = (self.cases[0], (finals[0][0], str(int(finals[0][1]) + 5), finals[0][2]))
+        b = (self.cases[2], finals[2])
+        ma = logic.judge_all(self.params, [a[0]], [a[1]])[1]
+        mb = logic.judge_all(self.params, [b[0]], [b[1]])[1]
+        self.assertGreater(abs(ma - mb), 0.5)
+        for x, y in ((a, b), (b, a)):
+            self.assertEqual(logic.judge_all(self.params, [x[0], y[0]], [x[1], y[1]])[1], min(ma, mb))
+        with self.assertRaises(BenchError):
+            logic.judge_all(self.params, self.cases, finals[:2])
 
     def test_unreadable_case_stops_the_bench(self):
         # a garbled number and a missing case file: vvp stops, the bench did not run
