@@ -1,28 +1,38 @@
 #!/usr/bin/env python3
 """flow_report: the figures of the logic's flow (flow/run_flow.sh), read strictly from its reports.
 
-    python3 flow/flow_report.py STA_LOG DRC_REPORT ROUTE_LOG
+    python3 flow/flow_report.py STA_LOG DRC_REPORT ROUTE_LOG KIT_DRC_DB KIT_DRC_LOG
 
-STA_LOG is the output of flow/sta.tcl: the routed layout timed at the slow and fast corners, with
+STA_LOG is the output of flow/sta.tcl: the final layout timed at the slow and fast corners, with
 the SDC's derate. DRC_REPORT and ROUTE_LOG are the detailed router's own report (ORFS's
 5_route_drc.rpt, one "violation type:" entry a violation, empty when there is none) and its
-log (5_2_route.log). Prints
+log (5_2_route.log). KIT_DRC_DB and KIT_DRC_LOG are the kit's KLayout deck's report database
+(one <item> a violation) and its log, run on the final GDS. Prints
 
     setup_slack_ns      worst setup slack (recovery included) of both corners
     hold_slack_ns       worst hold slack (removal included) of both corners
     setup_slack_slow_ns, setup_slack_fast_ns, hold_slack_slow_ns, hold_slack_fast_ns
+                        each corner's: slow is ss_n40C_1v60, fast ff_100C_1v95 (LIBS)
     route_violations    violations left by the detailed router
+    route_drc_errors    violations of the kit's DRC deck in the final GDS
 
 Refuses (exit 1, printing why) a missing or empty report, any line it does not parse inside the
-timing sections, corners other than one slow and one fast library, a derate other than 5% early
-and late, any check_setup message, a loaded driver without parasitics, a corner's worst slack
-that disagrees with OpenSTA's own worst, and a router report that disagrees with its log.
+timing sections, corners other than LIBS, a derate other than 5% early and late, any check_setup
+message, a loaded driver without parasitics, a corner's worst slack that disagrees with
+OpenSTA's own worst, a router report that disagrees with its log, and a kit DRC run whose log
+does not show the front- and back-end sections and the report written, whose layout was empty or
+whose top cell is not rt_search.
 """
 import math
 import re
 import sys
+import xml.etree.ElementTree as ET
 
 SCENES = ("slow", "fast")
+# each scene's kit library: the specification's cold slow corner, and the fast library nearest its
+# hot fast corner (85 C: the kit's fast libraries are at 100 and -40 C)
+LIBS = {"slow": "sky130_fd_sc_hd__ss_n40C_1v60.lib", "fast": "sky130_fd_sc_hd__ff_100C_1v95.lib"}
+TOP = "rt_search"
 KINDS = ("max", "min")
 DERATE = {"-early": 0.95, "-late": 1.05}
 # OpenSTA prints a slack with 4 digits here; the worst of both corners must match to that
@@ -128,10 +138,9 @@ def parse_sta(text):
         libs.setdefault(words[0], []).append(words[1])
     if sorted(libs) != sorted(SCENES):
         raise ReportError("timing: scenes %s, not slow and fast" % sorted(libs))
-    for scene, mark in (("slow", "__ss_"), ("fast", "__ff_")):
-        if len(libs[scene]) != 1 or mark not in libs[scene][0]:
-            raise ReportError("timing: the %s scene reads %s, not one %s library"
-                              % (scene, libs[scene], mark.strip("_")))
+    for scene, name in LIBS.items():
+        if len(libs[scene]) != 1 or libs[scene][0].rsplit("/", 1)[-1] != name:
+            raise ReportError("timing: the %s scene reads %s, not %s" % (scene, libs[scene], name))
 
     derates = {}
     for line in _section(secs, "derate"):
@@ -210,22 +219,56 @@ def parse_route(report_text, log_text):
     return logged
 
 
+def parse_kit_drc(db_text, log_text):
+    """The kit's KLayout DRC report database and log -> the number of violations."""
+    if log_text is None or not log_text.strip():
+        raise ReportError("kit DRC: empty log")
+    for mark in ("FEOL section", "BEOL section", "Writing report database"):
+        if mark not in log_text:
+            raise ReportError("kit DRC: the log does not show %r (the deck did not run through)" % mark)
+    first = re.search(r"Polygons \(raw\): (\d+) \(flat\)", log_text)
+    if not first or int(first.group(1)) == 0:
+        raise ReportError("kit DRC: the layout read no polygons")
+    try:
+        root = ET.fromstring(db_text)
+    except ET.ParseError as e:
+        raise ReportError("kit DRC: the report database does not parse: %s" % e)
+    if root.tag != "report-database":
+        raise ReportError("kit DRC: %r is not a report database" % root.tag)
+    top = root.find("top-cell")
+    if top is None or (top.text or "").strip() != TOP:
+        raise ReportError("kit DRC: top cell %r, not %s" % (None if top is None else top.text, TOP))
+    items = root.find("items")
+    if items is None:
+        raise ReportError("kit DRC: the report database has no items list")
+    n = 0
+    for item in items:
+        if item.tag != "item":
+            raise ReportError("kit DRC: unexpected entry %r in items" % item.tag)
+        n += 1
+    return n
+
+
 def main(argv):
-    if len(argv) != 4:
+    if len(argv) != 6:
         print(__doc__.split("\n\n")[1], file=sys.stderr)
         return 2
     try:
         sta = parse_sta(_read(argv[1], "timing"))
         route = parse_route(_read(argv[2], "route report"), _read(argv[3], "route log"))
+        drc = parse_kit_drc(_read(argv[4], "kit DRC report"), _read(argv[5], "kit DRC log"))
     except ReportError as e:
         print("flow_report: %s" % e, file=sys.stderr)
         return 1
+    for scene in SCENES:
+        print("# %s corner: %s" % (scene, LIBS[scene]))
     print("setup_slack_ns = %.4f" % sta["setup"])
     print("hold_slack_ns = %.4f" % sta["hold"])
     for name in ("setup", "hold"):
         for scene in SCENES:
             print("%s_slack_%s_ns = %.4f" % (name, scene, sta[(name, scene)]))
     print("route_violations = %d" % route)
+    print("route_drc_errors = %d" % drc)
     return 0
 
 
