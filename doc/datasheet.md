@@ -37,21 +37,61 @@ The coil (2 nH, Q 10) sits outside the drawn core, from VDD18 to the tank node.
 
 ## Calibration sequence
 
+The search logic is rtl/rt_search.sv (20 MHz). Its outputs are registers; after reset bank 32,
+fine 32, the tap bypasses on, SAMPLE, LATCH, DONE and CAL_FAIL low.
+
 1. Supplies rise; the references start (rt_bias, and the fine DAC's start-up circuit). RST_N is
-   held low; the search holds bank 32, fine 32, the tap bypasses on.
-2. RST_N rises. Each trial takes three clocks: the first member of a pair of bank codes is
-   loaded and its detector amplitude held on a capacitor; the second member is loaded; the
-   comparator decides which side of the pair's centre the resonance lies.
-3. Coarse phase: 7 trials on the bank, fine code parked at 32. The estimate is a half-integer
-   code (from 31.5), each pair (b - D, b + D + 1) centred on it with D at least 6; six trials
-   move it by 16, 10, 6, 4, 2, 1 and the seventh ends on the code next to it (b or b + 1), so
-   every bank code from 6 to 57 can be the result.
-4. Fine phase: 4 trials on the fine DAC (steps 16, 8, 4, 2 from 32), the bank held; the pairs
-   are the bank codes 6 either side at the trial's fine code. Four binary trials end on 16 of the
-   64 fine codes (2, 6, ..., 62): the fine resolution is 4 codes, about 0.07% of the carrier.
-5. The final codes are loaded with the bypasses on and held two clocks; the bypasses open; DONE
-   rises on the next clock, the 37th after reset's release (1.85 us at 20 MHz). CAL_FAIL rises
-   with DONE when the bank ended at a clamp.
+   held low. RST_N resets the logic at once through a synchroniser, which releases it on a rising
+   and then a falling clock edge: RST_N needs no timing against CLK, and the search starts on the
+   second rising edge after RST_N rises.
+2. Each trial takes three clocks: the first member of a pair is loaded with SAMPLE high (the
+   hold tracks its detector amplitude); SAMPLE falls (held) and the second member is loaded;
+   LATCH rises and the comparator decides (CMP = 1: the amplitude at the second member, which has
+   more capacitance, exceeds the held one, so the resonance lies above the pair's centre and the
+   trial's code moves up). The logic captures CMP at the falling edge inside the LATCH pulse
+   (the comparator decides within 3 ns) and decides on the next rising edge, which starts the next
+   trial. An unknown CMP leaves the codes unknown (X in simulation), not a number.
+3. Coarse phase, 7 trials on the bank, fine code parked at 32. The estimate is a half-integer
+   code c = b + 0.5, from 31.5; each pair is (b - D, b + D + 1), centred on c, with D = max(step,
+   6): 6 bank codes (about 3% of the carrier) keep the members' amplitudes apart by more than the
+   comparator's offset at the tank's loaded Q near 4.6. Six trials move c by 16, 10, 6, 4, 2, 1;
+   the seventh (step 0) ends on b or b + 1, so every code from 6 to 57 can be the result (with
+   steps from an integer start the phase ended on even codes only). b is clamped to 6..56 in the
+   first six trials, so every member stays inside 0..63.
+4. Fine phase, 4 trials on the fine DAC, the bank held: the pairs are (b - 6, f) and (b + 6, f),
+   both at the trial's fine code f, from 32 by 16, 8, 4, 2. Four binary trials end on 16 of the 64
+   fine codes (2, 6, ..., 62): a resolution of 4 codes, about 0.07% of the carrier.
+5. The final codes are loaded with the bypasses on and held two full clocks (the taps, behind
+   small bypass gates, settle in more than one clock at ss_cold: 1.5 mV left 50 ns after a 2-code
+   step, settle bench); the bypasses open; DONE rises on the next clock. CAL_FAIL rises with DONE
+   when the bank ended at a clamp (6 or 57).
+
+| step | clocks | edges from RST_N's rise |
+|---|---|---|
+| synchroniser | 1 | 1 |
+| first member of trial 0 | 1 | 2 |
+| 11 trials | 3 each | 35 |
+| second settling clock, bypasses open, DONE | 3 | 38 |
+
+DONE comes on the 38th rising edge after RST_N rises: 1.90 us at 20 MHz at most (the RTL in
+Icarus, the logic bench's cases, 2026-12-25; the whole-circuit cal bench on the previous RTL read
+1813.8 ns at its 37th edge, so about 1863.8 ns is expected there, not yet run).
+
+A pair's members differ in loss (the bank's units add conductance with the code), so a pair
+balances where the tank sits about half a bank code below the carrier's own code: the search
+centres the tank 0.18 to 0.33% above the carrier in the model at tt (pair_bias_pct, logic bench
+at tt, block decks on the schematic with rt_stack extracted, 2026-12-25). The carriers that the
+search centres, with CAL_FAIL low, are those a pair sees between bank codes 6.5 and 56.5 at fine
+32:
+
+| corner | comparator offset | carriers centred | the tank's own codes at fine 32 |
+|---|---|---|---|
+| tt | its simulated offset (0.011 mV) | 1.8245 to 2.3124 GHz | 7.0 to 57.0 |
+| tt | -+ 3 sigma (1.68 mV) | edges move by up to 0.6 code (high end) and 1.5 codes (low end) | |
+
+(logic bench at tt, model's block decks, 2026-12-25; the edges checked both ways by its cases
+edge6.2 / edge6.8 / edge56.2 / edge56.8 and, at -+ 3 sigma, edge7.7, edge55.3, out4.0, out61.0.)
+A carrier outside raises CAL_FAIL and leaves the bank at its clamp.
 
 ## Results
 

@@ -423,3 +423,30 @@ where the entry says so.
   the 2% window. Not mended: each more trial costs 150 ns, and two more (six in all, every code)
   would end the calibration at 2.11 us against 2 us; the bench's cases test the trials made at
   the fine boundaries 15/16, 31/32 and 47/48, never a final code there.
+
+## The logic's oracle, capture and flow corners
+- **A pair's members differ in loss, so a pair does not balance at the resonance.** The logic
+  bench's first oracle (the state nearest the carrier by brute force, 4 fine codes and the
+  comparator's band) failed about 100 of 132 cases on the unchanged logic at tt. Cause: G rises
+  with the bank code (0.14 mS between the members of a fine pair, of about 8 mS), and at the
+  tank's loaded Q near 4.6 a pair 6 codes either side sits near the top of the resonance, where
+  that difference moves the balance by about half a bank code (G x dG/dcode / (w Cstep)^2, in
+  codes): the search leaves the tank 0.18 to 0.33% above the carrier (model at tt, 2026-12-25);
+  the coarse and fine phases share the pairs, so the fine phase does not remove it. Now: the
+  oracle judges the final fine code against the balance of a pair at the final bank (found by
+  brute force over every state, from the tank and the decision's blocks, not the search's steps)
+  and prints the bias as pair_bias_pct; not mended in the search.
+- **Extrapolating the balance past the fine range on the end step.** At ff_hot the pair's
+  difference rises over fine codes 0 to 8 (the chain's C-V reaches its minimum there), and the
+  end step's line put a balance at fine code -106. Fix: past an end, the slope of the whole row
+  (codes 0 to 63).
+- **Captured at the edge the benches' comparator decided on.** With cmp captured at the falling
+  edge inside the latch pulse, the Icarus benches' comparator, which decided at that same edge,
+  gave the logic the previous trial's decision. Fix: the benches' comparator decides 1 to 2 ns
+  after the edge that raises latch, as the circuit's does.
+- **Icarus: "constant selects in always_* processes are not fully supported".** A part select
+  (v[5:0]) in a function called from always_comb; the bench refuses any compiler message. Fix: a
+  size cast, 6'(v).
+- **check_setup: rst_n with no input delay.** With rst_n only a false path (it enters the
+  synchroniser), OpenSTA's check_setup reported the input unconstrained and flow_report refused
+  the run. Fix: an input delay of 0 beside the false path.
