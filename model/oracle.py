@@ -1,29 +1,23 @@
 """oracle: the search logic's own judge, from the tank and the decision's blocks alone.
 
-Nothing here follows the search's schedule (its steps, trials or clamps). For a carrier:
+Nothing here follows the search's schedule (its steps, trials or clamps). For a carrier, Carrier
+holds every state's resonance (bypasses on, the state the search compares in) and a pair's
+detector difference d(b, f) = VDET(b + PAIR_DB, f) - VDET(b - PAIR_DB, f) at the carrier, for
+every state whose members lie inside the bank (brute force over the 64 x 64 states).
 
-best(tank, carrier)
-    the state (bank, fine) nearest the carrier: a brute-force look over all 64 x 64 states,
-    bypasses on (the state the search compares in), |f_res - carrier| least.
-balance(tank, decision, drive_a, carrier)
-    the state nearest the carrier as an ideal comparator sees it through a pair: for every state
-    s = (b, f) with both members inside the bank, the detector's difference between the members
-    (b + PAIR_DB, f) and (b - PAIR_DB, f) at the carrier, d(s); the state of least |d|. A pair's
-    members differ in loss, so this is not best(): pair_bias is the difference.
-bound(...)
-    at the final bank b, the fine code f0 where d(b, f) falls through zero and fq where it falls
-    through the comparator's threshold (the case's offset and the hold's pedestal), fractional
-    (linear between codes, beyond 0 and 63 at the slope from 0 to 63); the final fine code
-    within FEW_FINE codes of f0 plus the comparator's band |fq - f0|.
-position(...)
-    the carrier as the pair sees it, a fractional bank code at fine 32: where d falls through
-    zero (linear between codes; past the pairs' span on the line through its end and BANK_BASE in).
-judge(...)
-    one calibration's final codes: inside RANGE (position at least a band's width inside)
-    CAL_FAIL low and |f_res(final) - f_res(balance)| within the bound; outside it (a band's width
-    out) CAL_FAIL high; within a band's width of an edge the flag is not judged; an unknown code
-    or flag fails. The final bank's balance with the threshold (fq) must lie within FEW_FINE
-    codes of its fine range.
+best()      the state nearest the carrier, |f_res - carrier| least
+balance()   the state of least |d|: the carrier as an ideal comparator sees it through a pair;
+            the members differ in loss, so it is not best() (judge's pair_bias_pct)
+position()  the carrier as a pair sees it, a fractional bank code at fine 32
+judge()     one calibration's final codes (b, f, CAL_FAIL):
+            - CAL_FAIL low when the position lies inside RANGE by more than the comparator's
+              band (bank_band), high when outside by more, not judged in between;
+            - inside: f0 and fq, the fractional fine codes at bank b where d falls through zero
+              and through the comparator's threshold (the case's offset and the hold's
+              pedestal); |f - f0| within FEW_FINE plus the band |fq - f0|, and fq within
+              FEW_FINE of 0..63; an unknown code or flag fails.
+Crossings are linear between codes; past a row's ends, along the fine code at the slope from
+code 0 to 63, along the bank code on the line through the end and the code BANK_BASE in.
 """
 import math
 
