@@ -74,8 +74,10 @@ fine 32, the tap bypasses on, SAMPLE, LATCH, DONE and CAL_FAIL low.
 | second settling clock, bypasses open, DONE | 3 | 38 |
 
 DONE comes on the 38th rising edge after RST_N rises: 1.90 us at 20 MHz at most (the RTL in
-Icarus, the logic bench's cases, 2026-12-25; the whole-circuit cal bench on the previous RTL read
-1813.8 ns at its 37th edge, so about 1863.8 ns is expected there, not yet run).
+Icarus, the logic bench's cases, 2026-12-25). The whole-circuit cal bench at tt (extracted stack,
+2026-12-25, this RTL) read done_ns 1863.9 ns, bank 18, fine 46 and a peak of 2.1450 GHz, the
+codes and peak of the RTL before (1813.8 ns at its 37th edge); DONE then leads the cal and model
+benches' frequency steps (2450 ns, RST_N released at 500 ns) by 86 ns, against the 80 ns they ask.
 
 A pair's members differ in loss (the bank's units add conductance with the code), so a pair
 balances where the tank sits about half a bank code below the carrier's own code: the search
