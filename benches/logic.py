@@ -39,7 +39,6 @@ import shutil
 import subprocess
 import sys
 
-import numpy as np
 
 ROOT = os.path.normpath(os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
 RTL = [os.path.join(ROOT, "rtl", "rt_search.sv")]
@@ -271,62 +270,29 @@ def model_bench(workdir, params):
     return fails, lines, margin, bias, len(cases)
 
 
-# the block decks the parameters need, in the order model/bench.py runs them
+# the block decks the parameters need (model/bench.py's, in its order; no C-V)
 BLOCK_DECKS = ("tank", "detector", "comp", "hold", "settle")
-
-
-def _env(name):
-    v = os.environ.get(name)
-    if not v:
-        raise BenchError("$%s is not set: run through signoff (signoff sim ... logic)" % name)
-    return v
 
 
 def block_params(workdir):
     """The tank and the decision at this corner from the model's block decks, run here one
-    after another on $SIGNOFF_NETLIST (as model/bench.py runs them) -> a parameter dict."""
-    header, netlist = _env("SIGNOFF_HEADER"), _env("SIGNOFF_NETLIST")
-    pdk, vdd = _env("PDK_ROOT"), float(_env("SIGNOFF_VDD"))
-    # the top level names the compiled logic; the tank deck loads it, so compile it here
-    compile_tb(RTL, os.path.join(workdir, "rt_search"))
-    with open(os.path.join(ROOT, "circuits", "reactancetrim.spice")) as f:
-        top = f.read()
-    if "$ROOT/build/rtl/rt_search" not in top:
-        raise BenchError("circuits/reactancetrim.spice no longer names $ROOT/build/rtl/rt_search")
-    with open(os.path.join(workdir, "top.spice"), "w") as f:
-        f.write(top.replace("$ROOT/build/rtl/rt_search", "./rt_search"))
-    if not os.environ.get("SPICE_USERINIT_DIR"):
-        with open(os.path.join(workdir, ".spiceinit"), "w") as f:
-            f.write("set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n")
-    stdcells = os.path.join(pdk, "sky130A", "libs.ref", "sky130_fd_sc_hd", "spice", "sky130_fd_sc_hd.spice")
-    states = model_decks.STATES
-    subs = {"HEADER": header, "NETLIST": netlist, "TOP": "top.spice", "STDCELLS": stdcells,
-            "F0": "%g" % model_decks.F0,
-            "SB": " ".join(str(x[0]) for x in states), "SF": " ".join(str(x[1]) for x in states),
-            "SY": " ".join(str(x[2]) for x in states)}
+    after another on $SIGNOFF_NETLIST by model/bench.py's block_params -> a parameter dict."""
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD"):
+        if not os.environ.get(name):
+            raise BenchError("$%s is not set: run through signoff (signoff sim ... logic)" % name)
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    # the top level names the compiled logic, which the tank deck loads: compile it here
+    exe = os.path.join(workdir, "rt_search")
+    compile_tb(RTL, exe)
     try:
-        for stale in ("tank_op.txt", "tank_ac.txt", "hold_table.txt"):
-            if os.path.exists(os.path.join(workdir, stale)):
-                os.remove(os.path.join(workdir, stale))
-        for name in BLOCK_DECKS:
-            if name == "comp":
-                det = model_decks.numbers(os.path.join(workdir, "detector_table.txt"), 2, 6)
-                subs["CM"] = "%.4f" % float(np.interp(0.2, det[:, 0], det[:, 1]))
-            model_decks.fill(name + ".sp", os.path.join(workdir, name + ".sp"), subs)
-            model_decks.run(workdir, name)
-        freqs, ys, vb, i_drv = model_decks.read_tank(workdir)
-        tank = model_decks.build_tank(freqs, ys, vb)[0]
-        hold = model_decks.numbers(os.path.join(workdir, "hold_table.txt"), 2, 6)
-        hold = hold[np.argsort(hold[:, 0])]
-        offset = model_decks.numbers(os.path.join(workdir, "comp_offset.txt"), 1, 1)[0, 0]
-        rho = model_decks.numbers(os.path.join(workdir, "settle_residue.txt"), 1, 1)[0, 0]
-        dec = rtmodel.Decision(det[:, 0], det[:, 1], hold[:, 0], hold[:, 1], offset, rho)
+        subs = model_decks.prepare(workdir, exe)
+        p = model_decks.block_params(workdir, subs, BLOCK_DECKS)
     except model_decks.BenchError as e:
         raise BenchError("block decks: %s" % e)
     except ModelError as e:
         raise BenchError("block decks' parameters: %s" % e)
-    return {"tank": tank, "decision": dec, "i_drv_a_per_v": i_drv, "a_cal_v": model_decks.A_CAL,
-            "vdd18_v": vdd}
+    return {"tank": p["tank"], "decision": p["decision"], "i_drv_a_per_v": p["i_drv"],
+            "a_cal_v": model_decks.A_CAL, "vdd18_v": vdd}
 
 
 def run_all(workdir, params=None):

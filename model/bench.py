@@ -190,6 +190,70 @@ def build_tank(freqs, ys, vb):
     return tank, resid, bank63, caps, gs
 
 
+def prepare(d, logic):
+    """The run folder for the decks: the compiled logic (path `logic`) copied in, the top level
+    naming it, a .spiceinit; -> the substitutions every deck takes (header, netlist, cells, the
+    tank deck's states)."""
+    header, netlist, pdk = env("SIGNOFF_HEADER"), env("SIGNOFF_NETLIST"), env("PDK_ROOT")
+    os.makedirs(d, exist_ok=True)
+    if not os.path.isfile(logic):
+        raise BenchError("%s is missing: make rtl" % logic)
+    if os.path.abspath(logic) != os.path.abspath(os.path.join(d, "rt_search")):
+        shutil.copy(logic, os.path.join(d, "rt_search"))
+    with open(os.path.join(ROOT, "circuits", "reactancetrim.spice")) as f:
+        top = f.read()
+    if "$ROOT/build/rtl/rt_search" not in top:
+        raise BenchError("circuits/reactancetrim.spice no longer names $ROOT/build/rtl/rt_search")
+    with open(os.path.join(d, "top.spice"), "w") as f:
+        f.write(top.replace("$ROOT/build/rtl/rt_search", "./rt_search"))
+    if not os.environ.get("SPICE_USERINIT_DIR"):
+        with open(os.path.join(d, ".spiceinit"), "w") as f:
+            f.write("set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n")
+    stdcells = os.path.join(pdk, "sky130A", "libs.ref", "sky130_fd_sc_hd", "spice", "sky130_fd_sc_hd.spice")
+    return {"HEADER": header, "NETLIST": netlist, "TOP": "top.spice", "STDCELLS": stdcells,
+            "F0": "%g" % F0, "SB": " ".join(str(x[0]) for x in STATES),
+            "SF": " ".join(str(x[1]) for x in STATES), "SY": " ".join(str(x[2]) for x in STATES)}
+
+
+BLOCK_DECKS = ("tank", "detector", "comp", "hold", "settle", "cv")
+
+
+def block_params(d, subs, decks=BLOCK_DECKS):
+    """Runs the block decks one after another in d -> dict: tank (rtmodel.Tank), decision
+    (rtmodel.Decision), i_drv (A per volt of EMF into T), device (rtmodel.Varactor, or None
+    without the cv deck), the detector's table, the hold's, the comparator's common mode, and
+    the fit's residue, the bank's sum error and each deck's seconds."""
+    need = ("tank", "detector", "comp", "hold", "settle")
+    if tuple(decks[:5]) != need or not set(decks) <= set(BLOCK_DECKS):
+        raise BenchError("block decks: %r, expected %r and optionally cv" % (decks, need))
+    for stale in ("tank_op.txt", "tank_ac.txt", "hold_table.txt", "device_cv.txt", "comp_offset.txt",
+                  "settle_residue.txt", "detector_table.txt"):
+        if os.path.exists(os.path.join(d, stale)):
+            os.remove(os.path.join(d, stale))
+    times = {}
+    for name in decks:
+        if name == "comp":
+            det = numbers(os.path.join(d, "detector_table.txt"), 2, 6)
+            cm = float(np.interp(0.2, det[:, 0], det[:, 1]))
+            fill("comp.sp", os.path.join(d, "comp.sp"), dict(subs, CM="%.4f" % cm))
+        else:
+            fill(name + ".sp", os.path.join(d, name + ".sp"), subs)
+        times[name] = run(d, name)
+    freqs, ys, vb, i_drv = read_tank(d)
+    tank, resid, bank63, _caps, _gs = build_tank(freqs, ys, vb)
+    hold = numbers(os.path.join(d, "hold_table.txt"), 2, 6)
+    hold = hold[np.argsort(hold[:, 0])]
+    offset = numbers(os.path.join(d, "comp_offset.txt"), 1, 1)[0, 0]
+    rho = numbers(os.path.join(d, "settle_residue.txt"), 1, 1)[0, 0]
+    dec = rtmodel.Decision(det[:, 0], det[:, 1], hold[:, 0], hold[:, 1], offset, rho)
+    dev = None
+    if "cv" in decks:
+        cv = numbers(os.path.join(d, "device_cv.txt"), 2, 100)
+        dev = rtmodel.Varactor(cv[:, 0], cv[:, 1])
+    return {"tank": tank, "decision": dec, "i_drv": i_drv, "device": dev, "det": det, "hold": hold,
+            "cm": cm, "offset": offset, "rho": rho, "resid": resid, "bank63": bank63, "times": times}
+
+
 def peak_read(response, f0):
     """The peak of a response read as the whole-circuit run reads it: its amplitude at the 7
     frequency steps, fitted to a parallel resonator (tools/rtmeas.py)."""
