@@ -33,7 +33,7 @@ The coil (2 nH, Q 10) sits outside the drawn core, from VDD18 to the tank node.
 | carrier | 2.14 GHz (the search centres the tank on whatever tone is present at RFIN during calibration) |
 | calibration tone | about 45 mV EMF from 50 ohm (about 0.2 V peak at the tank) |
 | RST_N release | at least 1.7 us after the supplies start to rise from zero: the fine DAC's bandgap-referenced window is ready 1.07 to 1.29 us after a 100 ns ramp at the locked corners and 0.94 to 1.66 us at the crossings (startup bench, schematic; 1.048 us at tt on the K = 8 bias core; the cal bench starts from the operating point with the supplies up and releases it 500 ns after) |
-| RST_N timing | released in step with CLK (1 to 40 ns after a rising edge, as the flow's constraints assume): there is no reset synchroniser inside |
+| RST_N timing | none against CLK: RST_N resets the logic at once and a synchroniser inside releases it on a rising then a falling edge of CLK |
 
 ## Calibration sequence
 
