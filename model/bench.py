@@ -17,15 +17,17 @@ Block decks (the model's parameters, at this corner):
   settle    the fine code's settling residue at the taps 45 ns after a 16-code step
   cv        one chain device's C-V (for IM3)
 Whole circuit (whole.sp): the macro on transistors calibrating itself, logic acting (d_cosim),
-from its operating point with the supplies up and reset released at 50 ns; then the tone steps
-through 7 frequencies and the tank's peak is fitted as the cal bench's post does it.
+with the cal bench's stimulus (benches/whole_run.inc: from its operating point, reset released at
+t_rel, each tone pre-warped for the trapezoidal rule, so the run is in the product's frame); after
+DONE the tone steps through 7 frequencies and the tank's peak is fitted as the cal bench's post
+does it, at the frequencies the circuit saw.
 
 Prints (name = number): freq_diff_pct (the row: |model / whole - 1| x 100 of the calibrated peak,
-the model's tank read at the whole run's integration, f_eff below), model_peak_ghz,
+both in the product's frame: the model's tank read at the tone itself), model_peak_ghz,
 whole_peak_ghz, the calibrated codes of both, how many of the 11 trials the model decides as the
-transistors did, model_true_peak_ghz (the model's codes on the tank as it is, without the
-integration's warp), done_ns, the parameters, and IM3 of the chain and of a single device of equal
-capacitance at two 0.5 V tones (model; the table against the tone level is in
+transistors did, whole_peak_sim_ghz (the whole run's fit at the tones applied, the transient's
+own frame), whole_frame_err_pct, done_ns, the parameters, and IM3 of the chain and of a single
+device of equal capacitance at two 0.5 V tones (model; the table against the tone level is in
 $SIGNOFF_DIR/model_im3_levels.txt). Writes the parameters to $SIGNOFF_DIR/model_params.json (the
 record that model/records.py and the logic's bench read; `make model-params` copies them to
 model/records/). Exits non-zero, saying why, when a simulation fails or an output is missing or
@@ -51,16 +53,8 @@ from rtmodel import ModelError  # noqa: E402
 
 F0 = 2.14e9
 A_CAL = 0.045           # the whole run's source EMF (the cal bench's), V
-T_SW = 2450e-9          # start of the frequency steps in the whole run (RST_N released at 500 ns)
-# The whole run's integration: the cal bench's, trapezoidal at 25 ps (18.7 points a period of the
-# 2.14 GHz tone). A fixed step warps every reactance: the trapezoidal rule's discrete circuit, driven
-# at a tone f, answers as the true circuit would at f_eff = tan(pi f h) / (pi h), so a tank reads
-# about 0.92% low at 25 ps (tools/integration_check.py holds this against a ring in ngspice). The
-# model is compared with the whole run as simulated: its search and peak read evaluate the model's
-# tank at f_eff, and freq_diff_pct compares like with like. The model's peak without the warp
-# (model_true_peak_ghz) is what the product's tank does at the codes the model's search chose.
-METHOD = "trap"
-T_STEP = 25e-12
+STIM = os.path.join(ROOT, "benches", "whole_run.inc")   # the whole run's stimulus, the cal bench's
+FRAME_TOL = 1e-3        # a step's frame error above 0.1% is refused (benches/cal_post.py)
 STEPS = [-3, -2, -1, 0, 1, 2, 3]
 SPACING = 0.025
 TAIL = 8e-9
@@ -200,51 +194,69 @@ def peak_read(response, f0):
         raise BenchError("reading the model's peak: %s" % e)
 
 
-def f_eff(freq, h=T_STEP):
-    """The frequency at which the true circuit answers as the trapezoidal rule's discrete circuit,
-    at a fixed step h, answers at freq: tan(pi freq h) / (pi h)."""
-    x = math.pi * freq * h
-    if not 0 < x < 0.5 * math.pi:
-        raise BenchError("f_eff: %g Hz is beyond the step's Nyquist frequency" % freq)
-    return math.tan(x) / (math.pi * h)
+WHOLE_INFO = ["t_sw", "tseg", "acal", "t_done", "f0v", "trel", "hstep", "fsc"] + ["fs%d" % (i + 1) for i in range(len(STEPS))] + ["vdd18v"]
 
 
-def f_apparent(freq, h=T_STEP):
-    """Where the trapezoidal rule's discrete circuit, at a fixed step h, shows a resonance that the
-    true circuit has at freq: atan(pi freq h) / (pi h) (the inverse of f_eff)."""
-    if not freq > 0:
-        raise BenchError("f_apparent: %g Hz is not a frequency" % freq)
-    return math.atan(math.pi * freq * h) / (math.pi * h)
+def bits_code(volts, vdd, what):
+    try:
+        return rtmeas.code_from_bits(volts, vdd)
+    except rtmeas.MeasureError as e:
+        raise BenchError("whole: %s: %s" % (what, e))
 
 
 def whole_peak(d):
-    info = numbers(os.path.join(d, "whole_info.txt"), 6, 1)[0]
-    t_sw, t_seg, a_src, t_done, f0, t_rel = info
+    """The whole run's calibrated peak in the product's frame (each step at the frequency the
+    circuit saw on the record's own steps), its peak at the tones applied, the frame error, DONE
+    from the release, the final codes and the 11 trials, each code read bit by bit."""
+    try:
+        info = rtmeas.read_named(os.path.join(d, "whole_info.txt"), WHOLE_INFO)
+    except rtmeas.MeasureError as e:
+        raise BenchError("whole: %s" % e)
+    t_sw, t_seg, a_src, t_done, f0, t_rel, h, f_cal = [info[k] for k in WHOLE_INFO[:8]]
+    applied = [info["fs%d" % (i + 1)] for i in range(len(STEPS))]
+    vdd = info["vdd18v"]
     if not (0 < t_done <= t_sw - DONE_LEAD):
         raise BenchError("whole: DONE at %g s, not %g s before the steps at %g s" % (t_done, DONE_LEAD, t_sw))
     try:
+        if abs(rtmeas.unwarp(f_cal, h) / f0 - 1) > FRAME_TOL:
+            raise BenchError("whole: the calibration tone %g Hz at %g s shows %g Hz, not %g Hz"
+                             % (f_cal, h, rtmeas.unwarp(f_cal, h), f0))
         t, (vt, _vo) = rtmeas.read_wrdata(os.path.join(d, "whole_sweep.txt"), 2)
-        freqs, amps = [], []
-        for i, k in enumerate(STEPS):
-            f = f0 * (1 + SPACING * k)
+        seen, amps, frame_err = [], [], 0.0
+        for i, (k, fs) in enumerate(zip(STEPS, applied)):
+            want = f0 * (1 + SPACING * k)
             t1 = t_sw + (i + 1) * t_seg
-            freqs.append(f)
-            amps.append(abs(rtmeas.tone(t, vt, f, t1 - TAIL, t1)))
-        peak = rtmeas.resonance(freqs, amps)
+            fk = rtmeas.seen_frequency(t, fs, t1 - TAIL, t1)
+            if abs(fk / want - 1) > FRAME_TOL:
+                raise BenchError("whole: step %d shows %g Hz, not %g Hz" % (k, fk, want))
+            frame_err = max(frame_err, abs(fk / want - 1))
+            seen.append(fk)
+            amps.append(abs(rtmeas.tone_fit(t, vt, fs, t1 - TAIL, t1)))
+        peak = rtmeas.resonance(seen, amps)
+        peak_sim = rtmeas.resonance(applied, amps)
     except rtmeas.MeasureError as e:
         raise BenchError("whole: %s" % e)
-    final = numbers(os.path.join(d, "whole_final.txt"), 3, 1)[0]
+    final = numbers(os.path.join(d, "whole_final.txt"), 13, 1)[0]
+    codes = (bits_code(final[0:6], vdd, "final bank"), bits_code(final[6:12], vdd, "final fine"),
+             bits_code(final[12:13], vdd, "CAL_FAIL"))
     trials = []
     with open(os.path.join(d, "whole_trials.txt")) as f:
         for line in f:
             w = line.split()
-            if len(w) != 8 or w[0] != "trial":
+            if len(w) != 28 or w[0] != "trial":
                 raise BenchError("whole_trials.txt: garbled line %r" % line)
-            trials.append((int(w[1]), (int(float(w[2])), int(float(w[3]))), (int(float(w[4])), int(float(w[5]))),
-                           int(float(w[6])), float(w[7])))
+            try:
+                v = [float(x) for x in w[2:]]
+            except ValueError:
+                raise BenchError("whole_trials.txt: not a number in %r" % line)
+            n = int(w[1])
+            what = "trial %d" % n
+            trials.append((n, (bits_code(v[0:6], vdd, what), bits_code(v[6:12], vdd, what)),
+                           (bits_code(v[12:18], vdd, what), bits_code(v[18:24], vdd, what)),
+                           bits_code(v[24:25], vdd, what + " cmp"), v[25]))
     if len(trials) != 11:
         raise BenchError("whole: %d trials read, expected 11" % len(trials))
-    return peak, (t_done - t_rel) * 1e9, (int(final[0]), int(final[1]), int(final[2])), trials, freqs, amps
+    return (peak, peak_sim, frame_err, h, (t_done - t_rel) * 1e9, codes, trials, seen, amps)
 
 
 def main():
@@ -271,12 +283,12 @@ def main():
             f.write("set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n")
     stdcells = os.path.join(pdk, "sky130A", "libs.ref", "sky130_fd_sc_hd", "spice", "sky130_fd_sc_hd.spice")
     subs = {"HEADER": header, "NETLIST": netlist, "TOP": "top.spice", "STDCELLS": stdcells,
-            "TSW": "%gn" % (T_SW * 1e9), "F0": "%g" % F0, "METHOD": METHOD, "TSTEP": "%gp" % (T_STEP * 1e12),
+            "STIM": STIM, "F0": "%g" % F0,
             "SB": " ".join(str(s[0]) for s in STATES), "SF": " ".join(str(s[1]) for s in STATES),
             "SY": " ".join(str(s[2]) for s in STATES)}
     for name in ("whole", "tank", "detector", "hold", "settle", "cv"):
         fill(name + ".sp", os.path.join(d, name + ".sp"), subs)
-    for stale in ("whole_trials.txt", "tank_op.txt", "tank_ac.txt", "hold_table.txt", "device_cv.txt"):
+    for stale in ("whole_trials.txt", "whole_info.txt", "whole_final.txt", "whole_sweep.txt", "tank_op.txt", "tank_ac.txt", "hold_table.txt", "device_cv.txt"):
         if os.path.exists(os.path.join(d, stale)):
             os.remove(os.path.join(d, stale))
     # ---- the whole circuit in one slot, the block decks one after another in the other
@@ -313,19 +325,15 @@ def main():
         corner, "model/bench.py at %s: the block decks' figures (tank .ac, detector, comparator, "
         "hold, settling, one device's C-V)" % corner, tank, dec, i_drv, A_CAL, F0, vdd, dev))
 
-    # ---- (1) and (2): the model's calibration, as the whole run simulates it (the tank at f_eff)
-    # and as the product's tank answers (at the tone itself)
-    bm, fm, failm, trace = rtmodel.calibrate(tank, dec, A_CAL * i_drv, F0, f_read=f_eff(F0))
-    f_model = peak_read(lambda fr: tank.response(bm, fm, f_eff(fr), bypass=False), F0)
+    # ---- (1) and (2): the model's calibration and the whole run's, both in the product's frame
+    bm, fm, failm, trace = rtmodel.calibrate(tank, dec, A_CAL * i_drv, F0)
+    f_model = peak_read(lambda fr: tank.response(bm, fm, fr, bypass=False), F0)
     f_model_lc = tank.f_res(bm, fm, bypass=False)
-    f_model_true = peak_read(lambda fr: tank.response(bm, fm, fr, bypass=False), F0)
-    bt, ft, _, _ = rtmodel.calibrate(tank, dec, A_CAL * i_drv, F0)
-    f_true_search = peak_read(lambda fr: tank.response(bt, ft, fr, bypass=False), F0)
     # ---- the whole circuit
-    f_whole, done_ns, (bw, fw, failw), trials, sfreqs, samps = whole_peak(d)
+    f_whole, f_whole_sim, frame_err, h, done_ns, (bw, fw, failw), trials, sfreqs, samps = whole_peak(d)
     same = sum(1 for (fst, snd, c), tr in zip(trace, trials) if tr[3] == c and tr[1] == fst and tr[2] == snd)
     # the same codes through the model, to split the difference into decision and tank parts
-    f_model_at_whole = peak_read(lambda fr: tank.response(bw, fw, f_eff(fr), bypass=False), F0)
+    f_model_at_whole = peak_read(lambda fr: tank.response(bw, fw, fr, bypass=False), F0)
     # ---- (3) IM3 at the calibrated bias (bypass off: the taps at VB)
     v0 = vdd - tank.vb_of(fm)
     levels = []
@@ -353,9 +361,6 @@ def main():
         ("model_peak_ghz", f_model / 1e9),
         ("whole_peak_ghz", f_whole / 1e9),
         ("model_lc_ghz", f_model_lc / 1e9),
-        ("model_true_peak_ghz", f_model_true / 1e9),
-        ("model_true_search_bank", bt), ("model_true_search_fine", ft),
-        ("model_true_search_peak_ghz", f_true_search / 1e9),
         ("model_at_whole_codes_ghz", f_model_at_whole / 1e9),
         ("model_bank", bm), ("model_fine", fm), ("model_cal_fail", int(failm)),
         ("whole_bank", bw), ("whole_fine", fw), ("whole_cal_fail", failw),
@@ -377,8 +382,9 @@ def main():
         ("im3_chain_dbc", levels[-1][1]),
         ("im3_single_dbc", levels[-1][2]),
         ("im3_improvement_db", levels[-1][3]),
-        ("whole_step_ps", T_STEP * 1e12),
-        ("whole_warp_pct", 100 * (f_apparent(F0) / F0 - 1)),
+        ("whole_peak_sim_ghz", f_whole_sim / 1e9),
+        ("whole_frame_err_pct", 100 * frame_err),
+        ("whole_step_ps", h * 1e12),
         ("bench_s", time.time() - t_start),
     ]
     for name, v in figs:

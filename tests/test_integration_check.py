@@ -80,14 +80,46 @@ class BenchReading(unittest.TestCase):
         self.assertIn("error", out.getvalue())
 
 
+class StepThroughParams(unittest.TestCase):
+    def test_step_from_csparam(self):
+        text = (".param h_tr = 25p\n.csparam hstep = {h_tr}\n.options method=trap\n"
+                ".control\ntran $&hstep $&tmax 0 $&hstep\n.endc\n")
+        m, h = ic.bench_integration(text)
+        self.assertEqual((m, round(h * 1e12, 6)), ("trap", 25.0))
+        for bad in (text.replace(".csparam hstep = {h_tr}\n", ""),
+                    text.replace(".param h_tr = 25p\n", ""),
+                    text + ".param h_tr = 12.5p\n"):
+            with self.assertRaises(ic.CheckError):
+                ic.bench_integration(bad)
+
+
+class Frame(unittest.TestCase):
+    def test_prewarp_removes_the_warp_in_ngspice(self):
+        # the steps' tones pre-warped: the driven tanks peak where the tank does
+        self.assertLess(abs(ic.simulate_frame("trap", 25e-12)), 0.01)
+        # not pre-warped: the fit sees the warp (about -0.93% at 25 ps), so the check can fail
+        self.assertAlmostEqual(ic.simulate_frame("trap", 25e-12, prewarp=False), -0.93, delta=0.05)
+        with self.assertRaises(ic.CheckError):
+            ic.simulate_frame("gear", 25e-12)
+
+
 class CalBench(unittest.TestCase):
     def test_cal_integration_within_budget(self):
-        with open(os.path.join(ROOT, "benches", "cal.sp")) as f:
-            method, h = ic.bench_integration(f.read())
+        # the step on the tone is the bench's (its stimulus file's) maximum step; the warp that
+        # the pre-warp removes for the tone is still the warp of the tone's harmonics and of every
+        # nonlinear part, held under its budget
+        method, h = ic.bench_integration(ic.read_bench(os.path.join(ROOT, "benches", "cal.sp")))
+        self.assertEqual((method, round(h * 1e12, 6)), ("trap", 25.0))
         f = ic.simulate_ring(method, h)
         warp = 100 * (f / (ic.exact_pole().imag / (2 * math.pi)) - 1)
         self.assertLess(abs(warp), CAL_WARP_BUDGET_PCT,
                         "the cal bench's %s at %g ps warps the tank %.2f%%" % (method, h * 1e12, warp))
+        self.assertLess(abs(ic.simulate_frame(method, h)), 0.01)
+
+    def test_model_whole_run_has_the_same_integration(self):
+        a = ic.bench_integration(ic.read_bench(os.path.join(ROOT, "benches", "cal.sp")))
+        b = ic.bench_integration(ic.read_bench(os.path.join(ROOT, "model", "decks", "whole.sp")))
+        self.assertEqual(a, b)
 
 
 if __name__ == "__main__":

@@ -276,30 +276,61 @@ if __name__ == "__main__":
     unittest.main()
 
 
-class TestBenchWarp(unittest.TestCase):
-    """model/bench.py's effective frequency of the trapezoidal rule at a fixed step."""
+class TestBenchWhole(unittest.TestCase):
+    """model/bench.py's reading of the whole run: the peak in the product's frame, codes bit by bit."""
 
     def setUp(self):
         import bench
         self.bench = bench
 
-    def test_known_warp(self):
-        # a 2.14 GHz tank at 25 ps shows its resonance 0.926% low, atan(x) / x - 1 with
-        # x = pi f h = 0.168 (tools/integration_check.py: -0.925% in ngspice)
-        fa = self.bench.f_apparent(2.14e9, 25e-12)
-        self.assertAlmostEqual(100 * (fa / 2.14e9 - 1), -0.926, places=3)
-        # f_eff is its inverse: the true circuit at f_eff answers as the discrete one at f
-        self.assertAlmostEqual(self.bench.f_eff(fa, 25e-12) / 2.14e9, 1.0, places=12)
-        fe = self.bench.f_eff(2.14e9, 25e-12)
-        self.assertGreater(fe, 2.14e9)
-        # a quarter of the step: about 16 times smaller (the warp goes as the step squared)
-        fe4 = self.bench.f_eff(2.14e9, 6.25e-12)
-        self.assertAlmostEqual((fe / 2.14e9 - 1) / (fe4 / 2.14e9 - 1), 16.0, delta=0.3)
+    def write(self, d, f_peak, warp=True, bad_bit=False, f0=2.14e9, h=25e-12):
+        import math
+        sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "tools"))
+        import rtmeas
+        t_sw, t_seg, vdd = 100e-9, 16e-9, 1.8
+        want = [f0 * (1 + 0.025 * k) for k in range(-3, 4)]
+        tones = [rtmeas.prewarp(f, h) if warp else f for f in want]
+        t = np.arange(t_sw - 2e-9, t_sw + 7 * t_seg + 1e-12, h)
+        vt = np.full_like(t, 1.8)
+        for i, fs in enumerate(tones):
+            fr = rtmeas.unwarp(fs, h)
+            amp = 0.2 / math.sqrt(1 + 25 * (fr / f_peak - f_peak / fr) ** 2)
+            m = (t >= t_sw + i * t_seg) & (t < t_sw + (i + 1) * t_seg)
+            vt[m] += amp * np.sin(2 * math.pi * fs * t[m])
+        with open(os.path.join(d, "whole_sweep.txt"), "w") as f:
+            for a, b in zip(t, vt):
+                f.write("%.9e %.6e %.9e 0\n" % (a, b, a))
+        vals = [t_sw, t_seg, 0.045, 10e-9, f0, 5e-9, h, rtmeas.prewarp(f0, h) if warp else f0] + tones + [vdd]
+        with open(os.path.join(d, "whole_info.txt"), "w") as f:
+            f.write("".join("%s = %.12e\n" % kv for kv in zip(self.bench.WHOLE_INFO, vals)))
+        one = [0, vdd, 0, 0, vdd, 0]            # 18
+        fine = [vdd, 0, vdd, vdd, vdd, 0]       # 46
+        with open(os.path.join(d, "whole_final.txt"), "w") as f:
+            f.write(" ".join("%g" % x for x in one + fine + [0]) + "\n")
+        with open(os.path.join(d, "whole_trials.txt"), "w") as f:
+            for k in range(1, 12):
+                a = list(one)
+                if bad_bit and k == 5:
+                    a[2] = 0.5 * vdd
+                f.write("trial %d %s %s 1.8 %.3f\n" % (k, " ".join("%g" % x for x in a + fine),
+                                                      " ".join("%g" % x for x in fine + one), 0.25 * k))
 
-    def test_beyond_nyquist_fails(self):
-        with self.assertRaises(self.bench.BenchError):
-            self.bench.f_eff(25e9, 25e-12)
-        with self.assertRaises(self.bench.BenchError):
-            self.bench.f_eff(-1.0, 25e-12)
-        with self.assertRaises(self.bench.BenchError):
-            self.bench.f_apparent(0.0, 25e-12)
+    def test_known_peak_and_codes(self):
+        import tempfile
+        for fp in (2.12e9, 2.165e9):
+            with tempfile.TemporaryDirectory() as d:
+                self.write(d, fp)
+                peak, peak_sim, ferr, h, done_ns, codes, trials, seen, amps = self.bench.whole_peak(d)
+                self.assertAlmostEqual(peak / fp, 1.0, delta=5e-5)     # product's frame
+                self.assertAlmostEqual(peak_sim / peak - 1, -0.0093, delta=5e-4)
+                self.assertEqual(codes, (18, 46, 0))
+                self.assertEqual(trials[0][1:4], ((18, 46), (46, 18), 1))
+                self.assertAlmostEqual(done_ns, 5.0)
+
+    def test_refused(self):
+        import tempfile
+        for kw in (dict(warp=False), dict(bad_bit=True)):
+            with tempfile.TemporaryDirectory() as d:
+                self.write(d, 2.14e9, **kw)
+                with self.assertRaises(self.bench.BenchError, msg=repr(kw)):
+                    self.bench.whole_peak(d)

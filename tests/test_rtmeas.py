@@ -121,6 +121,164 @@ class ReadWrdata(unittest.TestCase):
                 rtmeas.read_wrdata(os.path.join(CASES, bad), 2)
 
 
+class Warp(unittest.TestCase):
+    H = 25e-12
+
+    def test_known_answers_both_ways(self):
+        x = math.pi * 2.14e9 * self.H
+        self.assertAlmostEqual(rtmeas.unwarp(2.14e9, self.H), math.tan(x) / (math.pi * self.H), delta=1)
+        self.assertAlmostEqual(100 * (rtmeas.unwarp(2.14e9, self.H) / 2.14e9 - 1), 0.952, places=3)
+        self.assertAlmostEqual(100 * (rtmeas.prewarp(2.14e9, self.H) / 2.14e9 - 1), -0.926, places=3)
+        for f in (1.9e9, 2.14e9, 2.4e9):
+            self.assertAlmostEqual(rtmeas.unwarp(rtmeas.prewarp(f, self.H), self.H) / f, 1.0, places=12)
+            self.assertAlmostEqual(rtmeas.prewarp(rtmeas.unwarp(f, self.H), self.H) / f, 1.0, places=12)
+
+    def test_sign_and_factor_of_two(self):
+        up = rtmeas.unwarp(2.14e9, self.H) / 2.14e9 - 1
+        down = rtmeas.prewarp(2.14e9, self.H) / 2.14e9 - 1
+        self.assertGreater(up, 0)          # the discrete circuit answers as the true one higher up
+        self.assertLess(down, 0)
+        # the warp goes as the step squared: twice the step, about four times the warp
+        up2 = rtmeas.unwarp(2.14e9, 2 * self.H) / 2.14e9 - 1
+        self.assertAlmostEqual(up2 / up, 4.0, delta=0.4)
+
+    def test_refused(self):
+        for f, h in ((0.0, self.H), (-1e9, self.H), (2e9, 0.0), (float("nan"), self.H)):
+            with self.assertRaises(MeasureError):
+                rtmeas.unwarp(f, h)
+            with self.assertRaises(MeasureError):
+                rtmeas.prewarp(f, h)
+        with self.assertRaises(MeasureError):
+            rtmeas.unwarp(25e9, self.H)    # beyond the step's Nyquist frequency
+
+    def test_seen_frequency_on_the_records_steps(self):
+        fs = rtmeas.prewarp(2.14e9, self.H)
+        t = np.arange(0, 20e-9, self.H)
+        self.assertAlmostEqual(rtmeas.seen_frequency(t, fs, 5e-9, 15e-9) / 2.14e9, 1.0, places=9)
+        # half of the window at half the step: the frame error is about 3/8 of the warp
+        t2 = np.concatenate([np.arange(0, 10e-9, self.H / 2), np.arange(10e-9, 20e-9, self.H)])
+        got = rtmeas.seen_frequency(t2, fs, 5e-9, 15e-9) / 2.14e9 - 1
+        want = 0.5 * (rtmeas.unwarp(fs, self.H / 2) + rtmeas.unwarp(fs, self.H)) / 2.14e9 - 1
+        self.assertAlmostEqual(got, want, delta=2e-5)
+        self.assertLess(got, -0.003)
+        with self.assertRaises(MeasureError):
+            rtmeas.seen_frequency(t, fs, 15e-9, 25e-9)     # outside the record
+        with self.assertRaises(MeasureError):
+            rtmeas.seen_frequency(t, fs, 5e-9, 5.1e-9)     # too few points
+
+
+class PeakOfSamples(unittest.TestCase):
+    def test_known_peak_both_sides(self):
+        f = np.linspace(1.98e9, 2.30e9, 61)
+        for fp in (2.1234e9, 2.1711e9):
+            a = rlc_amp(f, fp, 10.0)
+            self.assertAlmostEqual(rtmeas.peak_of_samples(f, a) / fp, 1.0, delta=2e-5)
+            self.assertAlmostEqual(rtmeas.peak_of_samples(f[::-1], a[::-1]) / fp, 1.0, delta=2e-5)
+
+    def test_refused(self):
+        f = np.linspace(1.98e9, 2.30e9, 61)
+        with self.assertRaises(MeasureError):
+            rtmeas.peak_of_samples(f, rlc_amp(f, 2.5e9, 10.0))      # at the end
+        with self.assertRaises(MeasureError):
+            rtmeas.peak_of_samples(f[:4], rlc_amp(f[:4], 2.0e9, 10.0))
+        g = f.copy()
+        g[10] += 1e6
+        with self.assertRaises(MeasureError):
+            rtmeas.peak_of_samples(g, rlc_amp(g, 2.14e9, 10.0))     # not equally spaced
+        a = rlc_amp(f, 2.14e9, 10.0)
+        a[3] = np.nan
+        with self.assertRaises(MeasureError):
+            rtmeas.peak_of_samples(f, a)
+
+
+class CodeFromBits(unittest.TestCase):
+    def test_known_codes_both_orders(self):
+        v = 1.8
+        self.assertEqual(rtmeas.code_from_bits([0, v, 0, 0, v, 0], v), 18)
+        self.assertEqual(rtmeas.code_from_bits([v, v, 0, 0, 0, v], v), 49)
+        self.assertEqual(rtmeas.code_from_bits([v, 0, 0, 0, v, v], v), 35)   # the same bits reversed
+        self.assertEqual(rtmeas.code_from_bits([v, 0, 0, 0, 0, 0], v), 32)   # the MSB first
+        self.assertEqual(rtmeas.code_from_bits([0, 0, 0, 0, 0, v], v), 1)
+        self.assertEqual(rtmeas.code_from_bits([0.19 * v, 0.81 * v, v, v, v, v], v), 31)
+
+    def test_unknown_bit_refused(self):
+        v = 1.8
+        for mid in (0.21 * v, 0.5 * v, 0.79 * v):
+            with self.assertRaises(MeasureError):
+                rtmeas.code_from_bits([v, 0, mid, 0, 0, 0], v)
+        # a weighted sum would read four bits at half the supply as 30; bit by bit it is refused
+        with self.assertRaises(MeasureError):
+            rtmeas.code_from_bits([0, v / 2, v / 2, v / 2, v / 2, 0], v)
+        for bad in ([float("nan")], []):
+            with self.assertRaises(MeasureError):
+                rtmeas.code_from_bits(bad, v)
+        with self.assertRaises(MeasureError):
+            rtmeas.code_from_bits([v], 0.0)
+
+
+class ReadWrdataComplex(unittest.TestCase):
+    def test_reads_and_rejects(self):
+        with tempfile.TemporaryDirectory() as d:
+            p = os.path.join(d, "ac.txt")
+            with open(p, "w") as f:
+                for k in range(6):
+                    f.write("%g %g %g\n" % (2e9 + k * 1e7, 1.0 + k, -k))
+            fr, (re_, im) = rtmeas.read_wrdata_complex(p)
+            self.assertEqual(len(fr), 6)
+            self.assertEqual(re_[2], 3.0)
+            self.assertEqual(im[2], -2.0)
+            with open(p, "w") as f:
+                f.write("2e9 1 0 5\n" * 6)
+            with self.assertRaises(MeasureError):
+                rtmeas.read_wrdata_complex(p)
+            with self.assertRaises(MeasureError):
+                rtmeas.read_wrdata_complex(os.path.join(d, "none.txt"))
+
+
+class ToneFit(unittest.TestCase):
+    def test_coarse_record_not_read_low(self):
+        h = 25e-12
+        t = np.arange(0, 20e-9, h)
+        for f in (1.98e9, 2.28e9):
+            v = 1.8 + 0.2 * np.sin(2 * math.pi * f * t) + 0.03 * np.cos(4 * math.pi * f * t)
+            c = rtmeas.tone_fit(t, v, f, 4e-9, 12e-9)
+            self.assertAlmostEqual(abs(c), 0.2, delta=2e-5)        # interpolation reads ~1% low
+            self.assertAlmostEqual(np.angle(c), -math.pi / 2, delta=1e-3)
+            self.assertLess(abs(rtmeas.tone(t, v, f, 4e-9, 12e-9)), 0.1985)
+            c2 = rtmeas.tone_fit(t, -v, f, 4e-9, 12e-9)
+            self.assertAlmostEqual(np.angle(c2), math.pi / 2, delta=1e-3)
+        # a record with uneven steps (a clock edge's short steps among them)
+        t2 = np.sort(np.concatenate([t, np.arange(6e-9, 6.3e-9, 1e-12)]))
+        t2 = t2[np.concatenate([[True], np.diff(t2) > 1e-13])]
+        v2 = 0.1 * np.cos(2 * math.pi * 2.14e9 * t2)
+        self.assertAlmostEqual(rtmeas.tone_fit(t2, v2, 2.14e9, 4e-9, 12e-9).real, 0.1, delta=1e-5)
+
+    def test_refused(self):
+        t = np.arange(0, 20e-9, 25e-12)
+        v = np.sin(2 * math.pi * 2.14e9 * t)
+        with self.assertRaises(MeasureError):
+            rtmeas.tone_fit(t, v, 2.14e9, 15e-9, 25e-9)
+        with self.assertRaises(MeasureError):
+            rtmeas.tone_fit(t[::3], v[::3], 2.14e9, 4e-9, 12e-9)   # a step over 1/8 period
+
+
+class ReadNamed(unittest.TestCase):
+    def test_reads_and_rejects(self):
+        with tempfile.TemporaryDirectory() as d:
+            p = os.path.join(d, "n.txt")
+            with open(p, "w") as f:
+                f.write("a = 1.5\nt_sw = -2.25e-09\n")
+            self.assertEqual(rtmeas.read_named(p, ["a", "t_sw"]), {"a": 1.5, "t_sw": -2.25e-09})
+            for text in ("a = 1.5\n", "a = 1.5\na = 2\nt_sw = 1\n", "a = x\nt_sw = 1\n",
+                         "a 1.5\nt_sw = 1\n", "a = nan\nt_sw = 1\n"):
+                with open(p, "w") as f:
+                    f.write(text)
+                with self.assertRaises(MeasureError, msg=repr(text)):
+                    rtmeas.read_named(p, ["a", "t_sw"])
+            with self.assertRaises(MeasureError):
+                rtmeas.read_named(os.path.join(d, "none.txt"), ["a"])
+
+
 if __name__ == "__main__":
     unittest.main()
 

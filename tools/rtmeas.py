@@ -1,9 +1,17 @@
 """rtmeas: the measurements reactancetrim's benches make on ngspice waveforms.
 
 - read_wrdata(path, nvec): the columns of an ngspice `wrdata` file (time, value pairs per vector)
+- read_wrdata_complex(path): the frequency, real and imaginary parts of one complex vector that
+  an ngspice `wrdata` of an .ac wrote (three columns)
+- read_named(path, names): the values of a small file of `name = value` lines (ngspice's print
+  >> file), each name once, every one of names present
 - read_numbers(path, n): the n numbers of a small file a deck writes with `echo ... > file`
 - tone(t, v, f, t0, t1): complex amplitude (peak) of the tone at f in [t0, t1], by a single-bin
   DFT over a whole number of its periods (the window is shortened to fit)
+- tone_fit(t, v, f, t0, t1): the same complex amplitude by a least-squares fit of the tone (with
+  DC and its second and third harmonics) to the record's own points over whole periods: no
+  interpolation, so a record of 18.7 points a period is not read low (linear interpolation
+  reads it low by about (pi f h)^2 / 3, 0.9% at 25 ps and 2.14 GHz, more at higher tones)
 - resonance(freqs, amps): the peak frequency of a parallel resonator's response from samples of
   its amplitude: for |Z| = R / sqrt(1 + Q^2 (f/f0 - f0/f)^2), y = f^2 / |Z|^2 is a quadratic in
   x = f^2 whose constant and square terms give f0^4 (a least-squares fit)
@@ -15,6 +23,15 @@
   product, in dBc of its fundamental current (the worse side)
 - settle_time(t, v, target, band): the time after which v stays within band of target to the
   record's end (its first sample's time if it never leaves); refused if the record ends outside
+- prewarp(f, h), unwarp(f, h): the trapezoidal rule at a fixed step h answers a tone f as the
+  continuous circuit answers at unwarp(f, h) = tan(pi f h) / (pi h); prewarp is its inverse,
+  atan(pi f h) / (pi h), the tone that shows the continuous circuit at f
+- seen_frequency(t, f, t0, t1): the frequency at which the continuous circuit answers a tone f
+  integrated on the record's own steps in [t0, t1] (unwarp of each step, weighted by its length)
+- peak_of_samples(freqs, mags): the largest of finely spaced magnitudes (an .ac sweep), refined by
+  a parabola through it and its neighbours
+- code_from_bits(volts, vdd): a code read bit by bit (most significant first), each bit 0 below
+  20% of vdd and 1 above 80%; a bit between is refused
 
 Every function raises MeasureError on input it cannot judge; nothing returns a default.
 """
@@ -42,6 +59,34 @@ def read_numbers(path, n):
         raise MeasureError("%s: not numbers: %r" % (path, words))
     if not all(math.isfinite(v) for v in vals):
         raise MeasureError("%s: non-finite numbers: %r" % (path, words))
+    return vals
+
+
+def read_named(path, names):
+    """{name: value} of a file of `name = value` lines: each of names exactly once, finite."""
+    try:
+        with open(path) as f:
+            lines = [l.strip() for l in f if l.strip()]
+    except OSError as e:
+        raise MeasureError("cannot read %s: %s" % (path, e))
+    vals = {}
+    for n, line in enumerate(lines, 1):
+        w = line.split("=")
+        if len(w) != 2 or not w[0].strip():
+            raise MeasureError("%s line %d: not a name = value line: %r" % (path, n, line))
+        k = w[0].strip()
+        if k in vals:
+            raise MeasureError("%s: %s given twice" % (path, k))
+        try:
+            v = float(w[1])
+        except ValueError:
+            raise MeasureError("%s line %d: %s is not a number: %r" % (path, n, k, w[1].strip()))
+        if not math.isfinite(v):
+            raise MeasureError("%s: %s is not finite" % (path, k))
+        vals[k] = v
+    miss = [k for k in names if k not in vals]
+    if miss:
+        raise MeasureError("%s: no %s" % (path, ", ".join(miss)))
     return vals
 
 
@@ -73,6 +118,34 @@ def read_wrdata(path, nvec):
         if not np.allclose(a[:, 2 * k], t, rtol=0, atol=1e-18):
             raise MeasureError("%s: vector %d has another time axis" % (path, k + 1))
     return t, [a[:, 2 * k + 1] for k in range(nvec)]
+
+
+def read_wrdata_complex(path):
+    """Read an ngspice wrdata file of one complex vector (.ac); return (f, (re, im)), f rising."""
+    try:
+        with open(path) as f:
+            lines = f.readlines()
+    except OSError as e:
+        raise MeasureError("cannot read %s: %s" % (path, e))
+    rows = []
+    for n, line in enumerate(lines, 1):
+        s = line.split()
+        if not s:
+            continue
+        if len(s) != 3:
+            raise MeasureError("%s line %d: %d columns, expected 3" % (path, n, len(s)))
+        try:
+            rows.append([float(x) for x in s])
+        except ValueError:
+            raise MeasureError("%s line %d: not a number: %s" % (path, n, line.strip()))
+    if len(rows) < 5:
+        raise MeasureError("%s: %d rows, too few to measure" % (path, len(rows)))
+    a = np.array(rows)
+    if not np.all(np.isfinite(a)):
+        raise MeasureError("%s: a value is not finite" % path)
+    if not np.all(np.diff(a[:, 0]) > 0):
+        raise MeasureError("%s: frequency does not increase" % path)
+    return a[:, 0], (a[:, 1], a[:, 2])
 
 
 def _window(t, t0, t1, f):
@@ -119,6 +192,23 @@ def tone(t, v, f, t0, t1):
     t, v = _check(t, v)
     a, b = _window(t, t0, t1, f)
     return _dft(t, v, f, a, b, f)
+
+
+def tone_fit(t, v, f, t0, t1):
+    """Complex peak amplitude (a - j b for a cos + b sin) of the tone at f, fitted by least squares
+    with DC and the 2nd and 3rd harmonics to the record's points over whole periods in [t0, t1]."""
+    t, v = _check(t, v)
+    a, b = _window(t, t0, t1, f)
+    m = (t >= a - 1e-15) & (t <= b + 1e-15)
+    tw, vw = t[m], v[m]
+    if tw.size < 16 or np.max(np.diff(tw)) * f > 1.0 / 8:
+        raise MeasureError("record too coarse for %g Hz (a step over 1/8 of a period)" % f)
+    w = 2 * math.pi * f * tw
+    cols = [np.ones_like(tw)]
+    for n in (1, 2, 3):
+        cols += [np.cos(n * w), np.sin(n * w)]
+    x, *_ = np.linalg.lstsq(np.stack(cols, axis=1), vw, rcond=None)
+    return complex(x[1], -x[2])
 
 
 def resonance(freqs, amps):
@@ -245,3 +335,89 @@ def settle_time(t, v, target, band):
                            % (abs(v[-1] - target), band))
     idx = np.nonzero(out)[0]
     return float(t[0] if len(idx) == 0 else t[idx[-1] + 1])
+
+
+def _warp_arg(f, h):
+    if not (math.isfinite(f) and math.isfinite(h)) or f <= 0 or h <= 0:
+        raise MeasureError("frequency %r and step %r must be positive" % (f, h))
+    return math.pi * f * h
+
+
+def unwarp(f, h):
+    """The frequency at which the continuous circuit answers as the trapezoidal rule's discrete
+    circuit, at a fixed step h, answers a tone f: tan(pi f h) / (pi h)."""
+    x = _warp_arg(f, h)
+    if x >= 0.5 * math.pi:
+        raise MeasureError("%g Hz lies beyond the step's Nyquist frequency (step %g s)" % (f, h))
+    return math.tan(x) / (math.pi * h)
+
+
+def prewarp(f, h):
+    """The tone that, integrated trapezoidally at a fixed step h, shows the continuous circuit at f:
+    atan(pi f h) / (pi h), the inverse of unwarp."""
+    return math.atan(_warp_arg(f, h)) / (math.pi * h)
+
+
+def seen_frequency(t, f, t0, t1):
+    """Where the continuous circuit answers a tone f integrated on the record's own time steps in
+    [t0, t1]: the mean of unwarp(f, step) over the steps, each weighted by its length."""
+    t = np.asarray(t, float)
+    if not (np.isfinite(t0) and np.isfinite(t1)) or t1 <= t0:
+        raise MeasureError("empty window %g..%g" % (t0, t1))
+    if t0 < t[0] - 1e-15 or t1 > t[-1] + 1e-15:
+        raise MeasureError("window %g..%g outside the record %g..%g" % (t0, t1, t[0], t[-1]))
+    m = (t >= t0) & (t <= t1)
+    if np.count_nonzero(m) < 16:
+        raise MeasureError("window %g..%g holds %d points, too few" % (t0, t1, np.count_nonzero(m)))
+    dt = np.diff(t[m])
+    if not np.all(dt > 0):
+        raise MeasureError("time does not increase in %g..%g" % (t0, t1))
+    seen = np.array([unwarp(f, h) for h in dt])
+    return float(np.sum(seen * dt) / np.sum(dt))
+
+
+def peak_of_samples(freqs, mags):
+    """The peak of finely spaced magnitude samples (at least 5, equally spaced, sorted or not): the
+    largest, refined by a parabola through it and its two neighbours; refused at the sweep's ends."""
+    f = np.asarray(freqs, float)
+    a = np.asarray(mags, float)
+    if f.shape != a.shape or f.size < 5:
+        raise MeasureError("need at least 5 (frequency, magnitude) pairs")
+    if np.any(~np.isfinite(f)) or np.any(~np.isfinite(a)) or np.any(a <= 0) or np.any(f <= 0):
+        raise MeasureError("frequencies and magnitudes must be finite and positive")
+    order = np.argsort(f)
+    f, a = f[order], a[order]
+    df = np.diff(f)
+    if np.any(df <= 0) or not np.allclose(df, df[0], rtol=1e-6):
+        raise MeasureError("the frequencies are not equally spaced")
+    k = int(np.argmax(a))
+    if k == 0 or k == f.size - 1:
+        raise MeasureError("the largest magnitude lies at the end of the sweep (%g Hz)" % f[k])
+    y0, y1, y2 = a[k - 1], a[k], a[k + 1]
+    den = y0 - 2 * y1 + y2
+    if den >= 0:
+        raise MeasureError("no peak at %g Hz" % f[k])
+    return float(f[k] + 0.5 * (y0 - y2) / den * df[0])
+
+
+def code_from_bits(volts, vdd):
+    """The code of bit voltages, most significant first: each bit 0 at or below 20% of vdd, 1 at
+    or above 80%; a bit between (unknown, switching, a weak driver) is refused."""
+    if not (math.isfinite(vdd) and vdd > 0):
+        raise MeasureError("supply %r is not a positive number" % vdd)
+    if len(volts) < 1:
+        raise MeasureError("no bits")
+    code = 0
+    for i, v in enumerate(volts):
+        if not math.isfinite(v):
+            raise MeasureError("bit %d of %d is not a number (%r)" % (len(volts) - 1 - i, len(volts), v))
+        r = v / vdd
+        if r <= 0.2:
+            bit = 0
+        elif r >= 0.8:
+            bit = 1
+        else:
+            raise MeasureError("bit %d of %d at %.3f V, %.0f%% of %.3f V: neither 0 nor 1"
+                               % (len(volts) - 1 - i, len(volts), v, 100 * r, vdd))
+        code = 2 * code + bit
+    return code
