@@ -5,8 +5,8 @@
 * and RST_N low; RST_N (through a kit buffer) is released at t_rel; the 20 MHz clock from a 50
 * ohm source through a kit buffer; the tone from a 50 ohm source, RFOUT into 50 ohm. Each tone is
 * pre-warped for the trapezoidal rule (the product's frame): the search sees the tank as it is.
-* The logic's reset codes reach the bank and the fine DAC at once (its outputs are 0 at the
-* operating point): VB settles from the step from code 0 to the reset code 32 before the release.
+* The operating point is solved with the logic's ports at their reset levels (the co-simulation's
+* outputs are 0 there), so VB starts at the reset code's level; vb_pre_drift_mv shows it settled.
 * Power-up from zero supplies is the startup bench's (the datasheet sets the release at least
 * 1.7 us after the supplies).
 * After DONE (bypass open, final code held by the logic) the same transient, with no rebuilt
@@ -39,10 +39,11 @@ let tmax = trel + tlimit
 stop when v(tmr) > $&tv7
 tran $&hstep $&tmax 0 $&hstep
 rusage time tranpoints traniter
-* VB settled before the release: its move over the last 100 ns (means over 30 carrier periods)
+* VB settled before the release: its move over the second half of the time before it (means over
+* 30 carrier periods ending at t_rel / 2 and at t_rel)
 let t_r1 = trel - 30/f0v
-let t_r0 = t_r1 - 100n
-let t_r2 = trel - 100n
+let t_r2 = trel/2
+let t_r0 = t_r2 - 30/f0v
 meas tran vb_r0 avg v(xmac.xcore.vb) from=$&t_r0 to=$&t_r2
 meas tran vb_r1 avg v(xmac.xcore.vb) from=$&t_r1 to=$&trel
 let vb_pre_drift_mv = abs(vb_r1 - vb_r0)*1e3
@@ -76,7 +77,8 @@ meas tran bypl find v(xmac.bypl) at=$&t_end
 meas tran smpl find v(xmac.smpl) at=$&t_end
 meas tran latch find v(xmac.latch) at=$&t_end
 meas tran vdone find v(done) at=$&t_end
-* the operating point the transient began from, against which the .ac's deck checks its own
+* the operating point the transient began from (the reset levels), against which the .ac's deck
+* checks its own
 let vb_op = v(xmac.xcore.vb)[0]
 let i33_op = i(v33)[0]
 print vdd18v > cal_codes.txt

@@ -9,7 +9,7 @@ deck, so the same circuit and the same mismatch draw, with the logic's co-simula
 taken out (a co-simulation cannot be run twice in one ngspice run, and a second analysis after
 the transient voids it) and the bridges' 17 outputs held by DC sources at the levels the logic
 ended at (DONE at 0: the bench's timer reads it). The .ac deck first solves the operating point
-with every logic output at 0, as the transient began, and refuses a difference from the
+at the logic's reset levels, as the transient began, and refuses a difference from the
 transient's (another circuit or draw); then T's impedance from a 1 A AC probe at the final levels.
 With a folder as the only argument it reads that folder's files and prints the figures alone.
 
@@ -21,8 +21,8 @@ Files read (written by the decks):
     cal_codes.txt       `name = value` lines: VDD18, the logic's levels 1 ns before the steps
                         (the bank's and the fine code's bits, CAL_FAIL, BYPL, SMPL, LATCH,
                         DONE), and VB and VDD33's current at the transient's operating point
-    cal_ac_op.txt       `name = value` lines: the .ac deck's VB and VDD33 current with every
-                        logic output at 0
+    cal_ac_op.txt       `name = value` lines: the .ac deck's VB and VDD33 current at the
+                        logic's reset levels
     cal_ac.txt          wrdata of the .ac at the final codes: T's impedance (1 A probe)
 
 The transient integrates trapezoidally, and a tone applied at fs shows the continuous circuit at
@@ -52,7 +52,7 @@ steps. Prints
 
     ac_same_op_uv  the .ac deck's VB against the transient's at the same levels, in uV
 and the transient's own: done_ns, power_mw, ct_guard_mv, ct_drift_mv, t_sweep_ns,
-vb_pre_drift_mv (VB's move over the 100 ns before the release).
+vb_pre_drift_mv (VB's move over the second half of the time before the release).
 
 Exits non-zero, printing why, when a simulation fails or any input is missing or cannot be
 measured.
@@ -85,13 +85,15 @@ BRIDGE_OUT = ["lk5", "lk4", "lk3", "lk2", "lk1", "lk0", "lf5", "lf4", "lf3", "lf
               "lbyp", "lsmp", "llat", "ldone", "lfail"]
 LEVEL_OF = dict(zip(BRIDGE_OUT, ["k5", "k4", "k3", "k2", "k1", "k0", "f5", "f4", "f3", "f2", "f1",
                                  "f0", "bypl", "smpl", "latch", None, "vfail"]))
+RESET_HIGH = ("lk5", "lf5", "lbyp")   # the logic's reset outputs: bank 32, fine 32, bypass on
 ERROR_RE = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation\(s\) aborted|"
                       r"interrupted due to error|Timestep too small|no such command|Warning: mismatched|"
                       r"^Undefined parameter|Unable to open input file|Too (few|many) parameters|"
                       r"can not be reused|failed!", re.M)
 AC_CONTROL = """.control
 set num_threads=1
-* the operating point the transient began from: every logic output at 0
+* the operating point the transient began from: the logic's reset levels
+@RESET@
 op
 let vb_op = v(xmac.xcore.vb)
 let i33_op = i(v33)
@@ -251,7 +253,8 @@ def ac_deck(tran_deck, levels, vdd, f0):
         lev = 0.0 if LEVEL_OF[n] is None else levels[LEVEL_OF[n]] * vdd
         alters.append("alter vl%s dc = %.6g" % (n, lev))
     fixture.append("IPR 0 xmac.xcore.t dc 0 ac 0")
-    ctl = AC_CONTROL.replace("@ALTERS@", "\n".join(alters)).replace("@FA@", "%.9g" % (f0 * (1 + SPACING * STEPS[0]))) \
+    reset = ["alter vl%s dc = %.6g" % (n, vdd if n in RESET_HIGH else 0.0) for n in BRIDGE_OUT]
+    ctl = AC_CONTROL.replace("@RESET@", "\n".join(reset)).replace("@ALTERS@", "\n".join(alters)).replace("@FA@", "%.9g" % (f0 * (1 + SPACING * STEPS[0]))) \
         .replace("@FZ@", "%.9g" % (f0 * (1 + SPACING * STEPS[-1])))
     return tran_deck[:i + 1] + "\n".join(fixture) + "\n" + ctl
 

@@ -1,7 +1,8 @@
 * whole_run: the stimulus of the whole macro calibrating itself, shared by benches/cal.sp and the
 * model's whole run (model/decks/whole.sp). The deck defines f0 (the carrier) before including it.
-* Start: the DC operating point with both supplies up and RST_N low; RST_N released at t_rel.
-.param t_rel = 500n
+* Start: the DC operating point with both supplies up, RST_N low and the logic's outputs at their
+* reset levels; RST_N released at t_rel.
+.param t_rel = 100n
 .param t_lead = 80n
 .param t_seg = 16n
 .param t_limit = 2400n
@@ -82,6 +83,14 @@ XMAC rfin rfout vdd18 vdd33 0 clk rstn done calfail reactancetrim
 .nodeset v(xmac.xcore.xdac.sq)={vdd-0.65} v(xmac.xcore.xdac.tq)={vdd+0.44}
 .nodeset v(xmac.xcore.xdac.sb)={vdd-0.65} v(xmac.xcore.xdac.t63)={vdd+0.44}
 .nodeset v(xmac.xcore.xcmp.q)=0 v(xmac.xcore.xcmp.qb)={vdd}
+* ---- start at the reset code: the operating point is solved with the logic's 15 ports (the kit
+* buffers' outputs) held at the levels the logic drives in reset (bank 32, fine 32, bypass on,
+* SMPL and LATCH low); at t = 0 the co-simulation's reset outputs reach the buffers' inputs and
+* the hold ends, so the fine DAC and VB start settled at code 32 (not at 0: the bridges' level in
+* the operating point)
+.ic v(xmac.k5)={vdd} v(xmac.k4)=0 v(xmac.k3)=0 v(xmac.k2)=0 v(xmac.k1)=0 v(xmac.k0)=0
+.ic v(xmac.f5)={vdd} v(xmac.f4)=0 v(xmac.f3)=0 v(xmac.f2)=0 v(xmac.f1)=0 v(xmac.f0)=0
+.ic v(xmac.bypl)={vdd} v(xmac.smpl)=0 v(xmac.latch)=0
 * ---- for the control blocks
 .csparam trel = {t_rel}
 .csparam tlead = {t_lead}

@@ -253,6 +253,12 @@ class Decks(unittest.TestCase):
         self.assertIn("alter vllf0 dc = 1.8", out)
         self.assertIn("alter vlldone dc = 0", out)      # DONE held low
         self.assertIn("alter vllfail dc = 1.8", out)
+        # first the reset levels (bank 32, fine 32, bypass on), then the final ones
+        reset, final = out.split("\nop\n")[0], out.split("\nop\n")[1]
+        self.assertIn("alter vllk5 dc = 1.8", reset)
+        self.assertIn("alter vllbyp dc = 1.8", reset)
+        self.assertIn("alter vllk4 dc = 0", reset)
+        self.assertIn("alter vllk4 dc = 1.8", final)
         self.assertIn("ac lin 61 1.9795e+09 2.3005e+09", out)
         with self.assertRaises(self.cp.BenchError):
             self.cp.ac_deck("* no control\n", lv, 1.8, 2.14e9)

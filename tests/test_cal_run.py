@@ -34,3 +34,25 @@ class Summary(unittest.TestCase):
         lines, failed = cal_run.summary({"done_ns": 1800.0, "cal_fail": 0}, [])
         self.assertIsNone(failed)
         self.assertIn("peak:          no value", "\n".join(lines))
+
+
+class CommandFigures(unittest.TestCase):
+    def test_reads_and_rejects(self):
+        import tempfile
+        with tempfile.TemporaryDirectory() as d:
+            with self.assertRaises(cal_run.RunError):
+                cal_run.read_command_figures(d)              # no command.log
+            p = os.path.join(d, "command.log")
+            with open(p, "w") as f:
+                f.write("# step 2.1 GHz: |v(T)| = 0.2 V\npeak_ghz = 2.14102\nbank_final = 18\n"
+                        "Total analysis time (seconds) = 60\n")
+            figs = cal_run.read_command_figures(d)
+            self.assertEqual(figs, {"peak_ghz": 2.14102, "bank_final": 18.0})
+            with open(p, "a") as f:
+                f.write("fine_final = x\n")
+            with self.assertRaises(cal_run.RunError):
+                cal_run.read_command_figures(d)
+            with open(p, "w") as f:
+                f.write("cal_post: error: no DONE\n")
+            with self.assertRaises(cal_run.RunError):
+                cal_run.read_command_figures(d)

@@ -6,8 +6,9 @@ For each locked corner (tt, ss_cold, ff_hot), in parallel: the msb_freq bench fi
 peaks at bank codes 31 and 32 (bypasses on, fine code 32) and their mean, f_msb; then the cal
 bench runs with its carrier there (`signoff sim ... cal --corner C --samples 0 --at f0=F`). It
 writes doc/cal_msb.md: per corner the two peaks, the carrier, the final codes, DONE's time, the
-calibrated peak and its error against the carrier, and whether that error is within 2% (the
-specification's limit for the calibrated peak), with the commands that made them. A run that
+calibrated peak (the product's frame) and its error against the carrier, whether that error is
+within 2% (the specification's limit for the calibrated peak), and the .ac peak at the final
+codes, with the commands that made them. A run that
 gives no value is written as such with the reason signoff printed, and the script then exits
 non-zero, after writing the table.
 
@@ -20,6 +21,7 @@ import subprocess
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from cal_run import read_command_figures  # noqa: E402
 from runfigs import RunError, read_run_figures, run_folder  # noqa: E402
 
 LIMIT_PCT = 2.0
@@ -64,8 +66,9 @@ def main(argv):
         text = p.communicate()[0]
         cmds.append(" ".join(cmd))
         try:
-            res[c] = need(read_run_figures(run_folder("build/cal_msb/%s/cal" % c, "cal", c)),
-                          ["bank_final", "fine_final", "done_ns", "cal_fail", "peak_ghz", "peak_err_pct"],
+            res[c] = need(read_command_figures(run_folder("build/cal_msb/%s/cal" % c, "cal", c)),
+                          ["bank_final", "fine_final", "done_ns", "cal_fail", "peak_ghz", "peak_err_pct",
+                           "peak_ac_ghz"],
                           "cal at %s" % c)
         except RunError as e:
             res[c] = "%s (%s)" % (e, text.strip().splitlines()[-1][:160] if text.strip() else "no output")
@@ -78,22 +81,22 @@ def main(argv):
                datetime.date.today().isoformat(), rev or "unknown", LIMIT_PCT),
            "", "Runs:", ""] + ["- `%s`" % c for c in cmds] + [
            "", "| corner | peak at 31 (GHz) | peak at 32 (GHz) | carrier (GHz) | bank | fine | DONE (ns) "
-           "| cal_fail | calibrated peak (GHz) | error (%) | within 2% |",
-           "|---|---|---|---|---|---|---|---|---|---|---|"]
+           "| cal_fail | calibrated peak (GHz) | error (%) | within 2% | .ac peak at the final codes (GHz) |",
+           "|---|---|---|---|---|---|---|---|---|---|---|---|"]
     bad = 0
     for c in corners:
         r = res.get(c)
         f = freq.get(c)
         fs = ["%.4f" % x for x in f] if f else ["", "", ""]
         if isinstance(r, list):
-            b, fi, dn, cf, pk, err = r
+            b, fi, dn, cf, pk, err, pac = r
             ok = abs(err) <= LIMIT_PCT and cf < 0.5
             bad += 0 if ok else 1
-            out.append("| %s | %s | %d | %d | %.1f | %d | %.5f | %+.3f | %s |" % (
-                c, " | ".join(fs), b, fi, dn, cf, pk, err, "yes" if ok else "no"))
+            out.append("| %s | %s | %d | %d | %.1f | %d | %.5f | %+.3f | %s | %.5f |" % (
+                c, " | ".join(fs), b, fi, dn, cf, pk, err, "yes" if ok else "no", pac))
         else:
             bad += 1
-            out.append("| %s | %s | no value: %s |  |  |  |  |  |  |" % (c, " | ".join(fs), (r or "not run").replace("|", "/")))
+            out.append("| %s | %s | no value: %s |  |  |  |  |  |  |  |" % (c, " | ".join(fs), (r or "not run").replace("|", "/")))
     with open(a.out, "w") as fh:
         fh.write("\n".join(out) + "\n")
     print("cal_msb: wrote %s (%d corners missed or gave no value)" % (a.out, bad))

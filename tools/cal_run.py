@@ -4,8 +4,9 @@ corner (the cal bench through signoff sim), with a short summary a designer read
 
 While the transient runs it prints a line each minute (the time spent). Then it prints the final
 bank state and fine code, DONE's time from reset, the calibrated peak and its error against the
-carrier, the gain, the power, the guard of the taps, and each row the run judged, met or missed,
-as signoff printed it (on the schematic or extracted). It exits non-zero only when the
+carrier (the product's frame), the .ac peak at the final codes, the gain, the power, the guard of
+the taps, and each row the run judged, met or missed, as signoff printed it (on the schematic or
+extracted). It exits non-zero only when the
 calibration itself failed: no DONE, CAL_FAIL raised, or a simulation error (no figures); a missed
 row is printed, and `make check` is what gates.
 
@@ -19,10 +20,32 @@ import threading
 import time
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from runfigs import RunError, read_run_figures, run_folder  # noqa: E402
+from runfigs import LINE, RunError, run_folder  # noqa: E402
 
 CONFIG = "signoff/reactancetrim.toml"
 F0_GHZ = 2.14
+
+
+def read_command_figures(folder):
+    """Every `name = number` line of a command bench's run folder (its command.log, later lines
+    winning); RunError when the folder or its log is missing, holds no figure, or a figure's value
+    is not a number."""
+    path = os.path.join(folder, "command.log")
+    if not os.path.isfile(path):
+        raise RunError("no command.log in %s" % folder)
+    figs = {}
+    with open(path, errors="replace") as f:
+        for line in f:
+            m = LINE.match(line)
+            if not m:
+                continue
+            try:
+                figs[m.group(1)] = float(m.group(2))
+            except ValueError:
+                raise RunError("%s: %s = %r is not a number" % (path, m.group(1), m.group(2)))
+    if not figs:
+        raise RunError("no figure in %s" % path)
+    return figs
 
 
 def summary(figs, rows):
@@ -46,6 +69,7 @@ def summary(figs, rows):
                                                                      100 * (g("peak_ghz") / F0_GHZ - 1), F0_GHZ))
     else:
         out.append("peak:          no value")
+    out.append(".ac peak:      %s at the final codes (DR4)" % fmt("peak_ac_ghz", " GHz", "%.4f"))
     out.append("gain:          %s" % fmt("gain_db", " dB", "%.2f"))
     out.append("power:         %s" % fmt("power_mw", " mW", "%.2f"))
     out.append("taps vs VB:    %s at the end of calibration" % fmt("ct_guard_mv", " mV", "%.2f"))
@@ -61,7 +85,7 @@ def main(argv):
     a = ap.parse_args(argv)
     cmd = ["signoff", "sim", CONFIG, "cal", "--corner", a.corner, "--samples", "0", "--out", a.out]
     print("cal: %s" % " ".join(cmd), flush=True)
-    print("cal: the transient takes about 20 minutes on one core; a line each minute", flush=True)
+    print("cal: the transient and the .ac take about @MIN@ minutes on one free core; a line each minute", flush=True)
     t0 = time.time()
     try:
         p = subprocess.Popen(cmd, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
@@ -78,7 +102,7 @@ def main(argv):
     done.set()
     rows = [ln[4:] for ln in text.splitlines() if ln.startswith("row ")]
     try:
-        figs = read_run_figures(run_folder(a.out, "cal", a.corner))
+        figs = read_command_figures(run_folder(a.out, "cal", a.corner))
     except RunError as e:
         print(text.strip()[-2000:])
         print("cal: FAILED: simulation error: %s" % e)
