@@ -5,8 +5,9 @@
 * and RST_N low; RST_N (through a kit buffer) is released at t_rel; the 20 MHz clock from a 50
 * ohm source through a kit buffer; the tone from a 50 ohm source, RFOUT into 50 ohm. Each tone is
 * pre-warped for the trapezoidal rule (the product's frame): the search sees the tank as it is.
-* The operating point is solved with the logic's ports at their reset levels (the co-simulation's
-* outputs are 0 there), so VB starts at the reset code's level; vb_pre_drift_mv shows it settled.
+* The logic's reset codes reach the bank and the fine DAC at once (its outputs are 0 at the
+* operating point): VB settles from the step from code 0 to the reset code 32 before the release
+* (vb_pre_drift_mv).
 * Power-up from zero supplies is the startup bench's (the datasheet sets the release at least
 * 1.7 us after the supplies).
 * After DONE (bypass open, final code held by the logic) the same transient, with no rebuilt
@@ -77,8 +78,8 @@ meas tran bypl find v(xmac.bypl) at=$&t_end
 meas tran smpl find v(xmac.smpl) at=$&t_end
 meas tran latch find v(xmac.latch) at=$&t_end
 meas tran vdone find v(done) at=$&t_end
-* the operating point the transient began from (the reset levels), against which the .ac's deck
-* checks its own
+* the operating point the transient began from (every logic output at 0), against which the
+* .ac's deck checks its own
 let vb_op = v(xmac.xcore.vb)[0]
 let i33_op = i(v33)[0]
 print vdd18v > cal_codes.txt

@@ -9,7 +9,7 @@ deck, so the same circuit and the same mismatch draw, with the logic's co-simula
 taken out (a co-simulation cannot be run twice in one ngspice run, and a second analysis after
 the transient voids it) and the bridges' 17 outputs held by DC sources at the levels the logic
 ended at (DONE at 0: the bench's timer reads it). The .ac deck first solves the operating point
-at the logic's reset levels, as the transient began, and refuses a difference from the
+with every logic output at 0, as the transient began, and refuses a difference from the
 transient's (another circuit or draw); then T's impedance from a 1 A AC probe at the final levels.
 With a folder as the only argument it reads that folder's files and prints the figures alone.
 
@@ -21,8 +21,8 @@ Files read (written by the decks):
     cal_codes.txt       `name = value` lines: VDD18, the logic's levels 1 ns before the steps
                         (the bank's and the fine code's bits, CAL_FAIL, BYPL, SMPL, LATCH,
                         DONE), and VB and VDD33's current at the transient's operating point
-    cal_ac_op.txt       `name = value` lines: the .ac deck's VB and VDD33 current at the
-                        logic's reset levels
+    cal_ac_op.txt       `name = value` lines: the .ac deck's VB and VDD33 current with every
+                        logic output at 0, VB and the taps at the final levels
     cal_ac.txt          wrdata of the .ac at the final codes: T's impedance (1 A probe)
 
 The transient integrates trapezoidally, and a tone applied at fs shows the continuous circuit at
@@ -51,6 +51,8 @@ steps. Prints
     peak_vs_ac_pct   peak_ghz against peak_ac_ghz, in %
 
     ac_same_op_uv  the .ac deck's VB against the transient's at the same levels, in uV
+    ac_ct_gap_mv   the largest gap between a tap and VB in the .ac's operating point (bypass
+                   open: the taps' DC there is set by leakage, not held as in the transient)
 and the transient's own: done_ns, power_mw, ct_guard_mv, ct_drift_mv, t_sweep_ns,
 vb_pre_drift_mv (VB's move over the second half of the time before the release).
 
@@ -85,15 +87,14 @@ BRIDGE_OUT = ["lk5", "lk4", "lk3", "lk2", "lk1", "lk0", "lf5", "lf4", "lf3", "lf
               "lbyp", "lsmp", "llat", "ldone", "lfail"]
 LEVEL_OF = dict(zip(BRIDGE_OUT, ["k5", "k4", "k3", "k2", "k1", "k0", "f5", "f4", "f3", "f2", "f1",
                                  "f0", "bypl", "smpl", "latch", None, "vfail"]))
-RESET_HIGH = ("lk5", "lf5", "lbyp")   # the logic's reset outputs: bank 32, fine 32, bypass on
 ERROR_RE = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation\(s\) aborted|"
                       r"interrupted due to error|Timestep too small|no such command|Warning: mismatched|"
                       r"^Undefined parameter|Unable to open input file|Too (few|many) parameters|"
                       r"can not be reused|failed!", re.M)
 AC_CONTROL = """.control
 set num_threads=1
-* the operating point the transient began from: the logic's reset levels
-@RESET@
+* the operating point the transient began from: every logic output at 0
+@START@
 op
 let vb_op = v(xmac.xcore.vb)
 let i33_op = i(v33)
@@ -103,6 +104,16 @@ print i33_op >> cal_ac_op.txt
 @ALTERS@
 alter @ipr[acmag] = 1
 op
+let vb_fin = v(xmac.xcore.vb)
+let ct1_fin = v(xmac.xcore.ct1)
+let ct2_fin = v(xmac.xcore.ct2)
+let ct3_fin = v(xmac.xcore.ct3)
+let ct4_fin = v(xmac.xcore.ct4)
+print vb_fin >> cal_ac_op.txt
+print ct1_fin >> cal_ac_op.txt
+print ct2_fin >> cal_ac_op.txt
+print ct3_fin >> cal_ac_op.txt
+print ct4_fin >> cal_ac_op.txt
 ac lin 61 @FA@ @FZ@
 wrdata cal_ac.txt v(xmac.xcore.t)
 .endc
@@ -136,7 +147,8 @@ def read_ac(path, f0):
     f, (zr, zi) = rtmeas.read_wrdata_complex(path)
     if len(f) < AC_POINTS_MIN:
         raise rtmeas.MeasureError("%s: %d points, expected at least %d" % (path, len(f), AC_POINTS_MIN))
-    if not (f[0] <= f0 * (1 + SPACING * STEPS[0]) * (1 + 1e-9) and f[-1] >= f0 * (1 + SPACING * STEPS[-1]) * (1 - 1e-9)):
+    lo, hi = f0 * (1 + SPACING * STEPS[0]), f0 * (1 + SPACING * STEPS[-1])
+    if not (f[0] <= lo * (1 + 1e-9) and f[-1] >= hi * (1 - 1e-9)):
         raise rtmeas.MeasureError("%s: the sweep %g to %g Hz does not span the steps" % (path, f[0], f[-1]))
     return f, [math.hypot(a, b) for a, b in zip(zr, zi)]
 
@@ -182,7 +194,9 @@ def analyse(d):
     want = [f0 * (1 + SPACING * k) for k in STEPS]
     peak_ac_fit = rtmeas.resonance(want, [float(rtmeas.np.interp(w, fa, za)) for w in want])
     ops = rtmeas.read_named(os.path.join(d, "cal_codes.txt"), ["vb_op", "i33_op"])
-    ac_op = rtmeas.read_named(os.path.join(d, "cal_ac_op.txt"), ["vb_op", "i33_op"])
+    ac_op = rtmeas.read_named(os.path.join(d, "cal_ac_op.txt"), ["vb_op", "i33_op", "vb_fin", "ct1_fin",
+                                                                "ct2_fin", "ct3_fin", "ct4_fin"])
+    ct_gap = max(abs(ac_op["ct%d_fin" % i] - ac_op["vb_fin"]) for i in range(1, 5))
     dvb = abs(ac_op["vb_op"] - ops["vb_op"])
     if dvb > SAME_OP_V or abs(ac_op["i33_op"] - ops["i33_op"]) > SAME_OP_A:
         raise rtmeas.MeasureError("the .ac deck's operating point (VB %.6f V, VDD33 %.4g A) is not the "
@@ -204,6 +218,7 @@ def analyse(d):
     out.append("peak_ac_fit_ghz = %.5f" % (peak_ac_fit / 1e9))
     out.append("peak_vs_ac_pct = %.3f" % (100 * (peak / peak_ac - 1)))
     out.append("ac_same_op_uv = %.2f" % (1e6 * dvb))
+    out.append("ac_ct_gap_mv = %.3f" % (1e3 * ct_gap))
     return out
 
 
@@ -253,9 +268,10 @@ def ac_deck(tran_deck, levels, vdd, f0):
         lev = 0.0 if LEVEL_OF[n] is None else levels[LEVEL_OF[n]] * vdd
         alters.append("alter vl%s dc = %.6g" % (n, lev))
     fixture.append("IPR 0 xmac.xcore.t dc 0 ac 0")
-    reset = ["alter vl%s dc = %.6g" % (n, vdd if n in RESET_HIGH else 0.0) for n in BRIDGE_OUT]
-    ctl = AC_CONTROL.replace("@RESET@", "\n".join(reset)).replace("@ALTERS@", "\n".join(alters)).replace("@FA@", "%.9g" % (f0 * (1 + SPACING * STEPS[0]))) \
-        .replace("@FZ@", "%.9g" % (f0 * (1 + SPACING * STEPS[-1])))
+    start = ["alter vl%s dc = 0" % n for n in BRIDGE_OUT]
+    ctl = (AC_CONTROL.replace("@START@", "\n".join(start)).replace("@ALTERS@", "\n".join(alters))
+           .replace("@FA@", "%.9g" % (f0 * (1 + SPACING * STEPS[0])))
+           .replace("@FZ@", "%.9g" % (f0 * (1 + SPACING * STEPS[-1]))))
     return tran_deck[:i + 1] + "\n".join(fixture) + "\n" + ctl
 
 

@@ -1,12 +1,15 @@
 * whole_run: the stimulus of the whole macro calibrating itself, shared by benches/cal.sp and the
 * model's whole run (model/decks/whole.sp). The deck defines f0 (the carrier) before including it.
-* Start: the DC operating point with both supplies up, RST_N low and the logic's outputs at their
-* reset levels; RST_N released at t_rel.
-.param t_rel = 100n
-.param t_lead = 80n
+* Start: the DC operating point with both supplies up and RST_N low (the logic's outputs are 0
+* there); RST_N released at t_rel, once VB has settled from the step to the reset code 32.
+.param t_rel = 500n
+.param t_lead = 136n
 .param t_seg = 16n
 .param t_limit = 2400n
-* t_lead: DONE to the first frequency step (power is read 20 to 80 ns after DONE)
+* t_lead: DONE to the first frequency step; ct_guard is read 1 ns before it. 136 ns keeps the guard
+* and the steps as long after DONE as the fixed start of the steps did before (2450 ns, DONE at
+* 2313.9 ns at each corner); the taps still drift after the bypass opens (power is read 20 to 80
+* ns after DONE)
 * t_limit: the longest calibration waited for after the release (the specification's 2 us and
 * the logic's clocks after it)
 .param a_cal = 0.045
@@ -44,11 +47,12 @@ XBCK ck1 0 0 vdd18 vdd18 clk sky130_fd_sc_hd__buf_2
 VRS rs0 0 dc 0 pwl(0 0 {t_rel} 0 {t_rel+0.2n} {vdd})
 RRS rs0 rs1 50
 XBRS rs1 0 0 vdd18 vdd18 rstn sky130_fd_sc_hd__buf_2
-* ---- bench timer: TMR ramps at 10 V/us from DONE's rise (10 uA into 1 pF; 1 Tohm holds it at 0
-* in the operating point), so the frequency steps follow DONE wherever it comes; tv_k is its
-* voltage at the start of step k + 1
+* ---- bench timer: TMR ramps at 10 V/us once DONE is up (10 uA into 1 pF; nothing below 40% of
+* VDD18, all above 60%, so DONE's low level adds nothing; 1 Tohm holds it at 0 in the operating
+* point), so the frequency steps follow DONE wherever it comes; tv_k is its voltage at the start of
+* step k + 1
 .param k_tmr = 1e7
-BTMR 0 tmr I = 10u*v(done)/{vdd}
+BTMR 0 tmr I = 10u*min(1, max(0, 5*v(done)/{vdd} - 2))
 CTMR tmr 0 1p
 RTMR tmr 0 1e12
 .param tv_0 = {k_tmr*t_lead}
@@ -83,14 +87,6 @@ XMAC rfin rfout vdd18 vdd33 0 clk rstn done calfail reactancetrim
 .nodeset v(xmac.xcore.xdac.sq)={vdd-0.65} v(xmac.xcore.xdac.tq)={vdd+0.44}
 .nodeset v(xmac.xcore.xdac.sb)={vdd-0.65} v(xmac.xcore.xdac.t63)={vdd+0.44}
 .nodeset v(xmac.xcore.xcmp.q)=0 v(xmac.xcore.xcmp.qb)={vdd}
-* ---- start at the reset code: the operating point is solved with the logic's 15 ports (the kit
-* buffers' outputs) held at the levels the logic drives in reset (bank 32, fine 32, bypass on,
-* SMPL and LATCH low); at t = 0 the co-simulation's reset outputs reach the buffers' inputs and
-* the hold ends, so the fine DAC and VB start settled at code 32 (not at 0: the bridges' level in
-* the operating point)
-.ic v(xmac.k5)={vdd} v(xmac.k4)=0 v(xmac.k3)=0 v(xmac.k2)=0 v(xmac.k1)=0 v(xmac.k0)=0
-.ic v(xmac.f5)={vdd} v(xmac.f4)=0 v(xmac.f3)=0 v(xmac.f2)=0 v(xmac.f1)=0 v(xmac.f0)=0
-.ic v(xmac.bypl)={vdd} v(xmac.smpl)=0 v(xmac.latch)=0
 * ---- for the control blocks
 .csparam trel = {t_rel}
 .csparam tlead = {t_lead}

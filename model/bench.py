@@ -194,7 +194,8 @@ def peak_read(response, f0):
         raise BenchError("reading the model's peak: %s" % e)
 
 
-WHOLE_INFO = ["t_sw", "tseg", "acal", "t_done", "f0v", "trel", "hstep", "fsc"] + ["fs%d" % (i + 1) for i in range(len(STEPS))] + ["vdd18v"]
+WHOLE_INFO = (["t_sw", "tseg", "acal", "t_done", "f0v", "trel", "hstep", "fsc"]
+              + ["fs%d" % (i + 1) for i in range(len(STEPS))] + ["vdd18v"])
 
 
 def bits_code(volts, vdd, what):
@@ -288,7 +289,8 @@ def main():
             "SY": " ".join(str(s[2]) for s in STATES)}
     for name in ("whole", "tank", "detector", "hold", "settle", "cv"):
         fill(name + ".sp", os.path.join(d, name + ".sp"), subs)
-    for stale in ("whole_trials.txt", "whole_info.txt", "whole_final.txt", "whole_sweep.txt", "tank_op.txt", "tank_ac.txt", "hold_table.txt", "device_cv.txt"):
+    for stale in ("whole_trials.txt", "whole_info.txt", "whole_final.txt", "whole_sweep.txt", "tank_op.txt",
+                  "tank_ac.txt", "hold_table.txt", "device_cv.txt"):
         if os.path.exists(os.path.join(d, stale)):
             os.remove(os.path.join(d, stale))
     # ---- the whole circuit in one slot, the block decks one after another in the other

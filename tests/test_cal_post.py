@@ -65,6 +65,7 @@ def write_case(d, f_peak, q=4.65, vt0=0.2, n_out=0.25, a_src=0.045, info=None, t
     if ac_op is not None:
         with open(os.path.join(d, "cal_ac_op.txt"), "w") as fh:
             fh.write("vb_op = %.7f\ni33_op = %.7e\n" % ac_op)
+            fh.write("vb_fin = 2.1\nct1_fin = 2.1003\nct2_fin = 2.0995\nct3_fin = 2.1\nct4_fin = 2.1001\n")
     if ac:
         fa = np.linspace(0.925 * f0, 1.075 * f0, 61)
         fp = f_ac if f_ac is not None else f_peak
@@ -199,6 +200,7 @@ class CalPost(unittest.TestCase):
             rc, figs, out = run(d)
             self.assertEqual(rc, 0, out)
             self.assertAlmostEqual(figs["ac_same_op_uv"], 50.0, delta=0.5)
+            self.assertAlmostEqual(figs["ac_ct_gap_mv"], 0.5, delta=0.001)     # the worst tap, CT2
         with tempfile.TemporaryDirectory() as d:
             write_case(d, 2.14e9, ac_op=None)
             self.assertNotEqual(run(d)[0], 0)
@@ -253,11 +255,10 @@ class Decks(unittest.TestCase):
         self.assertIn("alter vllf0 dc = 1.8", out)
         self.assertIn("alter vlldone dc = 0", out)      # DONE held low
         self.assertIn("alter vllfail dc = 1.8", out)
-        # first the reset levels (bank 32, fine 32, bypass on), then the final ones
-        reset, final = out.split("\nop\n")[0], out.split("\nop\n")[1]
-        self.assertIn("alter vllk5 dc = 1.8", reset)
-        self.assertIn("alter vllbyp dc = 1.8", reset)
-        self.assertIn("alter vllk4 dc = 0", reset)
+        # first every output at 0 (the transient's operating point), then the final levels
+        first, final = out.split("\nop\n")[0], out.split("\nop\n")[1]
+        self.assertIn("alter vllk4 dc = 0", first)
+        self.assertNotIn("dc = 1.8", first)
         self.assertIn("alter vllk4 dc = 1.8", final)
         self.assertIn("ac lin 61 1.9795e+09 2.3005e+09", out)
         with self.assertRaises(self.cp.BenchError):

@@ -81,7 +81,8 @@ def main(argv):
                datetime.date.today().isoformat(), rev or "unknown", LIMIT_PCT),
            "", "Runs:", ""] + ["- `%s`" % c for c in cmds] + [
            "", "| corner | peak at 31 (GHz) | peak at 32 (GHz) | carrier (GHz) | bank | fine | DONE (ns) "
-           "| cal_fail | calibrated peak (GHz) | error (%) | within 2% | .ac peak at the final codes (GHz) |",
+           "| cal_fail | calibrated peak (GHz) | error (%) | within 2% "
+           "| .ac peak at the final codes (GHz) |",
            "|---|---|---|---|---|---|---|---|---|---|---|---|"]
     bad = 0
     for c in corners:
