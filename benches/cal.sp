@@ -40,10 +40,10 @@ let tmax = trel + tlimit
 stop when v(tmr) > $&tv7
 tran $&hstep $&tmax 0 $&hstep
 rusage time tranpoints traniter
-* VB settled before the release: its move over the second half of the time before it (means over
-* 30 carrier periods ending at t_rel / 2 and at t_rel)
+* VB settled before the release: its move over the last 100 ns (means over 30 carrier periods
+* ending 100 ns before t_rel and at t_rel)
 let t_r1 = trel - 30/f0v
-let t_r2 = trel/2
+let t_r2 = trel - 100n
 let t_r0 = t_r2 - 30/f0v
 meas tran vb_r0 avg v(xmac.xcore.vb) from=$&t_r0 to=$&t_r2
 meas tran vb_r1 avg v(xmac.xcore.vb) from=$&t_r1 to=$&trel

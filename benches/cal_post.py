@@ -54,7 +54,7 @@ steps. Prints
     ac_ct_gap_mv   the largest gap between a tap and VB in the .ac's operating point (bypass
                    open: the taps' DC there is set by leakage, not held as in the transient)
 and the transient's own: done_ns, power_mw, ct_guard_mv, ct_drift_mv, t_sweep_ns,
-vb_pre_drift_mv (VB's move over the second half of the time before the release).
+vb_pre_drift_mv (VB's move over the 100 ns before the release).
 
 Exits non-zero, printing why, when a simulation fails or any input is missing or cannot be
 measured.
