@@ -435,3 +435,52 @@ where the entry says so.
   sigma over sqrt(n)); MIMs and gate resistors are repeated n times. C and Q at T then equal the
   source's to ngspice's printed digits (tools/bank_views.py, codes 0, 1, 31, 32, 63, tt, ss_cold,
   ff_hot, schematic, 2026-12-25).
+
+## The cal bench's frame and run time
+Runs: the cal command bench and the model bench at tt, ss_cold and ff_hot through signoff sim,
+schematic blocks with rt_stack extracted and the bank's merged view, 2026-12-25, on a machine
+shared with 6 to 12 other ngspice runs; "before" is the deck bench of a49cb75 at tt (same day).
+
+- **The search balanced a tank 0.93% low (mended: the product's frame).** The trapezoidal rule at
+  25 ps answers a tone f as the continuous circuit answers at tan(pi f h) / (pi h), so the search
+  balanced the tank at 2.14 GHz x 1.0095 and read its peak in the same warped frame. Fix: every
+  tone of the shared stimulus (benches/whole_run.inc) is applied at atan(pi f h) / (pi h); the
+  post takes each step's frequency from the record's own steps (tools/rtmeas.py seen_frequency,
+  refused beyond 0.1%: 0.0075 to 0.0079% at the three corners, the clock edges' short steps) and
+  fits there. In ngspice, seven RLC tanks driven at the pre-warped tones peak 0.0000% from the
+  tank (tools/integration_check.py; -0.934% without the pre-warp). At tt the codes moved from
+  (18, 46) to (20, 42), about two bank codes as expected; the peak reads 2.14680 GHz in the
+  product's frame (2.12667 GHz in the transient's own), gain 7.373 dB against 7.225.
+- **An .ac after the co-simulation voids the run.** ngspice cannot run a d_cosim twice ("This VVP
+  simulation has already run and can not be reused", then "mismatched XSPICE/co-simulator input
+  counts" at the next analysis), and signoff voids a deck on that warning. Fix: the cal bench is a
+  command bench (benches/cal_post.py); the .ac runs as a second deck, the same deck without the
+  logic's three A devices, with the bridges' 17 outputs from DC sources at the final levels, so
+  the same circuit and mismatch draw; its operating point with every output at 0 equals the
+  transient's (0.00 uV of VB at three corners).
+- **Linear interpolation read the higher steps lower.** rtmeas.tone interpolates a record of 18.7
+  points a period, which reads a tone low by about (pi f h)^2 / 3 (0.8% at the lowest step, 1.1% at
+  the highest); the tilt pulled a Q 4.65 peak 0.03% low in the post's tests. Fix: rtmeas.tone_fit,
+  a least-squares fit on the record's own points (exact on the tests' records).
+- **The steps' timer counted DONE's low level.** A timer of 10 uA x v(DONE) / VDD18 into 1 pF
+  reached the first step 77.4 ns after DONE, not 80, and the post refused the run (tt, first run).
+  Fix: the timer's current is 0 below 40% of VDD18.
+- **ct_guard depends on when it is read, and the new codes drift more.** After the bypass opens the
+  taps move: at tt with codes (20, 42) the guard read 0.82 to 0.89 mV 76 ns after DONE and 2.138
+  mV 135 ns after DONE (where the fixed start of the steps put it before, kept: t_lead 136 ns);
+  ct_drift 1.38 mV over the steps. At (18, 46) the bench read 0.442 mV. Now 2.138 (tt), 2.429
+  (ss_cold), 1.209 mV (ff_hot) against 1.2: the row misses at every corner (pending ct_guard).
+  Not mended.
+- **Run time.** A copy of the a49cb75 deck at tt stopped at 500, 700, 1000, 1500, 2000, 2300 and
+  2450 ns (ngspice rusage): 104,180 points for 2562 ns (1.7% more than the 25 ps step's), 1205 s;
+  before the release 245 s (20%), the search 826 s (69%), after DONE 134 s (11%). Cuts tried:
+  the bank's merged view: 751 s against 947 s for the same 84,868 points (-21%), same codes, peak
+  and guards (peak_ac 2.15141 against 2.15138 GHz). A release at 100 ns from an operating point
+  solved with the logic's ports held at their reset levels gave the same codes and peak, but VB
+  dipped 169 mV at 10 ns (the kit buffers pull the held ports down before their inputs rise) and
+  was still 1.07 mV off at 100 ns; without it (copies with RST_N held) VB is within 0.2 mV of its
+  settled level at 300 ns (tt), 250 ns (ff_hot) and only after 450 ns at ss_cold (0.26 mV at 400
+  ns, still moving 0.23 mV in 40 ns), so RST_N stays at 500 ns. The steps follow DONE now (a
+  later DONE cannot run into them) but start where they did, so the run is as long. With all of
+  it a cal run took 21.7 (tt), 28.0 (ss_cold) and 21.4 minutes (ff_hot) on the shared machine,
+  against 20.6 minutes before at tt: the 10-minute goal is missed (pending cal_run_time).
