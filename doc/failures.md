@@ -482,5 +482,12 @@ shared with 6 to 12 other ngspice runs; "before" is the deck bench of a49cb75 at
   settled level at 300 ns (tt), 250 ns (ff_hot) and only after 450 ns at ss_cold (0.26 mV at 400
   ns, still moving 0.23 mV in 40 ns), so RST_N stays at 500 ns. The steps follow DONE now (a
   later DONE cannot run into them) but start where they did, so the run is as long. With all of
-  it a cal run took 21.7 (tt), 28.0 (ss_cold) and 21.4 minutes (ff_hot) on the shared machine,
-  against 20.6 minutes before at tt: the 10-minute goal is missed (pending cal_run_time).
+  it a cal run took 21.7 (tt), 28.0 (ss_cold) and 21.4 minutes (ff_hot) with 9 to 12 runs on
+  the 8 cores, and its transient 12.4 (tt) and 11.6 minutes (ff_hot) with three runs on them (make
+  cal-msb); before, 20.6 minutes at tt with 6 to 7: the 10-minute goal is missed (pending
+  cal_run_time). What is left is the search itself (1.81 us of the 2.56) at about 3 Newton
+  iterations a 25 ps point.
+- **The .ac deck draws the transient's mismatch.** At the cal's tt sample 2 (seed 2) the .ac deck's
+  operating point with every logic output at 0 gave VB 1.8040813239 V, the transient deck's the
+  same to all ten digits (nominal tt: 1.8156509594 V): taking the three A devices out leaves the
+  kit's draws in their order.
