@@ -491,3 +491,9 @@ shared with 6 to 12 other ngspice runs; "before" is the deck bench of a49cb75 at
   operating point with every logic output at 0 gave VB 1.8040813239 V, the transient deck's the
   same to all ten digits (nominal tt: 1.8156509594 V): taking the three A devices out leaves the
   kit's draws in their order.
+- **At the bank's MSB boundary the search still ends a code below it (open).** make cal-msb in the
+  product's frame (doc/cal_msb.md): bank 30 at three corners (fine 42, 42, 46), against 28 or 29
+  before; the calibrated peak +0.46 (tt), +0.55 (ss_cold) and +0.35% (ff_hot) from the carrier on
+  the .ac's 31/32 boundary, the .ac peak at the final codes +0.65, +0.75 and +0.47%. The frame
+  moved the end one or two codes; the pairs' balance still sits about a code below the .ac
+  peak's code (pending cal_msb_boundary).
