@@ -1,15 +1,15 @@
 * whole_run: the stimulus of the whole macro calibrating itself, shared by benches/cal.sp and the
 * model's whole run (model/decks/whole.sp). The deck defines f0 (the carrier) before including it.
 * Start: the DC operating point with both supplies up and RST_N low (the logic's outputs are 0
-* there); RST_N released at t_rel, once VB has settled from the step to the reset code 32.
+* there); RST_N released at t_rel, once VB has settled from the step to the reset code 32 (within
+* 0.2 mV by 300 ns at tt, 250 ns at ff_hot, only after 450 ns at ss_cold: copies with RST_N held).
 .param t_rel = 500n
 .param t_lead = 136n
 .param t_seg = 16n
 .param t_limit = 2400n
-* t_lead: DONE to the first frequency step; ct_guard is read 1 ns before it. 136 ns keeps the guard
-* and the steps as long after DONE as the fixed start of the steps did before (2450 ns, DONE at
-* 2313.9 ns at each corner); the taps still drift after the bypass opens (power is read 20 to 80
-* ns after DONE)
+* t_lead: DONE to the first frequency step; ct_guard is read 1 ns before it. 136 ns: as long after
+* DONE as a fixed start at 2450 ns puts them (DONE at 2313.9 ns at each corner), since the taps
+* still drift after the bypass opens; power is read 20 to 80 ns after DONE
 * t_limit: the longest calibration waited for after the release (the specification's 2 us and
 * the logic's clocks after it)
 .param a_cal = 0.045
