@@ -497,3 +497,9 @@ shared with 6 to 12 other ngspice runs; "before" is the deck bench of a49cb75 at
   the .ac's 31/32 boundary, the .ac peak at the final codes +0.65, +0.75 and +0.47%. The frame
   moved the end one or two codes; the pairs' balance still sits about a code below the .ac
   peak's code (pending cal_msb_boundary).
+- **The model against the whole run, both in the product's frame.** model bench (signoff sim,
+  2026-12-25): freq_diff_pct 0.268 (tt), 0.350 (ss_cold), 0.532% (ff_hot), against 0.306, 0.489 and
+  0.436% with the model's tank read at the warped frequency; trials decided as the transistors did
+  11, 6 and 7 of 11 (8, 10 and 4 before); the same final codes at tt (20, 42), bank 14 against 13
+  at ss_cold, fine 10 against 38 at ff_hot. 22.1 (tt, 9 to 12 runs on 8 cores), 16.4 (ss_cold) and
+  11.8 minutes (ff_hot, two runs on them).
