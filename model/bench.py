@@ -327,64 +327,28 @@ def whole_peak(d):
 def main():
     t_start = time.time()
     d = env("SIGNOFF_DIR")
-    header = env("SIGNOFF_HEADER")
-    netlist = env("SIGNOFF_NETLIST")
     vdd = float(env("SIGNOFF_VDD"))
     corner = env("SIGNOFF_CORNER")
-    pdk = env("PDK_ROOT")
-    os.makedirs(d, exist_ok=True)
-    logic = os.path.join(ROOT, "build", "rtl", "rt_search")
-    if not os.path.isfile(logic):
-        raise BenchError("%s is missing: make rtl" % logic)
-    shutil.copy(logic, os.path.join(d, "rt_search"))
-    with open(os.path.join(ROOT, "circuits", "reactancetrim.spice")) as f:
-        top = f.read()
-    if "$ROOT/build/rtl/rt_search" not in top:
-        raise BenchError("circuits/reactancetrim.spice no longer names $ROOT/build/rtl/rt_search")
-    with open(os.path.join(d, "top.spice"), "w") as f:
-        f.write(top.replace("$ROOT/build/rtl/rt_search", "./rt_search"))
-    if not os.environ.get("SPICE_USERINIT_DIR"):
-        with open(os.path.join(d, ".spiceinit"), "w") as f:
-            f.write("set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n")
-    stdcells = os.path.join(pdk, "sky130A", "libs.ref", "sky130_fd_sc_hd", "spice", "sky130_fd_sc_hd.spice")
-    subs = {"HEADER": header, "NETLIST": netlist, "TOP": "top.spice", "STDCELLS": stdcells,
-            "STIM": STIM, "F0": "%g" % F0,
-            "SB": " ".join(str(s[0]) for s in STATES), "SF": " ".join(str(s[1]) for s in STATES),
-            "SY": " ".join(str(s[2]) for s in STATES)}
-    for name in ("whole", "tank", "detector", "hold", "settle", "cv"):
-        fill(name + ".sp", os.path.join(d, name + ".sp"), subs)
-    for stale in ("whole_trials.txt", "whole_info.txt", "whole_final.txt", "whole_sweep.txt", "tank_op.txt",
-                  "tank_ac.txt", "hold_table.txt", "device_cv.txt"):
+    subs = dict(prepare(d, os.path.join(ROOT, "build", "rtl", "rt_search")), STIM=STIM)
+    fill("whole.sp", os.path.join(d, "whole.sp"), subs)
+    for stale in ("whole_trials.txt", "whole_info.txt", "whole_final.txt", "whole_sweep.txt"):
         if os.path.exists(os.path.join(d, stale)):
             os.remove(os.path.join(d, stale))
     # ---- the whole circuit in one slot, the block decks one after another in the other
     t_whole = time.time()
     pw, logw = start(d, "whole")
-    times = {}
     try:
-        for name in ("tank", "detector"):
-            times[name] = run(d, name)
-        det = numbers(os.path.join(d, "detector_table.txt"), 2, 6)
-        cm = float(np.interp(0.2, det[:, 0], det[:, 1]))
-        fill("comp.sp", os.path.join(d, "comp.sp"), dict(subs, CM="%.4f" % cm))
-        for name in ("comp", "hold", "settle", "cv"):
-            times[name] = run(d, name)
+        p = block_params(d, subs)
     except BaseException:
         pw.kill()
         pw.wait()
         raise
     finish(d, "whole", pw, logw)
-    times["whole"] = time.time() - t_whole
+    times = dict(p["times"], whole=time.time() - t_whole)
     # ---- the parameters
-    freqs, ys, vb, i_drv = read_tank(d)
-    tank, resid, bank63, caps, gs = build_tank(freqs, ys, vb)
-    hold = numbers(os.path.join(d, "hold_table.txt"), 2, 6)
-    hold = hold[np.argsort(hold[:, 0])]
-    offset = numbers(os.path.join(d, "comp_offset.txt"), 1, 1)[0, 0]
-    rho = numbers(os.path.join(d, "settle_residue.txt"), 1, 1)[0, 0]
-    dec = rtmodel.Decision(det[:, 0], det[:, 1], hold[:, 0], hold[:, 1], offset, rho)
-    cv = numbers(os.path.join(d, "device_cv.txt"), 2, 100)
-    dev = rtmodel.Varactor(cv[:, 0], cv[:, 1])
+    tank, dec, i_drv, dev = p["tank"], p["decision"], p["i_drv"], p["device"]
+    det, hold, cm, offset, rho = p["det"], p["hold"], p["cm"], p["offset"], p["rho"]
+    resid, bank63 = p["resid"], p["bank63"]
 
     # ---- the parameters as a record (model_params.json in the run folder)
     rtmodel.save_params(os.path.join(d, "model_params.json"), rtmodel.params_dict(
