@@ -3,7 +3,8 @@ reactancetrim: the design reviews in the circuit
 
 The plan was reviewed twice by reading only (the first round DR1 to DR11 before any circuit; the
 second round DR12 to DR16 on Revision 2, the tuning element), and a second review of the plan
-raised four cases. The first whole circuit then left seven repairs open (R1 to R7). This page
+raised four cases. The first whole circuit then left seven repairs open (R1 to R7), and the third
+review, of the landed macro, eight more on its benches, logic and run time (R8 to R15). This page
 names each one, its fix in the circuit as built, and the run or test that shows it, or says that
 it is still open and why.
 
@@ -44,8 +45,9 @@ First round (DR1 to DR11)
    * - DR4
      - calibration at large signal, row judged small-signal
      - calibration tone about 0.2 V peak at T (source EMF 45 mV through 50 ohm)
-     - ``cal`` prints vt_peak_v; the comparison of the calibration-level peak with an .ac peak at
-       the final code is not built (open)
+     - ``cal`` prints vt_peak_v, and beside the transient's peak the .ac peak of the same circuit
+       at the final codes (peak_ac_ghz, peak_vs_ac_pct): at tt 2.1468 against 2.1514 GHz,
+       -0.216% (cal bench, 2026-12-25; R9)
    * - DR5
      - hold switch cannot pass VDET at low supply
      - 5 V transmission gate gated from 3.3 V, half-size dummies, 1 pF MIM
@@ -246,3 +248,87 @@ Repairs after the first whole circuit (R1 to R7)
        above the carrier
        (its seven-step peak read; the LC resonance at the same codes reads about 0.3% lower);
        the comparator's -+3 sigma offset moves the error by about -+0.5% (doc/model_records.md)
+
+Third round, on the landed macro (R8 to R15)
+--------------------------------------------
+
+Runs: ``signoff sim`` at the corner named, schematics with rt_stack extracted and the bank's merged
+view, 2026-12-25, on a machine shared with other runs (minutes are wall time of one run, one
+thread); "whole run" is the clean-clone run named in the README.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 54
+
+   * - #
+     - repair
+     - shown by, and status
+   * - R8
+     - run time: the bank simulated as one unit of 2^i a bit (tools/merge_bank.py, ``make
+       bank-view``: each unit's kit devices with m = mult = n, MIMs and gate resistors repeated;
+       189 MOSFETs become 18); the im3 bench sets its tones with one correction from a 210 ns
+       transient (two 160 ns transients before); cal and the model's whole run share one
+       stimulus (benches/whole_run.inc); tools/runtime_table.py prints each bench's runs and
+       core-minutes at the end of ``.ci/run``
+     - tools/bank_views.py: the bank's C and Q at T equal the 63-unit schematic's to the printed
+       digits at codes 0, 1, 31, 32, 63 at three corners; cal at tt with the merged view: the
+       same codes (18, 46), peak, gain, power and ct_guard as the 63-unit run, 14.4 against 20.4
+       minutes; im3 at tt 2.6 against 7.6 minutes (improvement 22.455 against 22.526 dB, inside
+       what the +-2% tone tolerance moves). Tried and not taken: RST_N at 150 ns (codes, peak and
+       gain the same at tt, but ct_guard 1.652 against 1.953 mV: the taps' slow tail from the
+       start still moves the end). Open: cal 13.9 minutes at tt (target 10), the model bench
+       15.0 (it repeats the whole run), the whole run's core-minutes in doc/runtime.md (pending
+       cal_run_time, model_run_time)
+   * - R9
+     - the product's frame: each tone of the whole run applied at atan(pi f h)/(pi h), so the
+       search balances the tank as it is; each step's frequency read from the record's own time
+       points (refused above 0.1% from its aim); the .ac at the final codes beside it (DR4); the
+       model compared in the same frame
+     - ``cal`` at tt: bank 20, fine 42 (18, 46 in the warped frame), peak 2.1468 GHz (+0.32%),
+       2.1266 in the transient's own frame, 2.1514 by .ac; ss_cold 2.1453, ff_hot 2.1475;
+       ``model`` freq_diff_pct 0.269 / 0.350 / 0.532% (tt / ss_cold / ff_hot);
+       tools/integration_check.py: seven tanks in ngspice, 0.0000% frame error pre-warped,
+       -0.934% without. cal_integration closed. ``make cal-msb`` again (doc/cal_msb.md): the
+       search ends at bank 30, a code below the .ac's 31/32 boundary (pending cal_msb_boundary)
+   * - R10
+     - the logic bench's own oracle (model/oracle.py): the pair's balance at the final bank by
+       brute force over every state of the block decks' tank (run inside the bench at tt, no
+       committed record), not the search's step table; a bound of 6 fine codes plus the
+       comparator's band; cases over every half bank code and both sides of each coarse
+       boundary; planted fault logic_fine_steps_frozen
+     - ``logic``: 138 cases, 0 failures, least margin 3.17 codes; the frozen fine steps (in the
+       RTL and the model's copy): 33 failures, all from the oracle (0 from the trace); the fine
+       phase disabled in both: 33. The state nearest the carrier is not the bound: the pairs'
+       members differ in loss and the search centres the tank 0.18 to 0.34% above the carrier
+       (pair_bias_pct; pending logic_oracle_carrier)
+   * - R11
+     - cmp captured in one flop at the falling edge inside the latch pulse; the next values
+       4-state; a reset synchroniser (assertion at once, release on a rising then a falling edge)
+     - the reset test runs an unknown comparator: cmp_unknown_hidden 1 on the old RTL, 0 now;
+       DONE on the 38th edge (1.90 us at most); cal at tt done_ns 1863.9. logic_cmp_unknown and
+       logic_reset_sync closed
+   * - R12
+     - the flow times ss_n40C_1v60 and ff_100C_1v95 (the fast library nearest 85 C) with a 5%
+       derate, each corner's slack printed; the final GDS through the kit's KLayout deck on one
+       thread (row flow_route_drc)
+     - ``flow``: setup 0.1605 / 2.0289 ns, hold 0.6575 / 0.1730 ns (slow / fast); router 0 and
+       kit DRC 0 violations. flow_route_check closed
+   * - R13
+     - the range the search centres, stated and checked on both sides
+     - ``logic`` at tt: carriers 1.8245 to 2.3124 GHz (the tank at bank codes 7.0 to 57.0, fine
+       32) calibrate with CAL_FAIL low; cases either side of both edges, and at -+3 sigma of
+       the comparator's offset; the datasheet's calibration sequence gives the range
+   * - R14
+     - bench figures anchored: the startup bench judges the fine DAC by its bandgap branch
+       current (floor at half of 4.9 uA) and the string's drop at code 2 (0.673 V +- 5%), not by
+       its operating point; vbuf_stability biased by its own rt_bias; the cal and model decks
+       read codes bit by bit and refuse a bit between 20% and 80% of VDD18; the settle bench
+       refuses an LSB that is not positive; the driver bench's core figures
+     - ``startup``: started 1 at three corners and five crossings (drop 0.664 to 0.680 V);
+       ``stability`` vbuf_pm_deg 81.27 at tt (81.27 with the resistor stand-in); ``driver`` at tt:
+       gm_core_ms 0.952, i_core_ua 80.6, rc_kohm 1.402 (11.2 before: one unit's current of
+       sixteen), gm_rc 1.334; tests/test_rtmeas.py: a bit between 20% and 80% is refused
+   * - R15
+     - set-up as commands, a first bench under a minute
+     - README: the set-up as typed commands; ``make bench`` (the tuning span at tt) in 31 s from
+       a clean build

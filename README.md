@@ -111,42 +111,49 @@ each with its misses in signoff/pending.
 |---|---|
 | carrier | 2.14 GHz; calibrated to within 2% |
 | coil | 2 nH, Q 10 (outside the drawn core) |
-| coarse bank | 6 bits, 63 MIM units of 41.0 fF (4.38 um square), 5 V switches W 50 um |
+| coarse bank | 6 bits, 63 MIM units of 41.0 fF (4.38 um square), 5 V switches W 50 um (simulated as one unit of 2^i a bit, build/sim/rt_bank.spice) |
 | fine element | 8 nfet_g5v0d10v5 varactors, 2 x W 520 L 1 um each (1040 um^2, fingers of 20.8 um) |
 | fine window | VB from about 0.05 V to 0.47 V above the chain's C minimum (tt), 6 bits, about 6.7 mV a code |
-| search | 7 coarse and 4 fine balanced trials, pairs 6 bank codes either side; DONE on the 37th clock (1.85 us), the final codes held two clocks before the bypass opens |
+| search | 7 coarse and 4 fine balanced trials, pairs 6 bank codes either side; cmp captured at the falling edge inside the latch pulse; DONE on the 38th clock after RST_N rises (1.90 us), the final codes held two clocks before the bypass opens |
 | calibration tone | about 0.2 V peak at T (45 mV source EMF through 50 ohm) |
 | drawn core | rt_stack, 302.2 x 141.4 um (layout/rt_stack.py) |
-| start-up | RST_N released at least 1.7 us after the supplies start to rise (the fine DAC is ready 1.07 to 1.29 us after a 100 ns ramp from zero at the locked corners, up to 1.66 us at the crossings; the cal bench starts from the operating point, supplies up, and releases it 500 ns after), in step with CLK (no synchroniser inside) |
+| start-up | RST_N released at least 1.7 us after the supplies start to rise (the fine DAC is ready 1.05 to 1.27 us after a 100 ns ramp from zero at the locked corners, up to 1.66 us at the crossings; the cal bench starts from the operating point, supplies up, and releases it 500 ns after); no timing against CLK (a reset synchroniser inside) |
 
 ![rt_stack as drawn](doc/rt_stack_layout.png)
 
 ## Use
 
-Two commands do the work (after the set-up below):
+Set-up, on a machine with the EDA tools (this project's CI machine has them in its image):
 
-    make cal      # the main job: the whole circuit calibrating itself at tt, then a short summary;
-                  # it fails only when the calibration itself fails (a cal run took 20 to 23
-                  # minutes in the last whole run, eight sharing eight cores)
-    make check    # builds everything (RTL, layout, extraction), runs the tests and the whole
-                  # sign-off (61 minutes on 8 cores in the last whole run)
+    command -v signoff ngspice iverilog vvp magic netgen yosys openroad make python3
+    python3 -m pip install numpy gdstk      # what the measurement code and the layout script import
+    export PDK_ROOT=/opt/pdk                # the sky130A kit: $PDK_ROOT/sky130A
+    export FLOW_HOME=/opt/orfs/flow         # the stock ORFS flow, for `make flow`
 
-Set-up: this project needs `signoff` (the project's sign-off command, on PATH), ngspice 45 with
-d_cosim and Icarus Verilog's ivlng library, Icarus Verilog, Magic and netgen (used by signoff),
-GNU make, Python 3 with NumPy and gdstk, and the sky130A kit under `PDK_ROOT`. `.ci/run` checks
-and installs what it can (pip: numpy, gdstk) and runs `make check`. `make gmid` regenerates the
+ngspice must be version 45 or later with d_cosim (XSPICE) and Icarus Verilog's ivlng library;
+`signoff` is the project's sign-off command. Then, a first run in under a minute:
+
+    make bench    # builds the RTL, the drawn core and its extraction, then the tuning-span bench
+                  # at tt (31 s from a clean build); BENCH=detector CORNER=ss_cold for another
+
+and the two commands that do the work:
+
+    make cal      # the main job: the whole circuit calibrating itself at tt, then a short summary
+                  # (about 14 minutes at tt); it fails only when the calibration itself fails
+    make check    # builds everything, runs the tests and the whole sign-off (@CHECK@)
+
+`make test` runs the unit tests alone (under a minute). Outside CI: `make gmid` regenerates the
 gm/ID tables in tables/gmid/ (tools/gmid.py) that the blocks are sized from; `make crossings`
-runs each block's shortest bench at the corners' crossings into doc/crossings.md (outside CI);
-`make tb-search` runs the search logic's Icarus bench; `make reset-test` its Icarus reset test
-(the logic bench's unknown_outputs); `make flow` takes it through the stock ORFS sky130hd flow
-(`FLOW_HOME`) to a routed layout, timed at the slow and fast corners with a 5% derate (the flow
-bench's figures; about 2 to 3 minutes on 2 cores, outputs in build/flow); `make layout-png`
-redraws the layout's picture; `make cal-msb` runs the calibration with the carrier on the bank's
-MSB boundary at the three corners into doc/cal_msb.md (design review DR15, outside CI);
-`make model-params` runs the model's bench through signoff at the three corners (about 18
-minutes a corner on a free core) and copies its parameter records to model/records/;
-`make records RUN="..."` writes the model's records and the datasheet's curves
-(doc/model_records.md and its PNGs; needs matplotlib, `python3 -m pip install matplotlib`).
+runs each block's shortest bench at the corners' crossings into doc/crossings.md; `make
+reset-test` runs the logic's bench (benches/logic.py: the block decks' tank, the Icarus reset
+test, the bench around the model and its oracle); `make flow` takes the logic through the stock
+ORFS sky130hd flow to a final layout, timed at ss_n40C_1v60 and ff_100C_1v95 with a 5% derate
+and checked with the kit's KLayout deck (about 3 minutes on 2 cores, outputs in build/flow);
+`make layout-png` redraws the layout's picture; `make cal-msb` runs the calibration with the
+carrier on the bank's MSB boundary at the three corners into doc/cal_msb.md (design review
+DR15); `make model-params` runs the model's bench at the three corners and copies its parameter
+records to model/records/; `make records RUN="..."` writes the model's records and the
+datasheet's curves (doc/model_records.md and its PNGs; needs matplotlib).
 
 `signoff run signoff/reactancetrim.toml` (the macro) and `signoff run signoff/rt_stack.toml`
 (the drawn core: DRC, LVS, extraction and its row) judge the design; the last line is the
@@ -166,19 +173,24 @@ stands in `signoff/pending`, which `make check` prints at the end.
 - `model/`: the Python model (`rtmodel.py`: the tank's resonance with the bank state and the
   chain's C-V, the search step by step with the detector, the hold's pedestal, the comparator's
   offset and the settling residue, IM3 of the chain and of a single varactor), its bench
-  (`bench.py` with its block decks in `decks/`, a bench of the macro's configuration), the cases of the logic's bench around it (`logic_cases.py`), the
-  records and curves (`records.py`) and the parameter records of the three corners (`records/`,
-  written by `make model-params`).
+  (`bench.py` with its block decks in `decks/`), the calibration from the block decks alone
+  (`blocks.py`, bench model_blocks), the logic bench's cases and oracle (`logic_cases.py`,
+  `oracle.py`), the records and curves (`records.py`) and the parameter records of the three
+  corners (`records/`, written by `make model-params`).
 - `layout/`: the drawn core's gdstk script and its picture's generator.
-- `benches/`: plain ngspice decks, the post-processing of cal and im3 (tools/rtmeas.py), and
-  the logic bench's runner (`logic.py`).
+- `benches/`: plain ngspice decks, the whole run's shared stimulus (`whole_run.inc`), the cal
+  bench (`cal_post.py`: the transient, then the .ac at the final codes), the post-processing of
+  im3 (tools/rtmeas.py), and the logic bench's runner (`logic.py`).
 - `signoff/`: the configurations, the locked limits (a copy, never edited) and the pending list.
 - `tables/gmid/`: gm/ID tables at tt, ss_cold and ff_hot (generated by tools/gmid.py).
 - `tools/`: measurement code (rtmeas.py), the gm/ID generator, the finger merge of the
-  extraction, the crossings runner.
+  extraction, the bank's merged view (merge_bank.py, `make bank-view`: one unit a bit, exact for
+  the bank's identical units; the simulated rt_bank) and its check (bank_views.py), the
+  crossings runner, the run-time table (runtime_table.py).
 - `doc/`: `datasheet.md`, `design_review.rst` (DR1 to DR16, the second review's cases, R1 to
-  R7), `failures.md` (design failures with cause and fix), `crossings.md` and `cal_msb.md` (the
-  records made outside CI), the layout's picture.
-- `tests/`: tests of the measurement code, the model and tools, the logic's Icarus benches (around
-  a behavioural tank, and around the model) and reset test; `tests/cases/`
-  their inputs; `tests/faults/` the planted faults (patches applied to a copy by signoff).
+  R15), `failures.md` (design failures with cause and fix), `runtime.md` (each bench's run time
+  in the whole run), `crossings.md` and `cal_msb.md` (the records made outside CI), the
+  layout's picture.
+- `tests/`: tests of the measurement code, the model and tools, the logic's Icarus bench around
+  the model and its reset test; `tests/cases/` their inputs; `tests/faults/` the planted faults
+  (patches applied to a copy by signoff).
