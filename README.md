@@ -40,52 +40,52 @@ VB <--[rt_vbuf, nmos input]<-- VTAP <--[rt_dac: replica + bandgap string, 6 b]<-
 ## Results
 
 From the whole sign-off run at the end of this session: `.ci/run` on a clean clone of commit
-91a152a with an empty HOME, 2026-12-25 (61 minutes on 8 cores; the spec check 59 minutes, a cal
-run 20 to 23 minutes, the model bench 23 to 26 minutes a corner; the run of 45477d4 before it
-gave the same figures). Its verdicts: `signoff run signoff/reactancetrim.toml` **SIGNOFF OPEN**
-(its one failed item, ct_guard, is in signoff/pending; its three planted faults caught);
-`signoff run signoff/rt_stack.toml` **SIGNOFF PASS** (Magic DRC, netgen LVS, extraction, its rows, its
-planted layout fault caught); the unit tests passed. Every analog figure is from the schematics
-of the blocks with the drawn rt_stack **extracted** (Magic, capacitance only, its fingers merged;
-the wells' junctions of rt_wells beside it); signoff's own table of that run calls this
-"schematic", since every other block is one. Corners: tt, ss_cold (ss, 1.62 V / 2.97 V, -40 C),
-ff_hot (ff, 1.98 V / 3.63 V, 85 C). The cal bench of that run starts from its operating point
-(supplies up, RST_N released at 500 ns) with ngspice's xtrtol at 3 (failure notes).
+858f181 with an empty HOME, 2026-12-25 (`make check` 54 minutes on 8 cores, 305.8 core-minutes:
+doc/runtime.md). Its verdicts: `signoff run signoff/reactancetrim.toml` **SIGNOFF OPEN** (its one
+failed item, ct_guard, is in signoff/pending; its five planted faults caught);
+`signoff run signoff/rt_stack.toml` **SIGNOFF PASS** (Magic DRC, netgen LVS, extraction, its row,
+its planted layout fault caught); the unit tests passed (166). Every analog figure is from the
+schematics of the blocks with the drawn rt_stack **extracted** (Magic, capacitance only, its
+fingers merged; the wells' junctions of rt_wells beside it) and the bank as its merged view
+(tools/merge_bank.py, exact); signoff's own table calls this "schematic", since every other block
+is one. Corners: tt, ss_cold (ss, 1.62 V / 2.97 V, -40 C), ff_hot (ff, 1.98 V / 3.63 V, 85 C).
 
-**The calibrated-peak rows carry the cal bench's integration.** The cal bench integrates
-trapezoidally at 25 ps, which shows a 2.14 GHz tank's resonance 0.92% low
-(tools/integration_check.py): the search balances the simulated tank, and the bench reads the
-peak in the same transient. The model, from the tank's .ac, puts the product's own calibrated
-peak 0.60% (ss_cold) to 0.88% (ff_hot) above the carrier (model bench, below; the model's records
-in doc/model_records.md); pending cal_integration.
+**The calibrated peak is in the product's frame.** The cal bench integrates trapezoidally at
+25 ps and applies each tone at atan(pi f h)/(pi h), so that the circuit answers as the continuous
+one at f (tools/integration_check.py: 0.0000% in seven ngspice tanks, -0.93% without); the
+search balances the tank as it is, and peak_ghz is fitted at the frequencies the circuit saw.
+Beside it the bench prints peak_sim_ghz (the same fit at the tones applied, the transient's own
+frame: 2.1266 GHz at tt) and peak_ac_ghz (an .ac of the same circuit at the final codes: 2.1514
+GHz at tt).
 
 | Row | Limit | Figures of the run | View | Status |
 |---|---|---|---|---|
-| calibrated peak, typical corner (function_typical) | 2.0972 to 2.1828 GHz | 2.1450 GHz (bank 18, fine 46) | extracted stack | met |
-| calibrated peak, every corner (peak) | 2.0972 to 2.1828 GHz | tt 2.1450, ss_cold 2.1414 (bank 12, fine 34), ff_hot 2.1475 GHz (bank 28, fine 26) | extracted stack | met |
-| calibrated peak, five fixed-seed samples (peak_mismatch) | 2.0972 to 2.1828 GHz | 2.1387 to 2.1497 GHz | extracted stack | met |
-| calibration ends within 2 us of reset (cal_time) | at most 2000 ns | 1813.8 to 1814.0 ns | extracted stack | met |
-| transducer gain after calibration (gain) | at least 6 dB | tt 7.225, ss_cold 8.232, ff_hot 6.256 dB | extracted stack | met |
-| power, both supplies, tt (power) | at most 20 mW | 19.575 mW | extracted stack | met |
-| CT against VB at the end (ct_guard) | at most 1.2 mV | tt 0.442, ss_cold 2.87, ff_hot 0.269 mV | extracted stack | **missed** at ss_cold (pending) |
+| calibrated peak, typical corner (function_typical) | 2.0972 to 2.1828 GHz | 2.1468 GHz (bank 20, fine 42) | extracted stack | met |
+| calibrated peak, every corner (peak) | 2.0972 to 2.1828 GHz | tt 2.1468, ss_cold 2.1453 (bank 13, fine 54), ff_hot 2.1475 GHz (bank 30, fine 38); .ac at the final codes 2.1514 / 2.1515 / 2.1500 GHz | extracted stack | met |
+| calibrated peak, five fixed-seed samples (peak_mismatch) | 2.0972 to 2.1828 GHz | 2.1398 to 2.1502 GHz | extracted stack | met |
+| calibration ends within 2 us of reset (cal_time) | at most 2000 ns | 1863.8 to 1864.0 ns | extracted stack | met |
+| transducer gain after calibration (gain) | at least 6 dB | tt 7.373, ss_cold 8.096, ff_hot 6.193 dB | extracted stack | met |
+| power, both supplies, tt (power) | at most 20 mW | 19.571 mW | extracted stack | met |
+| CT against VB at the end (ct_guard) | at most 1.2 mV | tt 1.953, ss_cold 2.536, ff_hot 1.402 mV | extracted stack | **missed** (pending) |
 | lowest small-signal peak (span_low) | at most 1.926 GHz | 1.6965 to 1.900 GHz (worst ff_hot) | extracted stack | met |
 | highest small-signal peak (span_high) | at least 2.354 GHz | 2.365 to 2.4935 GHz (worst ss_cold) | extracted stack | met |
-| stack IM3 improvement (im3) | at least 10 dB | 22.012 to 23.373 dB (worst ss_cold) | extracted stack | met |
-| stack IM3 improvement, ten samples (im3_mismatch) | at least 10 dB | 19.936 to 24.806 dB | extracted stack | met |
-| stack IM3 improvement, stretch, tt | at least 18 dB | 22.526 dB | extracted stack | met (stretch) |
-| IM3 improvement at the window's top, fine 63 (DR12) | at least 10 dB | 19.942 to 24.380 dB | extracted stack | met |
+| stack IM3 improvement (im3) | at least 10 dB | 22.023 to 23.449 dB (worst ss_cold) | extracted stack | met |
+| stack IM3 improvement, ten samples (im3_mismatch) | at least 10 dB | 20.087 to 24.736 dB | extracted stack | met |
+| stack IM3 improvement, stretch, tt | at least 18 dB | 22.455 dB | extracted stack | met (stretch) |
+| IM3 improvement at the window's top, fine 63 (DR12) | at least 10 dB | 20.053 to 24.483 dB | extracted stack | met |
 | fine range in coarse steps (DR12) | at least 1.5 | 1.5188 to 2.1494 (worst ss_cold) | extracted stack | met |
-| peak shift, bypasses on against off | at most 0.3% | 0 to 0.0246% | extracted stack | met |
+| peak shift, bypasses on against off | at most 0.3% | 0% at three corners | extracted stack | met |
 | stability, mu from 0.1 to 10 GHz | at least 1 | 1 (ff_hot); from 1 to 4 GHz at least 1.0031 | extracted stack | met |
-| buffer's phase margin, bypass on and off | at least 45 deg | 81.272 to 81.477 deg | schematic | met |
-| start-up from zero (startup) | 1 | 1 at three corners | schematic | met |
+| buffer's phase margin, bypass on and off (its own rt_bias) | at least 45 deg | 81.269 to 81.483 deg | schematic | met |
+| start-up from zero (startup; the DAC judged by its bandgap current and string drop) | 1 | 1 at three corners | schematic | met |
 | buffer's reach at the supplies' crossings (vb_reach) | at most 0 mV | 0 mV at twelve crossings | schematic | met |
-| the model against the whole circuit (model_agreement) | at most 1% | 0.306% tt, 0.489% ss_cold, 0.436% ff_hot (trials decided as the transistors did: 8, 10 and 4 of 11) | model and extracted stack | met |
-| logic's bench around the model (logic_bench) | 0 failures | 0 failures in 45 cases | Icarus, model | met |
+| the model against the whole circuit (model_agreement) | at most 1% | 0.269% tt, 0.349% ss_cold, 0.532% ff_hot (trials decided as the transistors did: 11, 6 and 7 of 11) | model and extracted stack | met |
+| the model's calibrated peak from its block decks (model_peak) | 2.0972 to 2.1828 GHz | 2.1526 / 2.1528 / 2.1589 GHz | model | met |
+| logic's bench around the model, own oracle (logic_bench) | 0 failures | 0 failures in 138 cases (least margin 3.17 fine codes) | Icarus, model | met |
 | unknown outputs after reset (logic_reset) | 0 | 0 | Icarus | met |
-| routed logic, setup / hold slack at slow and fast corners, 5% derate | at least 0 ns | 0.4326 / 0.1596 ns | ORFS sky130hd | met |
-| routing violations | 0 | 0 | ORFS sky130hd | met |
-| rt_stack: DRC, LVS, cv_ratio | clean | clean; SIGNOFF PASS | drawn layout | met |
+| final logic, setup / hold slack at ss_n40C_1v60 and ff_100C_1v95, 5% derate | at least 0 ns | setup 0.1605 / 2.0289, hold 0.6575 / 0.1730 ns | ORFS sky130hd | met |
+| routing violations, router and kit DRC (flow_route, flow_route_drc) | 0 | 0 and 0 | ORFS sky130hd, KLayout | met |
+| rt_stack: DRC, LVS, cv_ratio | clean, at least 1.05 | clean; 1.069 to 1.158; SIGNOFF PASS | drawn layout | met |
 
 Outside CI: `make crossings` (doc/crossings.md), `make cal-msb` (doc/cal_msb.md, design review
 DR15), `make model-params` and `make records` (doc/model_records.md and the datasheet's curves),
@@ -140,7 +140,7 @@ and the two commands that do the work:
 
     make cal      # the main job: the whole circuit calibrating itself at tt, then a short summary
                   # (about 14 minutes at tt); it fails only when the calibration itself fails
-    make check    # builds everything, runs the tests and the whole sign-off (@CHECK@)
+    make check    # builds everything, runs the tests and the whole sign-off (54 minutes on 8 cores in the last whole run)
 
 `make test` runs the unit tests alone (under a minute). Outside CI: `make gmid` regenerates the
 gm/ID tables in tables/gmid/ (tools/gmid.py) that the blocks are sized from; `make crossings`

@@ -76,8 +76,8 @@ fine 32, the tap bypasses on, SAMPLE, LATCH, DONE and CAL_FAIL low.
 DONE comes on the 38th rising edge after RST_N rises: 1.90 us at 20 MHz at most (the RTL in
 Icarus, the logic bench's cases, 2026-12-25). The whole-circuit cal bench at tt (extracted stack,
 2026-12-25, this RTL) read done_ns 1863.9 ns, bank 18, fine 46 and a peak of 2.1450 GHz, the
-codes and peak of the RTL before (1813.8 ns at its 37th edge); DONE then leads the cal and model
-benches' frequency steps (2450 ns, RST_N released at 500 ns) by 86 ns, against the 80 ns they ask.
+codes and peak of the RTL before (1813.8 ns at its 37th edge), in the transient's own frame; the
+cal bench now runs in the product's frame (Results).
 
 A pair's members differ in loss (the bank's units add conductance with the code), so a pair
 balances where the tank sits about half a bank code below the carrier's own code: the search
@@ -98,25 +98,34 @@ A carrier outside raises CAL_FAIL and leaves the bank at its clamp.
 ## Results
 
 Transistor figures from the whole sign-off run named in the README (`.ci/run` on a clean clone of
-91a152a, 2026-12-25): the blocks' schematics with the drawn rt_stack extracted ("extracted" below);
-model figures from the model bench's records (model/records/, 2026-12-24) and model/records.py.
-The README's table has every row.
+858f181, 2026-12-25): the blocks' schematics with the drawn rt_stack extracted and the bank as
+its merged view ("extracted" below); model figures from the model bench and the model_blocks
+bench of that run, and from the model's records (model/records/, 2026-12-24) and
+model/records.py. The README's table has every row.
+
+Which peak is which: peak_ghz, the row's figure, is the whole circuit's calibrated peak in the
+product's frame (the transient's tones pre-warped for the trapezoidal rule, the peak fitted at
+the frequencies the circuit saw); peak_sim_ghz is the same fit at the tones applied (the
+transient's own frame, about 0.95% lower); peak_ac_ghz is an .ac of the same circuit at the
+final codes, small-signal, about 0.2% above peak_ghz.
 
 | figure | value | limit | from |
 |---|---|---|---|
-| calibrated peak, tt / ss_cold / ff_hot | 2.1450 / 2.1414 / 2.1475 GHz | 2.0972 to 2.1828 | extracted, whole run |
-| calibrated peak, five mismatch samples | 2.1387 to 2.1497 GHz | 2.0972 to 2.1828 | extracted, whole run |
-| calibration time from reset's release | 1813.8 to 1814.0 ns | at most 2000 | extracted, whole run |
-| gain after calibration | 6.256 (ff_hot) to 8.232 dB | at least 6 | extracted, whole run |
-| power, tt | 19.575 mW | at most 20 | extracted, whole run |
-| CT against VB after DONE | 0.442 / 2.87 / 0.269 mV | at most 1.2 | extracted, whole run: missed at ss_cold |
+| calibrated peak, tt / ss_cold / ff_hot | 2.1468 / 2.1453 / 2.1475 GHz | 2.0972 to 2.1828 | extracted, whole run |
+| the same by .ac at the final codes | 2.1514 / 2.1515 / 2.1500 GHz | | extracted, whole run |
+| calibrated peak, five mismatch samples | 2.1398 to 2.1502 GHz | 2.0972 to 2.1828 | extracted, whole run |
+| calibration time from reset's release | 1863.8 to 1864.0 ns | at most 2000 | extracted, whole run |
+| gain after calibration | 6.193 (ff_hot) to 8.096 dB | at least 6 | extracted, whole run |
+| power, tt | 19.571 mW | at most 20 | extracted, whole run |
+| CT against VB after DONE | 1.953 / 2.536 / 1.402 mV | at most 1.2 | extracted, whole run: missed |
 | tuning span, lowest / highest peak | 1.6965 to 1.900 / 2.365 to 2.4935 GHz | at most 1.926 / at least 2.354 | extracted, whole run |
-| IM3 improvement, chain against single, 0.5 V tones | 22.01 to 23.37 dB (samples 19.94 to 24.81) | at least 10 | extracted, whole run |
-| model against the whole circuit, calibrated peak | 0.306 / 0.489 / 0.436% | at most 1 | model bench, whole run |
-| calibrated error over carriers, own offset | +0.15 to +0.49% | within 2 | model records |
-| calibrated error, comparator offset at -+3 sigma | -0.49 to +1.18% | within 2 | model records |
-| the logic's bench around the model | 0 failures in 45 cases | 0 | Icarus, model (tt record) |
-| routed logic, setup / hold slack, slow and fast corners | 0.4326 / 0.1596 ns | at least 0 | ORFS sky130hd, whole run |
+| IM3 improvement, chain against single, 0.5 V tones | 22.02 to 23.45 dB (samples 20.09 to 24.74) | at least 10 | extracted, whole run |
+| model against the whole circuit, calibrated peak | 0.269 / 0.349 / 0.532% | at most 1 | model bench, whole run |
+| the model's calibrated peak from its block decks | 2.1526 / 2.1528 / 2.1589 GHz | 2.0972 to 2.1828 | model, whole run |
+| calibrated error over carriers, own offset | +0.15 to +0.49% | within 2 | model records (2026-12-24) |
+| calibrated error, comparator offset at -+3 sigma | -0.49 to +1.18% | within 2 | model records (2026-12-24) |
+| the logic's bench around the model, own oracle | 0 failures in 138 cases | 0 | Icarus, model (block decks at tt, whole run) |
+| final logic, setup / hold slack, ss_n40C_1v60 and ff_100C_1v95 | 0.1605 / 0.1730 ns worst | at least 0 | ORFS sky130hd, whole run |
 
 ## Curves
 

@@ -538,3 +538,17 @@ shared with 6 to 12 other ngspice runs; "before" is the deck bench of a49cb75 at
   11, 6 and 7 of 11 (8, 10 and 4 before); the same final codes at tt (20, 42), bank 14 against 13
   at ss_cold, fine 10 against 38 at ff_hot. 22.1 (tt, 9 to 12 runs on 8 cores), 16.4 (ss_cold) and
   11.8 minutes (ff_hot, two runs on them).
+
+## Run time of the whole sign-off
+- **The whole sign-off took 305.8 core-minutes against 200** (clean-clone run of 858f181,
+  doc/runtime.md). Cause: eleven whole-circuit transients (the cal bench's three corners and five
+  samples, and the model bench's three, which repeats the same run inside it for its locked row)
+  of 1.8 us of search at 25 ps, 17.5 to 32.9 minutes each with eight sharing eight cores. Not
+  mended.
+- **The slow corner's whole run is twice as long.** cal at ss_cold: 114,038 points, 554,845
+  Newton iterations (4.9 a point) and 1955 s of analysis, against 105,326 points, 319,536
+  iterations (3.0 a point) and 1044 s at tt (the same run). Cause not found.
+- **RST_N released earlier moves ct_guard.** RST_N at 150 ns instead of 500 (cal at tt, a copy):
+  the same codes (20, 42), peak (+0.003%), gain, power and DONE time, but ct_guard 1.652 against
+  1.953 mV and ct_drift 0.889 against 0.233 mV: the taps' slow tail from the start still moves the
+  end of the calibration 2 us later. Not taken; RST_N stays at 500 ns.

@@ -1,8 +1,8 @@
 # The model's parameter records
 
 One JSON file a locked corner, written by the model bench (model/bench.py) into its run folder as
-model_params.json and copied here; model/records.py, the logic's bench (benches/logic.py, from
-params_tt.json) and the datasheet's curves read them. Made on 2026-12-24:
+model_params.json and copied here; model/records.py and the datasheet's curves read them (the
+logic's bench runs the block decks itself). Made on 2026-12-24:
 
 - params_tt.json: `signoff sim signoff/reactancetrim.toml model --corner tt` on a working tree
   whose configuration then held the model bench (the bench's code as committed later in
