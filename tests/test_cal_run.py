@@ -5,6 +5,7 @@ import unittest
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "tools"))
 import cal_run  # noqa: E402
+import runfigs  # noqa: E402
 
 FIGS = {"done_ns": 1763.88, "bank_final": 16, "fine_final": 54, "cal_fail": 0, "peak_ghz": 2.15209,
         "gain_db": 6.49, "power_mw": 17.01, "ct_guard_mv": 8.64}
@@ -37,22 +38,23 @@ class Summary(unittest.TestCase):
 
 
 class CommandFigures(unittest.TestCase):
+    # a command bench (the cal bench) prints into command.log: tools/runfigs.py reads it
     def test_reads_and_rejects(self):
         import tempfile
         with tempfile.TemporaryDirectory() as d:
-            with self.assertRaises(cal_run.RunError):
-                cal_run.read_command_figures(d)              # no command.log
+            with self.assertRaises(runfigs.RunError):
+                runfigs.read_run_figures(d)              # no command.log
             p = os.path.join(d, "command.log")
             with open(p, "w") as f:
                 f.write("# step 2.1 GHz: |v(T)| = 0.2 V\npeak_ghz = 2.14102\nbank_final = 18\n"
                         "Total analysis time (seconds) = 60\n")
-            figs = cal_run.read_command_figures(d)
+            figs = runfigs.read_run_figures(d)
             self.assertEqual(figs, {"peak_ghz": 2.14102, "bank_final": 18.0})
             with open(p, "a") as f:
                 f.write("fine_final = x\n")
-            with self.assertRaises(cal_run.RunError):
-                cal_run.read_command_figures(d)
+            with self.assertRaises(runfigs.RunError):
+                runfigs.read_run_figures(d)
             with open(p, "w") as f:
                 f.write("cal_post: error: no DONE\n")
-            with self.assertRaises(cal_run.RunError):
-                cal_run.read_command_figures(d)
+            with self.assertRaises(runfigs.RunError):
+                runfigs.read_run_figures(d)

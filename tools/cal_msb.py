@@ -21,7 +21,6 @@ import subprocess
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from cal_run import read_command_figures  # noqa: E402
 from runfigs import RunError, read_run_figures, run_folder  # noqa: E402
 
 LIMIT_PCT = 2.0
@@ -66,7 +65,7 @@ def main(argv):
         text = p.communicate()[0]
         cmds.append(" ".join(cmd))
         try:
-            res[c] = need(read_command_figures(run_folder("build/cal_msb/%s/cal" % c, "cal", c)),
+            res[c] = need(read_run_figures(run_folder("build/cal_msb/%s/cal" % c, "cal", c)),
                           ["bank_final", "fine_final", "done_ns", "cal_fail", "peak_ghz", "peak_err_pct",
                            "peak_ac_ghz"],
                           "cal at %s" % c)

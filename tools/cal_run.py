@@ -20,32 +20,10 @@ import threading
 import time
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from runfigs import LINE, RunError, run_folder  # noqa: E402
+from runfigs import RunError, read_run_figures, run_folder  # noqa: E402
 
 CONFIG = "signoff/reactancetrim.toml"
 F0_GHZ = 2.14
-
-
-def read_command_figures(folder):
-    """Every `name = number` line of a command bench's run folder (its command.log, later lines
-    winning); RunError when the folder or its log is missing, holds no figure, or a figure's value
-    is not a number."""
-    path = os.path.join(folder, "command.log")
-    if not os.path.isfile(path):
-        raise RunError("no command.log in %s" % folder)
-    figs = {}
-    with open(path, errors="replace") as f:
-        for line in f:
-            m = LINE.match(line)
-            if not m:
-                continue
-            try:
-                figs[m.group(1)] = float(m.group(2))
-            except ValueError:
-                raise RunError("%s: %s = %r is not a number" % (path, m.group(1), m.group(2)))
-    if not figs:
-        raise RunError("no figure in %s" % path)
-    return figs
 
 
 def summary(figs, rows):
@@ -103,7 +81,7 @@ def main(argv):
     done.set()
     rows = [ln[4:] for ln in text.splitlines() if ln.startswith("row ")]
     try:
-        figs = read_command_figures(run_folder(a.out, "cal", a.corner))
+        figs = read_run_figures(run_folder(a.out, "cal", a.corner))
     except RunError as e:
         print(text.strip()[-2000:])
         print("cal: FAILED: simulation error: %s" % e)

@@ -1,8 +1,9 @@
 """runfigs: the figures a bench printed in one signoff run folder.
 
-read_run_figures(folder): every `name = number` line of the folder's run.log (the deck) and
-post.log (its post script, when there is one), later lines winning; raises RunError when the
-folder or its run.log is missing or holds no figure. A line whose value is not a number is
+read_run_figures(folder): every `name = number` line of the folder's run.log (a deck) and
+post.log (its post script, when there is one), or of its command.log (a command bench), later
+lines winning; raises RunError when the folder or both run.log and command.log are missing, or
+it holds no figure. A line whose value is not a number is
 skipped only when it is not of that form at all (ngspice's own messages); `name = garbage`
 raises.
 """
@@ -20,12 +21,16 @@ class RunError(Exception):
 def read_run_figures(folder):
     if not os.path.isdir(folder):
         raise RunError("no run folder %s" % folder)
+    if os.path.exists(os.path.join(folder, "run.log")):
+        logs = ("run.log", "post.log")
+    elif os.path.exists(os.path.join(folder, "command.log")):
+        logs = ("command.log",)
+    else:
+        raise RunError("no run.log or command.log in %s" % folder)
     figs = {}
-    for name in ("run.log", "post.log"):
+    for name in logs:
         path = os.path.join(folder, name)
         if not os.path.exists(path):
-            if name == "run.log":
-                raise RunError("no run.log in %s" % folder)
             continue
         with open(path, errors="replace") as f:
             for line in f:
