@@ -276,9 +276,10 @@ thread); "whole run" is the clean-clone run named in the README.
        minutes; im3 at tt 2.6 against 7.6 minutes (improvement 22.455 against 22.526 dB, inside
        what the +-2% tone tolerance moves). Tried and not taken: RST_N at 150 ns (codes, peak and
        gain the same at tt, but ct_guard 1.652 against 1.953 mV: the taps' slow tail from the
-       start still moves the end). Open: cal 13.9 minutes at tt (target 10), the model bench
-       15.0 (it repeats the whole run), the whole run's core-minutes in doc/runtime.md (pending
-       cal_run_time, model_run_time)
+       start still moves the end). Open: cal 12.0 minutes at tt alone (target 10), 17.5 to 32.9
+       in the whole run; the model bench 15.8 to 22.7 a corner (it repeats the whole run); the
+       whole run 305.8 core-minutes against 200 (doc/runtime.md; pending cal_run_time,
+       model_run_time, ci_core_minutes)
    * - R9
      - the product's frame: each tone of the whole run applied at atan(pi f h)/(pi h), so the
        search balances the tank as it is; each step's frequency read from the record's own time

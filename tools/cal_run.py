@@ -63,7 +63,7 @@ def main(argv):
     a = ap.parse_args(argv)
     cmd = ["signoff", "sim", CONFIG, "cal", "--corner", a.corner, "--samples", "0", "--out", a.out]
     print("cal: %s" % " ".join(cmd), flush=True)
-    print("cal: the transient and the .ac took 22 minutes at tt on a shared machine (2026-12-25); "
+    print("cal: the transient and the .ac take about 12 minutes at tt on a free core (2026-12-25); "
           "a line each minute", flush=True)
     t0 = time.time()
     try:

@@ -139,7 +139,7 @@ ngspice must be version 45 or later with d_cosim (XSPICE) and Icarus Verilog's i
 and the two commands that do the work:
 
     make cal      # the main job: the whole circuit calibrating itself at tt, then a short summary
-                  # (about 14 minutes at tt); it fails only when the calibration itself fails
+                  # (12 minutes at tt on a free core); it fails only when the calibration itself fails
     make check    # builds everything, runs the tests and the whole sign-off (54 minutes on 8 cores in the last whole run)
 
 `make test` runs the unit tests alone (under a minute). Outside CI: `make gmid` regenerates the

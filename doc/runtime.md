@@ -44,4 +44,6 @@ whole run is the longest: 32.9 minutes for cal at ss_cold against 17.5 to 19.5 f
 | the product's frame (pre-warped tones; the steps follow DONE) | cal | 20.6 / 21.7 (9 to 12 runs on the machine) | codes 18, 46 / 20, 42 (the search now balances the tank as it is); peak 2.1450 (warped frame) / 2.1468 GHz |
 | RST_N released at 150 ns, not 500 (tried at tt, not taken) | cal | 350 ns (14%) less simulated time | codes, peak (+0.003%), gain, power, done the same; ct_guard 1.953 / 1.652 mV, ct_drift 0.233 / 0.889 mV: the taps' slow tail from the start moves the end |
 
-A cal run at tt alone on a free core: see signoff/pending (cal_run_time).
+A cal run at tt alone on a free core (signoff sim, 2026-12-25, the same commit's circuit): 12.0
+minutes, 704 s of analysis for 105,326 points and 319,536 Newton iterations, with the same
+figures as the whole run's (pending cal_run_time, against 10).
