@@ -4,7 +4,7 @@ tests/cases/flow_sta.log is flow/sta.tcl's output on the final rt_search (its pi
 shortened); route_drc_3.rpt holds the first three entries of the router's report after one
 iteration, and route_log_3.log a router log shortened to its counts, ending at 3 violations;
 kit_drc.log is the kit's KLayout deck's log on the final GDS, shortened to its first layers and
-its section lines, and kit_drc_2.lyrdb a report database of that run's form with two violations
+its section lines, and kit_drc_2_report.xml a report database of that run's form with two violations
 written in.
 """
 import os
@@ -29,7 +29,7 @@ def case(name):
 
 STA = case("flow_sta.log")
 DRC3 = case("route_drc_3.rpt")
-KIT2 = case("kit_drc_2.lyrdb")
+KIT2 = case("kit_drc_2_report.xml")
 KITLOG = case("kit_drc.log")
 LOG3 = case("route_log_3.log")
 LOG0 = LOG3.replace("Number of violations = 3.", "Number of violations = 0.")
@@ -162,7 +162,7 @@ class Script(unittest.TestCase):
 
     def test_figures(self):
         r = self.run_script(os.path.join(CASES, "flow_sta.log"), os.path.join(CASES, "route_drc_3.rpt"),
-                            os.path.join(CASES, "route_log_3.log"), os.path.join(CASES, "kit_drc_2.lyrdb"),
+                            os.path.join(CASES, "route_log_3.log"), os.path.join(CASES, "kit_drc_2_report.xml"),
                             os.path.join(CASES, "kit_drc.log"))
         self.assertEqual(r.returncode, 0, r.stderr)
         figs = dict(line.split(" = ") for line in r.stdout.splitlines() if not line.startswith("#"))
@@ -177,7 +177,7 @@ class Script(unittest.TestCase):
     def test_missing_report_fails(self):
         with tempfile.TemporaryDirectory() as d:
             good = [os.path.join(CASES, n) for n in ("flow_sta.log", "route_drc_3.rpt", "route_log_3.log",
-                                                      "kit_drc_2.lyrdb", "kit_drc.log")]
+                                                      "kit_drc_2_report.xml", "kit_drc.log")]
             for k in range(len(good)):
                 with self.subTest(good[k]):
                     paths = list(good)
