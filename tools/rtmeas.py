@@ -90,8 +90,8 @@ def read_named(path, names):
     return vals
 
 
-def read_wrdata(path, nvec):
-    """Read an ngspice wrdata file with nvec vectors; return (t, [v1, v2, ...])."""
+def _wrdata_rows(path, ncol):
+    """The rows of numbers of a wrdata file, ncol columns each (blank lines skipped)."""
     try:
         with open(path) as f:
             lines = f.readlines()
@@ -102,12 +102,18 @@ def read_wrdata(path, nvec):
         s = line.split()
         if not s:
             continue
-        if len(s) != 2 * nvec:
-            raise MeasureError("%s line %d: %d columns, expected %d" % (path, n, len(s), 2 * nvec))
+        if len(s) != ncol:
+            raise MeasureError("%s line %d: %d columns, expected %d" % (path, n, len(s), ncol))
         try:
             rows.append([float(x) for x in s])
         except ValueError:
             raise MeasureError("%s line %d: not a number: %s" % (path, n, line.strip()))
+    return rows
+
+
+def read_wrdata(path, nvec):
+    """Read an ngspice wrdata file with nvec vectors; return (t, [v1, v2, ...])."""
+    rows = _wrdata_rows(path, 2 * nvec)
     if len(rows) < 16:
         raise MeasureError("%s: %d rows, too few to measure" % (path, len(rows)))
     a = np.array(rows)
@@ -122,22 +128,7 @@ def read_wrdata(path, nvec):
 
 def read_wrdata_complex(path):
     """Read an ngspice wrdata file of one complex vector (.ac); return (f, (re, im)), f rising."""
-    try:
-        with open(path) as f:
-            lines = f.readlines()
-    except OSError as e:
-        raise MeasureError("cannot read %s: %s" % (path, e))
-    rows = []
-    for n, line in enumerate(lines, 1):
-        s = line.split()
-        if not s:
-            continue
-        if len(s) != 3:
-            raise MeasureError("%s line %d: %d columns, expected 3" % (path, n, len(s)))
-        try:
-            rows.append([float(x) for x in s])
-        except ValueError:
-            raise MeasureError("%s line %d: not a number: %s" % (path, n, line.strip()))
+    rows = _wrdata_rows(path, 3)
     if len(rows) < 5:
         raise MeasureError("%s: %d rows, too few to measure" % (path, len(rows)))
     a = np.array(rows)
