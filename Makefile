@@ -7,7 +7,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all rtl layout extracted bank-view layout-png gmid bench cal cal-msb model-params records check test reset-test flow signoff crossings clean
+.PHONY: all rtl layout extracted bank-view layout-png gmid bench cal cal-msb model-params records check test reset-test flow signoff crossings junction-view clean
 
 all: rtl layout
 
@@ -71,6 +71,17 @@ CROSS_BENCHES := bias driver lshift bank dac vbuf settle detector hold comp span
 CROSS_JOBS ?= 5
 crossings: rtl bank-view
 	$(PYTHON) tools/crossings.py --jobs $(CROSS_JOBS) $(CROSS_BENCHES)
+
+# the span bench with the drawn core's wells as the kit's junctions in place of Magic's area
+# capacitors (tools/junction_view.py), outside CI, since signoff refuses such an extraction: the
+# span at the three corners and the fast corner's crossings, both views side by side, written to
+# doc/junction_view.md (27 runs of each view, about 15 minutes on 3 cores)
+JV_JOBS ?= 3
+junction-view: rtl layout extracted bank-view
+	rm -rf build/junction-view
+	$(SIGNOFF) sim signoff/reactancetrim.toml span --corner tt,ss_cold,ff_hot -j $(JV_JOBS) --out build/junction-view
+	$(PYTHON) tools/junction_view.py --jobs $(JV_JOBS) --md doc/junction_view.md \
+	  --figures f_low_ghz,f_high_ghz,fine_range_steps,bypass_shift_pct build/junction-view/spec/span/*
 
 # the calibration with the carrier on the bank's MSB boundary at the three locked corners, outside
 # CI (design review DR15; three cal runs in parallel, about half an hour): writes doc/cal_msb.md

@@ -16,9 +16,7 @@ vb vb 0 dc {vdd}
 vbyp byp 0 dc {vdd33}
 vbypb bypb 0 dc 0
 xoff t1 vdd18 vb 0 vdd33 vdd33 0 xoff_ct1 xoff_ct2 xoff_ct3 xoff_ct4 xoff_dn1 xoff_dn2 xoff_dn3 xoff_dn4 rt_stack
-xoffw xoff_ct1 xoff_ct2 xoff_ct3 xoff_ct4 xoff_dn1 xoff_dn2 xoff_dn3 xoff_dn4 0 rt_wells
 xon t2 vdd18 vb byp bypb vdd33 0 xon_ct1 xon_ct2 xon_ct3 xon_ct4 xon_dn1 xon_dn2 xon_dn3 xon_dn4 rt_stack
-xonw xon_ct1 xon_ct2 xon_ct3 xon_ct4 xon_dn1 xon_dn2 xon_dn3 xon_dn4 0 rt_wells
 .save i(vt1) i(vt2)
 .control
 set num_threads=1

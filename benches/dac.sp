@@ -54,12 +54,10 @@ xmb nbuf nbuf 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 p
 xdac f5 f4 f3 f2 f1 f0 fb5 fb4 fb3 fb2 fb1 fb0 vtap vdd18 vdac_s 0 nbuf nbvb rt_dac
 xbuf vtap vb nbvb vbuf_s 0 rt_vbuf
 xstack vdd18 vdd18 vb 0 vdd33 vdd33 0 xstack_ct1 xstack_ct2 xstack_ct3 xstack_ct4 xstack_dn1 xstack_dn2 xstack_dn3 xstack_dn4 rt_stack
-xstackw xstack_ct1 xstack_ct2 xstack_ct3 xstack_ct4 xstack_dn1 xstack_dn2 xstack_dn3 xstack_dn4 0 rt_wells
 * the C-V copy: its own VB source
 vcv vcv 0 dc {vdd}
 vtcv tcv 0 dc {vdd} ac 1
 xcv tcv vdd18 vcv 0 vdd33 vdd33 0 xcv_ct1 xcv_ct2 xcv_ct3 xcv_ct4 xcv_dn1 xcv_dn2 xcv_dn3 xcv_dn4 rt_stack
-xcvw xcv_ct1 xcv_ct2 xcv_ct3 xcv_ct4 xcv_dn1 xcv_dn2 xcv_dn3 xcv_dn4 0 rt_wells
 .save v(vtap) v(vb) i(vdac) i(vbuf) i(vtcv) v(xdac.sb) v(xdac.t63)
 .control
 set num_threads=1

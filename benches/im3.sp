@@ -96,7 +96,6 @@ RLS rfouts 0 50
 XKS ts ss5 ss4 ss3 ss2 ss1 ss0 vdd18 vdd33 0 rt_bank
 VIS ts tse dc 0
 XSS tse vdd18 vb byp bypb vdd33 0 cts1 cts2 cts3 cts4 dns1 dns2 dns3 dns4 rt_stack
-XWS cts1 cts2 cts3 cts4 dns1 dns2 dns3 dns4 0 rt_wells
 XETS ts vdets nbdet vdd33 0 rt_detector
 VTAS gsa 0 dc 0 ac 1 sin(0 {a_s} 2.135e9)
 VTBS gs gsa dc 0 sin(0 {a_s} 2.145e9)
@@ -108,8 +107,12 @@ XT1 t1 rfout1 vdd18 0 rt_tank
 RL1 rfout1 0 50
 XK1 t1 s15 s14 s13 s12 s11 s10 vdd18 vdd33 0 rt_bank
 VI1 t1 t1e dc 0
-XV1 ct1 t1e ct1 ct1 sky130_fd_pr__nfet_g5v0d10v5 w={w1} l=1 nf={max(1, floor(w1/16))}
-+ ad={0.29*w1/2} as={0.29*w1/2} pd={w1} ps={w1}
+* its fingers as copies (m = mult = the finger count, about 16 um each), as the chain's fingers
+* are simulated (tools/merge_fingers.py): the kit's model holds one body resistance per instance
+XV1 ct1 t1e ct1 ct1 sky130_fd_pr__nfet_g5v0d10v5 w={w1/max(1, floor(w1/16))} l=1
++ ad={0.29*w1/2/max(1, floor(w1/16))} as={0.29*w1/2/max(1, floor(w1/16))}
++ pd={w1/max(1, floor(w1/16))} ps={w1/max(1, floor(w1/16))}
++ mult={max(1, floor(w1/16))} m={max(1, floor(w1/16))}
 XR1 vb ct1 0 sky130_fd_pr__res_xhigh_po w=0.35 l=30
 XCD1 ct1 0 sky130_fd_pr__cap_mim_m3_1 w=100 l=100
 XE1 t1 vdet1 nbdet vdd33 0 rt_detector

@@ -56,7 +56,6 @@ xdac f5 f4 f3 f2 f1 f0 fb5 fb4 fb3 fb2 fb1 fb0 vtap vdd18 vdd33d 0 nbuf nbvb rt_
 xbuf vtap vb nbvb vdd33b 0 rt_vbuf
 * the real load: the chain, T and its outer gate on the VDD18 supply
 xstack vdd18 vdd18 vb byp bypb vdd33 0 xstack_ct1 xstack_ct2 xstack_ct3 xstack_ct4 xstack_dn1 xstack_dn2 xstack_dn3 xstack_dn4 rt_stack
-xstackw xstack_ct1 xstack_ct2 xstack_ct3 xstack_ct4 xstack_dn1 xstack_dn2 xstack_dn3 xstack_dn4 0 rt_wells
 .csparam v18c={vdd}
 .save v(vtap) v(vb) v(xstack_ct1) v(xstack_ct2) v(xstack_ct3) v(xstack_ct4) v(xstack.g2) v(xstack.g3) v(xstack.g4) v(nbuf) v(byp) i(vsd) i(vsb) i(vsl) i(v18)
 .control

@@ -8,7 +8,7 @@
 * lossless and mu sits at its edge of 1).
 * Part 2: rt_vbuf's loop gain at the fine DAC's mid code, broken by a series AC source between its
 * output VB and its inverting input (rt_vbuf_core), loaded by the real rt_stack (T and VDD18 at
-* the supply, the wells' junctions beside it), with the bypass on (BYP high) and off; the phase
+* the supply), with the bypass on (BYP high) and off; the phase
 * margin at unity gain, the smaller of the two (the vbuf bench runs codes 0 and 63).
 * Prints mu_min, mu_min_code0, mu_min_code63, mu_1to4_min, vbuf_pm_deg, vbuf_pm_on_deg, vbuf_pm_off_deg.
 V18 s18 0 dc {vdd}
@@ -80,11 +80,9 @@ XD2 pf5 pf4 pf3 pf2 pf1 pf0 pfb5 pfb4 pfb3 pfb2 pfb1 pfb0 vtp vdd18 vdd33 0 nbuf
 XO1 vtp vinn1 vb1 nbvb2 vdd33 0 rt_vbuf_core
 VINJ1 vinn1 vb1 dc 0 ac 1
 XS1 vdd18 vdd18 vb1 vdd33 0 vdd33 0 c11 c12 c13 c14 n11 n12 n13 n14 rt_stack
-XW1 c11 c12 c13 c14 n11 n12 n13 n14 0 rt_wells
 XO2 vtp vinn2 vb2 nbvb2 vdd33 0 rt_vbuf_core
 VINJ2 vinn2 vb2 dc 0 ac 1
 XS2 vdd18 vdd18 vb2 0 vdd33 vdd33 0 c21 c22 c23 c24 n21 n22 n23 n24 rt_stack
-XW2 c21 c22 c23 c24 n21 n22 n23 n24 0 rt_wells
 * operating-point hints for rt_dac's loops (as in the vbuf bench)
 .nodeset v(xd2.va)=0.7 v(xd2.vb_)=0.7 v(xd2.e2)=0.64 v(xd2.out)=1.1 v(xd2.pg)={vdd33-1.17}
 .nodeset v(xd2.pc)={vdd33-1.36} v(xd2.nn)=1.0 v(xd2.nk)=1.25 v(xd2.x)={vdd33-1.43}

@@ -1,15 +1,12 @@
 * stack_cv: rt_stack alone, the chain's capacitance at T at 2.14 GHz at the two ends of the fine
 * window's reach: VB = VDD18 (Vgb 0, next to the C-V minimum) and VB = VDD18 + 0.5 V (the depletion
-* flank); every other port at its DC level, bypass off (BYP = 0, BYP_B = VDD33), the wells'
-* junctions (rt_wells) beside the block on its taps and wells.
+* flank); every other port at its DC level, bypass off (BYP = 0, BYP_B = VDD33). The wells'
+* junctions are the extraction's (Magic's p-well to deep n-well and deep n-well to substrate
+* area capacitors), each once.
 * T is driven through 50 ohm (an .ac probe) and held at VDD18 (the coil's DC path); C at T is
 * Im(I/V(T))/w with I the current into T. VB comes from a 200 ohm source (the buffer's output).
 * Prints c_lo_ff, c_hi_ff (fF), ratio, and tap_err_mv: the largest |V(CTk) - V(VB)| of either
 * operating point (the 200 kohm tap resistors can give a false operating point).
-* On the extracted netlist the wells' junctions are there twice: Magic's extraction carries each
-* p-well to deep n-well and deep n-well to substrate area as a plain capacitor (120 aF/um^2:
-* 464 fF and 505 fF a tap), and rt_wells adds the kit's junctions. Run at tt without rt_wells
-* (outside signoff, the same deck): 487 and 539 fF, ratio 1.108, against 632 and 705 fF, 1.116.
 .csparam vdd18v={vdd}
 vt tsrc 0 dc {vdd} ac 1
 rt tsrc t 50
@@ -20,7 +17,6 @@ rvb vbsrc vb 200
 vbyp byp 0 dc 0
 vbypb bypb 0 dc {vdd33}
 xdut t vdd18 vb byp bypb vdd33 0 ct1 ct2 ct3 ct4 dn1 dn2 dn3 dn4 rt_stack
-xwells ct1 ct2 ct3 ct4 dn1 dn2 dn3 dn4 0 rt_wells
 .save v(t) i(vt) v(vb) v(ct1) v(ct2) v(ct3) v(ct4)
 .control
 set num_threads=1

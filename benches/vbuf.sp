@@ -51,16 +51,13 @@ xdac f5 f4 f3 f2 f1 f0 fb5 fb4 fb3 fb2 fb1 fb0 vtap vdd18 vdd33 0 nbuf nbvb rt_d
 * the block, closed loop, bypass on
 xb0 vtap vb0 nbvb vdd33b 0 rt_vbuf
 xs0 vdd18 vdd18 vb0 vdd33 0 vdd33 0 xs0_ct1 xs0_ct2 xs0_ct3 xs0_ct4 xs0_dn1 xs0_dn2 xs0_dn3 xs0_dn4 rt_stack
-xs0w xs0_ct1 xs0_ct2 xs0_ct3 xs0_ct4 xs0_dn1 xs0_dn2 xs0_dn3 xs0_dn4 0 rt_wells
 * loop-gain copies
 xo1 vtap vinn1 vb1 nbvb vs1n 0 rt_vbuf_core
 vinj1 vinn1 vb1 dc 0 ac 1
 xs1 vdd18 vdd18 vb1 vdd33 0 vdd33 0 xs1_ct1 xs1_ct2 xs1_ct3 xs1_ct4 xs1_dn1 xs1_dn2 xs1_dn3 xs1_dn4 rt_stack
-xs1w xs1_ct1 xs1_ct2 xs1_ct3 xs1_ct4 xs1_dn1 xs1_dn2 xs1_dn3 xs1_dn4 0 rt_wells
 xo2 vtap vinn2 vb2 nbvb vs2n 0 rt_vbuf_core
 vinj2 vinn2 vb2 dc 0 ac 1
 xs2 vdd18 vdd18 vb2 0 vdd33 vdd33 0 xs2_ct1 xs2_ct2 xs2_ct3 xs2_ct4 xs2_dn1 xs2_dn2 xs2_dn3 xs2_dn4 rt_stack
-xs2w xs2_ct1 xs2_ct2 xs2_ct3 xs2_ct4 xs2_dn1 xs2_dn2 xs2_dn3 xs2_dn4 0 rt_wells
 .save v(vtap) v(vb0) v(vb1) v(vinn1) v(vb2) v(vinn2) i(vsb)
 .control
 set num_threads=1

@@ -1,7 +1,7 @@
 * reactancetrim: top level. A 2.14 GHz PA driver whose tank tunes itself at start-up.
 * Ports: RFIN RFOUT VDD18 VDD33 VSS CLK RST_N DONE CAL_FAIL
 * Blocks (one a file in circuits/): rt_bias, rt_driver, rt_tank, rt_stack, rt_dac, rt_vbuf,
-* rt_lshift (x14), rt_detector, rt_hold, rt_comp, rt_bank, rt_wells; the search logic rt_search
+* rt_lshift (x14), rt_detector, rt_hold, rt_comp, rt_bank; the search logic rt_search
 * (rtl/rt_search.sv)
 * runs as a d_cosim (Icarus) instance. Its inputs come through kit buffers into adc bridges; its
 * outputs leave through dac bridges (100 ps edges) into kit buffers (sky130_fd_sc_hd) on VDD18,
@@ -22,8 +22,6 @@ XTANK T RFOUT VDD18 VSS rt_tank
 XBANK T S5 S4 S3 S2 S1 S0 VDD18 VDD33 VSS rt_bank
 * fine tuning: the varactor chain (the drawn core), biased from the fine DAC through the buffer
 XSTACK T VDD18 VB BYP BYP_B VDD33 VSS CT1 CT2 CT3 CT4 DN1 DN2 DN3 DN4 rt_stack
-* the junctions of the chain's wells (a model of the layout's parasitic junctions)
-XWELLS CT1 CT2 CT3 CT4 DN1 DN2 DN3 DN4 VSS rt_wells
 XDAC D5 D4 D3 D2 D1 D0 DB5 DB4 DB3 DB2 DB1 DB0 VTAP VDD18 VDD33 VSS NB_BUF NB_VB rt_dac
 XVBUF VTAP VB NB_VB VDD33 VSS rt_vbuf
 XDET T VDET NB_DET VDD33 VSS rt_detector

@@ -1,6 +1,11 @@
-* rt_wells: the junctions of rt_stack's drawn wells, a model of the layout's parasitic junctions
-* (not a drawn block: the layout has no device here; every circuit holding rt_stack holds this
-* beside it, on the same taps and wells).
+* rt_wells: the kit's junctions of rt_stack's drawn wells, for the junction view alone
+* (tools/junction_view.py, `make junction-view`); no circuit or bench of the sign-off holds it.
+* The sign-off simulates rt_stack's extraction, which carries these junctions as Magic's linear
+* area capacitors (about 0.126 fF/um^2 p-well to deep n-well, 0.124 deep n-well to substrate),
+* each once. The kit's junctions at their bias differ: p-well to deep n-well 0.38 fF/um^2 at
+* zero bias (about 0.25 at the taps' 1.4 V of reverse bias, tt), deep n-well to substrate 0.077
+* (about 0.03 at 3.3 V). The junction view takes Magic's eight well capacitors out of rt_stack and
+* puts this block inside it.
 * Each tap's p-well (CTk) to its deep n-well (DNk), and each deep n-well to the substrate (VSS),
 * is a junction diode with the kit's numbers: area cj from the kit's corner parameters
 * sw_pw_dnw_cj and sw_dnw_sub_cj, and mj, pb, sidewall cjsw, mjsw, php and js of the kit's pw2dn
@@ -8,15 +13,9 @@
 * subcircuit gives a false DC path in ngspice here (a tap behind its 200 kohm at 0.15 V instead of
 * VB = 1.9 V, 7.9 uA out of VB; the failure notes), so its numbers sit in a plain junction model,
 * whose operating point holds the tap at VB with 2 pA.
-* Areas as drawn (layout/rt_stack.py prints them): each p-well, inside its n-well ring, 98.49 x
-* 46.65 um (4595 um^2, perimeter 290.3 um); its deep n-well with the ring 101.49 x 49.65 um
-* (5039 um^2, perimeter 302.3 um).
-* With the extracted rt_stack, Magic's extraction already holds these junctions as plain
-* capacitors (about 579 fF from each tap to its deep n-well, 624 fF from each deep n-well to the
-* substrate, in the extraction of the W 520 layout), so beside the extracted block they count
-* twice: the taps then carry more linear load than drawn (145 fF more at T at tt with the first,
-* W 400 layout; not measured again), which makes the chain's IM3 and fine range read low, not
-* high; the nonlinear part is held here alone.
+* Areas as drawn (layout/rt_stack.py prints them; tests/test_views.py compares): each p-well,
+* inside its n-well ring, 98.49 x 46.65 um (4595 um^2, perimeter 290.3 um); its deep n-well with
+* the ring 101.49 x 49.65 um (5039 um^2, perimeter 302.3 um).
 * Ports: CT1 CT2 CT3 CT4 DN1 DN2 DN3 DN4 VSS
 .subckt rt_wells CT1 CT2 CT3 CT4 DN1 DN2 DN3 DN4 VSS
 DJP1 CT1 DN1 rt_jpw area=4595 pj=290.3

@@ -31,19 +31,37 @@ class MergeFingers(unittest.TestCase):
             r = run(CASE, dst)
             self.assertEqual(r.returncode, 0, r.stderr)
             dev = devices(dst)
-            self.assertEqual(sorted(dev), ["X0", "X3"])      # two devices, not five
+            self.assertEqual(sorted(dev), ["X0", "X3", "X6"])   # three devices, not six
             nets, p = dev["X0"]
             self.assertEqual(nets, ["A", "G", "S", "VSS"])
-            self.assertAlmostEqual(float(p["w"]), 30.0)     # three fingers of 10, drain/source swap too
-            self.assertEqual(p["nf"], "3")
-            self.assertAlmostEqual(float(p["ad"]), 3.0)
-            self.assertAlmostEqual(float(p["as"]), 2.0)
+            self.assertAlmostEqual(float(p["w"]), 10.0)    # one finger's width, copied three times
+            self.assertEqual(p["m"], "3")
+            self.assertEqual(p["mult"], "3")
+            self.assertNotIn("nf", p)
+            # mean areas on each side: X1's source area (0.9) lies on A, its drain area on S
+            self.assertAlmostEqual(float(p["ad"]), (1.5 + 0.9 + 1.5) / 3, places=4)
+            self.assertAlmostEqual(float(p["as"]), (2 + 0.5 + 0) / 3, places=4)
+            self.assertAlmostEqual(float(p["pd"]), (7 + 5 + 7) / 3, places=4)
+            self.assertAlmostEqual(float(p["ps"]), (9 + 3 + 0) / 3, places=4)
             self.assertAlmostEqual(float(p["l"]), 0.5)
-            self.assertAlmostEqual(float(dev["X3"][1]["w"]), 8.0)
+            self.assertAlmostEqual(float(dev["X3"][1]["w"]), 4.0)
+            self.assertEqual(dev["X3"][1]["m"], "2")
+            self.assertAlmostEqual(float(dev["X6"][1]["w"]), 5.0)   # another finger width: its own
+            self.assertEqual(dev["X6"][1]["m"], "1")
             text = open(dst).read()
             self.assertIn("C0 A B 1.5e-15", text)           # capacitors pass through
             self.assertIn("X5 A B VSS sky130_fd_pr__res_xhigh_po_0p35 l=30", text)
             self.assertIn(".ends two", text)
+
+    def test_multi_finger_device_fails(self):
+        with tempfile.TemporaryDirectory() as d:
+            src = os.path.join(d, "nf.spice")
+            for extra in ("nf=2", "m=2", "mult=3"):
+                with open(src, "w") as f:
+                    f.write("X0 A G S VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 %s\n" % extra)
+                r = run(src, os.path.join(d, "out.spice"))
+                self.assertNotEqual(r.returncode, 0, extra)
+                self.assertIn("not one finger", r.stderr)
 
     def test_missing_file_fails(self):
         with tempfile.TemporaryDirectory() as d:

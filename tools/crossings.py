@@ -11,8 +11,9 @@ capacitor corners):
     ff_v18hi_v33lo  ff, 85 C, VDD18 high (1.98 V) with VDD33 low (2.97 V), res and cap low
 (ss at -40 C with both supplies low is the locked corner ss_cold, run by the sign-off itself.)
 
-It writes build/crossings/crossings.toml from signoff/reactancetrim.toml (its cells, [spice]
-and benches, with these corners in place of the locked ones and no rows), runs
+It writes build/crossings/crossings.toml from signoff/reactancetrim.toml (its cells, their
+[[cell]] views, [spice] and benches, with these corners in place of the locked ones and no
+rows), runs
 `signoff sim build/crossings/crossings.toml BENCH --corner ALL` for each bench named, and writes
 doc/crossings.md: one row a bench, crossing and figure, with the command that made it. A bench
 whose run gives no value is written as such, with the reason signoff printed; the script exits
@@ -76,6 +77,11 @@ def write_config(src, dst, benches):
         if sect in cfg:
             lines.append("[%s]" % sect)
             lines += ["%s = %s" % (k, toml_value(v)) for k, v in cfg[sect].items()]
+    # the cells' own views (the drawn rt_stack's extraction, the bank's merged view): without
+    # them every crossing would simulate the schematics
+    for cell in cfg.get("cell", []):
+        lines.append("[[cell]]")
+        lines += ["%s = %s" % (k, toml_value(v)) for k, v in cell.items()]
     known = {b.get("name"): b for b in cfg.get("bench", [])}
     for b in benches:
         if b not in known:

@@ -1,23 +1,25 @@
 #!/usr/bin/env python3
 """merge_fingers: an extracted netlist with its parallel fingers merged into devices.
 
-Magic extracts every finger of a multi-finger MOSFET as its own device. In a capacitance-only
-extraction (no wire resistance) the fingers of one device share all four nets, so merging them
-is exact: one device with the fingers' widths, junction areas and perimeters summed and nf the
-number of fingers, at the same length and model (the per-finger width, and so the model's bin,
-is unchanged). Devices merge when model, length, gate, body and the unordered drain/source pair
-agree. Capacitors, other elements, comments and the subcircuit lines pass through unchanged.
+Magic extracts every finger of a multi-finger MOSFET as its own device. Fingers that share all
+four nets, the model, the length and the finger width merge into one kit device with m = mult =
+n, the finger count: n copies of one finger, each with the fingers' mean junction areas and
+perimeters (a finger drawn with drain and source the other way round gives its source's area to
+the drain's side). Copies keep what one instance of the kit's model holds once: the 5 V
+devices' body resistances (rbodymod = 1, 50 ohm each, per instance), so n copies are exactly
+the n fingers; one instance of n fingers (nf = n) would put one finger's body resistance behind
+the whole device's gate charge, which at 2.14 GHz halves the chain's capacitance change over the
+fine window. mult = n keeps the kit's mismatch (its sigma divides by sqrt(w l mult)).
+Capacitors, other elements, comments and the subcircuit lines pass through unchanged.
 
-This cuts the drawn stack's 467 extracted devices to the schematic's order, which the whole-circuit
+This cuts the drawn stack's extracted devices to the schematic's order, which the whole-circuit
 transient needs to stay within its run time.
 
 Usage: python3 tools/merge_fingers.py IN.spice OUT.spice
-Exits non-zero, saying why, on a missing file or a device line it cannot read.
+Exits non-zero, saying why, on a missing file, a device line it cannot read, or a device that
+already has m, mult or nf other than 1.
 """
 import sys
-
-KEYS = ("w", "l", "ad", "as", "pd", "ps", "nf")
-
 
 def num(text):
     """A SPICE number with Magic's suffixes (k, m, u, n, p, f)."""
@@ -62,26 +64,31 @@ def merge(lines):
         line = raw.rstrip("\n")
         if line.upper().startswith("X") and "fet" in line.lower():
             name, d, g, s, b, model, p = parse_device(line, n)
-            key = (model, round(p["l"], 6), g, b, tuple(sorted((d, s))))
+            for k in ("m", "mult", "nf"):
+                if p.get(k, 1) != 1:
+                    raise NetlistError("line %d: device %s has %s=%g, not one finger" % (n, name, k, p[k]))
+            key = (model, round(p["l"], 6), round(p["w"], 6), g, b, tuple(sorted((d, s))))
             if key not in groups:
                 groups[key] = {"name": name, "d": d, "s": s, "count": 0,
-                               **{k: 0.0 for k in ("w", "ad", "as", "pd", "ps")}}
+                               **{k: 0.0 for k in ("ad", "as", "pd", "ps")}}
                 order.append(key)
                 out.append(key)
             grp = groups[key]
-            grp["count"] += int(p.get("nf", 1))
-            for k in ("w", "ad", "as", "pd", "ps"):
-                grp[k] += p.get(k, 0.0)
+            grp["count"] += 1
+            same = d == grp["d"]
+            for k, k_other in (("ad", "as"), ("as", "ad"), ("pd", "ps"), ("ps", "pd")):
+                grp[k] += p.get(k if same else k_other, 0.0)
         else:
             out.append(line)
     text = []
     for item in out:
         if isinstance(item, tuple):
             grp = groups[item]
-            model, l, g, b, _ = item
-            text.append("%s %s %s %s %s %s w=%.6g l=%.6g nf=%d ad=%.6g as=%.6g pd=%.6g ps=%.6g"
-                        % (grp["name"], grp["d"], g, grp["s"], b, model, grp["w"], l,
-                           grp["count"], grp["ad"], grp["as"], grp["pd"], grp["ps"]))
+            model, l, w, g, b, _ = item
+            n = grp["count"]
+            text.append("%s %s %s %s %s %s w=%.6g l=%.6g ad=%.6g as=%.6g pd=%.6g ps=%.6g mult=%d m=%d"
+                        % (grp["name"], grp["d"], g, grp["s"], b, model, w, l,
+                           grp["ad"] / n, grp["as"] / n, grp["pd"] / n, grp["ps"] / n, n, n))
         else:
             text.append(item)
     return text, len(order)

@@ -1,5 +1,5 @@
 * model bench, settle: the fine code's settling residue, as the search sees it. rt_dac, rt_vbuf
-* and the real rt_stack (with rt_wells), code bits and bypass through rt_lshift from 1.8 V PWL
+* and the real rt_stack, code bits and bypass through rt_lshift from 1.8 V PWL
 * sources with 0.2 ns edges through 500 ohm (about a kit buffer), as the settle bench; the
 * stack's T and VDD18 on the VDD18 supply; the bypass on throughout (calibration). Code 32 to
 * 300 ns, 48 (+16, a fine trial's first step) at 300 ns, 32 at 500 ns. The residue of each tap
@@ -41,7 +41,6 @@ xmb nbuf nbuf 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 p
 xdac f5 f4 f3 f2 f1 f0 fb5 fb4 fb3 fb2 fb1 fb0 vtap vdd18 vdd33d 0 nbuf nbvb rt_dac
 xbuf vtap vb nbvb vdd33b 0 rt_vbuf
 xstack vdd18 vdd18 vb byp bypb vdd33 0 xstack_ct1 xstack_ct2 xstack_ct3 xstack_ct4 xstack_dn1 xstack_dn2 xstack_dn3 xstack_dn4 rt_stack
-xstackw xstack_ct1 xstack_ct2 xstack_ct3 xstack_ct4 xstack_dn1 xstack_dn2 xstack_dn3 xstack_dn4 0 rt_wells
 .csparam v18c={vdd}
 .save v(xstack_ct1) v(xstack_ct2) v(xstack_ct3) v(xstack_ct4) v(vb)
 .control
