@@ -75,7 +75,7 @@ crossings: rtl bank-view
 # the span bench with the drawn core's wells as the kit's junctions in place of Magic's area
 # capacitors (tools/junction_view.py), outside CI, since signoff refuses such an extraction: the
 # span at the three corners and the fast corner's crossings, both views side by side, written to
-# doc/junction_view.md (27 runs of each view, about 15 minutes on 3 cores)
+# doc/junction_view.md (27 runs of each view, about 20 minutes on 3 cores)
 JV_JOBS ?= 3
 junction-view: rtl layout extracted bank-view
 	rm -rf build/junction-view

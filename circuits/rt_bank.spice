@@ -9,18 +9,21 @@
 
 .subckt rt_bank_unit T S VDD33 VSS
 * ---- the two numbers to edit (the main tuning of the bank):
-* smim: the MIM's side, um: (4.38 + 0.15)^2 x 2 fF/um^2 = 41.0 fF a unit at nominal (63 units:
-*       2.59 pF), 16% more at ss_cold (2.23 fF/um^2 and a wider edge). With the chain's devices
-*       at W 400, 4.4 um left the span's low end at 1.9245 GHz at ff_hot (span bench, against
-*       1.926); with them at W 520, 4.45 um put the span's high end at ss_cold on its limit
-*       (2.354 GHz) and the fine range at 1.46 coarse steps there (against 1.5), the low end at
-*       ff_hot at 1.8835 GHz: a smaller unit trades that margin for the other two
-.param smim = 4.38
-* wsw: the switch's width, um; 50 um for the 4.38 um unit keeps wsw/smim^2, on which Q_on and
-*       s_off both rise. (52 um for 4.45 um: Ron about 36 ohm at ss_cold, Q_on 43 / 44 / 48 at
-*       ss_cold / tt / ff_hot, 8% over 40 for the wiring's resistance, which the schematic does
-*       not carry; s_off 0.29 / 0.31 / 0.34; 56 um gave 0.353 at ff_hot)
-.param wsw = 50
+* smim: the MIM's side, um: (4.58 + 0.15)^2 x 2 fF/um^2 = 44.7 fF a unit at nominal (63 units:
+*       2.82 pF), 16% more at ss_cold (2.23 fF/um^2 and a wider edge). With the chain at W 520
+*       and each well junction once (the extraction's), 4.58 um puts the span's low end at 1.883
+*       to 1.893 GHz at the fast corner's crossings (against 1.926; 4.38 um gave 1.9325 to
+*       1.945), its high end at 2.4275 GHz at ss_cold (against 2.354) and the fine range at
+*       1.335 coarse steps there (1.449 at 4.38 um; the row wants 1.5) (span bench); a larger
+*       unit lowers the low end about 1.6% for 0.12 um and the high end 0.3%, and shrinks the
+*       fine range in coarse steps
+.param smim = 4.58
+* wsw: the switch's width, um; 54 um for the 4.58 um unit (50 for 4.38) keeps wsw/(smim +
+*       0.15)^2, on which Q_on and s_off both rise (Ron about 36 ohm at ss_cold, Q_on 43 / 44 /
+*       48 at ss_cold / tt / ff_hot for 52 um on 4.45 um, 8% over 40 for the wiring's
+*       resistance, which the schematic does not carry; s_off 0.29 / 0.31 / 0.34; 56 um on
+*       4.45 um gave 0.353 at ff_hot)
+.param wsw = 54
 * MIM: T on one plate, D on the other; the bottom plate's parasitic to the substrate is on D
 * (in Cw_d), where the on switch shorts it and an off unit shows only part of it
 XC T D sky130_fd_pr__cap_mim_m3_1 w={smim} l={smim}

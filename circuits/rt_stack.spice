@@ -10,7 +10,8 @@
 * a pair's at the same bias.
 * Bias: the fine DAC's window sits on the depletion flank of the C-V, from just above the chain's
 * C minimum (VB about VDD18 - 0.05 V at tt, - 0.2 V at ss_cold, + 0.1 V at ff_hot) to about 0.5 V
-* above it; C rises with VB there (0.447 to 0.50 pF at tt, a ratio of 1.12).
+* above it; C rises with VB there (0.588 to 0.653 pF at T from VB = VDD18 to VDD18 + 0.5 V at
+* tt, a ratio of 1.11: stack_cv, extracted).
 * Taps: each CTk to VB through its own R_ct (res_xhigh_po, about 200 kohm: the tap's 10 MHz
 * reactance with about 3 pF on it is 5 kohm, so R_ct is 40 times it; the high impedance at the
 * envelope frequency keeps the even-order cancellation) and its own bypass transmission gate
@@ -20,27 +21,30 @@
 * microsecond). Both gate lines are slowed by a resistor each, and each deep n-well is held at
 * VDD33 while the bypass is on (below).
 * Junctions: the wells' junctions (each p-well to its deep n-well, each deep n-well to the
-* substrate) are no drawn devices; circuits/rt_wells.spice models them at the taps and wells,
-* and every circuit that holds rt_stack holds rt_wells beside it.
+* substrate) are no drawn devices; the extraction carries them as Magic's area capacitors, once.
+* circuits/rt_wells.spice holds the kit's junctions for the junction view alone
+* (tools/junction_view.py).
 * Each deep n-well is bootstrapped: tied to VDD33 through its own res_xhigh_po (about 50 kohm),
 * so at RF and at the envelope it floats and the p-well junction sits in series with the smaller
 * deep n-well to substrate junction. Measured (copies of the im3 bench, own products at tt,
 * Vgb -0.1 V): 36 dB of improvement with the wells bootstrapped, 27 dB with each well tied to
 * VDD33 (4 units a device).
-* Ports: T VDD18 VB BYP BYP_B VDD33 VSS, and the taps CT1..CT4 and the deep n-wells DN1..DN4,
-* where circuits/rt_wells.spice (the wells' junctions) connects beside this block.
+* Ports: T VDD18 VB BYP BYP_B VDD33 VSS, and the taps CT1..CT4 and the deep n-wells DN1..DN4
+* (for the benches' probes and the junction view).
 .subckt rt_stack T VDD18 VB BYP BYP_B VDD33 VSS CT1 CT2 CT3 CT4 DN1 DN2 DN3 DN4
 * ---- devices: each 2 units of W 520 um (25 fingers of 20.8 um), L 1 um: 1040 um^2 a device.
 * L 1: the overlap is a third of C at L 0.5, so the C-V's depletion flank is deeper. The C-V
 * minimum at 2.14 GHz is about 1.72 fF/um^2 at tt (one device's C-V), so a device is about
 * 1.8 pF there. W 520 rather than the first W 400 (0.45 pF at T): the fine window's span in
 * frequency grows with the chain's share of the tank, and at W 400 it was 1.14 coarse steps at
-* ss_cold on the schematic (1.26 at W 480, 1.36 at W 520; span bench, the row wants 1.5), while
-* the span's high end at ss_cold (2.563 / 2.521 GHz on the schematic at W 400 / 520, against
-* 2.354) leaves room. Junction areas as Magic extracts the drawn unit (layout/rt_stack.py: each
-* finger has a 0.30 x 20.8 um n+ band beside a butted p+ strip and half a 0.29 um plain strip;
-* perimeters count the gate and butted edges): about 115.7 um^2 and 791 um a side a unit; they
-* sit at zero bias (S/D and body all on the tap), so they change nothing electrically.
+* ss_cold on the schematic (1.26 at W 480, 1.36 at W 520; span bench), while the span's high end
+* at ss_cold leaves room. A larger chain (W 625, fingers of 25 um) gave 1.605 coarse steps at
+* ss_cold, but its taps settle more slowly behind the bypass gates at ss_cold (settle bench
+* ct_guard_mv 24.6 -> 39.9 mV; the failure notes). Junction areas as Magic extracts the drawn
+* unit (layout/rt_stack.py: each finger has a 0.30 x 20.8 um n+ band beside a butted p+ strip
+* and half a 0.29 um plain strip; perimeters count the gate and butted edges): about
+* 115.7 um^2 and 791 um a side a unit; they sit at zero bias (S/D and body all on the tap), so
+* they change nothing electrically.
 * pair 1 (tap CT1): D1 gate at T, D2 gate at G2
 XD1A CT1 T CT1 CT1 sky130_fd_pr__nfet_g5v0d10v5 w=520 l=1 nf=25 ad=115.7 as=115.7 pd=791 ps=791
 XD1B CT1 T CT1 CT1 sky130_fd_pr__nfet_g5v0d10v5 w=520 l=1 nf=25 ad=115.7 as=115.7 pd=791 ps=791

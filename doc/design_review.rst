@@ -4,9 +4,9 @@ reactancetrim: the design reviews in the circuit
 The plan was reviewed twice by reading only (the first round DR1 to DR11 before any circuit; the
 second round DR12 to DR16 on Revision 2, the tuning element), and a second review of the plan
 raised four cases. The first whole circuit then left seven repairs open (R1 to R7), and the third
-review, of the landed macro, eight more on its benches, logic and run time (R8 to R15). This page
-names each one, its fix in the circuit as built, and the run or test that shows it, or says that
-it is still open and why.
+review, of the landed macro, more on its benches, logic, run time and views (R8 to R15, R21).
+This page names each one, its fix in the circuit as built, and the run or test that shows it, or
+says that it is still open and why.
 
 Runs are ``signoff sim signoff/reactancetrim.toml BENCH --corner CORNER`` (schematics, with the
 drawn rt_stack extracted where its layout key stands) unless said otherwise; figures marked
@@ -207,8 +207,9 @@ Repairs after the first whole circuit (R1 to R7)
    * - R4
      - the p-well junction was a fixed estimate; the kit's diode was set aside
      - cause found in part: the kit's pw2dn subcircuit gives a false DC path behind a high
-       impedance (the tap at 0.15 V instead of 1.9 V, 7.9 uA from VB); its numbers now sit in a
-       plain junction model (circuits/rt_wells.spice) at the drawn areas. Its effect on IM3:
+       impedance (the tap at 0.15 V instead of 1.9 V, 7.9 uA from VB); its numbers sit in a
+       plain junction model (circuits/rt_wells.spice) at the drawn areas, now for the junction
+       view alone (the extraction holds the junctions once, R21). Its effect on IM3:
        with the wells tied to VDD33 the chain read 27.6 dB, with them bootstrapped 36.5 dB
        (tt, copies of the im3 bench). The p-well's resistance under the gates: taken as about
        3 kohm/sq (an estimate; the models carry none), a finger's body path with butted p+
@@ -249,8 +250,8 @@ Repairs after the first whole circuit (R1 to R7)
        (its seven-step peak read; the LC resonance at the same codes reads about 0.3% lower);
        the comparator's -+3 sigma offset moves the error by about -+0.5% (doc/model_records.md)
 
-Third round, on the landed macro (R8 to R15)
---------------------------------------------
+Third round, on the landed macro (R8 to R15, R21)
+-------------------------------------------------
 
 Runs: ``signoff sim`` at the corner named, schematics with rt_stack extracted and the bank's merged
 view, 2026-12-25, on a machine shared with other runs (minutes are wall time of one run, one
@@ -333,3 +334,8 @@ thread); "whole run" is the clean-clone run named in the README.
      - set-up as commands, a first bench under a minute
      - README: the set-up as typed commands; ``make bench`` (the tuning span at tt) in 31 s from
        a clean build
+   * - R21
+     - the extraction alone, each well junction once (rt_wells out, tests/test_views.py); fingers
+       merged as copies; row span_low_ff_crossings; the bank's unit at 4.58 um
+     - ``span``: 1.883 to 1.893 GHz at the fast corner's crossings; 1.910 with the kit's
+       junctions (``make junction-view``)

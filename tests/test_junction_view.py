@@ -83,5 +83,34 @@ class BadInput(unittest.TestCase):
             self.assertIn(".spiceinit", r.stderr)
 
 
+class Reuse(unittest.TestCase):
+    def test_reads_both_logs(self):
+        with tempfile.TemporaryDirectory() as d:
+            run = os.path.join(d, "tt")
+            os.makedirs(run)
+            os.makedirs(run + ".junctions")
+            with open(os.path.join(run, "run.log"), "w") as f:
+                f.write("f_low_ghz = 1.9\nf_high_ghz = 2.4\n")
+            with open(os.path.join(run + ".junctions", "run.log"), "w") as f:
+                f.write("f_low_ghz = 1.92\nf_high_ghz = 2.45\n")
+            old, new = junction_view.read_back(run)
+            self.assertEqual((old["f_low_ghz"], new["f_low_ghz"]), (1.9, 1.92))
+            self.assertEqual(new["f_high_ghz"], 2.45)
+
+    def test_missing_or_failed_run_fails(self):
+        with tempfile.TemporaryDirectory() as d:
+            run = os.path.join(d, "tt")
+            os.makedirs(run)
+            with open(os.path.join(run, "run.log"), "w") as f:
+                f.write("f_low_ghz = 1.9\n")
+            with self.assertRaises(junction_view.ViewError):
+                junction_view.read_back(run)                 # no junctions run
+            os.makedirs(run + ".junctions")
+            with open(os.path.join(run + ".junctions", "run.log"), "w") as f:
+                f.write("Error: unknown subckt: rt_wells\nf_low_ghz = 1.92\n")
+            with self.assertRaises(junction_view.ViewError):
+                junction_view.read_back(run)                 # an ngspice error
+
+
 if __name__ == "__main__":
     unittest.main()

@@ -15,7 +15,7 @@ that signoff wrote (OUT/spice), and prints the figures both runs gave, one line 
 With --md FILE it also writes them as a table.
 
 Usage: python3 tools/junction_view.py [--md FILE] [--note TEXT] [--figures A,B] [--jobs N]
-                                     RUN_FOLDER [RUN_FOLDER ...]
+                                     [--reuse] RUN_FOLDER [RUN_FOLDER ...]
 Exits non-zero, saying why, on a missing folder or file, a cells file without the eight well
 capacitors (each exactly once), an ngspice error, or a run that prints no figure.
 """
@@ -79,6 +79,24 @@ def figures(log):
     return found
 
 
+def read_back(folder):
+    """The figures of a junction-view run already made (--reuse)."""
+    folder = os.path.abspath(folder.rstrip("/"))
+    logs = [os.path.join(folder, "run.log"), os.path.join(folder + ".junctions", "run.log")]
+    for log in logs:
+        if not os.path.isfile(log):
+            raise ViewError("--reuse: no %s" % log)
+    with open(logs[1]) as f:
+        text = f.read()
+    if any(ERROR.search(l) for l in text.splitlines()):
+        raise ViewError("--reuse: %s holds an ngspice error" % logs[1])
+    new = figures(text)
+    if not new:
+        raise ViewError("--reuse: %s holds no figure" % logs[1])
+    with open(logs[0]) as f:
+        return figures(f.read()), new
+
+
 def run_one(folder, wells_text):
     folder = os.path.abspath(folder.rstrip("/"))
     for name in ("run.sp", "cells.spice", "run.log"):
@@ -123,6 +141,8 @@ def main(argv):
     ap.add_argument("--note", default="", help="a sentence under the table's title")
     ap.add_argument("--figures", default="", help="comma-separated names: print only these")
     ap.add_argument("--jobs", type=int, default=1, help="ngspice runs at once (one thread each)")
+    ap.add_argument("--reuse", action="store_true",
+                    help="read the FOLDER.junctions runs already made instead of running again")
     a = ap.parse_args(argv)
     keep = set(filter(None, a.figures.split(",")))
     try:
@@ -132,7 +152,8 @@ def main(argv):
             raise ViewError("--jobs must be at least 1")
         rows = []
         with ThreadPoolExecutor(a.jobs) as ex:
-            results = list(ex.map(lambda fo: run_one(fo, wells_text), a.folders))
+            results = list(ex.map(read_back if a.reuse else (lambda fo: run_one(fo, wells_text)),
+                                  a.folders))
         for folder, (old, new) in zip(a.folders, results):
             where = os.path.basename(folder.rstrip("/"))
             if keep and not keep <= set(new):
@@ -152,8 +173,12 @@ def main(argv):
                  "and again with those capacitors replaced by the kit's junctions "
                  "(circuits/rt_wells.spice). Outside CI.", ""]
         lines += ([a.note, ""] if a.note else [])
-        lines += ["| run | figure | extraction | junctions |", "|---|---|---|---|"]
-        lines += ["| %s | %s | %s | %.5g |" % (w, k, "%.5g" % o if o is not None else "-", n) for w, k, o, n in rows]
+        names = list(dict.fromkeys(k for _, k, _, _ in rows))
+        runs = list(dict.fromkeys(w for w, _, _, _ in rows))
+        cell = {(w, k): "%s / %.5g" % ("%.5g" % o if o is not None else "-", n) for w, k, o, n in rows}
+        lines += ["Each cell: extraction / junctions.", "",
+                  "| run | %s |" % " | ".join(names), "|---|" + "---|" * len(names)]
+        lines += ["| %s | %s |" % (w, " | ".join(cell.get((w, k), "") for k in names)) for w in runs]
         with open(a.md, "w") as f:
             f.write("\n".join(lines) + "\n")
     return 0

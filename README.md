@@ -45,8 +45,9 @@ doc/runtime.md). Its verdicts: `signoff run signoff/reactancetrim.toml` **SIGNOF
 failed item, ct_guard, is in signoff/pending; its five planted faults caught);
 `signoff run signoff/rt_stack.toml` **SIGNOFF PASS** (Magic DRC, netgen LVS, extraction, its row,
 its planted layout fault caught); the unit tests passed (166). Every analog figure is from the
-schematics of the blocks with the drawn rt_stack **extracted** (Magic, capacitance only, its
-fingers merged; the wells' junctions of rt_wells beside it) and the bank as its merged view
+schematics of the blocks with the drawn rt_stack **extracted** (Magic, capacitance only, each
+device's fingers as m copies of one finger; its wells' junctions as Magic's area capacitors,
+once) and the bank as its merged view
 (tools/merge_bank.py, exact); signoff's own table calls this "schematic", since every other block
 is one. Corners: tt, ss_cold (ss, 1.62 V / 2.97 V, -40 C), ff_hot (ff, 1.98 V / 3.63 V, 85 C).
 
@@ -111,7 +112,7 @@ each with its misses in signoff/pending.
 |---|---|
 | carrier | 2.14 GHz; calibrated to within 2% |
 | coil | 2 nH, Q 10 (outside the drawn core) |
-| coarse bank | 6 bits, 63 MIM units of 41.0 fF (4.38 um square), 5 V switches W 50 um (simulated as one unit of 2^i a bit, build/sim/rt_bank.spice) |
+| coarse bank | 6 bits, 63 MIM units of 44.7 fF (4.58 um square), 5 V switches W 54 um (simulated as one unit of 2^i a bit, build/sim/rt_bank.spice) |
 | fine element | 8 nfet_g5v0d10v5 varactors, 2 x W 520 L 1 um each (1040 um^2, fingers of 20.8 um) |
 | fine window | VB from about 0.05 V to 0.47 V above the chain's C minimum (tt), 6 bits, about 6.7 mV a code |
 | search | 7 coarse and 4 fine balanced trials, pairs 6 bank codes either side; cmp captured at the falling edge inside the latch pulse; DONE on the 38th clock after RST_N rises (1.90 us), the final codes held two clocks before the bypass opens |
@@ -149,9 +150,10 @@ reset-test` runs the logic's bench (benches/logic.py: the block decks' tank, the
 test, the bench around the model and its oracle); `make flow` takes the logic through the stock
 ORFS sky130hd flow to a final layout, timed at ss_n40C_1v60 and ff_100C_1v95 with a 5% derate
 and checked with the kit's KLayout deck (about 3 minutes on 2 cores, outputs in build/flow);
-`make layout-png` redraws the layout's picture; `make cal-msb` runs the calibration with the
-carrier on the bank's MSB boundary at the three corners into doc/cal_msb.md (design review
-DR15); `make model-params` runs the model's bench at the three corners and copies its parameter
+`make layout-png` redraws the layout's picture; `make junction-view` runs the span bench again
+with the drawn wells as the kit's junctions (doc/junction_view.md); `make cal-msb` runs the
+calibration with the carrier on the bank's MSB boundary at the three corners into
+doc/cal_msb.md (design review DR15); `make model-params` runs the model's bench at the three corners and copies its parameter
 records to model/records/; `make records RUN="..."` writes the model's records and the
 datasheet's curves (doc/model_records.md and its PNGs; needs matplotlib).
 
@@ -165,7 +167,9 @@ stands in `signoff/pending`, which `make check` prints at the end.
 - `circuits/`: one block a file (hand-written SPICE subcircuits), and the top level
   `circuits/reactancetrim.spice` (ports RFIN RFOUT VDD18 VDD33 VSS CLK RST_N DONE CAL_FAIL;
   reactancetrim_core holds the analog blocks with the logic's nets as ports).
-  `circuits/rt_wells.spice` models the drawn wells' junctions beside rt_stack.
+  `circuits/rt_wells.spice` holds the kit's junctions of the drawn wells for the junction view
+  (`make junction-view`, tools/junction_view.py: the span with Magic's well capacitors replaced
+  by them, doc/junction_view.md; outside CI, since signoff refuses that extraction).
 - `rtl/rt_search.sv`: the search logic, run inside ngspice through d_cosim (Icarus).
 - `flow/`: the logic's flow: `run_flow.sh` (the stock ORFS sky130hd flow with `config.mk` and the
   constraints `rt_search.sdc`), `sta.tcl` (timing of the routed layout at both corners) and
@@ -186,11 +190,11 @@ stands in `signoff/pending`, which `make check` prints at the end.
 - `tools/`: measurement code (rtmeas.py), the gm/ID generator, the finger merge of the
   extraction, the bank's merged view (merge_bank.py, `make bank-view`: one unit a bit, exact for
   the bank's identical units; the simulated rt_bank) and its check (bank_views.py), the
-  crossings runner, the run-time table (runtime_table.py).
+  crossings runner, the junction view (junction_view.py), the run-time table (runtime_table.py).
 - `doc/`: `datasheet.md`, `design_review.rst` (DR1 to DR16, the second review's cases, R1 to
-  R15), `failures.md` (design failures with cause and fix), `runtime.md` (each bench's run time
-  in the whole run), `crossings.md` and `cal_msb.md` (the records made outside CI), the
-  layout's picture.
+  R15, R21), `failures.md` (design failures with cause and fix), `runtime.md` (each bench's run time
+  in the whole run), `crossings.md`, `junction_view.md` and `cal_msb.md` (the records made
+  outside CI), the layout's picture.
 - `tests/`: tests of the measurement code, the model and tools, the logic's Icarus bench around
   the model and its reset test; `tests/cases/` their inputs; `tests/faults/` the planted faults
   (patches applied to a copy by signoff).

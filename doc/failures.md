@@ -136,7 +136,8 @@ VB forced from a source, a MIM in place of the bank, schematic, tt unless said o
   and cap low, and at ff with VDD18 1.98 V and VDD33 2.97 V; the locked corners reach 1.9175 GHz
   at worst (ff_hot). Cause: the bank's MIM sits 15% below nominal at the kit's low capacitor
   corner, and the locked ff_hot corner, the only one with that corner, has the supplies high.
-  Not mended yet: a larger unit shrinks the fine range in coarse steps, already short at ss_cold.
+  Mended with the bank's unit at 4.58 um, each well junction once (the drawn core's section):
+  1.883 to 1.8885 GHz at those crossings (make crossings, 2026-12-26).
 
 ## The coarse bank and the two-phase search
 - **The coarse search reached even bank codes only (mended).** rtl/rt_search.sv moved b by plus
@@ -314,11 +315,36 @@ where the entry says so.
   unconnected (LVS: two extra devices). Fix: chosen by index.
 - The schematic's estimated wire loads (ideal capacitors) fail signoff's LVS of a drawn block.
   Fix: removed from circuits/rt_stack.spice; the extraction now carries the wiring.
-- On the extracted netlist the wells' junctions count twice (Magic's plain 120 aF/um^2 area
-  capacitors and rt_wells beside the block): +145 fF at T at tt (632 against 487 fF at VB =
-  VDD18). Kept so: dropping rt_wells would lose the junctions' nonlinearity, and a netlist
-  without Magic's well capacitors holds less than half of its capacitance (the `extracted`
-  key's rule). The extra linear load makes the chain's IM3 and fine range read low, not high.
+- **The wells' junctions counted twice, and the span's low end passed on them (mended).** Magic's
+  extraction holds each p-well to deep n-well and deep n-well to substrate junction as an area
+  capacitor (579 and 624 fF a tap at W 520), and rt_wells' kit junctions sat beside the
+  extracted block in every bench: span_low read 1.900 GHz at ff_hot. Counted once (the
+  extraction alone), the W 520 chain gave 1.936 GHz at ff_hot and 1.9325 to 1.945 GHz at the
+  fast corner's eight supply and temperature crossings, against 1.926 (signoff sim span,
+  2026-12-26). The double count had made the fine range read high, not low as this note said.
+  The crossings' page had simulated the schematic rt_stack: tools/crossings.py left out the
+  [[cell]] entries. signoff refuses the extraction with Magic's well capacitors taken out (it
+  would hold 2.5 of 7.3 pF), so the kit's junctions run outside CI (make junction-view).
+  Fix: rt_wells out of every bench and circuit (tests/test_views.py); the row
+  span_low_ff_crossings; the crossings with the cells' views; the bank's unit at 4.58 um (switch
+  W 54): 1.883 to 1.893 GHz at those crossings, the high end 2.4275 GHz at ss_cold (span bench).
+  The fine range fell to 1.335 coarse steps at ss_cold (1.449 before; pending fine_range).
+- **A larger chain mended the span and the fine range but slowed the taps at ss_cold (left
+  out).** The chain at W 625 (fingers of 25 um) with the bank's unit at 4.5 um (switch W 52):
+  1.8725 to 1.885 GHz at the fast corner's crossings, 1.605 coarse steps of fine range at
+  ss_cold (span bench), IM3 29.5 to 33.5 dB, gain 7.75 to 9.66 dB (cal, im3). The larger taps
+  settle more slowly behind the bypass gates at ss_cold: settle bench at the same codes,
+  ct_guard_mv 24.6 -> 39.9 mV and settle_resid_up16_lsb 3.97 -> 4.76; cal's ct_guard 7.50 ->
+  10.81 mV at ss_cold (3.81 -> 3.35 at tt, 4.17 -> 3.13 at ff_hot), a listed miss worse by over
+  a tenth. Left out: the bank alone mends the span.
+- **One instance of nf fingers is not nf fingers at 2.14 GHz (mended).** tools/merge_fingers.py
+  merged each device's fingers into one kit instance with nf = n. The kit's nfet_g5v0d10v5 holds
+  its body resistances (rbodymod 1, 50 ohm each) once an instance, so the whole device's
+  depletion and accumulation charge flowed through one finger's 50 ohm. Copies of the span and
+  C-V decks (not kept), W 520: the chain's C rose 59 fF from VB = VDD18 to VDD18 + 0.7 V at tt
+  merged, 123 fF finger by finger; the fine range at ss_cold was 1.00 against 1.45 coarse steps.
+  Fix: fingers merged as m = mult = n copies of one finger (the C-V equals the unmerged
+  netlist's to the printed digit); the im3 bench's single varactor drawn the same way.
 - Not a layout fault: the window VB = VDD18 to VDD18 + 0.5 V gives a C ratio of 1.0675 at ff_hot
   on the schematic (1.0687 extracted), since the C minimum lies near VDD18 + 0.1 V there; the
   block's row is 1.05.
