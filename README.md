@@ -17,7 +17,7 @@ extraction.
 ## Block diagram
 
 ```
-            VDD18 (bond wire; 100 pF on-chip decap is the tank's AC ground)
+            VDD18 (bond wire 1 nH, 0.1 ohm; 100 pF on-chip decap is the tank's AC ground)
               |                         |
            [coil 2 nH, Q 10]          (chain's far gate)
               |                         |
@@ -66,7 +66,7 @@ GHz at tt).
 | calibrated peak, five fixed-seed samples (peak_mismatch) | 2.0972 to 2.1828 GHz | 2.1398 to 2.1502 GHz | extracted stack | met |
 | calibration ends within 2 us of reset (cal_time) | at most 2000 ns | 1863.8 to 1864.0 ns | extracted stack | met |
 | transducer gain after calibration (gain) | at least 6 dB | tt 7.373, ss_cold 8.096, ff_hot 6.193 dB | extracted stack | met |
-| power, both supplies, tt (power) | at most 20 mW | 19.571 mW | extracted stack | met |
+| power, both supplies, tt (power), read after DONE with the calibration tone (about 0.2 V peak at T); it rises with drive | at most 20 mW | 19.571 mW | extracted stack | met |
 | CT against VB at the end (ct_guard) | at most 1.2 mV | tt 1.953, ss_cold 2.536, ff_hot 1.402 mV | extracted stack | **missed** (pending) |
 | lowest small-signal peak (span_low) | at most 1.926 GHz | 1.6965 to 1.900 GHz (worst ff_hot) | extracted stack | met |
 | highest small-signal peak (span_high) | at least 2.354 GHz | 2.365 to 2.4935 GHz (worst ss_cold) | extracted stack | met |

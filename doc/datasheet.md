@@ -30,6 +30,7 @@ The coil (2 nH, Q 10) sits outside the drawn core, from VDD18 to the tank node.
 | VDD18 | 1.62 to 1.98 V |
 | VDD33 | 2.97 to 3.63 V |
 | temperature | -40 to 85 C |
+| supply network | each supply through a bond wire of 1 nH and 0.1 ohm, as the benches have it: the tank's figures (span, calibration, gain, IM3, stability) assume it. The coil returns through VDD18's on-chip decap (100 pF), so the tank's frequency depends on what feeds VDD18 |
 | carrier | 2.14 GHz (the search centres the tank on whatever tone is present at RFIN during calibration) |
 | calibration tone | about 45 mV EMF from 50 ohm (about 0.2 V peak at the tank) |
 | RST_N release | at least 1.7 us after the supplies start to rise from zero: the fine DAC's bandgap-referenced window is ready 1.07 to 1.29 us after a 100 ns ramp at the locked corners and 0.94 to 1.66 us at the crossings (startup bench, schematic; 1.048 us at tt on the K = 8 bias core; the cal bench starts from the operating point with the supplies up and releases it 500 ns after) |
@@ -89,7 +90,7 @@ search centres, with CAL_FAIL low, are those a pair sees between bank codes 6.5 
 | corner | comparator offset | carriers centred | the tank's own codes at fine 32 |
 |---|---|---|---|
 | tt | its simulated offset (0.011 mV) | 1.8245 to 2.3124 GHz | 7.0 to 57.0 |
-| tt | -+ 3 sigma (1.68 mV) | edges move by up to 0.6 code (high end) and 1.5 codes (low end) | |
+| tt | -+ 3 sigma (1.68 mV; sigma 0.56 mV is rt_comp's hand (Pelgrom) estimate, not a simulated figure) | edges move by up to 0.6 code (high end) and 1.5 codes (low end) | |
 
 (logic bench at tt, model's block decks, 2026-12-25; the edges checked both ways by its cases
 edge6.2 / edge6.8 / edge56.2 / edge56.8 and, at -+ 3 sigma, edge7.7, edge55.3, out4.0, out61.0.)
@@ -116,14 +117,14 @@ final codes, small-signal, about 0.2% above peak_ghz.
 | calibrated peak, five mismatch samples | 2.1398 to 2.1502 GHz | 2.0972 to 2.1828 | extracted, whole run |
 | calibration time from reset's release | 1863.8 to 1864.0 ns | at most 2000 | extracted, whole run |
 | gain after calibration | 6.193 (ff_hot) to 8.096 dB | at least 6 | extracted, whole run |
-| power, tt | 19.571 mW | at most 20 | extracted, whole run |
+| power, tt, with the calibration tone (about 0.2 V peak at T); it rises with drive | 19.571 mW | at most 20 | extracted, whole run |
 | CT against VB after DONE | 1.953 / 2.536 / 1.402 mV | at most 1.2 | extracted, whole run: missed |
 | tuning span, lowest / highest peak | 1.6965 to 1.900 / 2.365 to 2.4935 GHz | at most 1.926 / at least 2.354 | extracted, whole run |
 | IM3 improvement, chain against single, 0.5 V tones | 22.02 to 23.45 dB (samples 20.09 to 24.74) | at least 10 | extracted, whole run |
 | model against the whole circuit, calibrated peak | 0.269 / 0.349 / 0.532% | at most 1 | model bench, whole run |
 | the model's calibrated peak from its block decks | 2.1526 / 2.1528 / 2.1589 GHz | 2.0972 to 2.1828 | model, whole run |
 | calibrated error over carriers, own offset | +0.15 to +0.49% | within 2 | model records (2026-12-24) |
-| calibrated error, comparator offset at -+3 sigma | -0.49 to +1.18% | within 2 | model records (2026-12-24) |
+| calibrated error, comparator offset at -+3 sigma (sigma 0.56 mV: rt_comp's hand (Pelgrom) estimate, not a simulated figure) | -0.49 to +1.18% | within 2 | model records (2026-12-24) |
 | the logic's bench around the model, own oracle | 0 failures in 138 cases | 0 | Icarus, model (block decks at tt, whole run) |
 | final logic, setup / hold slack, ss_n40C_1v60 and ff_100C_1v95 | 0.1605 / 0.1730 ns worst | at least 0 | ORFS sky130hd, whole run |
 
