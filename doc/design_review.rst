@@ -102,11 +102,11 @@ Second round (DR12 to DR16, Revision 2)
      - the fine window reaches where the chain is too weak, and the C-V moves under it
      - chain of 8 on the depletion flank, window from about 0.08 V above the chain's C minimum to
        about 0.5 V above it, following the minimum through a replica of the device (rt_dac)
-     - ``im3`` with the fine code forced to the window's bottom (0, the locked rows: 21.8 dB at
-       ss_cold, up to 23.4 dB over the corners, 21.0 to 24.5 dB over ten samples) and top (63,
-       project row im3_window_top: 20.0 to 24.5 dB), whole run on bba973e, rt_stack extracted;
-       project row fine_range (``span``): 1.518 coarse steps at worst (ss_cold), met with the
-       chain at W 520 and the bank's unit at 4.38 um; 1.408 at one crossing (pending)
+     - ``im3`` with the fine code forced to the window's bottom (0, the locked rows: 29.3 to
+       33.3 dB over the corners, 27.5 to 31.9 dB over ten samples) and top (63, project row
+       im3_window_top: 20.0 to 26.8 dB), whole run of e3bb1bb, rt_stack extracted; project row
+       fine_range (``span``): 1.335 coarse steps at ss_cold with the chain at W 520 and the
+       bank's unit at 4.58 um, 1.371 at one crossing (pending)
    * - DR13
      - the bank's off-state capacitance is outside the budget
      - 6 bits of one unit; a 10 kohm gate resistor lets the off switch's gate follow its drain
@@ -277,9 +277,9 @@ thread); "whole run" is the clean-clone run named in the README.
        minutes; im3 at tt 2.6 against 7.6 minutes (improvement 22.455 against 22.526 dB, inside
        what the +-2% tone tolerance moves). Tried and not taken: RST_N at 150 ns (codes, peak and
        gain the same at tt, but ct_guard 1.652 against 1.953 mV: the taps' slow tail from the
-       start still moves the end). Open: cal 12.0 minutes at tt alone (target 10), 17.5 to 32.9
-       in the whole run; the model bench 15.8 to 22.7 a corner (it repeats the whole run); the
-       whole run 305.8 core-minutes against 200 (doc/runtime.md; pending cal_run_time,
+       start still moves the end). Open: cal 12.0 minutes at tt alone (target 10), 17.9 to 19.9
+       in the whole run of e3bb1bb; the model bench 20.6 to 21.2 a corner (it repeats the whole
+       run); the whole run 361.6 core-minutes against 200 (doc/runtime.md; pending cal_run_time,
        model_run_time, ci_core_minutes)
    * - R9
      - the product's frame: each tone of the whole run applied at atan(pi f h)/(pi h), so the

@@ -40,11 +40,11 @@ VB <--[rt_vbuf, nmos input]<-- VTAP <--[rt_dac: replica + bandgap string, 6 b]<-
 ## Results
 
 From the whole sign-off run at the end of this session: `.ci/run` on a clean clone of commit
-858f181 with an empty HOME, 2026-12-25 (`make check` 54 minutes on 8 cores, 305.8 core-minutes:
-doc/runtime.md). Its verdicts: `signoff run signoff/reactancetrim.toml` **SIGNOFF OPEN** (its one
-failed item, ct_guard, is in signoff/pending; its five planted faults caught);
-`signoff run signoff/rt_stack.toml` **SIGNOFF PASS** (Magic DRC, netgen LVS, extraction, its row,
-its planted layout fault caught); the unit tests passed (166). Every analog figure is from the
+e3bb1bb with an empty HOME, 2026-12-26 (`make check` 57 minutes on 8 cores, 361.6 core-minutes:
+doc/runtime.md). Its verdicts: `signoff run signoff/reactancetrim.toml` **SIGNOFF OPEN** (its two
+failed items, ct_guard and the project's fine_range, are in signoff/pending; its five planted
+faults caught); `signoff run signoff/rt_stack.toml` **SIGNOFF PASS** (Magic DRC, netgen LVS,
+extraction, its row, its planted layout fault caught); the unit tests passed (183). Every analog figure is from the
 schematics of the blocks with the drawn rt_stack **extracted** (Magic, capacitance only, each
 device's fingers as m copies of one finger; its wells' junctions as Magic's area capacitors,
 once) and the bank as its merged view
@@ -56,41 +56,43 @@ is one. Corners: tt, ss_cold (ss, 1.62 V / 2.97 V, -40 C), ff_hot (ff, 1.98 V / 
 one at f (tools/integration_check.py: 0.0000% in seven ngspice tanks, -0.93% without); the
 search balances the tank as it is, and peak_ghz is fitted at the frequencies the circuit saw.
 Beside it the bench prints peak_sim_ghz (the same fit at the tones applied, the transient's own
-frame: 2.1266 GHz at tt) and peak_ac_ghz (an .ac of the same circuit at the final codes: 2.1514
+frame: 2.1352 GHz at tt) and peak_ac_ghz (an .ac of the same circuit at the final codes: 2.1592
 GHz at tt).
 
 | Row | Limit | Figures of the run | View | Status |
 |---|---|---|---|---|
-| calibrated peak, typical corner (function_typical) | 2.0972 to 2.1828 GHz | 2.1468 GHz (bank 20, fine 42) | extracted stack | met |
-| calibrated peak, every corner (peak) | 2.0972 to 2.1828 GHz | tt 2.1468, ss_cold 2.1453 (bank 13, fine 54), ff_hot 2.1475 GHz (bank 30, fine 38); .ac at the final codes 2.1514 / 2.1515 / 2.1500 GHz | extracted stack | met |
-| calibrated peak, five fixed-seed samples (peak_mismatch) | 2.0972 to 2.1828 GHz | 2.1398 to 2.1502 GHz | extracted stack | met |
+| calibrated peak, typical corner (function_typical) | 2.0972 to 2.1828 GHz | 2.1556 GHz (bank 21, fine 38) | extracted stack | met |
+| calibrated peak, every corner (peak) | 2.0972 to 2.1828 GHz | tt 2.1556, ss_cold 2.1526 (bank 15, fine 34), ff_hot 2.1564 GHz (bank 30, fine 30); .ac at the final codes 2.1592 / 2.1577 / 2.1581 GHz | extracted stack | met |
+| calibrated peak, five fixed-seed samples (peak_mismatch) | 2.0972 to 2.1828 GHz | 2.1496 to 2.1570 GHz | extracted stack | met |
 | calibration ends within 2 us of reset (cal_time) | at most 2000 ns | 1863.8 to 1864.0 ns | extracted stack | met |
-| transducer gain after calibration (gain) | at least 6 dB | tt 7.373, ss_cold 8.096, ff_hot 6.193 dB | extracted stack | met |
-| power, both supplies, tt (power), read after DONE with the calibration tone (about 0.2 V peak at T); it rises with drive | at most 20 mW | 19.571 mW | extracted stack | met |
-| CT against VB at the end (ct_guard) | at most 1.2 mV | tt 1.953, ss_cold 2.536, ff_hot 1.402 mV | extracted stack | **missed** (pending) |
-| lowest small-signal peak (span_low) | at most 1.926 GHz | 1.6965 to 1.900 GHz (worst ff_hot) | extracted stack | met |
-| highest small-signal peak (span_high) | at least 2.354 GHz | 2.365 to 2.4935 GHz (worst ss_cold) | extracted stack | met |
-| stack IM3 improvement (im3) | at least 10 dB | 22.023 to 23.449 dB (worst ss_cold) | extracted stack | met |
-| stack IM3 improvement, ten samples (im3_mismatch) | at least 10 dB | 20.087 to 24.736 dB | extracted stack | met |
-| stack IM3 improvement, stretch, tt | at least 18 dB | 22.455 dB | extracted stack | met (stretch) |
-| IM3 improvement at the window's top, fine 63 (DR12) | at least 10 dB | 20.053 to 24.483 dB | extracted stack | met |
-| fine range in coarse steps (DR12) | at least 1.5 | 1.5188 to 2.1494 (worst ss_cold) | extracted stack | met |
-| peak shift, bypasses on against off | at most 0.3% | 0% at three corners | extracted stack | met |
-| stability, mu from 0.1 to 10 GHz | at least 1 | 1 (ff_hot); from 1 to 4 GHz at least 1.0031 | extracted stack | met |
-| buffer's phase margin, bypass on and off (its own rt_bias) | at least 45 deg | 81.269 to 81.483 deg | schematic | met |
+| transducer gain after calibration (gain) | at least 6 dB | tt 8.900, ss_cold 9.632, ff_hot 7.728 dB | extracted stack | met |
+| power, both supplies, tt (power), read after DONE with the calibration tone (about 0.2 V peak at T); it rises with drive | at most 20 mW | 19.568 mW | extracted stack | met |
+| CT against VB at the end (ct_guard) | at most 1.2 mV | tt 3.825, ss_cold 2.839, ff_hot 4.343 mV | extracted stack | **missed** (pending) |
+| lowest small-signal peak (span_low) | at most 1.926 GHz | 1.6825 to 1.8845 GHz (worst ff_hot) | extracted stack | met |
+| lowest small-signal peak at the fast corner's eight supply and temperature crossings (span_low_ff_crossings) | at most 1.926 GHz | 1.8815 to 1.893 GHz (worst -40 C, 1.98 V / 2.97 V) | extracted stack | met |
+| highest small-signal peak (span_high) | at least 2.354 GHz | 2.4275 to 2.547 GHz (worst ss_cold) | extracted stack | met |
+| stack IM3 improvement (im3) | at least 10 dB | 29.342 to 33.294 dB (worst ff_hot) | extracted stack | met |
+| stack IM3 improvement, ten samples (im3_mismatch) | at least 10 dB | 27.483 to 31.891 dB | extracted stack | met |
+| stack IM3 improvement, stretch, tt | at least 18 dB | 30.26 dB | extracted stack | met (stretch) |
+| IM3 improvement at the window's top, fine 63 (DR12) | at least 10 dB | 20.034 to 26.823 dB | extracted stack | met |
+| fine range in coarse steps (DR12) | at least 1.5 | 1.3346 to 2.2136 (worst ss_cold) | extracted stack | **missed** (pending) |
+| peak shift, bypasses on against off | at most 0.3% | 0.051 to 0.140% | extracted stack | met |
+| stability, mu from 0.1 to 10 GHz | at least 1 | 1.00002 (ff_hot); from 1 to 4 GHz at least 1.0030 | extracted stack | met |
+| buffer's phase margin, bypass on and off (its own rt_bias) | at least 45 deg | 81.091 to 81.344 deg | schematic | met |
 | start-up from zero (startup; the DAC judged by its bandgap current and string drop) | 1 | 1 at three corners | schematic | met |
 | buffer's reach at the supplies' crossings (vb_reach) | at most 0 mV | 0 mV at twelve crossings | schematic | met |
-| the model against the whole circuit (model_agreement) | at most 1% | 0.269% tt, 0.349% ss_cold, 0.532% ff_hot (trials decided as the transistors did: 11, 6 and 7 of 11) | model and extracted stack | met |
-| the model's calibrated peak from its block decks (model_peak) | 2.0972 to 2.1828 GHz | 2.1526 / 2.1528 / 2.1589 GHz | model | met |
-| logic's bench around the model, own oracle (logic_bench) | 0 failures | 0 failures in 138 cases (least margin 3.17 fine codes) | Icarus, model | met |
+| the model against the whole circuit (model_agreement) | at most 1% | 0.149% tt, 0.226% ss_cold, 0.352% ff_hot (trials decided as the transistors did: 9, 10 and 8 of 11) | model and extracted stack | met |
+| the model's calibrated peak from its block decks (model_peak) | 2.0972 to 2.1828 GHz | 2.1589 / 2.1575 / 2.1640 GHz | model | met |
+| logic's bench around the model, own oracle (logic_bench) | 0 failures | 0 failures in 138 cases (least margin 2.78 fine codes) | Icarus, model | met |
 | unknown outputs after reset (logic_reset) | 0 | 0 | Icarus | met |
 | final logic, setup / hold slack at ss_n40C_1v60 and ff_100C_1v95, 5% derate | at least 0 ns | setup 0.1605 / 2.0289, hold 0.6575 / 0.1730 ns | ORFS sky130hd | met |
 | routing violations, router and kit DRC (flow_route, flow_route_drc) | 0 | 0 and 0 | ORFS sky130hd, KLayout | met |
-| rt_stack: DRC, LVS, cv_ratio | clean, at least 1.05 | clean; 1.069 to 1.158; SIGNOFF PASS | drawn layout | met |
+| rt_stack: DRC, LVS, cv_ratio | clean, at least 1.05 | clean; 1.0621 to 1.1522; SIGNOFF PASS | drawn layout | met |
 
-Outside CI: `make crossings` (doc/crossings.md), `make cal-msb` (doc/cal_msb.md, design review
-DR15), `make model-params` and `make records` (doc/model_records.md and the datasheet's curves),
-each with its misses in signoff/pending.
+Outside CI: `make crossings` (doc/crossings.md), `make junction-view` (doc/junction_view.md: the
+span with the kit's junctions in place of Magic's well capacitors), `make cal-msb`
+(doc/cal_msb.md, design review DR15), `make model-params` and `make records`
+(doc/model_records.md and the datasheet's curves), each with its misses in signoff/pending.
 
 ## Pins
 
@@ -141,7 +143,7 @@ and the two commands that do the work:
 
     make cal      # the main job: the whole circuit calibrating itself at tt, then a short summary
                   # (12 minutes at tt on a free core); it fails only when the calibration itself fails
-    make check    # builds everything, runs the tests and the whole sign-off (54 minutes on 8 cores in the last whole run)
+    make check    # builds everything, runs the tests and the whole sign-off (57 minutes on 8 cores in the last whole run)
 
 `make test` runs the unit tests alone (under a minute). Outside CI: `make gmid` regenerates the
 gm/ID tables in tables/gmid/ (tools/gmid.py) that the blocks are sized from; `make crossings`

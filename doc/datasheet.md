@@ -75,56 +75,59 @@ fine 32, the tap bypasses on, SAMPLE, LATCH, DONE and CAL_FAIL low.
 | second settling clock, bypasses open, DONE | 3 | 38 |
 
 DONE comes on the 38th rising edge after RST_N rises: 1.90 us at 20 MHz at most (the RTL in
-Icarus, the logic bench's cases, 2026-12-25). The whole-circuit cal bench at tt (extracted stack,
-2026-12-25, this RTL) read done_ns 1863.9 ns, bank 18, fine 46 and a peak of 2.1450 GHz, the
-codes and peak of the RTL before (1813.8 ns at its 37th edge), in the transient's own frame; the
-cal bench now runs in the product's frame (Results).
+Icarus, the logic bench's cases). The whole-circuit cal bench read done_ns 1863.8 to 1864.0 ns at
+the three corners in the whole run of e3bb1bb (Results).
 
 A pair's members differ in loss (the bank's units add conductance with the code), so a pair
 balances where the tank sits about half a bank code below the carrier's own code: the search
-centres the tank 0.18 to 0.33% above the carrier in the model at tt (pair_bias_pct, logic bench
-at tt, block decks on the schematic with rt_stack extracted, 2026-12-25). The carriers that the
-search centres, with CAL_FAIL low, are those a pair sees between bank codes 6.5 and 56.5 at fine
-32:
+centres the tank up to 0.295% above the carrier in the model at tt (pair_bias_pct, logic bench
+at tt, block decks on the schematic with rt_stack extracted, whole run of e3bb1bb). The carriers
+that the search centres, with CAL_FAIL low, are those a pair sees between bank codes 6.5 and 56.5
+at fine 32:
 
 | corner | comparator offset | carriers centred | the tank's own codes at fine 32 |
 |---|---|---|---|
-| tt | its simulated offset (0.011 mV) | 1.8245 to 2.3124 GHz | 7.0 to 57.0 |
+| tt | its simulated offset (0.011 mV) | 1.8106 to 2.3450 GHz | 7.0 to 57.0 |
 | tt | -+ 3 sigma (1.68 mV; sigma 0.56 mV is rt_comp's hand (Pelgrom) estimate, not a simulated figure) | edges move by up to 0.6 code (high end) and 1.5 codes (low end) | |
 
-(logic bench at tt, model's block decks, 2026-12-25; the edges checked both ways by its cases
-edge6.2 / edge6.8 / edge56.2 / edge56.8 and, at -+ 3 sigma, edge7.7, edge55.3, out4.0, out61.0.)
+(the carriers: the model's pair at bank codes 6.5 and 56.5 on the tank of the whole run of
+e3bb1bb (model/logic_cases.py pair_carrier, model/records/params_tt.json); the -+ 3 sigma row was
+measured on the tank of 2026-12-25 (the bank's 4.38 um unit) and not again; the edges are checked
+both ways by the logic bench's cases edge6.2 / edge6.8 / edge56.2 / edge56.8 and, at -+ 3 sigma,
+edge7.7, edge55.3, out4.0, out61.0, all passed in the whole run of e3bb1bb.)
 A carrier outside raises CAL_FAIL and leaves the bank at its clamp.
 
 ## Results
 
 Transistor figures from the whole sign-off run named in the README (`.ci/run` on a clean clone of
-858f181, 2026-12-25): the blocks' schematics with the drawn rt_stack extracted and the bank as
-its merged view ("extracted" below); model figures from the model bench and the model_blocks
-bench of that run, and from the model's records (model/records/, 2026-12-24) and
-model/records.py. The README's table has every row.
+e3bb1bb, 2026-12-26): the blocks' schematics with the drawn rt_stack extracted (each well
+junction once, as Magic's area capacitors) and the bank as its merged view ("extracted" below);
+model figures from the model bench and the model_blocks bench of that run, and from the model's
+records (model/records/, copied from that run's model bench) and model/records.py. The README's
+table has every row.
 
 Which peak is which: peak_ghz, the row's figure, is the whole circuit's calibrated peak in the
 product's frame (the transient's tones pre-warped for the trapezoidal rule, the peak fitted at
 the frequencies the circuit saw); peak_sim_ghz is the same fit at the tones applied (the
 transient's own frame, about 0.95% lower); peak_ac_ghz is an .ac of the same circuit at the
-final codes, small-signal, about 0.2% above peak_ghz.
+final codes, small-signal, 0.08 to 0.24% above peak_ghz.
 
 | figure | value | limit | from |
 |---|---|---|---|
-| calibrated peak, tt / ss_cold / ff_hot | 2.1468 / 2.1453 / 2.1475 GHz | 2.0972 to 2.1828 | extracted, whole run |
-| the same by .ac at the final codes | 2.1514 / 2.1515 / 2.1500 GHz | | extracted, whole run |
-| calibrated peak, five mismatch samples | 2.1398 to 2.1502 GHz | 2.0972 to 2.1828 | extracted, whole run |
+| calibrated peak, tt / ss_cold / ff_hot | 2.1556 / 2.1526 / 2.1564 GHz | 2.0972 to 2.1828 | extracted, whole run |
+| the same by .ac at the final codes | 2.1592 / 2.1577 / 2.1581 GHz | | extracted, whole run |
+| calibrated peak, five mismatch samples | 2.1496 to 2.1570 GHz | 2.0972 to 2.1828 | extracted, whole run |
 | calibration time from reset's release | 1863.8 to 1864.0 ns | at most 2000 | extracted, whole run |
-| gain after calibration | 6.193 (ff_hot) to 8.096 dB | at least 6 | extracted, whole run |
-| power, tt, with the calibration tone (about 0.2 V peak at T); it rises with drive | 19.571 mW | at most 20 | extracted, whole run |
-| CT against VB after DONE | 1.953 / 2.536 / 1.402 mV | at most 1.2 | extracted, whole run: missed |
-| tuning span, lowest / highest peak | 1.6965 to 1.900 / 2.365 to 2.4935 GHz | at most 1.926 / at least 2.354 | extracted, whole run |
-| IM3 improvement, chain against single, 0.5 V tones | 22.02 to 23.45 dB (samples 20.09 to 24.74) | at least 10 | extracted, whole run |
-| model against the whole circuit, calibrated peak | 0.269 / 0.349 / 0.532% | at most 1 | model bench, whole run |
-| the model's calibrated peak from its block decks | 2.1526 / 2.1528 / 2.1589 GHz | 2.0972 to 2.1828 | model, whole run |
-| calibrated error over carriers, own offset | +0.15 to +0.49% | within 2 | model records (2026-12-24) |
-| calibrated error, comparator offset at -+3 sigma (sigma 0.56 mV: rt_comp's hand (Pelgrom) estimate, not a simulated figure) | -0.49 to +1.18% | within 2 | model records (2026-12-24) |
+| gain after calibration | 7.728 (ff_hot) to 9.632 dB | at least 6 | extracted, whole run |
+| power, tt, with the calibration tone (about 0.2 V peak at T); it rises with drive | 19.568 mW | at most 20 | extracted, whole run |
+| CT against VB after DONE | 3.825 / 2.839 / 4.343 mV | at most 1.2 | extracted, whole run: missed |
+| tuning span, lowest / highest peak | 1.6825 to 1.8845 / 2.4275 to 2.547 GHz | at most 1.926 / at least 2.354 | extracted, whole run |
+| lowest peak at the fast corner's supply and temperature crossings (ff, res and cap low, -40 and 85 C, each supply at both ends) | 1.8815 to 1.893 GHz; 1.8955 to 1.910 with the kit's junctions in place of Magic's well capacitors | at most 1.926 | extracted, whole run; junctions: make junction-view, outside CI |
+| IM3 improvement, chain against single, 0.5 V tones | 29.34 to 33.29 dB (samples 27.48 to 31.89) | at least 10 | extracted, whole run |
+| model against the whole circuit, calibrated peak | 0.149 / 0.226 / 0.352% | at most 1 | model bench, whole run |
+| the model's calibrated peak from its block decks | 2.1589 / 2.1575 / 2.1640 GHz | 2.0972 to 2.1828 | model, whole run |
+| calibrated error over carriers, own offset | +0.18 to +0.64% | within 2 | model records (2026-12-26) |
+| calibrated error, comparator offset at -+3 sigma (sigma 0.56 mV: rt_comp's hand (Pelgrom) estimate, not a simulated figure) | -0.14 to +1.05% | within 2 | model records (2026-12-26) |
 | the logic's bench around the model, own oracle | 0 failures in 138 cases | 0 | Icarus, model (block decks at tt, whole run) |
 | final logic, setup / hold slack, ss_n40C_1v60 and ff_100C_1v95 | 0.1605 / 0.1730 ns worst | at least 0 | ORFS sky130hd, whole run |
 

@@ -566,14 +566,17 @@ shared with 6 to 12 other ngspice runs; "before" is the deck bench of a49cb75 at
   11.8 minutes (ff_hot, two runs on them).
 
 ## Run time of the whole sign-off
-- **The whole sign-off took 305.8 core-minutes against 200** (clean-clone run of 858f181,
-  doc/runtime.md). Cause: eleven whole-circuit transients (the cal bench's three corners and five
-  samples, and the model bench's three, which repeats the same run inside it for its locked row)
-  of 1.8 us of search at 25 ps, 17.5 to 32.9 minutes each with eight sharing eight cores. Not
-  mended.
-- **The slow corner's whole run is twice as long.** cal at ss_cold: 114,038 points, 554,845
-  Newton iterations (4.9 a point) and 1955 s of analysis, against 105,326 points, 319,536
-  iterations (3.0 a point) and 1044 s at tt (the same run). Cause not found.
+- **The whole sign-off takes 361.6 core-minutes against 200** (clean-clone run of e3bb1bb,
+  doc/runtime.md; 305.8 in that of 858f181). Cause: eleven whole-circuit transients (the cal
+  bench's three corners and five samples, and the model bench's three, which repeats the same run
+  inside it for its locked row) of 1.8 us of search at 25 ps, 17.9 to 21.2 minutes each with
+  eight sharing eight cores; since the chain's fingers are simulated as copies, the im3 bench
+  corrects its tone levels twice at most corners (93 core-minutes against 61), and the fast
+  corner's eight crossings add 12 to the span. Not mended.
+- **The slow corner's whole run was twice as long (not seen since).** cal at ss_cold in the run
+  of 858f181: 114,038 points, 554,845 Newton iterations (4.9 a point) against 3.0 a point at tt.
+  In the run of e3bb1bb (each well junction once, fingers as copies): 105,302 points and 320,842
+  iterations, as at tt. Cause not found.
 - **RST_N released earlier moves ct_guard.** RST_N at 150 ns instead of 500 (cal at tt, a copy):
   the same codes (20, 42), peak (+0.003%), gain, power and DONE time, but ct_guard 1.652 against
   1.953 mV and ct_drift 0.889 against 0.233 mV: the taps' slow tail from the start still moves the

@@ -12,21 +12,21 @@ Model figures (model/rtmodel.py), not transistor runs. The calibrated error is t
 
 | corner | carriers | window (GHz) | offset | worst low (%) | worst high (%) | mean (%) | outside +-2% | cal_fail |
 |---|---|---|---|---|---|---|---|---|
-| tt | 780 | 1.8327-2.3100 | own 0.011 mV | +0.164 | +0.391 | +0.302 | 0 | 0 |
-| tt | 780 | 1.8327-2.3100 | -3 sigma | -0.365 | +0.034 | -0.180 | 0 | 2 |
-| tt | 780 | 1.8327-2.3100 | +3 sigma | +0.673 | +0.871 | +0.784 | 0 | 7 |
-| tt | 98 (coarse boundaries only) | | own | +0.218 | +0.383 | +0.305 | 0 | |
-| tt | 282 (fine boundaries only) | | own | +0.189 | +0.380 | +0.298 | 0 | |
-| ss_cold | 780 | 1.7328-2.2399 | own 0.073 mV | +0.146 | +0.404 | +0.288 | 0 | 0 |
-| ss_cold | 780 | 1.7328-2.2399 | -3 sigma | -0.267 | +0.095 | -0.091 | 0 | 0 |
-| ss_cold | 780 | 1.7328-2.2399 | +3 sigma | +0.566 | +0.748 | +0.656 | 0 | 4 |
-| ss_cold | 98 (coarse boundaries only) | | own | +0.148 | +0.402 | +0.290 | 0 | |
-| ss_cold | 282 (fine boundaries only) | | own | +0.175 | +0.404 | +0.286 | 0 | |
-| ff_hot | 780 | 1.9427-2.3878 | own -0.054 mV | +0.292 | +0.486 | +0.398 | 0 | 1 |
-| ff_hot | 780 | 1.9427-2.3878 | -3 sigma | -0.486 | +0.006 | -0.255 | 0 | 4 |
-| ff_hot | 780 | 1.9427-2.3878 | +3 sigma | +0.832 | +1.175 | +1.051 | 0 | 17 |
-| ff_hot | 98 (coarse boundaries only) | | own | +0.293 | +0.467 | +0.385 | 0 | |
-| ff_hot | 282 (fine boundaries only) | | own | +0.314 | +0.486 | +0.401 | 0 | |
+| tt | 780 | 1.8188-2.3406 | own 0.011 mV | +0.255 | +0.541 | +0.410 | 0 | 0 |
+| tt | 780 | 1.8188-2.3406 | -3 sigma | -0.098 | +0.304 | +0.120 | 0 | 0 |
+| tt | 780 | 1.8188-2.3406 | +3 sigma | +0.597 | +0.786 | +0.697 | 0 | 1 |
+| tt | 98 (coarse boundaries only) | | own | +0.295 | +0.492 | +0.401 | 0 | |
+| tt | 282 (fine boundaries only) | | own | +0.274 | +0.541 | +0.410 | 0 | |
+| ss_cold | 780 | 1.7194-2.2738 | own 0.073 mV | +0.183 | +0.455 | +0.325 | 0 | 0 |
+| ss_cold | 780 | 1.7194-2.2738 | -3 sigma | -0.077 | +0.253 | +0.097 | 0 | 0 |
+| ss_cold | 780 | 1.7194-2.2738 | +3 sigma | +0.462 | +0.649 | +0.556 | 0 | 0 |
+| ss_cold | 98 (coarse boundaries only) | | own | +0.201 | +0.387 | +0.293 | 0 | |
+| ss_cold | 282 (fine boundaries only) | | own | +0.206 | +0.442 | +0.324 | 0 | |
+| ff_hot | 780 | 1.9259-2.4107 | own -0.054 mV | +0.379 | +0.640 | +0.522 | 0 | 0 |
+| ff_hot | 780 | 1.9259-2.4107 | -3 sigma | -0.138 | +0.368 | +0.157 | 0 | 0 |
+| ff_hot | 780 | 1.9259-2.4107 | +3 sigma | +0.776 | +1.045 | +0.899 | 0 | 4 |
+| ff_hot | 98 (coarse boundaries only) | | own | +0.421 | +0.640 | +0.522 | 0 | |
+| ff_hot | 282 (fine boundaries only) | | own | +0.407 | +0.614 | +0.518 | 0 | |
 
 ## The last pairs' spacing under a 3-sigma offset
 
@@ -34,25 +34,25 @@ Worst |calibrated error| (%) over 100 carriers across the window that the widest
 
 | DB | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| 3 | 1.394 | 1.103 | 2.028 |
-| 4 | 1.130 | 0.913 | 1.575 |
-| 5 | 0.961 | 0.799 | 1.318 |
-| 6 | 0.865 | 0.735 | 1.161 |
-| 7 | 0.795 | 0.688 | 1.042 |
-| 8 | 0.750 | 0.676 | 0.960 |
-| 9 | 0.726 | 0.676 | 0.908 |
+| 3 | 1.086 | 0.849 | 1.559 |
+| 4 | 0.917 | 0.717 | 1.270 |
+| 5 | 0.826 | 0.653 | 1.163 |
+| 6 | 0.766 | 0.644 | 1.039 |
+| 7 | 0.748 | 0.627 | 0.959 |
+| 8 | 0.735 | 0.627 | 0.909 |
+| 9 | 0.723 | 0.628 | 0.891 |
 
 ## IM3 against tone level (model, tt)
 
-Two equal tones 10 MHz apart across the element; a chain of 8 anti-series devices and a single device of equal small-signal capacitance, at a gate-to-body bias of -0.270 V (fine code 38 at the carrier 2.1400 GHz). The model's chain is ideal: one device's C-V repeated, taps floating at RF, no well junctions, no mismatch, no driver or detector, so its improvement bounds the element's from above; the im3 bench's figures below are the transistors':
+Two equal tones 10 MHz apart across the element; a chain of 8 anti-series devices and a single device of equal small-signal capacitance, at a gate-to-body bias of -0.296 V (fine code 42 at the carrier 2.1400 GHz). The model's chain is ideal: one device's C-V repeated, taps floating at RF, no well junctions, no mismatch, no driver or detector, so its improvement bounds the element's from above; the im3 bench's figures below are the transistors':
 
 | tone (V) | chain (dBc) | single (dBc) | improvement (dB) |
 |---|---|---|---|
-| 0.10 | -98.82 | -57.88 | 40.93 |
-| 0.20 | -86.80 | -45.25 | 41.55 |
-| 0.30 | -79.76 | -37.31 | 42.45 |
-| 0.40 | -74.72 | -31.81 | 42.91 |
-| 0.50 | -70.79 | -28.48 | 42.31 |
-| 0.60 | -67.56 | -26.82 | 40.74 |
+| 0.10 | -98.70 | -56.10 | 42.60 |
+| 0.20 | -86.57 | -43.56 | 43.01 |
+| 0.30 | -79.47 | -36.09 | 43.37 |
+| 0.40 | -74.43 | -31.26 | 43.17 |
+| 0.50 | -70.51 | -28.23 | 42.27 |
+| 0.60 | -67.28 | -26.64 | 40.64 |
 
-The im3 bench's improvement at 0.5 V a tone (clean-clone .ci/run of 830f613, 2026-12-24): tt 22.53 dB, ss_cold 22.01 dB, ff_hot 23.37 dB
+The im3 bench's improvement at 0.5 V a tone (clean-clone run of e3bb1bb, 2026-12-26): tt 30.26 dB, ss_cold 33.29 dB, ff_hot 29.34 dB

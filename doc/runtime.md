@@ -1,36 +1,41 @@
 # Run time of the whole sign-off
 
 The table below is printed by tools/runtime_table.py at the end of `.ci/run`, here from the
-clean-clone run of commit 858f181 (2026-12-25, 8 cores, empty HOME): `make check` took 3238 s
-(54 minutes); each run's minutes are the span of its run folder's files (one ngspice thread a run;
+clean-clone run of commit e3bb1bb (2026-12-26, 8 cores, empty HOME): `make check` took 3400 s
+(57 minutes); each run's minutes are the span of its run folder's files (one ngspice thread a run;
 the flow uses 2 threads, the model bench runs its block decks beside its whole run for about 1.5
 minutes). Eight cal runs shared the 8 cores with the im3 and model runs, so a run here is slower
 than alone.
 
 | run | bench | runs | least min a run | most min a run | core-minutes |
 |---|---|---|---|---|---|
-| reactancetrim | cal | 8 | 17.49 | 32.87 | 160.0 |
-| reactancetrim | faults/bank_bits_swapped/run: model_blocks | 3 | 1.64 | 3.90 | 8.5 |
-| reactancetrim | faults/bank_msb_half/run: span | 3 | 0.18 | 1.01 | 2.1 |
-| reactancetrim | faults/logic_cal_fail_no_reset/run: logic | 1 | 1.12 | 1.12 | 1.1 |
-| reactancetrim | faults/logic_fine_steps_frozen/run: logic | 1 | 1.14 | 1.14 | 1.1 |
-| reactancetrim | faults/logic_half_step_swapped/run: logic | 1 | 1.20 | 1.20 | 1.2 |
-| reactancetrim | flow | 1 | 3.04 | 3.04 | 3.0 |
-| reactancetrim | im3 | 16 | 3.05 | 5.87 | 61.3 |
-| reactancetrim | logic | 1 | 1.51 | 1.51 | 1.5 |
-| reactancetrim | model | 3 | 15.80 | 22.70 | 54.6 |
-| reactancetrim | model_blocks | 3 | 0.88 | 3.95 | 6.2 |
-| reactancetrim | span | 3 | 0.12 | 1.17 | 1.5 |
-| reactancetrim | stability | 3 | 0.11 | 1.03 | 1.3 |
-| reactancetrim | startup | 3 | 0.44 | 0.51 | 1.4 |
-| reactancetrim | vbuf | 12 | 0.02 | 0.14 | 0.8 |
-| rt_stack | stack_cv | 3 | 0.01 | 0.02 | 0.0 |
+| reactancetrim | cal | 8 | 17.93 | 19.94 | 154.4 |
+| reactancetrim | faults/bank_bits_swapped/run: model_blocks | 3 | 1.52 | 6.41 | 14.2 |
+| reactancetrim | faults/bank_msb_half/run: span | 3 | 0.34 | 1.54 | 3.2 |
+| reactancetrim | faults/logic_cal_fail_no_reset/run: logic | 1 | 1.56 | 1.56 | 1.6 |
+| reactancetrim | faults/logic_fine_steps_frozen/run: logic | 1 | 1.60 | 1.60 | 1.6 |
+| reactancetrim | faults/logic_half_step_swapped/run: logic | 1 | 1.63 | 1.63 | 1.6 |
+| reactancetrim | flow | 1 | 2.92 | 2.92 | 2.9 |
+| reactancetrim | im3 | 16 | 3.55 | 7.07 | 92.8 |
+| reactancetrim | logic | 1 | 1.75 | 1.75 | 1.7 |
+| reactancetrim | model | 3 | 20.60 | 21.20 | 62.7 |
+| reactancetrim | model_blocks | 3 | 1.20 | 5.25 | 8.1 |
+| reactancetrim | span | 11 | 0.17 | 5.63 | 13.5 |
+| reactancetrim | stability | 3 | 0.11 | 0.73 | 1.0 |
+| reactancetrim | startup | 3 | 0.42 | 0.54 | 1.5 |
+| reactancetrim | vbuf | 12 | 0.02 | 0.13 | 0.7 |
+| rt_stack | stack_cv | 3 | 0.03 | 0.03 | 0.1 |
 
-Core-minutes in all: 305.8, against the goal of 200 (pending ci_core_minutes). The cal bench's
-eight runs (3 corners and the 5 samples of peak_mismatch) take 52%, the model bench's three
-(each the same whole-circuit run, which the locked row model_agreement compares inside it) 18%,
-and the im3 bench's 16 runs (3 corners, 10 samples, 3 at fine code 63) 20%. The slow corner's
-whole run is the longest: 32.9 minutes for cal at ss_cold against 17.5 to 19.5 for the others.
+Core-minutes in all: 361.6, against the goal of 200 (pending ci_core_minutes); 305.8 in the run
+of 858f181 before. The cal bench's eight runs take 43%, the im3 bench's sixteen 26% and the model
+bench's three 17%. What grew: im3 by 31.5 core-minutes, since each level now needs a second final
+transient at most corners (final_runs 2, ac_level_err_pct 7 to 11%, 5 to 7.5% before): the
+chain's fingers are simulated as copies, each with its own body resistance, and its capacitance
+at the 0.5 V tones moves further from the .ac's (6.5 against 9.6 minutes a run at tt, two runs
+beside each other, 2026-12-26); the span by 12 core-minutes, the eight crossings of the row
+span_low_ff_crossings; the bank fault's model_blocks runs by 5.7. The bank's larger unit changed
+no run's length: a cal run at tt has 105,324 points and 319,914 Newton iterations (105,318 and
+319,911 with the 4.38 um unit in the same view).
 
 ## Cuts, each with its bench's figures before and after (tt unless said)
 
