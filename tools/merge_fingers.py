@@ -21,6 +21,7 @@ already has m, mult or nf other than 1.
 """
 import sys
 
+
 def num(text):
     """A SPICE number with Magic's suffixes (k, m, u, n, p, f)."""
     mult = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9,
